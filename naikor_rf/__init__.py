@@ -1,0 +1,5 @@
+"""Naikor measurement calculators for ngspice output."""
+
+from .common import MeasurementError
+
+__all__ = ["MeasurementError"]
