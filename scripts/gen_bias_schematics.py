@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Type out the bias DAC and replica schematics (xschem/naikor_bias_dac.sch, naikor_cascode_bias.sch)."""
+import math
+from pathlib import Path
+
+OUT = Path(__file__).resolve().parent.parent / "xschem"
+MB2_W = "16u"
+REP_M2_W = "1.3u"
+
+# RDEG is 70 times the series loss of Ls (0.9 nH at Q = 10), in 10 um wide rppd
+LS = 0.9e-9
+RDEG_OHM = 70 * 2 * math.pi * 1.9e9 * LS / 10
+RDEG_L = f"{(RDEG_OHM - 70e-6 / 10e-6) * 10.006e-6 / 260:.3e}"
+GENERATED = "Typed out by scripts/gen_bias_schematics.py (make schematics): edit the script, not this file"
+
+UNIT = dict(w="40u", l="2u")
+HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+
+class Sheet:
+    def __init__(self):
+        self.lines = []
+        self.texts = []
+        self.label = 0
+
+    def text(self, body, x, y, size=0.2):
+        self.texts.append(f"T {{{body}}} {x} {y} 0 0 {size} {size} {{}}")
+
+    def pin(self, x, y, net, right):
+        self.label += 1
+        flip = 1 if right else 0
+        self.lines.append(f"C {{lab_pin.sym}} {x} {y} 0 {flip} {{name=l{self.label} lab={net}}}")
+
+    def port(self, kind, index, net, x0=-900, y0=-1000):
+        self.lines.append(f"C {{{kind}.sym}} {x0} {y0 + 30 * index} 0 0 {{name=p{index + 1} lab={net}}}")
+
+    def mos(self, kind, name, x, y, d, g, s, b, w, l, ng=1):
+        model = f"sg13_lv_{kind}mos"
+        self.lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel={model}\nspiceprefix=X\n}}")
+        if kind == "n":
+            self.pin(x + 20, y - 30, d, True)
+            self.pin(x + 20, y + 30, s, True)
+        else:
+            self.pin(x + 20, y - 30, s, True)
+            self.pin(x + 20, y + 30, d, True)
+        self.pin(x - 20, y, g, False)
+        self.pin(x + 20, y, b, True)
+
+    def rppd(self, name, x, y, p, m, w, l):
+        self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=0\nm=1\n}}")
+        self.pin(x, y - 30, p, False)
+        self.pin(x, y + 30, m, False)
+
+    def wire_load(self, name, x, y, net, cap):
+        self.lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name}\nmodel=cparasitic\nC={cap}\nspiceprefix=X\n}}")
+        self.pin(x, y - 30, net, False)
+        self.pin(x, y + 30, "vss", False)
+
+    def write(self, path):
+        with open(path, "w") as handle:
+            handle.write(HEADER + "\n".join(self.texts + self.lines) + "\n")
+
+
+def bias_dac():
+    sheet = Sheet()
+    sheet.text("naikor_bias_dac: iref mirrors, 3-bit steered DAC, cascoded diode", -900, -1120, 0.4)
+    sheet.text(GENERATED, -900, -1060)
+    ports = [("iopin", "vdd"), ("iopin", "vss"), ("iopin", "iref"), ("ipin", "code0"), ("ipin", "code1"),
+             ("ipin", "code2"), ("ipin", "test_en"), ("ipin", "vb2"), ("opin", "vb1"), ("opin", "irep"),
+             ("opin", "vbf"), ("opin", "vbd")]
+    for index, (kind, net) in enumerate(ports):
+        sheet.port(kind, index, net)
+
+    # reference diode and unit sources, all 40 x 2 um on one gate line
+    y = -700
+    x = -600
+    sheet.mos("p", "MREF", x, y, "iref", "iref", "vdd", "vdd", **UNIT)
+    sheet.text("MREF: 40 x 2 um PMOS diode on the 10 uA drawn out of iref.\n"
+               "Every unit below is an exact copy, so each one carries 10 uA", x - 60, y - 130)
+
+    x = -300
+    dac = [("MDAC0", "vb1")] + [("MDAC1", "dac1")] + [(f"MDAC2{c}", "dac2") for c in "AB"] + \
+          [(f"MDAC4{c}", "dac4") for c in "ABCD"]
+    rep = [(f"MREP0{c}", "irep") for c in "AB"] + [("MREP1", "rep1")] + [(f"MREP2{c}", "rep2") for c in "AB"] + \
+          [(f"MREP4{c}", "rep4") for c in "ABCD"]
+    sheet.text("DAC units: base MDAC0 always into vb1, weights 1, 2 and 4 as separate instances.\n"
+               "L = 2 um holds each unit within 2 % from 0.5 to 1 V of VDS, 80 um2 for matching", x - 60, y - 130)
+    for name, net in dac:
+        sheet.mos("p", name, x, y, net, "iref", "vdd", "vdd", **UNIT)
+        x += 140
+    x += 100
+    sheet.text("irep units: a base of two units, so irep = 10 uA (2 + code).\n"
+               "The larger base holds the replica's margin flat over code", x - 60, y - 130)
+    for name, net in rep:
+        sheet.mos("p", name, x, y, net, "iref", "vdd", "vdd", **UNIT)
+        x += 140
+    x += 100
+    sheet.text("Fixed feeds from iref alone,\n20 uA each to vbf and vbd", x - 60, y - 130)
+    for name, net in [("MFOLA", "vbf"), ("MFOLB", "vbf"), ("MDETA", "detector_feed"), ("MDETB", "detector_feed")]:
+        sheet.mos("p", name, x, y, net, "iref", "vdd", "vdd", **UNIT)
+        x += 140
+
+    # steering pairs, one pair per weight
+    y = -420
+    x = -160
+    sheet.text("Steering pairs at L = 0.13 um, 2 um per unit of weight. The output side conducts when\n"
+               "the bit is high (its gate is on the complement), the dump side when it is low,\n"
+               "so every unit flows at every code and iref sees one load", x - 100, y + 110)
+    for weight, bit in [(1, "code0"), (2, "code1"), (4, "code2")]:
+        width = f"{2 * weight}u"
+        sheet.mos("p", f"MSTEER{weight}", x, y, "vb1", f"{bit}_n", f"dac{weight}", "vdd", width, "0.13u")
+        sheet.mos("p", f"MDUMP{weight}", x + 140, y, "vss", bit, f"dac{weight}", "vdd", width, "0.13u")
+        x += 320
+    x = 1160
+    for weight, bit in [(1, "code0"), (2, "code1"), (4, "code2")]:
+        width = f"{4 * weight}u"
+        sheet.mos("p", f"MSTEERREP{weight}", x, y, "irep", f"{bit}_n", f"rep{weight}", "vdd", width, "0.13u")
+        sheet.mos("p", f"MDUMPREP{weight}", x + 140, y, "vss", bit, f"rep{weight}", "vdd", width, "0.13u")
+        x += 320
+    sheet.text("irep side, 4 um per unit: its drop comes straight out of\nthe irep units' 0.2 V at ss_cold and code 7", 1100, y + 110)
+
+    # cascoded diode, copies of one M1 finger under MB2
+    y = -100
+    sheet.mos("n", "MB2", -560, y, "vb1", "vb2", "mirror_mid", "vss", MB2_W, "0.13u")
+    sheet.mos("n", "MB1", -560, y + 200, "mirror_mid", "vb1", "mirror_source", "vss", "10u", "0.13u")
+    sheet.rppd("RDEG", -540, y + 330, "mirror_source", "vss", "10e-6", RDEG_L)
+    sheet.text(f"RDEG: {RDEG_OHM:.0f} ohm rppd, 70 times the series loss of Ls,\nso MB1 gets M1's source drop", -480, y + 320)
+    sheet.text("MB1: one finger of M1 (10 um), so M1 = 70 x I(DAC)", -480, y + 190)
+    sheet.text(f"MB2: {MB2_W} at vb2, twice the 70:1 copy of M2. The plain copy runs at 0.3 V of VDS\n"
+               "against M2's 0.9 V, and its DIBL left MB1's drain 40 mV under M1's\n"
+               "(M1 8 % high at code 0). The wider device gives that back", -480, y - 60)
+
+    # follower and detector diodes
+    x = 2700
+    sheet.mos("n", "MFOL", x, y, "vbf", "vbf", "vss", "vss", "2u", "0.5u")
+    sheet.text("MFOL: 2 x 0.5 um at 20 uA, the unit of the follower's\ntail (100 of them for 2 mA)", x + 60, y - 60)
+    sheet.mos("p", "MDETSW", x, y + 250, "vbd", "test_en_n", "detector_feed", "vdd", "2u", "0.13u")
+    sheet.mos("n", "MDET", x, y + 450, "vbd", "vbd", "vss", "vss", "2u", "0.5u")
+    sheet.mos("n", "MDETCLAMP", x + 300, y + 450, "vbd", "test_en_n", "vss", "vss", "0.5u", "0.13u")
+    sheet.text("MDET: same unit as MFOL, fed only in test mode through MDETSW.\n"
+               "MDETCLAMP holds vbd at vss in normal mode, so the detector draws nothing", x + 60, y + 530)
+
+    # complements of the register bits
+    y = 350
+    x = -300
+    sheet.text("Local inverters, 0.5 um NMOS and 1 um PMOS at L = 0.13 um: under 3 fF on the register's\n"
+               "inverter, and fast enough for the few tens of fF of switch gate behind each one", x - 60, y + 120)
+    for bit in ["code0", "code1", "code2", "test_en"]:
+        sheet.mos("p", f"MINV{bit.upper().replace('_', '')}P", x, y, f"{bit}_n", bit, "vdd", "vdd", "1u", "0.13u")
+        sheet.mos("n", f"MINV{bit.upper().replace('_', '')}N", x, y + 200, f"{bit}_n", bit, "vss", "vss", "0.5u", "0.13u")
+        x += 300
+
+    # estimated wire loads
+    x = 1200
+    sheet.text("Estimated wire loads: iref from its pin, vb1 and irep to the core\n"
+               "and the replica, vbf and vbd to the follower and the detector", x - 40, 700)
+    for index, (net, cap) in enumerate([("iref", "30f"), ("vb1", "20f"), ("irep", "10f"), ("vbf", "20f"), ("vbd", "20f")]):
+        sheet.wire_load(f"CW{index + 1}", x + 100 * index, 600, net, cap)
+    return sheet
+
+
+def cascode_bias():
+    sheet = Sheet()
+    sheet.text("naikor_cascode_bias: replica that sets vb2", -600, -620, 0.4)
+    sheet.text(GENERATED, -600, -590)
+    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("ipin", "vb1"), ("ipin", "irep"),
+                                         ("opin", "vb2")]):
+        sheet.port(kind, index, net, -600, -560)
+    sheet.mos("n", "MREP2", -200, -200, "irep", "vb2", "replica_mid", "vss", REP_M2_W, "0.13u")
+    sheet.text(f"MREP2: M2 copy narrowed to {REP_M2_W}, diode-connected through RDIODE. At irep =\n"
+               "10 uA (2 + code) it runs at 7 to 12 times M2's current density, and the extra\n"
+               "VGS puts M1's drain about 100 mV above its VDSAT", -120, -280)
+    sheet.mos("n", "MREP1", -200, 50, "replica_mid", "vb1", "vss", "vss", "40u", "0.13u", ng=4)
+    sheet.text("MREP1: four M1 fingers at vb1, widened so that it sits in triode at 10 to 30 mV", -120, 40)
+    sheet.rppd("RDIODE", 200, -200, "irep", "vb2", "0.5e-6", "1.67e-6")
+    sheet.text("RDIODE: 1 kohm rppd. It closes the diode (no DC current), and lets irep\n"
+               "and vb2 stay separate nets. vb2's 4 pF keeps the loop well damped", 260, -230)
+    sheet.wire_load("CW1", 200, 150, "vb2", "20f")
+    sheet.text("Estimated wire load: vb2 to the core and the DAC", 260, 140)
+    return sheet
+
+
+bias_dac().write(OUT / "naikor_bias_dac.sch")
+cascode_bias().write(OUT / "naikor_cascode_bias.sch")

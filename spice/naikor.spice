@@ -1,0 +1,18 @@
+* naikor: 1.9 GHz cascode LNA, top level
+
+.subckt naikor vdd vss rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin
+
+* lumped inductors outside the drawn core
+* Lg and Ls resonate M1's gate with the board block at 1.9 GHz, and wT Ls plus
+* their 9 ohm of loss makes the 50 ohm input (set in the sparam bench)
+xlg rf_in g1 naikor_inductor l=6.5n
+xls s1 vss naikor_inductor l=0.9n
+* Ld tunes out the capacitance at d2 (M2's drain and the follower's coupling)
+xld vdd d2 naikor_inductor l=8n
+
+xcore vdd vss g1 s1 d2 vb1 vb2 naikor_core
+xdac vdd vss iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xrep vdd vss vb1 irep vb2 naikor_cascode_bias
+xfollow vdd vss d2 vbf rf_out naikor_follower
+xdetect vdd vss rf_out vbd test_en test_clear test_pin naikor_detector
+.ends naikor

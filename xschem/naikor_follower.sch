@@ -1,0 +1,104 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {naikor_follower: gain shunt and output follower} -620 -620 0 0 0.4 0.4 {}
+T {RSH: 197 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
+whole amplifier's ac bench to 18.0 dB at tt, with Ld (8 nH) tuned to d2} -560 -140 0 0 0.2 0.2 {}
+T {CC: 5 pF cmim, 58 x 58 um. MF's gate loads it with about 220 fF (bootstrapped
+from 450 fF), so CC loses 4.5 %. CC RG = 40 ns} -180 -290 0 0 0.2 0.2 {}
+T {RG: 7.9 kohm rppd. Holds the gate at vdd, which buys the output
+its rest level at ss_cold} 140 -360 0 0 0.2 0.2 {}
+T {RS: 50 ohm rppd in series with the gate, damps Ld and the gate wiring} 140 -60 0 0 0.2 0.2 {}
+T {MF: 40 x 10 um at L = 0.13 um. gm/ID = 15.2 at tt and 16.9 at ss_cold at 2 mA.
+The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
+at the trough of a 0.15 V peak} 360 -170 0 0 0.2 0.2 {}
+T {MT: 100 x 2 um at L = 0.5 um, 100 times the 20 uA vbf diode for 2.0 mA} 360 90 0 0 0.2 0.2 {}
+T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
+C {iopin.sym} -600 -500 0 0 {name=p3 lab=d2}
+C {ipin.sym} -600 -470 0 0 {name=p4 lab=vbf}
+C {opin.sym} -600 -440 0 0 {name=p5 lab=rf_out}
+C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RSH
+w=10e-6
+l=7.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} -300 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -300 -170 0 0 {name=l2 lab=d2}
+C {sg13g2_pr/cap_cmim.sym} -100 -200 0 0 {name=CC
+model=cap_cmim
+w=58e-6
+l=58e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} -100 -230 0 0 {name=l3 lab=d2}
+C {lab_pin.sym} -100 -170 0 0 {name=l4 lab=gate_ac}
+C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=RG
+w=0.5e-6
+l=15.3e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 -330 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 100 -270 0 0 {name=l6 lab=gate_ac}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RS
+w=4e-6
+l=0.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 100 -130 0 0 {name=l7 lab=gate_ac}
+C {lab_pin.sym} 100 -70 0 0 {name=l8 lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MF
+l=0.13u
+w=400u
+ng=40
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=gate}
+C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=rf_out}
+C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT
+l=0.5u
+w=200u
+ng=100
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 70 0 1 {name=l13 lab=rf_out}
+C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vbf}
+C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=CW1
+model=cparasitic
+C=20f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 230 0 0 {name=l17 lab=d2}
+C {lab_pin.sym} 600 290 0 0 {name=l18 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=CW2
+model=cparasitic
+C=40f
+spiceprefix=X
+}
+C {lab_pin.sym} 700 230 0 0 {name=l19 lab=rf_out}
+C {lab_pin.sym} 700 290 0 0 {name=l20 lab=vss}
