@@ -1,0 +1,58 @@
+# Naikor build: leaf netlists from xschem, design sweeps, two-tone run
+
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_detector
+NETLISTS = $(CELLS:%=build/netlist/%.spice)
+CORNER ?= tt
+
+.PHONY: all netlist test signoff clean block
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem needs a private ~/.xschem, so it gets its own HOME under build/
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist build/home/.xschem
+	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# one block bench at one corner: make block BENCH=benches/blocks/x.sp CORNER=tt
+block: netlist
+	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER)
+
+signoff: netlist
+	signoff run signoff/naikor.toml
+
+clean:
+	rm -rf build
+
+# design sweeps and the two-tone run, recorded in doc/design_notes.rst
+.PHONY: sweep-m1 sweep-w2 twotone
+sweep-m1: netlist
+	@mkdir -p build/sweeps
+	$(PYTHON) scripts/sweep_m1.py | tee build/sweeps/m1.md
+
+sweep-w2: netlist
+	@mkdir -p build/sweeps
+	$(PYTHON) scripts/sweep_w2.py | tee build/sweeps/w2.md
+
+twotone: netlist
+	$(PYTHON) scripts/blocksim.py benches/twotone.sp $(CORNER) > /dev/null
+	$(PYTHON) -m naikor_rf.iip3 build/blocks/twotone-$(CORNER)/twotone.txt \
+	  --f1 1.895e9 --f2 1.905e9 --pin-dbm -30 --start 1.1e-6 --stop 1.3e-6
+
+# the bias DAC and replica schematics are typed out by a script
+.PHONY: schematics
+schematics:
+	$(PYTHON) scripts/gen_bias_schematics.py
+
+# datasheet curves at tt, written to doc/plots
+.PHONY: plots
+plots: netlist
+	$(PYTHON) scripts/plots.py $(CORNER)

@@ -1,0 +1,53 @@
+* naikor detector: test pin step from code 0 to code 7 with a -25 dBm tone
+.include spice/naikor.spice
+.include spice/naikor_inductor.spice
+.include benches/lib/naikor_bench.spice
+
+vdd vdd 0 pwl(0 0 100n {vdd})
+xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
+xiref iref 0 iref_source
+xload rf_out 0 mixer_load
+xtester test_pin 0 tester
+* another test on the shared pin left it at vdd
+.ic v(test_pin)={vdd}
+
+* -25 dBm available from 50 ohm is 35.6 mV of EMF, from test entry on
+vemf emf 0 dc 0 sin(0 35.6m 1.9e9 1u)
+rsrc emf src 50
+cblock src rf_in 10p
+
+* code 4 in normal mode; test entry at 1 us with code 0 and a 200 ns clear; code 7 at 1.9 us
+xbit0 code0 ctl0 vdd 0 register_bit
+xbit1 code1 ctl1 vdd 0 register_bit
+xbit2 code2 ctl2 vdd 0 register_bit
+xbiten test_en ctlen vdd 0 register_bit
+xbitclr test_clear ctlclr vdd 0 register_bit
+vctl0 ctl0 0 pwl(0 0 100n {vdd} 1.9u {vdd} 1.9001u 0)
+vctl1 ctl1 0 pwl(0 0 100n {vdd} 1.9u {vdd} 1.9001u 0)
+vctl2 ctl2 0 pwl(0 0 1u 0 1.0001u {vdd} 1.9u {vdd} 1.9001u 0)
+vctlen ctlen 0 pwl(0 0 100n {vdd} 1u {vdd} 1.0001u 0)
+vctlclr ctlclr 0 pwl(0 0 100n {vdd} 1u {vdd} 1.0001u 0 1.2u 0 1.2001u {vdd})
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(test_pin) v(rf_out)
+tran 20p 2.8u 0 20p
+
+* each window opens 0.7 us after its step: five detector constants with the tester's 50 pF
+meas tran level0 avg v(test_pin) from=1.7u to=1.9u
+meas tran level7 avg v(test_pin) from=2.6u to=2.8u
+meas tran rest avg v(rf_out) from=2.6u to=2.8u
+meas tran trough min v(rf_out) from=2.6u to=2.8u
+let step_mv = (level7 - level0)*1e3
+let code0_level_mv = level0*1e3
+let code7_level_mv = level7*1e3
+let rf_out_rest_mv = rest*1e3
+let tail_least_vds_mv = trough*1e3
+echo "step_mv = $&step_mv"
+echo "code0_level_mv = $&code0_level_mv"
+echo "code7_level_mv = $&code7_level_mv"
+echo "rf_out_rest_mv = $&rf_out_rest_mv"
+echo "tail_least_vds_mv = $&tail_least_vds_mv"
+.endc
+.end

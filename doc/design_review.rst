@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before the circuit was drawn, by working concrete cases through it by hand.
+Each finding below has its failing case, how serious it was, the fix now in the circuit, and the
+run that covers it. Figures of those runs are in the README and in the design notes.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - A narrowed M1 copy in the replica carries irep only with its drain above vb1, so vb2 asks
+       for about vb1 + VGS2, above vdd at ss_cold. The irep source leaves saturation, vb2 sticks
+       near vdd and stops following the code.
+     - serious
+     - The replica's M1 copy is widened into triode and its M2 copy narrowed, so M1's drain sits
+       near VDSAT1 + 0.1 V and vb2 well under vdd.
+     - ``bias`` prints vb2 below vdd and M1's VDS less VDSAT at codes 0, 4 and 7, every corner
+   * - 2
+     - A detector bias copied from the code-steered sum moves the detector's own VGS by 35 to
+       47 mV from code 0 to 7, against the RF step it must show.
+     - serious
+     - vbf and vbd are mirrored from iref alone. Only vb1 and irep follow the code.
+     - ``detector_step`` row, every corner
+   * - 3
+     - With a base of four units, codes 0 and 7 differ by under 5 dB of gain, and the step is
+       10 to 18 mV at ss_hot.
+     - serious
+     - One base unit: I(code) = I4 (1 + code) / 5, a current ratio of 8 from code 0 to 7.
+     - ``detector_step`` row, every corner
+   * - 4
+     - At test entry the hold node and test_pin can start near vdd with the tester's 50 pF on
+       the pin. The detector bias alone needs about 4 us to pull it down, so the code 0 reading
+       is high.
+     - serious
+     - A test_clear switch on the hold node, and the detector's time constant with 50 pF under
+       0.1 us. Benches start with test_pin at vdd.
+     - ``detector`` bench, entered with test_pin at vdd
+   * - 5
+     - A DC-coupled follower rests at 0.12 to 0.39 V at ss_cold, and its tail leaves saturation
+       on each trough at code 7.
+     - serious
+     - The follower's gate is AC-coupled and biased at vdd, its tail sized for a VDSAT near
+       0.1 V.
+     - ``function`` and ``detector`` print rf_out's rest level and least value, every corner
+   * - 6
+     - A 12 dB gain floor at ss_hot lets the shunt, follower and mixer lift the noise figure to
+       4.3 to 4.7 dB.
+     - serious
+     - Gain window of 16 dB at ss_hot to 20 dB at ff_cold, set by an rppd shunt across Ld.
+     - ``noise_figure`` row, every corner
+   * - 7
+     - At 24 dB of gain at ff_cold the follower and M2 terms of Eq. 16 pull IIP3 to about
+       -13.6 dBm.
+     - moderate
+     - Gain at most 20 dB at ff_cold. W2 and vb2 come from the Eq. 16 sweep with M1, M2 and the
+       follower.
+     - W2 sweep and ``twotone`` run in the design notes; the ``iip3`` row waits for the model
+   * - 8
+     - M1's gate charges the board DC block through RB1. With 47 pF and 10 kohm a window opened
+       1 us after power-up reads 3 dB low at ss_hot.
+     - moderate
+     - A 10 pF board block and RB1 = 8 kohm, so RB1 (C_block + Cgs1) is 86 ns. Every window
+       opens after five such constants.
+     - ``function_corners`` row
+   * - 9
+     - wT Ls = 50 ohm ignores the 10 ohm of inductor loss in the input resistance.
+     - moderate
+     - wT Ls plus the losses is 50 ohm, so wT Ls is near 40 ohm.
+     - ``s11`` row, every corner
+   * - 10
+     - A plain diode MB1 sits at VDS = vb1 while M1 sits near 0.25 V, a 10 to 20 % current error.
+     - moderate
+     - MB1 sits under MB2, whose gate is at vb2.
+     - ``bias`` prints M1's current at codes 0, 4 and 7 against I(code)
+   * - 11
+     - At 2.5 ms or more a time step, the sequence run would pass the 30 minute limit of one run.
+     - note
+     - The sequence run is capped at 6 us. The cost of a simulated microsecond is measured from
+       the ``function`` run.
+     - design notes, CPU cost section
+
+Cases from a second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - S1
+     - The hold count of the sequencer has no width. An 8-bit count holds a code for 5.1 us at
+       50 MHz and 16 bits for 1.3 ms, while a DC meter that integrates over one 50 Hz cycle needs
+       20 ms.
+     - serious
+     - The sequencer's hold count is 24 bits (0.33 s at 50 MHz), and its logic bench checks a
+       hold above 1,000,000 clocks with the counter preloaded. Short counts stay for ngspice.
+     - the sequencer is not built yet, so this stands in the pending list
+   * - S2
+     - ff transistors with wcs passives, 1.32 V and -40 C, is the worst crossing for IIP3
+       (highest gain), and no locked corner runs it.
+     - moderate
+     - Run ``ac`` and ``sparam`` at that crossing and keep it where it fails.
+     - see the design notes, crossings section
+   * - S3
+     - A model with one gain per corner hides the 7 dB fall of gain at code 0, and defines no
+       test_pin response for the sequencer's bench.
+     - serious
+     - The model takes code, test_en, test_clear and test_pin, with gain and detector level from
+       block runs at all eight codes, and its gain error is the worst of codes 0, 4 and 7.
+     - the model is not built yet, so this stands in the pending list
