@@ -19,7 +19,13 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist $@ has no .subckt $*"; rm -f $@; exit 1; }
 
-test:
+# the Python packages that the calculators import
+build/requirements.stamp: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
+test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
 # one block bench at one corner: make block BENCH=benches/blocks/x.sp CORNER=tt

@@ -9,8 +9,8 @@ xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
 
-* -30 dBm available from 50 ohm is 20 mV of EMF, switched on at 1 us
-vemf emf 0 dc 0 sin(0 20m 1.9e9 1u)
+* -30 dBm available from 50 ohm is 20 mV of EMF, switched on at 0.5 us
+vemf emf 0 dc 0 sin(0 20m 1.9e9 0.5u)
 rsrc emf src 50
 cblock src rf_in 10p
 
@@ -26,7 +26,7 @@ set num_threads=1
 save v(rf_out) v(emf)
 tran 20p 1.2u 0 20p
 
-* window: 1 us after the supply (RB1 and the block settle in 86 ns), 100 ns into the tone
+* window 1 us after the supply and 600 ns into the tone, against 88 ns for RB1 and the block
 let w = 2*3.14159265*1.9e9
 let oc = v(rf_out)*cos(w*time)
 let os = v(rf_out)*sin(w*time)

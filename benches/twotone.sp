@@ -9,9 +9,9 @@ xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
 
-* each tone -30 dBm available, 20 mV of EMF, from 1 us on
-vtone1 emf mid dc 0 sin(0 20m 1.895e9 1u)
-vtone2 mid 0 dc 0 sin(0 20m 1.905e9 1u)
+* each tone -30 dBm available, 20 mV of EMF, from 0.5 us on
+vtone1 emf mid dc 0 sin(0 20m 1.895e9 0.5u)
+vtone2 mid 0 dc 0 sin(0 20m 1.905e9 0.5u)
 rsrc emf src 50
 cblock src rf_in 10p
 
