@@ -146,7 +146,35 @@ Two-tone check
 
 ``make twotone`` runs the whole amplifier with two -30 dBm tones at 1.895 and 1.905 GHz, takes
 the spectrum of rf_out over 1.1 to 1.3 us (600 ns after the tones start) and reports the worst
-of the two IM3 products. TWOTONE_TT
+of the two IM3 products. ``make twotone CORNER=tt``, run on 2026-12-24, gave:
+
+================ =========== =========== =============
+corner           IM3 low     IM3 high    IIP3 (worst)
+================ =========== =========== =============
+tt               -58.3 dBc   -57.9 dBc   -1.07 dBm
+ff_cold_wcs      -58.1 dBc   -57.5 dBc   -1.23 dBm
+================ =========== =========== =============
+
+Each run took 2.5 minutes of CPU for 1.3 us at a 10 ps step.
+
+An intercept read at one level holds only where the IM3 products rise 3 dB for each dB of input,
+so the tt run was repeated at other tone levels with copies of the deck (tone amplitude edited,
+nothing else), on the same day:
+
+=============== ============ ===============
+each tone       worst IM3    IIP3 from it
+=============== ============ ===============
+-40 dBm         -79.3 dBc    -0.37 dBm
+-35 dBm         -69.2 dBc    -0.42 dBm
+-30 dBm         -57.9 dBc    -1.07 dBm
+-20 dBm         -26.5 dBc    -6.74 dBm
+=============== ============ ===============
+
+From -40 to -35 dBm the products keep the 3 to 1 slope, and at -30 dBm they are 1.3 dB above
+it, so -30 dBm is at the top of the weakly nonlinear range. At -20 dBm each tone is about
+250 mV at rf_out (32 mV at the input and 18 dB of gain), and the products rise far faster than
+the 3 to 1 slope, so that row shows compression and not an intercept. ``make twotone`` stays at
+-30 dBm, the highest level on the slope, which gives the lowest intercept of that range.
 
 Eq. 16 is pessimistic by design, and Eq. 15 with its signs lands between it and the two-tone
 run. Both predict that the cascade sits well above the -12 dBm limit, and the two-tone run
@@ -213,10 +241,21 @@ these is more than five of the slowest constant in the table.
 Cost of a simulated microsecond
 -------------------------------
 
-FUNCTION_COST
+``function`` at tt was timed with ``/usr/bin/time -v python3 scripts/blocksim.py
+benches/function.sp tt`` on 2026-12-24, one ngspice thread, with one other ngspice run on the
+second core:
 
-The plan assumed about 2 minutes of CPU a simulated microsecond. The measured cost is
-lower, so the 6 us sequence run, when it is built, should take under 6 minutes at one corner.
+================================ ===============
+simulated time                   1.2 us
+time points                      65,535
+CPU time (user)                  89.9 s
+CPU per time point               1.4 ms
+CPU per simulated microsecond    about 75 s
+================================ ===============
+
+The plan assumed about 2 minutes of CPU a simulated microsecond, so the measured cost is near
+two thirds of it. The 6 us sequence run, when it is built, should take about 8 minutes at one
+corner before the sequencer's own share.
 
 Results at the locked corners
 -----------------------------
@@ -228,9 +267,22 @@ Crossings outside the locked corners
 
 The locked ff_cold corner pairs fast transistors with bcs passives, which puts the gain shunt at
 its lowest. The crossing with wcs passives at ff, 1.32 V and -40 C has the highest gain and so
-the lowest intercept. We ran ``ac``, ``sparam`` and ``twotone`` there once, outside CI, with
-``scripts/blocksim.py BENCH ff_cold_wcs``. CROSSING_FIGURES The crossing holds every row that
-these benches judge, and it is kept in scripts/blocksim.py so that it can be run again.
+the lowest intercept. ``ac``, ``sparam`` and ``twotone`` were run there once on 2026-12-24, outside CI, with
+``scripts/blocksim.py BENCH ff_cold_wcs`` and ``make twotone CORNER=ff_cold_wcs``:
+
+=============== ============ ================ ===============
+figure          ff_cold_wcs  ff_cold (locked) limit
+=============== ============ ================ ===============
+gain            18.80 dB     LOCKED_FFC_GAIN  at least 10 dB
+largest S11     -17.9 dB     LOCKED_FFC_S11   at most -7 dB
+smallest K      22.5         LOCKED_FFC_K     at least 1
+largest |Delta| 0.62         LOCKED_FFC_D     at most 1
+IIP3, two-tone  -1.23 dBm    not run          at least -12 dBm
+=============== ============ ================ ===============
+
+The wcs shunt raises the gain by about 1.3 dB over the locked ff_cold corner, less than the
+1.7 dB that a 20 % rise of the load would give, because Ld's own loss (about 950 ohm in parallel
+at Q = 10) does not follow the rppd corner and takes part of the load. The crossing holds every row that these benches judge, and it is kept in scripts/blocksim.py so that it can be run again.
 
 The other crossings (ss at -40 and 125 C with bcs passives, ff at 125 C and 1.08 V) are defined
 in the same script but were not run in this release. They stand in the pending list.

@@ -69,7 +69,7 @@ Findings on the plan
      - M1's gate charges the board DC block through RB1. With 47 pF and 10 kohm a window opened
        1 us after power-up reads 3 dB low at ss_hot.
      - moderate
-     - A 10 pF board block and RB1 = 8 kohm, so RB1 (C_block + Cgs1) is 86 ns. Every window
+     - A 10 pF board block and RB1 = 8 kohm, so RB1 (C_block + Cgs1) is about 88 ns. Every window
        opens after five such constants.
      - ``function_corners`` row
    * - 9
@@ -113,8 +113,10 @@ Cases from a second reading
      - ff transistors with wcs passives, 1.32 V and -40 C, is the worst crossing for IIP3
        (highest gain), and no locked corner runs it.
      - moderate
-     - Run ``ac`` and ``sparam`` at that crossing and keep it where it fails.
-     - see the design notes, crossings section
+     - The crossing is defined beside the locked corners in scripts/blocksim.py. ``ac``,
+       ``sparam`` and ``twotone`` were run there and it held (18.8 dB, S11 -17.9 dB, K 22.5,
+       IIP3 -1.2 dBm), so no size changed. The model's IIP3 bench is not built yet.
+     - ``ac``, ``sparam`` and ``make twotone`` at ff_cold_wcs, figures in the design notes
    * - S3
      - A model with one gain per corner hides the 7 dB fall of gain at code 0, and defines no
        test_pin response for the sequencer's bench.
