@@ -14,6 +14,8 @@ The method follows "Noise and linearity optimization methods for a 1.9GHz low no
 
 .. image:: plots/gain_nf_tt.png
 
+Gain and noise figure at tt and code 4, from ``make plots CORNER=tt`` on 2026-12-24.
+
 Sizing M1 for noise at a 50 ohm match
 -------------------------------------
 
@@ -33,7 +35,7 @@ referred through C1, the capacitance at M1's drain::
     F = 1 + gamma1 gd01 Rs (w0/wT)^2 [1 + (w0 C1 / gm2)^2 (gamma2 gd02 / gamma1 gd01) (1 + wT Ls / Rs)^2]
 
 The inductor losses sit in series with the source, so they add r / Rs to F. They do not change
-the drain noise term, because the loop resistance at the match is still 2 Rs. We use
+the drain noise term, because the loop resistance at the match is still 2 Rs. We use::
 
     F = 1 + r / Rs + gamma1 gd01 Rs (w0/wT)^2 [1 + M2 term]
 
@@ -45,21 +47,21 @@ width it finds VGS1, reads gm, S_id and the capacitances at the operating point,
 an AC run with the drain held, computes Lg and Ls from the two match conditions and evaluates
 the expression above. It then places M1 and a 280 um M2 between those inductors and runs
 ``.noise`` with a noiseless source and noiseless gate bias, which gives the ngspice column.
-This run gave:
+Run on 2026-12-24, it gave:
 
-======== ======== ========= ======== ======== ======== ========== ============ ===============
+======== ======== ========= ======== ======== ======== ========== ============= ===============
 W1 (um)  VGS1 (V) Cgs1 (pF) fT (GHz) Ls (nH)  Lg (nH)  loss (ohm) Eq. 8 NF (dB) ngspice NF (dB)
-======== ======== ========= ======== ======== ======== ========== ============ ===============
-300      0.532    0.362     19.8     0.22     19.19    23.2       1.70         1.98
-400      0.510    0.470     16.6     0.31     14.62    17.8       1.41         1.71
-500      0.495    0.576     14.4     0.39     11.79    14.5       1.23         1.55
-600      0.483    0.680     12.9     0.47     9.86     12.3       1.13         1.47
-700      0.473    0.782     11.6     0.54     8.44     10.7       1.06         1.42
-800      0.465    0.883     10.7     0.60     7.35     9.5        1.03         1.41
-900      0.458    0.982     9.9      0.67     6.48     8.5        1.03         1.41
-1000     0.452    1.081     9.2      0.73     5.76     7.7        1.04         1.43
-1200     0.442    1.276     8.2      0.85     4.65     6.6        1.11         1.50
-======== ======== ========= ======== ======== ======== ========== ============ ===============
+======== ======== ========= ======== ======== ======== ========== ============= ===============
+300      0.532    0.362     19.8     0.22     19.19    23.2       1.70          1.98
+400      0.510    0.470     16.6     0.31     14.62    17.8       1.41          1.71
+500      0.495    0.576     14.4     0.39     11.79    14.5       1.23          1.55
+600      0.483    0.680     12.9     0.47     9.86     12.3       1.13          1.47
+700      0.473    0.782     11.6     0.54     8.44     10.7       1.06          1.42
+800      0.465    0.883     10.7     0.60     7.35     9.5        1.03          1.41
+900      0.458    0.982     9.9      0.67     6.48     8.5        1.03          1.41
+1000     0.452    1.081     9.2      0.73     5.76     7.7        1.04          1.43
+1200     0.442    1.276     8.2      0.85     4.65     6.6        1.11          1.50
+======== ======== ========= ======== ======== ======== ========== ============= ===============
 
 Eq. 8 tracks ngspice with an offset of 0.3 to 0.4 dB, which is the induced gate noise and the
 gate resistance that Eq. 8 leaves out. Both curves are flat from 700 to 1000 um. The minimum of
@@ -104,30 +106,31 @@ stage. The coefficients are taken as follows in scripts/sweep_w2.py:
 The loop voltage per volt of half the source EMF is 2 / (w0 Cgs1 (Rs + r)), which refers the
 intercept to the available input power. Each W2 is run at the VGS2 that carries 3.5 mA with M1's
 drain at 0.25, 0.30 and 0.35 V, and again at ss_cold to see where vb2 lands. The replica holds
-M1's drain about 100 mV above its VDSAT, which is the 0.25 V set. ``make sweep-w2`` gave:
+M1's drain about 100 mV above its VDSAT, which is the 0.25 V set. ``make sweep-w2``, run on
+2026-12-24, gave:
 
-========== ======= ========== ============== ============== ========= ======= ========= ============ ============
+========== ======= ========== =============== ============== ========= ======= ========= ============ ============
 M1 VDS (V) W2 (um) vb2 tt (V) vb2 ss_cold (V) M2 VDS - VDSAT M1 (dBm)  M2 term M1 and M2 Eq. 16 total Eq. 15 signed
-                                              (mV)                    (dBm)   (dBm)     (dBm)        (dBm)
-========== ======= ========== ============== ============== ========= ======= ========= ============ ============
-0.25       70      0.923      1.001          672            -2.6      -2.0    -6.5      -6.8         -4.6
-0.25       100     0.879      0.960          696            -2.6      -2.0    -6.5      -6.8         -4.6
-0.25       140     0.842      0.926          716            -2.6      -2.0    -6.5      -6.8         -4.5
-0.25       200     0.807      0.894          732            -2.6      -1.9    -6.5      -6.8         -4.5
-0.25       280     0.777      0.867          745            -2.6      -1.6    -6.4      -6.7         -4.4
-0.25       400     0.749      0.841          755            -2.6      -1.3    -6.3      -6.6         -4.3
-0.25       560     0.725      0.820          762            -2.6      -1.3    -6.2      -6.6         -4.3
-0.25       800     0.703      0.799          767            -2.6      -1.9    -6.5      -6.8         -4.5
-0.25       1120    0.684      0.782          770            -2.6      -2.7    -6.9      -7.2         -4.8
-0.30       70      0.980      1.058          621            -2.5      -1.9    -6.4      -6.8         -4.5
-0.30       280     0.834      0.923          694            -2.5      -1.6    -6.3      -6.7         -4.3
-0.30       560     0.781      0.876          711            -2.5      -1.3    -6.2      -6.5         -4.3
-0.30       1120    0.740      0.838          720            -2.5      -2.6    -6.8      -7.1         -4.7
-0.35       70      1.037      1.114          569            -2.3      -1.9    -6.4      -6.7         -4.4
-0.35       280     0.891      0.979          643            -2.3      -1.6    -6.3      -6.6         -4.3
-0.35       560     0.838      0.932          661            -2.3      -1.3    -6.2      -6.5         -4.2
-0.35       1120    0.797      0.894          669            -2.3      -2.6    -6.8      -7.1         -4.7
-========== ======= ========== ============== ============== ========= ======= ========= ============ ============
+                                              (mV)                     (dBm)   (dBm)     (dBm)        (dBm)
+========== ======= ========== =============== ============== ========= ======= ========= ============ ============
+0.25       70      0.923      1.001           672            -2.6      -2.0    -6.5      -6.8         -4.6
+0.25       100     0.879      0.960           696            -2.6      -2.0    -6.5      -6.8         -4.6
+0.25       140     0.842      0.926           716            -2.6      -2.0    -6.5      -6.8         -4.5
+0.25       200     0.807      0.894           732            -2.6      -1.9    -6.5      -6.8         -4.5
+0.25       280     0.777      0.867           745            -2.6      -1.6    -6.4      -6.7         -4.4
+0.25       400     0.749      0.841           755            -2.6      -1.3    -6.3      -6.6         -4.3
+0.25       560     0.725      0.820           762            -2.6      -1.3    -6.2      -6.6         -4.3
+0.25       800     0.703      0.799           767            -2.6      -1.9    -6.5      -6.8         -4.5
+0.25       1120    0.684      0.782           770            -2.6      -2.7    -6.9      -7.2         -4.8
+0.30       70      0.980      1.058           621            -2.5      -1.9    -6.4      -6.8         -4.5
+0.30       280     0.834      0.923           694            -2.5      -1.6    -6.3      -6.7         -4.3
+0.30       560     0.781      0.876           711            -2.5      -1.3    -6.2      -6.5         -4.3
+0.30       1120    0.740      0.838           720            -2.5      -2.6    -6.8      -7.1         -4.7
+0.35       70      1.037      1.114           569            -2.3      -1.9    -6.4      -6.7         -4.4
+0.35       280     0.891      0.979           643            -2.3      -1.6    -6.3      -6.6         -4.3
+0.35       560     0.838      0.932           661            -2.3      -1.3    -6.2      -6.5         -4.2
+0.35       1120    0.797      0.894           669            -2.3      -2.6    -6.8      -7.1         -4.7
+========== ======= ========== =============== ============== ========= ======= ========= ============ ============
 
 The 0.30 and 0.35 V sets were run at all nine widths, and the rows left out here lie within
 0.1 dB of their neighbours. The M2 term has a broad best at 400 to 560 um, where M2's
@@ -260,7 +263,47 @@ corner before the sequencer's own share.
 Results at the locked corners
 -----------------------------
 
-RESULTS_TABLE
+The figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``, clean clone of commit cce5d22, 2026-12-24. Every row is on the schematic, with the
+inductors as lumped models and no layout extracted.
+
+====================================== ======== ======== ======== ======== ================
+row                                    tt       ss_hot   ss_cold  ff_cold  limit
+====================================== ======== ======== ======== ======== ================
+gain (dB)                              18.05    18.30    19.26    17.46    at least 10
+gain over 30 mismatch samples, tt (dB) 17.72                               at least 10
+noise figure (dB)                      1.85     2.35     1.41     1.56     at most 4.5
+largest S11, 1.85 to 1.95 GHz (dB)     -17.9    -15.6    -20.2    -18.2    at most -7
+smallest K                             25.0     23.6     22.4     26.6     at least 1
+largest Delta                          0.61     0.65     0.63     0.58     at most 1
+M1 current at code 0 (mA)              0.728    0.728    0.700    0.733    at least 0.1
+detector step, code 7 less 0 (mV)      57.0     58.5     71.4     50.8     at least 15
+power (mW)                             7.09                                at most 15
+function, transient gain (dB)          17.86    18.12    19.06    17.26    at least 10
+====================================== ======== ======== ======== ======== ================
+
+The same run printed the figures that show the review's findings, which have no limit:
+
+====================================== ======== ======== ======== ========
+figure                                 tt       ss_hot   ss_cold  ff_cold
+====================================== ======== ======== ======== ========
+M1 at code 4 (mA)                      3.499    3.484    3.399    3.524
+M1 at code 7 (mA)                      5.548    5.531    5.419    5.581
+code 0 against I(code)                 1.040    1.045    1.029    1.040
+code 7 against I(code)                 0.991    0.992    0.997    0.990
+M1 VDS less VDSAT, code 0 (mV)         103      104      104      105
+M1 VDS less VDSAT, code 4 (mV)         93       94       95       96
+M1 VDS less VDSAT, code 7 (mV)         99       104      99       100
+vb2 below vdd, code 7 (mV)             429      277      240      582
+irep source VDS, code 7 (mV)           414      262      226      568
+rf_out rest, normal mode (mV)          677      574      492      797
+follower tail least VDS, normal (mV)   598      493      402      724
+follower tail least VDS, test (mV)     515      406      309      646
+test pin at code 0 (mV)                401      343      295      468
+====================================== ======== ======== ======== ========
+
+Code 0 sits 3 to 5 % above I(code) and code 7 within 1 % below it. The follower's tail keeps
+at least 0.3 V of VDS on the troughs of the -25 dBm test tone at every corner, against the VDSAT
+near 0.1 V for which it was sized.
 
 Crossings outside the locked corners
 ------------------------------------
@@ -273,16 +316,17 @@ the lowest intercept. ``ac``, ``sparam`` and ``twotone`` were run there once on 
 =============== ============ ================ ===============
 figure          ff_cold_wcs  ff_cold (locked) limit
 =============== ============ ================ ===============
-gain            18.80 dB     LOCKED_FFC_GAIN  at least 10 dB
-largest S11     -17.9 dB     LOCKED_FFC_S11   at most -7 dB
-smallest K      22.5         LOCKED_FFC_K     at least 1
-largest |Delta| 0.62         LOCKED_FFC_D     at most 1
+gain            18.80 dB     17.46 dB         at least 10 dB
+largest S11     -17.9 dB     -18.2 dB         at most -7 dB
+smallest K      22.5         26.6             at least 1
+largest Delta   0.62         0.58             at most 1
 IIP3, two-tone  -1.23 dBm    not run          at least -12 dBm
 =============== ============ ================ ===============
 
 The wcs shunt raises the gain by about 1.3 dB over the locked ff_cold corner, less than the
 1.7 dB that a 20 % rise of the load would give, because Ld's own loss (about 950 ohm in parallel
-at Q = 10) does not follow the rppd corner and takes part of the load. The crossing holds every row that these benches judge, and it is kept in scripts/blocksim.py so that it can be run again.
+at Q = 10) does not follow the rppd corner and takes part of the load. The crossing holds every
+row that these benches judge, and it is kept in scripts/blocksim.py so that it can be run again.
 
 The other crossings (ss at -40 and 125 C with bcs passives, ff at 125 C and 1.08 V) are defined
 in the same script but were not run in this release. They stand in the pending list.
@@ -294,4 +338,7 @@ What was not run
 * The test sequencer, its d_cosim run of the whole circuit, its logic bench and its flow.
 * The core layout, its DRC, LVS and extraction, and the extracted core in the amplifier.
 * The crossings other than ff, 1.32 V, -40 C with wcs passives.
-* Noise at any crossing, and mismatch of any row other than the gain.
+* Noise, bias, detector and function at any crossing, and mismatch of any row other than the
+  gain.
+* The two-tone run at ss_hot, ss_cold and ff_cold. It was run at tt and at the ff crossing with
+  wcs passives only.

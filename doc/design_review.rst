@@ -1,7 +1,8 @@
 Design review
 =============
 
-The plan was reviewed before the circuit was drawn, by working concrete cases through it by hand.
+The findings below come from the design review of the plan, which worked concrete cases through
+it before the circuit was drawn.
 Each finding below has its failing case, how serious it was, the fix now in the circuit, and the
 run that covers it. Figures of those runs are in the README and in the design notes.
 
@@ -91,6 +92,10 @@ Findings on the plan
 
 Cases from a second reading
 ---------------------------
+
+A second reading of the plan and the specification, with nothing simulated, found three more
+cases. Each was true of the plan. S2 was then run at its crossing, and S1 and S3 belong to parts
+that are not built yet.
 
 .. list-table::
    :header-rows: 1

@@ -35,7 +35,32 @@ analog test pin, so that a DC meter can screen the gain from the step between co
 
 ## Results at typical
 
-RESULTS_TT
+The figures come from the sign-off run in CI (`signoff run signoff/naikor.toml` in `.ci/run`, on
+a clean clone of commit cce5d22, 2026-12-24), at tt (1.2 V, 25 C, code 4) on the schematic,
+with the inductors as lumped models and no layout extracted. The two-tone intercept is from
+`make twotone CORNER=tt` on the same day, and the locked intercept row waits for the
+real-number model.
+
+| figure | at tt | limit | status |
+|---|---|---|---|
+| gain, half the source EMF to the mixer input | 18.05 dB | at least 10 dB | met |
+| gain, worst of 30 mismatch samples | 17.72 dB | at least 10 dB | met |
+| noise figure at 1.9 GHz | 1.85 dB | at most 4.5 dB, stretch 3 dB | met |
+| largest S11, 1.85 to 1.95 GHz | -17.9 dB | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 25.0 | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.61 | at most 1 | met |
+| M1 current at code 0 | 0.728 mA | at least 0.1 mA | met |
+| detector step, code 7 less code 0 | 57.0 mV | at least 15 mV | met |
+| supply power, normal mode | 7.09 mW | at most 15 mW | met |
+| whole circuit from a supply ramp, transient gain | 17.86 dB | at least 10 dB | met |
+| IIP3, two-tone transient at -30 dBm a tone | -1.07 dBm | at least -12 dBm, stretch -5 dBm | pending: the row is read from the model, not built yet |
+| model gain error, sequence, logic and flow rows | not built | | pending |
+
+![Gain and noise figure at tt](doc/plots/gain_nf_tt.png)
+![S-parameters at tt](doc/plots/sparam_tt.png)
+
+The curves are from `make plots CORNER=tt` (the `ac`, `noise` and `sparam` benches with their
+sweeps widened), run on 2026-12-24.
 
 The figures at every locked corner, the sizing sweeps, the two-tone run and the crossing with
 fast transistors and wcs passives are in doc/design_notes.rst. The review's findings and what covers
