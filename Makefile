@@ -7,7 +7,7 @@ CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_d
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
-.PHONY: all netlist test signoff clean block
+.PHONY: all netlist test signoff clean block sim
 all: netlist
 
 netlist: $(NETLISTS)
@@ -28,7 +28,12 @@ build/requirements.stamp: requirements.txt
 test: build/requirements.stamp
 	$(PYTHON) -m pytest -q tests
 
-# one block bench at one corner: make block BENCH=benches/blocks/x.sp CORNER=tt
+# one sign-off bench at one locked corner: make sim BENCH=ac CORNER=tt
+sim: netlist
+	signoff sim signoff/naikor.toml $(BENCH) --corner $(CORNER)
+
+# a deck that sign-off doesn't list, or a crossing outside the locked corners:
+# make block BENCH=benches/blocks/bias_chain.sp CORNER=ff_cold_wcs
 block: netlist
 	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER)
 

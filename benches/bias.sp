@@ -25,10 +25,10 @@ vctl2 ctl2 0 pwl(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(xdut.s1) v(xdut.xcore.d1) v(xdut.vb1) v(xdut.vb2) v(xdut.d2)
-save @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] v(xdut.xdac.rep4)
+save @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] v(xdut.xdac.rep4) l.xdut.xls.l1#branch
 tran 2n 4u
-* M1's current across the series loss of Ls, w0 Ls / 10
-let im1 = v(xdut.s1)/1.07442
+* M1's current is all that flows in Ls
+let im1 = l.xdut.xls.l1#branch
 let vds1 = v(xdut.xcore.d1) - v(xdut.s1)
 let margin1 = vds1 - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
 let below = v(vdd) - v(xdut.vb2)

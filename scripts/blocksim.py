@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run one design bench at one corner of the locked table, outside signoff."""
+"""Run a deck that signoff does not list, or a bench at a crossing outside the locked corners."""
 import argparse
 import os
 import shutil

@@ -79,8 +79,10 @@ IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PA
 This release ends in SIGNOFF OPEN, because the rows in signoff/pending are not met or not built
 yet. CI prints that list after the run.
 
-While working, one bench runs at one corner with `make block BENCH=benches/ac.sp CORNER=tt`, and
-`make sweep-m1`, `make sweep-w2` and `make twotone CORNER=tt` repeat the runs of the design notes.
+While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
+calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
+with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs`. `make sweep-m1`, `make sweep-w2` and
+`make twotone CORNER=tt` repeat the runs of the design notes.
 
 | folder | contents |
 |---|---|
