@@ -61,7 +61,7 @@ twotone: netlist
 # the bias DAC and replica schematics are typed out by a script
 .PHONY: schematics
 schematics:
-	$(PYTHON) scripts/gen_bias_schematics.py
+	$(PYTHON) scripts/gen_schematics.py
 
 # datasheet curves at tt, written to doc/plots
 .PHONY: plots

@@ -21,16 +21,23 @@ vctl0 ctl0 0 pwl(0 0 100n {vdd} 3u {vdd} 3.0001u 0)
 vctl1 ctl1 0 pwl(0 0 100n {vdd} 3u {vdd} 3.0001u 0)
 vctl2 ctl2 0 pwl(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
 
+* M1's VDSAT from a copy of one M1 cell at the same bias, since the extracted core's
+* devices are renumbered and can't be probed; the copy sits outside the IP
+esenseg sense_g 0 xdut.g1 0 1
+esenses sense_s 0 xdut.s1 0 1
+esensed sense_d 0 xdut.xcore.d1_5 0 1
+xsense sense_d sense_g sense_s 0 sg13_lv_nmos w=70u l=0.13u ng=7 m=1 rfmode=1
+
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(vdd) i(vdd) v(xdut.s1) v(xdut.xcore.d1) v(xdut.vb1) v(xdut.vb2) v(xdut.d2)
-save @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss] v(xdut.xdac.rep4) l.xdut.xls.l1#branch
+save v(vdd) i(vdd) v(xdut.s1) v(xdut.xcore.d1_5) v(xdut.vb1) v(xdut.vb2) v(xdut.d2)
+save @n.xsense.nsg13_lv_nmos[vdss] v(xdut.xdac.rep4) l.xdut.xls.l1#branch
 tran 2n 4u
 * M1's current is all that flows in Ls
 let im1 = l.xdut.xls.l1#branch
-let vds1 = v(xdut.xcore.d1) - v(xdut.s1)
-let margin1 = vds1 - @n.xdut.xcore.xm1.nsg13_lv_nmos[vdss]
+let vds1 = v(xdut.xcore.d1_5) - v(xdut.s1)
+let margin1 = vds1 - @n.xsense.nsg13_lv_nmos[vdss]
 let below = v(vdd) - v(xdut.vb2)
 
 * windows open 0.8 us after each step

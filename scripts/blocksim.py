@@ -40,7 +40,7 @@ def own_includes(lines):
     return found
 
 
-def header(corner, params, skip):
+def header(corner, params, skip, cells=()):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = MODELS.replace("$PDK_ROOT", pdk)
     process = corner.get("process", "tt")
@@ -59,8 +59,10 @@ def header(corner, params, skip):
         f".param vdd={corner['vdd']}",
     ]
     lines += [f".param {key}={value}" for key, value in params]
+    replaced = {Path(cell).stem: Path(cell).resolve() for cell in cells}
     for netlist in sorted((ROOT / "build" / "netlist").glob("*.spice")):
-        lines.append(f".include {netlist}")
+        lines.append(f".include {replaced.pop(netlist.stem, netlist)}")
+    lines += [f".include {netlist}" for netlist in replaced.values()]
     for source in sorted((ROOT / "spice").glob("*.spice")):
         if source.resolve() not in skip:
             lines.append(f".include {source}")
@@ -75,6 +77,8 @@ def main():
     parser.add_argument("-p", "--param", action="append", default=[],
                         help="extra .param, as NAME=VALUE")
     parser.add_argument("-o", "--out", help="run folder (default build/blocks/DECK-CORNER)")
+    parser.add_argument("-c", "--cell", action="append", default=[],
+                        help="netlist that stands in for build/netlist/ of the same name (sweeps)")
     args = parser.parse_args()
 
     corners = corner_table()
@@ -94,7 +98,7 @@ def main():
     # the deck's own title line stays first
     body = deck.read_text().splitlines(keepends=True)
     skip = own_includes(body)
-    text = body[0] + header(corners[args.corner], params, skip) + "".join(body[1:])
+    text = body[0] + header(corners[args.corner], params, skip, args.cell) + "".join(body[1:])
     (run / "run.sp").write_text(text)
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk, ROOT=str(ROOT))

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {naikor_cascode_bias: replica that sets vb2} -600 -620 0 0 0.4 0.4 {}
-T {Typed out by scripts/gen_bias_schematics.py (make schematics): edit the script, not this file} -600 -590 0 0 0.2 0.2 {}
+T {Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file} -600 -590 0 0 0.2 0.2 {}
 T {MREP2: M2 copy narrowed to 1.3u, diode-connected through RDIODE. At irep =
 10 uA (2 + code) it runs at 7 to 12 times M2's current density, and the extra
 VGS puts M1's drain about 100 mV above its VDSAT} -120 -280 0 0 0.2 0.2 {}

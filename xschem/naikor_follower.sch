@@ -5,17 +5,17 @@ V {}
 S {}
 E {}
 T {naikor_follower: gain shunt and output follower} -620 -620 0 0 0.4 0.4 {}
-T {RSH: 197 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
+T {RSH: 200 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
 whole amplifier's ac bench to 18.0 dB at tt, with Ld (8 nH) tuned to d2} -560 -140 0 0 0.2 0.2 {}
 T {CC: 5 pF cmim, 58 x 58 um. MF's gate loads it with about 220 fF (bootstrapped
 from 450 fF), so CC loses 4.5 %. CC RG = 40 ns} -180 -290 0 0 0.2 0.2 {}
 T {RG: 7.9 kohm rppd. Holds the gate at vdd, which buys the output
 its rest level at ss_cold} 140 -360 0 0 0.2 0.2 {}
 T {RS: 50 ohm rppd in series with the gate, damps Ld and the gate wiring} 140 -60 0 0 0.2 0.2 {}
-T {MF: 40 x 10 um at L = 0.13 um. gm/ID = 15.2 at tt and 16.9 at ss_cold at 2 mA.
-The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
-at the trough of a 0.15 V peak} 360 -170 0 0 0.2 0.2 {}
-T {MT: 100 x 2 um at L = 0.5 um, 100 times the 20 uA vbf diode for 2.0 mA} 360 90 0 0 0.2 0.2 {}
+T {MF: 5 RF cells of 8 x 10 um at L = 0.13 um (400 um). gm/ID = 15.2 at tt and 16.9 at ss_cold
+at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
+at the trough of a 0.15 V peak. Five cells keep the model's gate resistance near 9 ohm} 360 -210 0 0 0.2 0.2 {}
+T {MT: 100 x 2 um at L = 0.5 um, 100 times the 20 uA vbf diode for 2.0 mA} 360 130 0 0 0.2 0.2 {}
 T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
@@ -24,7 +24,7 @@ C {ipin.sym} -600 -470 0 0 {name=p4 lab=vbf}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=rf_out}
 C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RSH
 w=10e-6
-l=7.3e-6
+l=7.43e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -64,18 +64,76 @@ m=1
 }
 C {lab_pin.sym} 100 -130 0 0 {name=l7 lab=gate_ac}
 C {lab_pin.sym} 100 -70 0 0 {name=l8 lab=gate}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 0 {name=MF
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=MF_1
 l=0.13u
-w=400u
-ng=40
+w=80u
+ng=8
 m=1
+rfmode=1
 model=sg13_lv_nmos
+lvs_model=rfnmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 -130 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} 280 -100 0 0 {name=l10 lab=gate}
-C {lab_pin.sym} 320 -70 0 1 {name=l11 lab=rf_out}
-C {lab_pin.sym} 320 -100 0 1 {name=l12 lab=vss}
+C {lab_pin.sym} 320 -130 0 1 {name=l200 lab=vdd}
+C {lab_pin.sym} 280 -100 0 0 {name=l201 lab=gate}
+C {lab_pin.sym} 320 -70 0 1 {name=l202 lab=rf_out}
+C {lab_pin.sym} 320 -100 0 1 {name=l203 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 410 -100 0 0 {name=MF_2
+l=0.13u
+w=80u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {lab_pin.sym} 430 -130 0 1 {name=l204 lab=vdd}
+C {lab_pin.sym} 390 -100 0 0 {name=l205 lab=gate}
+C {lab_pin.sym} 430 -70 0 1 {name=l206 lab=rf_out}
+C {lab_pin.sym} 430 -100 0 1 {name=l207 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 -100 0 0 {name=MF_3
+l=0.13u
+w=80u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {lab_pin.sym} 540 -130 0 1 {name=l208 lab=vdd}
+C {lab_pin.sym} 500 -100 0 0 {name=l209 lab=gate}
+C {lab_pin.sym} 540 -70 0 1 {name=l210 lab=rf_out}
+C {lab_pin.sym} 540 -100 0 1 {name=l211 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 630 -100 0 0 {name=MF_4
+l=0.13u
+w=80u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {lab_pin.sym} 650 -130 0 1 {name=l212 lab=vdd}
+C {lab_pin.sym} 610 -100 0 0 {name=l213 lab=gate}
+C {lab_pin.sym} 650 -70 0 1 {name=l214 lab=rf_out}
+C {lab_pin.sym} 650 -100 0 1 {name=l215 lab=vss}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 740 -100 0 0 {name=MF_5
+l=0.13u
+w=80u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X
+}
+C {lab_pin.sym} 760 -130 0 1 {name=l216 lab=vdd}
+C {lab_pin.sym} 720 -100 0 0 {name=l217 lab=gate}
+C {lab_pin.sym} 760 -70 0 1 {name=l218 lab=rf_out}
+C {lab_pin.sym} 760 -100 0 1 {name=l219 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT
 l=0.5u
 w=200u

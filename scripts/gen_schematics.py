@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the bias DAC and replica schematics (xschem/naikor_bias_dac.sch, naikor_cascode_bias.sch)."""
+"""Type out the regular schematics: the core, the bias DAC and the replica (xschem/*.sch)."""
 import math
 from pathlib import Path
 
@@ -7,13 +7,20 @@ OUT = Path(__file__).resolve().parent.parent / "xschem"
 MB2_W = "16u"
 REP_M2_W = "1.3u"
 
-# RDEG is 70 times the series loss of Ls (0.9 nH at Q = 10), in 10 um wide rppd
-LS = 0.9e-9
+# RDEG is 70 times the series loss of Ls (0.8 nH at Q = 10), in 10 um wide rppd
+LS = 0.8e-9
 RDEG_OHM = 70 * 2 * math.pi * 1.9e9 * LS / 10
 RDEG_L = f"{(RDEG_OHM - 70e-6 / 10e-6) * 10.006e-6 / 260:.3e}"
-GENERATED = "Typed out by scripts/gen_bias_schematics.py (make schematics): edit the script, not this file"
+GENERATED = "Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file"
 
 UNIT = dict(w="40u", l="2u")
+
+# core cells: the kit's RF model adds about 40 ohm of gate resistance to every instance,
+# so M1 and M2 are rows of small instances, one drawn cell each
+FINGER_UM = 10
+CORE_CELLS = 10
+M1_FINGERS = 7
+M2_FINGERS = 6
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 
 
@@ -45,6 +52,21 @@ class Sheet:
             self.pin(x + 20, y + 30, d, True)
         self.pin(x - 20, y, g, False)
         self.pin(x + 20, y, b, True)
+
+    def rf_nmos(self, name, x, y, d, g, s, fingers):
+        self.lines.append(f"C {{sg13g2_pr/sg13_lv_rf_nmos.sym}} {x} {y} 0 0 {{name={name}\nl=0.13u\n"
+                          f"w={fingers * FINGER_UM}u\nng={fingers}\nm=1\nrfmode=1\nmodel=sg13_lv_nmos\n"
+                          f"lvs_model=rfnmos\nspiceprefix=X\n}}")
+        self.pin(x + 20, y - 30, d, True)
+        self.pin(x + 20, y + 30, s, True)
+        self.pin(x - 20, y, g, False)
+        self.pin(x + 20, y, "vss", True)
+
+    def cmim(self, name, x, y, top, bottom, side):
+        self.lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 {{name={name}\nmodel=cap_cmim\n"
+                          f"w={side}\nl={side}\nm=1\nspiceprefix=X\n}}")
+        self.pin(x, y - 30, top, False)
+        self.pin(x, y + 30, bottom, False)
 
     def rppd(self, name, x, y, p, m, w, l):
         self.lines.append(f"C {{sg13g2_pr/rppd.sym}} {x} {y} 0 0 {{name={name}\nw={w}\nl={l}\nmodel=rppd\nbody=vss\nspiceprefix=X\nb=0\nm=1\n}}")
@@ -180,5 +202,45 @@ def cascode_bias():
     return sheet
 
 
+def core():
+    sheet = Sheet()
+    sheet.text("naikor_core: inductively degenerated cascode", -600, -720, 0.4)
+    sheet.text(GENERATED, -600, -660)
+    for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "g1"), ("iopin", "s1"),
+                                         ("iopin", "d2"), ("ipin", "vb1"), ("ipin", "vb2")]):
+        sheet.port(kind, index, net, -600, -620)
+
+    # cascode pairs, M2 over M1 with its own d1 strap
+    w1 = CORE_CELLS * M1_FINGERS * FINGER_UM
+    w2 = CORE_CELLS * M2_FINGERS * FINGER_UM
+    sheet.text(f"M1: {CORE_CELLS} cells of {M1_FINGERS} x 10 um at L = 0.13 um ({w1} um). Eq. 8 with the gate\n"
+               f"resistance is flat from 560 to 980 um, and ten cells put about 4 ohm of gate\n"
+               f"resistance in series with the source (make sweep-cells)", -200, 330)
+    sheet.text(f"M2: {CORE_CELLS} cells of {M2_FINGERS} x 10 um ({w2} um), one over each M1 cell so that\n"
+               f"every d1 strap is short. Best Eq. 16 intercept inside vb2's headroom (make sweep-w2)",
+               -200, -420)
+    for index in range(CORE_CELLS):
+        x = -200 + 160 * index
+        pair = f"d1_{index + 1}"
+        sheet.rf_nmos(f"M2_{index + 1}", x, -200, "d2", "g2", pair, M2_FINGERS)
+        sheet.rf_nmos(f"M1_{index + 1}", x, 100, pair, "g1", "s1", M1_FINGERS)
+
+    # gate feeds and decoupling
+    sheet.rppd("RB1", -460, 100, "vb1", "g1", "0.5e-6", "15.3e-6")
+    sheet.text("RB1: 8 kohm rppd. At least 8 kohm for noise,\n"
+               "and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns", -640, 170)
+    sheet.rppd("RB2", -460, -200, "vb2", "g2", "0.5e-6", "3.6e-6")
+    sheet.text("RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)", -640, -270)
+    sheet.cmim("CB2", 1500, -200, "g2", "vss", "52e-6")
+    sheet.text("CB2: 4 pF cmim, 52 x 52 um. AC ground on M2's gate,\nabout seven times Cgs2", 1540, -230)
+    sheet.cmim("CDD", 1500, 100, "vdd", "vss", "58e-6")
+    sheet.text("CDD: 5 pF cmim, 58 x 58 um, local vdd decoupling", 1540, 70)
+
+    sheet.text("No estimated wire loads: the core is drawn (layout/naikor_core.tcl),\n"
+               "and sign-off simulates its extracted capacitance", -200, 560)
+    return sheet
+
+
+core().write(OUT / "naikor_core.sch")
 bias_dac().write(OUT / "naikor_bias_dac.sch")
 cascode_bias().write(OUT / "naikor_cascode_bias.sch")
