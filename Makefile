@@ -32,10 +32,17 @@ test: build/requirements.stamp
 sim: netlist
 	signoff sim signoff/naikor.toml $(BENCH) --corner $(CORNER)
 
-# a deck that sign-off doesn't list, or a crossing outside the locked corners:
+# a deck that sign-off doesn't list, or a crossing outside the locked corners, with the
+# extracted core (SCHEMATIC=1 for its schematic):
 # make block BENCH=benches/blocks/bias_chain.sp CORNER=ff_cold_wcs
-block: netlist
-	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER)
+CORE_NETLIST = $(if $(SCHEMATIC),,-c build/extracted/naikor_core.spice)
+block: netlist $(if $(SCHEMATIC),,extract)
+	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER) $(CORE_NETLIST)
+
+# the core's extracted netlist, as sign-off simulates it
+.PHONY: extract
+extract: netlist layout
+	signoff extract signoff/naikor_core.toml naikor_core
 
 signoff: netlist
 	signoff run signoff/naikor.toml
@@ -44,7 +51,11 @@ clean:
 	rm -rf build
 
 # design sweeps and the two-tone run, recorded in doc/design_notes.rst
-.PHONY: sweep-m1 sweep-w2 twotone
+.PHONY: sweep-cells sweep-m1 sweep-w2 twotone
+sweep-cells: netlist
+	@mkdir -p build/sweeps
+	$(PYTHON) scripts/sweep_cells.py | tee build/sweeps/cells.md
+
 sweep-m1: netlist
 	@mkdir -p build/sweeps
 	$(PYTHON) scripts/sweep_m1.py | tee build/sweeps/m1.md
@@ -53,8 +64,8 @@ sweep-w2: netlist
 	@mkdir -p build/sweeps
 	$(PYTHON) scripts/sweep_w2.py | tee build/sweeps/w2.md
 
-twotone: netlist
-	$(PYTHON) scripts/blocksim.py benches/twotone.sp $(CORNER) > /dev/null
+twotone: netlist $(if $(SCHEMATIC),,extract)
+	$(PYTHON) scripts/blocksim.py benches/twotone.sp $(CORNER) $(CORE_NETLIST) > /dev/null
 	$(PYTHON) -m naikor_rf.iip3 build/blocks/twotone-$(CORNER)/twotone.txt \
 	  --f1 1.895e9 --f2 1.905e9 --pin-dbm -30 --start 1.1e-6 --stop 1.3e-6
 
@@ -67,3 +78,15 @@ schematics:
 .PHONY: plots
 plots: netlist
 	$(PYTHON) scripts/plots.py $(CORNER)
+
+# the drawn core from the kit's Magic generators, and its picture in doc/plots
+.PHONY: layout layout-png
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/naikor_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	  layout/naikor_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/naikor_core.gds || { echo "layout: no GDS written, see build/layout/magic.log"; exit 1; }
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/naikor_core.gds doc/plots/naikor_core_layout.png

@@ -8,8 +8,14 @@ xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naiko
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
-* another test on the shared pin left it at vdd
-.ic v(test_pin)={vdd}
+* tester's precharge relay: another test on the shared pin left it at vdd, and it
+* follows the supply up until test entry; the second run starts the pin from 0 V
+.param from_vdd=1
+srelayhigh test_pin vdd relayhigh 0 relay
+srelaylow test_pin 0 relaylow 0 relay
+vrelayhigh relayhigh 0 pwl(0 {from_vdd} 1u {from_vdd} 1.0001u 0)
+vrelaylow relaylow 0 pwl(0 {1 - from_vdd} 1u {1 - from_vdd} 1.0001u 0)
+.model relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * -25 dBm available from 50 ohm is 35.6 mV of EMF, from test entry on
 vemf emf 0 dc 0 sin(0 35.6m 1.9e9 1u)
@@ -35,19 +41,33 @@ save v(test_pin) v(rf_out)
 tran 20p 2.8u 0 20p
 
 * each window opens 0.7 us after its step: five detector constants with the tester's 50 pF
+meas tran entry find v(test_pin) at=0.99u
 meas tran level0 avg v(test_pin) from=1.7u to=1.9u
 meas tran level7 avg v(test_pin) from=2.6u to=2.8u
 meas tran rest avg v(rf_out) from=2.6u to=2.8u
 meas tran trough min v(rf_out) from=2.6u to=2.8u
 let step_mv = (level7 - level0)*1e3
+let pin_at_entry_mv = entry*1e3
 let code0_level_mv = level0*1e3
 let code7_level_mv = level7*1e3
 let rf_out_rest_mv = rest*1e3
 let tail_least_vds_mv = trough*1e3
 echo "step_mv = $&step_mv"
+echo "pin_at_entry_mv = $&pin_at_entry_mv"
 echo "code0_level_mv = $&code0_level_mv"
 echo "code7_level_mv = $&code7_level_mv"
 echo "rf_out_rest_mv = $&rf_out_rest_mv"
 echo "tail_least_vds_mv = $&tail_least_vds_mv"
+
+* the same entry with the pin at 0 V: the clear must leave the same code 0 level
+set code0_high = "$&code0_level_mv"
+alterparam from_vdd=0
+reset
+tran 20p 1.9u 0 20p
+meas tran level0_low avg v(test_pin) from=1.7u to=1.9u
+let code0_from_low_mv = level0_low*1e3
+let code0_start_shift_mv = $code0_high - code0_from_low_mv
+echo "code0_from_low_mv = $&code0_from_low_mv"
+echo "code0_start_shift_mv = $&code0_start_shift_mv"
 .endc
 .end

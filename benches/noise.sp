@@ -12,8 +12,11 @@ cblock src rf_in 10p
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-noise v(rf_out) vemf lin 5 1.8e9 2e9
+* one summary a point keeps each device's sources, for the gate resistance's share
+noise v(rf_out) vemf lin 5 1.8e9 2e9 1
 setplot noise1
 wrdata noise.txt onoise_spectrum inoise_spectrum
+set filetype=ascii
+write noise_parts.raw
 .endc
 .end

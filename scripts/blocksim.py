@@ -17,7 +17,8 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 CROSSINGS = [
     {"name": "ss_cold_bcs", "process": "ss", "vdd": 1.08, "temp": -40, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     {"name": "ss_hot_bcs", "process": "ss", "vdd": 1.08, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
-    {"name": "ff_hot_low", "process": "ff", "vdd": 1.08, "temp": 125},
+    {"name": "ff_hot_low_wcs", "process": "ff", "vdd": 1.08, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "ff_hot_low_bcs", "process": "ff", "vdd": 1.08, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
     {"name": "ff_cold_wcs", "process": "ff", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
 ]
 

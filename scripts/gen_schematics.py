@@ -7,8 +7,8 @@ OUT = Path(__file__).resolve().parent.parent / "xschem"
 MB2_W = "16u"
 REP_M2_W = "1.3u"
 
-# RDEG is 70 times the series loss of Ls (0.8 nH at Q = 10), in 10 um wide rppd
-LS = 0.8e-9
+# RDEG is 70 times the series loss of Ls (0.9 nH at Q = 10), in 10 um wide rppd
+LS = 0.9e-9
 RDEG_OHM = 70 * 2 * math.pi * 1.9e9 * LS / 10
 RDEG_L = f"{(RDEG_OHM - 70e-6 / 10e-6) * 10.006e-6 / 260:.3e}"
 GENERATED = "Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file"

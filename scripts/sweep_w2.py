@@ -20,15 +20,15 @@ CORNER = "tt"
 
 # M1 as sized from Eq. 8 and matched in the S-parameter bench, the follower as drawn
 W1_FINGERS = 70
-LG, LS, C_BLOCK, Q = 6.5e-9, 0.8e-9, 10e-12, 10.0
+LG, LS, C_BLOCK, Q = 7.0e-9, 0.9e-9, 10e-12, 10.0
 # gate capacitance that resonates Lg + Ls with the board block at 1.9 GHz
 CGS1 = 1.0 / (W0 ** 2 * (LG + LS) - 1.0 / C_BLOCK)
 R_LOSS = W0 * (LG + LS) / Q
 FOLLOWER = "w={fw}u l=0.13u ng={fng}"
 FOLLOWER_W, FOLLOWER_NG = 400, 40
 TAIL = "w=200u l=0.5u ng=100"
-# the 200 ohm shunt beside Ld's own loss, (1 + Q^2) times its series resistance
-R_SHUNT, LD = 200.0, 8e-9
+# the 168 ohm shunt beside Ld's own loss, (1 + Q^2) times its series resistance
+R_SHUNT, LD = 168.0, 8e-9
 R_D2 = 1.0 / (1.0 / R_SHUNT + 1.0 / (W0 * LD / Q * (1 + Q ** 2)))
 # M2 is ten cells over the ten M1 cells, so it moves in steps of ten fingers; DC is the same
 # on the RF model, and the plain one gives the capacitances as instance figures

@@ -4,9 +4,10 @@
 
 * lumped inductors outside the drawn core
 * Lg and Ls resonate M1's gate with the board block at 1.9 GHz, and wT Ls plus
-* their 9 ohm of loss makes the 50 ohm input (set in the sparam bench)
-xlg rf_in g1 naikor_inductor l=6.5n
-xls s1 vss naikor_inductor l=0.8n
+* their 9 ohm of loss and M1's 4 ohm of gate resistance make the 50 ohm input
+* (trimmed in the sparam and noise benches)
+xlg rf_in g1 naikor_inductor l=7n
+xls s1 vss naikor_inductor l=0.9n
 * Ld tunes out the capacitance at d2 (M2's drain and the follower's coupling)
 xld vdd d2 naikor_inductor l=8n
 

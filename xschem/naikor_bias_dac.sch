@@ -19,7 +19,7 @@ the bit is high (its gate is on the complement), the dump side when it is low,
 so every unit flows at every code and iref sees one load} -260 -310 0 0 0.2 0.2 {}
 T {irep side, 4 um per unit: its drop comes straight out of
 the irep units' 0.2 V at ss_cold and code 7} 1100 -310 0 0 0.2 0.2 {}
-T {RDEG: 67 ohm rppd, 70 times the series loss of Ls,
+T {RDEG: 75 ohm rppd, 70 times the series loss of Ls,
 so MB1 gets M1's source drop} -480 220 0 0 0.2 0.2 {}
 T {MB1: one finger of M1 (10 um), so M1 = 70 x I(DAC)} -480 90 0 0 0.2 0.2 {}
 T {MB2: 16u at vb2, twice the 70:1 copy of M2. The plain copy runs at 0.3 V of VDS
@@ -479,7 +479,7 @@ C {lab_pin.sym} -580 100 0 0 {name=l143 lab=vb1}
 C {lab_pin.sym} -540 100 0 1 {name=l144 lab=vss}
 C {sg13g2_pr/rppd.sym} -540 230 0 0 {name=RDEG
 w=10e-6
-l=2.303e-06
+l=2.625e-06
 model=rppd
 body=vss
 spiceprefix=X

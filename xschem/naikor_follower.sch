@@ -5,8 +5,8 @@ V {}
 S {}
 E {}
 T {naikor_follower: gain shunt and output follower} -620 -620 0 0 0.4 0.4 {}
-T {RSH: 200 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
-whole amplifier's ac bench to 18.0 dB at tt, with Ld (8 nH) tuned to d2} -560 -140 0 0 0.2 0.2 {}
+T {RSH: 168 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
+whole amplifier's ac bench to 18.0 dB at tt with the extracted core, Ld (8 nH) tuned to d2} -560 -140 0 0 0.2 0.2 {}
 T {CC: 5 pF cmim, 58 x 58 um. MF's gate loads it with about 220 fF (bootstrapped
 from 450 fF), so CC loses 4.5 %. CC RG = 40 ns} -180 -290 0 0 0.2 0.2 {}
 T {RG: 7.9 kohm rppd. Holds the gate at vdd, which buys the output
@@ -24,7 +24,7 @@ C {ipin.sym} -600 -470 0 0 {name=p4 lab=vbf}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=rf_out}
 C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RSH
 w=10e-6
-l=7.43e-6
+l=6.2e-6
 model=rppd
 body=vss
 spiceprefix=X

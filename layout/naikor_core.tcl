@@ -1,0 +1,214 @@
+# naikor_core: cascode core of the 1.9 GHz LNA, drawn from the kit's generators
+
+# helpers
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc device {name gencell x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$gencell $name {*}$args
+    select cell $name
+    set bbox [box values]
+    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
+    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
+    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
+}
+
+proc turn {name} {
+    select cell $name
+    set bbox [box values]
+    set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
+    set y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
+    rotate 90
+    set bbox [box values]
+    move to [expr {$x - ([lindex $bbox 2] - [lindex $bbox 0]) / 2.0}]um \
+        [expr {$y - ([lindex $bbox 3] - [lindex $bbox 1]) / 2.0}]um
+}
+
+# Each metal reaches 0.1 um past the cuts, for the vias' endcap rules.
+proc stack {x1 y1 x2 y2 first last} {
+    for {set n $first} {$n <= $last + 1} {incr n} {
+        rect metal$n [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
+    }
+    for {set n $first} {$n <= $last} {incr n} {
+        rect via$n $x1 $y1 $x2 $y2
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2 {index 0}} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+cellname rename (UNNAMED) naikor_core
+load naikor_core
+
+# column pitch, row height and the generator's finger pitch (um)
+set pitch 6.03
+set upper 12.1
+set finger 0.51
+set last [expr {9 * $pitch}]
+set middle [expr {4.5 * $pitch}]
+
+# ten M1/M2 pairs
+# Each M2 sits right above its own M1, so the d1 strap between them is short and
+# shared with no other pair. Any capacitance on d1 adds M2's noise.
+for {set k 0} {$k < 10} {incr k} {
+    set x [expr {$k * $pitch}]
+    set n [expr {$k + 1}]
+    device m1_$n sg13_lv_rfnmos $x 0 w 10 l 0.13 nf 7
+    device m2_$n sg13_lv_rfnmos $x $upper w 10 l 0.13 nf 6
+
+    # d1 strap, then vias: M1 sources to s1, M1 drains and M2 sources to d1, M2 drains to d2
+    rect metal3 [expr {$x - 1.9}] 0.4 [expr {$x + 1.9}] [expr {$upper - 0.4}]
+    for {set j 0} {$j < 8} {incr j} {
+        set strip [expr {$x + (2 * $j - 7) * $finger / 2}]
+        if {$j % 2} {
+            rect via2 [expr {$strip - 0.1}] -4.5 [expr {$strip + 0.1}] -0.5
+        } else {
+            rect via2 [expr {$strip - 0.1}] 0.5 [expr {$strip + 0.1}] 4.5
+        }
+    }
+    for {set j 0} {$j < 7} {incr j} {
+        set strip [expr {$x + ($j - 3) * $finger}]
+        if {$j % 2} {
+            rect via2 [expr {$strip - 0.1}] [expr {$upper - 4.5}] [expr {$strip + 0.1}] [expr {$upper - 0.5}]
+        } else {
+            rect via2 [expr {$strip - 0.1}] [expr {$upper + 0.5}] [expr {$strip + 0.1}] [expr {$upper + 4.5}]
+        }
+    }
+    pin d1_$n metal3 [expr {$x - 0.5}] 5.5 [expr {$x + 0.5}] 6.5
+
+    # gate straps down to g1 and up to g2
+    rect metal2 [expr {$x - 1.785}] -7.5 [expr {$x + 1.785}] -5.2
+    rect metal2 [expr {$x - 1.53}] [expr {$upper + 5.2}] [expr {$x + 1.53}] 19.0
+
+    # guard rings joined by narrow links
+    # Links stay under 0.3 um, since a wider ring would need 0.22 um from the gate ring (M1.e).
+    foreach y {-4.5 -2.25 0 2.25 4.5} {
+        if {$k < 9} {
+            rect metal1 [expr {$x + 2.475}] [expr {$y - 0.14}] [expr {$x + $pitch - 2.475}] [expr {$y + 0.14}]
+            rect metal1 [expr {$x + 2.22}] [expr {$upper + $y - 0.14}] [expr {$x + $pitch - 2.22}] [expr {$upper + $y + 0.14}]
+        }
+    }
+    foreach offset {-1.5 0 1.5} {
+        rect metal1 [expr {$x + $offset - 0.14}] 5.51 [expr {$x + $offset + 0.14}] 6.59
+    }
+}
+foreach y {-4.5 -2.25 0 2.25 4.5} {
+    rect metal1 -4.0 [expr {$y - 0.14}] -2.475 [expr {$y + 0.14}]
+    rect metal1 -4.0 [expr {$upper + $y - 0.14}] -2.22 [expr {$upper + $y + 0.14}]
+    rect metal1 [expr {$last + 2.475}] [expr {$y - 0.14}] [expr {$last + 4.0}] [expr {$y + 0.14}]
+    rect metal1 [expr {$last + 2.22}] [expr {$upper + $y - 0.14}] [expr {$last + 4.0}] [expr {$upper + $y + 0.14}]
+}
+
+# source bus, fed from the middle of the row
+foreach metal {metal3 metal4} {
+    rect $metal -2.1 -4.7 [expr {$last + 2.1}] -0.3
+    rect $metal [expr {$middle - 3.1}] -15.6 [expr {$middle + 3.1}] -4.7
+}
+rect via3 -2.0 -4.6 [expr {$last + 2.0}] -0.4
+rect via3 [expr {$middle - 3.0}] -15.5 [expr {$middle + 3.0}] -4.6
+
+# gate bus, fed from both ends
+# The feed runs round a loop and the source leaves from the middle, so every
+# cell sees the same sum of gate and source wiring.
+rect metal2 -3.015 -9.0 [expr {$last + 3.015}] -7.4
+rect metal2 -3.015 -12.0 [expr {$last + 3.015}] -10.4
+rect metal2 -3.015 -10.4 -1.415 -9.0
+rect metal2 [expr {$last + 1.415}] -10.4 [expr {$last + 3.015}] -9.0
+
+# drain bus
+rect metal3 -2.0 12.5 [expr {$last + 2.6}] 16.7
+
+# g2 bus
+rect metal2 -3.015 18.8 [expr {$last + 3.015}] 20.0
+
+# RB1 under the gate loop, next to the g1 feed
+device rb1 rppd 12.0 -14.0 w 0.5 l 15.3 bar 0
+turn rb1
+rect metal2 19.705 -14.18 20.075 -11.0
+rect metal2 1.0 -14.18 4.295 -13.82
+rect metal1 10.0 -16.5 14.0 -14.73
+
+# RB2 beside CB2
+device rb2 rppd -1.7 23.5 w 0.5 l 3.6 bar 0
+rect metal2 -1.88 19.5 -1.52 21.6
+rect metal2 -1.88 25.4 -1.52 28.5
+rect metal1 -4.0 23.0 -2.43 25.0
+
+# CB2 and CDD, bottom plates joined
+# CB2 sits on the g2 bus, which it decouples. CDD only needs vss and vdd on
+# TopMetal1, so it takes the far end.
+device cb2 cap_cmim [expr {$last + 3.015 - 26.6}] 47.1 w 52 l 52 wmax 75 lmax 75
+device cdd cap_cmim $middle 103.6 w 58 l 58 wmax 75 lmax 75
+rect metal5 4.085 73.6 56.735 74.1
+
+# g2 up to the top plate of CB2
+rect metal2 0.3 19.5 2.5 24.7
+stack 0.4 22.6 2.4 24.6 2 5
+rect metal6 0.3 22.5 6.0 24.7
+
+# bottom plates to the tie ring
+rect metal5 -5.0 100.0 -2.0 104.0
+rect metal5 [expr {$last + 2.5}] 45.0 [expr {$last + 5.0}] 49.0
+stack -4.8 100.2 -4.2 103.8 1 4
+stack [expr {$last + 4.2}] 45.2 [expr {$last + 4.8}] 48.8 1 4
+
+# substrate tie ring
+set left -5.0
+set right [expr {$last + 5.0}]
+set bottom -17.5
+set top 135.2
+set sides [list $left $bottom $right [expr {$bottom + 1.0}] \
+               $left [expr {$top - 1.0}] $right $top \
+               $left $bottom [expr {$left + 1.0}] $top \
+               [expr {$right - 1.0}] $bottom $right $top]
+foreach {x1 y1 x2 y2} $sides {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+}
+foreach {x1 y1 x2 y2} $sides {
+    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+}
+
+# ports in the schematic's order, then probe labels
+rect metal6 [expr {$middle - 1.0}] 102.3 [expr {$middle + 1.0}] 104.3
+pin vdd metal6 [expr {$middle - 1.0}] 102.3 [expr {$middle + 1.0}] 104.3 1
+pin vss metal1 [expr {$left + 0.2}] 0.0 [expr {$left + 0.8}] 1.0 2
+pin g1 metal2 20.5 -12.0 22.0 -10.4 3
+pin s1 metal3 [expr {$middle - 1.0}] -15.5 [expr {$middle + 1.0}] -14.5 4
+pin d2 metal3 [expr {$last + 1.6}] 14.0 [expr {$last + 2.6}] 15.2 5
+pin vb1 metal2 1.0 -14.18 2.0 -13.82 6
+pin vb2 metal2 -1.88 27.5 -1.52 28.5 7
+pin g2 metal2 [expr {$middle - 1.0}] 18.8 [expr {$middle + 1.0}] 20.0
+
+select clear
+gds write build/layout/naikor_core.gds
+
+# EXTBlock over each rppd
+# Magic leaves EXTBlock (111/0) out of its GDS, and without it neither the kit's
+# deck nor a GDS read finds the resistors, so we add it here from the poly.
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set extblock {
+import sys
+import klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.cell("naikor_core")
+body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
+poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) + body
+block = poly.merged().interacting(body).sized(round(0.2 / layout.dbu))
+top.shapes(layout.layer(111, 0)).insert(block)
+layout.write(sys.argv[1])
+}
+if {[catch {exec -ignorestderr $python - build/layout/naikor_core.gds << $extblock} message]} {
+    puts stderr "naikor_core: EXTBlock not added: $message"
+    exit 1
+}
+quit -noprompt
