@@ -76,7 +76,7 @@ schematics:
 
 # datasheet curves at tt, written to doc/plots
 .PHONY: plots
-plots: netlist
+plots: netlist extract
 	$(PYTHON) scripts/plots.py $(CORNER)
 
 # the drawn core from the kit's Magic generators, and its picture in doc/plots
@@ -90,3 +90,53 @@ layout:
 
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/naikor_core.gds doc/plots/naikor_core_layout.png
+
+# Once outside CI, with the extracted core: every block's shortest bench at each crossing,
+# the two-tone run at the locked corners and ff_cold_wcs, and mismatch at tt. Each script
+# runs JOBS ngspice jobs side by side (4 unless set), and its tables are kept beside its runs.
+.PHONY: crossings twotone-corners mismatch-bias mismatch-detector
+TWOTONE_CORNERS = tt ss_hot ss_cold ff_cold ff_cold_wcs
+JOBS ?= 4
+
+crossings: netlist extract
+	@mkdir -p build/crossings
+	@{ $(PYTHON) scripts/crossings.py -j $(JOBS); echo $$? > build/crossings/status; } | tee build/crossings.md
+	@exit $$(cat build/crossings/status)
+
+# the corners' make twotone runs skip the extract, which is done once here
+twotone-corners: netlist extract
+	@mkdir -p build/twotone
+	@{ $(PYTHON) scripts/crossings.py -j $(JOBS) --twotone $(TWOTONE_CORNERS); echo $$? > build/twotone/status; } \
+	  | tee build/twotone/corners.md
+	@exit $$(cat build/twotone/status)
+
+# The detector's 31 runs take about 13 min of CPU each on the extracted core, so its mismatch
+# runs on the core's schematic (4.5 min each in the run of 2026-12-24); the bias chain's runs on
+# the extracted core.
+MISMATCH_CORE_detector = --schematic
+mismatch-bias mismatch-detector: mismatch-%: netlist extract
+	@mkdir -p build/mismatch
+	@{ $(PYTHON) scripts/mismatch.py -j $(JOBS) $(MISMATCH_CORE_$*) $*; echo $$? > build/mismatch/$*.status; } \
+	  | tee build/mismatch/$*.md
+	@exit $$(cat build/mismatch/$*.status)
+
+# LU.b and the wide-metal spacing on the drawn core; any violation fails
+.PHONY: rules
+rules: layout
+	$${PYTHON_EXE:-python3} scripts/rules.py --strict build/layout/naikor_core.gds
+
+# the detector entered with the test pin from 0 V as well as from vdd, at every locked
+# corner, to show that the clear sets the code 0 level; outside CI
+.PHONY: detector-start
+detector-start: netlist layout
+	signoff sim signoff/naikor.toml detector -j $(JOBS) --at from_vdd=0,1 --out build/detector_start
+
+# the excess noise at tt split by part, extracted core and schematic core side by side; outside CI
+.PHONY: noise-parts
+noise-parts: netlist extract
+	signoff sim signoff/naikor.toml noise --corner tt --out build/noise_parts/extracted
+	signoff sim signoff/naikor.toml noise --corner tt --schematic --out build/noise_parts/schematic
+	$(PYTHON) scripts/noise_parts.py \
+	  extracted=build/noise_parts/extracted/spec/noise/tt/noise_parts.raw:build/extracted/naikor_core.spice \
+	  schematic=build/noise_parts/schematic/spec/noise/tt/noise_parts.raw:build/netlist/naikor_core.spice \
+	  | tee build/noise_parts/table.md

@@ -9,43 +9,44 @@ xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
 * tester's precharge relay: another test on the shared pin left it at vdd, and it
-* follows the supply up until test entry; the second run starts the pin from 0 V
+* follows the supply up until test entry (make detector-start runs it from 0 V)
 .param from_vdd=1
 srelayhigh test_pin vdd relayhigh 0 relay
 srelaylow test_pin 0 relaylow 0 relay
-vrelayhigh relayhigh 0 pwl(0 {from_vdd} 1u {from_vdd} 1.0001u 0)
-vrelaylow relaylow 0 pwl(0 {1 - from_vdd} 1u {1 - from_vdd} 1.0001u 0)
+vrelayhigh relayhigh 0 pwl(0 {from_vdd} 0.6u {from_vdd} 0.6001u 0)
+vrelaylow relaylow 0 pwl(0 {1 - from_vdd} 0.6u {1 - from_vdd} 0.6001u 0)
 .model relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * -25 dBm available from 50 ohm is 35.6 mV of EMF, from test entry on
-vemf emf 0 dc 0 sin(0 35.6m 1.9e9 1u)
+vemf emf 0 dc 0 sin(0 35.6m 1.9e9 0.6u)
 rsrc emf src 50
 cblock src rf_in 10p
 
-* code 4 in normal mode; test entry at 1 us with code 0 and a 200 ns clear; code 7 at 1.9 us
+* code 4 in normal mode; test entry at 0.6 us with code 0 and a 200 ns clear; code 7 at 1.3 us
 xbit0 code0 ctl0 vdd 0 register_bit
 xbit1 code1 ctl1 vdd 0 register_bit
 xbit2 code2 ctl2 vdd 0 register_bit
 xbiten test_en ctlen vdd 0 register_bit
 xbitclr test_clear ctlclr vdd 0 register_bit
-vctl0 ctl0 0 pwl(0 0 100n {vdd} 1.9u {vdd} 1.9001u 0)
-vctl1 ctl1 0 pwl(0 0 100n {vdd} 1.9u {vdd} 1.9001u 0)
-vctl2 ctl2 0 pwl(0 0 1u 0 1.0001u {vdd} 1.9u {vdd} 1.9001u 0)
-vctlen ctlen 0 pwl(0 0 100n {vdd} 1u {vdd} 1.0001u 0)
-vctlclr ctlclr 0 pwl(0 0 100n {vdd} 1u {vdd} 1.0001u 0 1.2u 0 1.2001u {vdd})
+vctl0 ctl0 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
+vctl1 ctl1 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
+vctl2 ctl2 0 pwl(0 0 0.6u 0 0.6001u {vdd} 1.3u {vdd} 1.3001u 0)
+vctlen ctlen 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0)
+vctlclr ctlclr 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0 0.8u 0 0.8001u {vdd})
 
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(test_pin) v(rf_out)
-tran 20p 2.8u 0 20p
+tran 20p 1.85u 0 20p
 
-* each window opens 0.7 us after its step: five detector constants with the tester's 50 pF
-meas tran entry find v(test_pin) at=0.99u
-meas tran level0 avg v(test_pin) from=1.7u to=1.9u
-meas tran level7 avg v(test_pin) from=2.6u to=2.8u
-meas tran rest avg v(rf_out) from=2.6u to=2.8u
-meas tran trough min v(rf_out) from=2.6u to=2.8u
+* windows open 0.4 us after the clear and 0.45 us after the code step: five detector
+* constants with the tester's 50 pF (76 ns at 125 C), and five of RB1 with the board block
+meas tran entry find v(test_pin) at=0.59u
+meas tran level0 avg v(test_pin) from=1.2u to=1.3u
+meas tran level7 avg v(test_pin) from=1.75u to=1.85u
+meas tran rest avg v(rf_out) from=1.75u to=1.85u
+meas tran trough min v(rf_out) from=1.75u to=1.85u
 let step_mv = (level7 - level0)*1e3
 let pin_at_entry_mv = entry*1e3
 let code0_level_mv = level0*1e3
@@ -58,16 +59,5 @@ echo "code0_level_mv = $&code0_level_mv"
 echo "code7_level_mv = $&code7_level_mv"
 echo "rf_out_rest_mv = $&rf_out_rest_mv"
 echo "tail_least_vds_mv = $&tail_least_vds_mv"
-
-* the same entry with the pin at 0 V: the clear must leave the same code 0 level
-set code0_high = "$&code0_level_mv"
-alterparam from_vdd=0
-reset
-tran 20p 1.9u 0 20p
-meas tran level0_low avg v(test_pin) from=1.7u to=1.9u
-let code0_from_low_mv = level0_low*1e3
-let code0_start_shift_mv = $code0_high - code0_from_low_mv
-echo "code0_from_low_mv = $&code0_from_low_mv"
-echo "code0_start_shift_mv = $&code0_start_shift_mv"
 .endc
 .end

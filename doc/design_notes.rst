@@ -5,75 +5,219 @@ Naikor is an inductively degenerated cascode LNA for 1.9 GHz on IHP SG13G2. M1 s
 figure and the 50 ohm match, M2 is sized and biased on its own for linearity, an rppd shunt
 across the load inductor sets the gain, and a source follower drives the mixer. A 3-bit code
 steers M1's bias current, and in test mode a peak detector puts a DC level on the test pin that
-rises with the gain. Every figure in these notes is from the schematic netlists with the kit's
-junction areas and estimated wire loads, at code 4 unless a code is given.
+rises with the gain. M1, M2 and the follower's MF are the kit's RF MOS (sg13_lv_rf_nmos,
+rfmode=1), each a row of small cells. The core (M1, M2, RB1, RB2, CB2, CDD) is drawn, and
+every locked row is judged with its extracted netlist and the other blocks as schematics.
+Figures are at code 4 unless a code is given, and each names the run that made it and whether
+the core was extracted or the schematic.
 
 The method follows "Noise and linearity optimization methods for a 1.9GHz low noise amplifier"
 (Noise analysis and Linearity analysis sections). We size M1 from its noise figure expression
-(Eq. 8) and M2 from the cascaded intercept (Eq. 16), and check both against ngspice.
+(Eq. 8) with the gate resistance added, and M2 from the cascaded intercept (Eq. 16), and check
+both against ngspice.
 
 .. image:: plots/gain_nf_tt.png
 
-Gain and noise figure at tt and code 4, from ``make plots CORNER=tt`` on 2026-12-24.
+Gain and noise figure at tt and code 4 with the extracted core, from ``make plots CORNER=tt``
+on 2026-12-24.
 
 Sizing M1 for noise at a 50 ohm match
 -------------------------------------
 
 With Lg in series with the gate and Ls under the source, the input impedance at resonance is
-wT Ls plus the series losses of the two inductors. Our inductors have a Q of 10 at 1.9 GHz, so
-each carries r = w0 L / 10, and at resonance the total loss is r = w0 (Lg + Ls) / 10 =
-1 / (10 w0 Cgs1). The match then asks for
+wT Ls plus the series losses of the two inductors and M1's gate resistance. Our inductors have
+a Q of 10 at 1.9 GHz, so each carries r = w0 L / 10. The match asks for
 
 * w0^2 (Lg + Ls) Cgs1 = 1, and
-* wT Ls + r = Rs = 50 ohm,
+* wT Ls + r + Rg = Rs = 50 ohm,
 
-so that for a given M1 and current, Ls = (Rs - r) / wT and Lg follows from the resonance.
+so that for a given M1 and current, Ls = (Rs - r - Rg) / wT and Lg follows from the resonance.
 
 Eq. 8 of the paper gives the noise factor of the degenerated cascode with M2's drain noise
 referred through C1, the capacitance at M1's drain::
 
     F = 1 + gamma1 gd01 Rs (w0/wT)^2 [1 + (w0 C1 / gm2)^2 (gamma2 gd02 / gamma1 gd01) (1 + wT Ls / Rs)^2]
 
-The inductor losses sit in series with the source, so they add r / Rs to F. They do not change
-the drain noise term, because the loop resistance at the match is still 2 Rs. We use::
+The inductor losses and the gate resistance sit in series with the source, so they add
+(r + Rg) / Rs to F. They do not change the drain noise term, because the loop resistance at the
+match is still 2 Rs. We use::
 
-    F = 1 + r / Rs + gamma1 gd01 Rs (w0/wT)^2 [1 + M2 term]
+    F = 1 + (r + Rg) / Rs + gamma1 gd01 Rs (w0/wT)^2 [1 + M2 term]
 
-and take gamma gd0 directly from the model as S_id / 4kT, so no gamma has to be assumed for a
-short-channel device. The second term in brackets is Eq. 9, M2's share.
+and take gamma gd0 directly from the model as S_id / 4kT at 298.15 K (the run is at 25 C), so
+no gamma has to be assumed for a short-channel device. The second term in brackets is Eq. 9,
+M2's share. Rg is read from one RF cell of seven 10 um fingers at M1's bias and divided by the
+number of cells.
 
-``make sweep-m1`` (scripts/sweep_m1.py) runs every W1 at 3.5 mA and L = 0.13 um at tt. For each
-width it finds VGS1, reads gm, S_id and the capacitances at the operating point, takes Cgs1 from
-an AC run with the drain held, computes Lg and Ls from the two match conditions and evaluates
-the expression above. It then places M1 and a 280 um M2 between those inductors and runs
-``.noise`` with a noiseless source and noiseless gate bias, which gives the ngspice column.
-Run on 2026-12-24, it gave:
+``make sweep-m1`` (scripts/sweep_m1.py) runs M1 as 4 to 16 cells at 3.5 mA, L = 0.13 um and
+VDS = 0.30 V at tt, with a 600 um M2 (ten cells of six fingers, the width chosen below). For
+each width it finds VGS1, reads gm, S_id and the capacitances at the operating point, takes
+Cgs1 from an AC run with the drain held, computes Lg and Ls from the two match conditions and
+evaluates the expression above. It then places M1 and M2 between those inductors and runs
+``.noise`` with a noiseless source and noiseless gate bias, which gives the ngspice column. Run
+on 2026-12-24, it gave:
 
-======== ======== ========= ======== ======== ======== ========== ============= ===============
-W1 (um)  VGS1 (V) Cgs1 (pF) fT (GHz) Ls (nH)  Lg (nH)  loss (ohm) Eq. 8 NF (dB) ngspice NF (dB)
-======== ======== ========= ======== ======== ======== ========== ============= ===============
-300      0.532    0.362     19.8     0.22     19.19    23.2       1.70          1.98
-400      0.510    0.470     16.6     0.31     14.62    17.8       1.41          1.71
-500      0.495    0.576     14.4     0.39     11.79    14.5       1.23          1.55
-600      0.483    0.680     12.9     0.47     9.86     12.3       1.13          1.47
-700      0.473    0.782     11.6     0.54     8.44     10.7       1.06          1.42
-800      0.465    0.883     10.7     0.60     7.35     9.5        1.03          1.41
-900      0.458    0.982     9.9      0.67     6.48     8.5        1.03          1.41
-1000     0.452    1.081     9.2      0.73     5.76     7.7        1.04          1.43
-1200     0.442    1.276     8.2      0.85     4.65     6.6        1.11          1.50
-======== ======== ========= ======== ======== ======== ========== ============= ===============
+===== ======= ======== ========= ======== ======== ======= ======= ========== ========= ==========
+cells W1 (um) VGS1 (V) Cgs1 (pF) fT (GHz) Rg (ohm) Ls (nH) Lg (nH) loss (ohm) Eq. 8 NF  ngspice NF
+                                                                              (dB)      (dB)
+===== ======= ======== ========= ======== ======== ======= ======= ========== ========= ==========
+4     280     0.537    0.340     20.6     11.1     0.11    20.56   24.7       2.38      2.67
+6     420     0.507    0.491     16.1     7.4      0.25    14.03   17.0       1.81      2.15
+8     560     0.487    0.638     13.4     5.5      0.37    10.62   13.1       1.52      1.90
+10    700     0.473    0.782     11.6     4.4      0.48    8.50    10.7       1.36      1.79
+12    840     0.462    0.923     10.3     3.7      0.57    7.03    9.1        1.28      1.75
+14    980     0.453    1.061     9.4      3.2      0.66    5.95    7.9        1.26      1.75
+16    1120    0.446    1.198     8.6      2.8      0.75    5.11    7.0        1.27      1.78
+===== ======= ======== ========= ======== ======== ======= ======= ========== ========= ==========
 
-Eq. 8 tracks ngspice with an offset of 0.3 to 0.4 dB, which is the induced gate noise and the
-gate resistance that Eq. 8 leaves out. Both curves are flat from 700 to 1000 um. The minimum of
-Eq. 8 is at 900 um (1.03 dB), and we took W1 = 700 um (70 fingers of 10 um), which is
-0.03 dB worse on both curves. The narrower device keeps Cgs1 and the gate wiring smaller, makes
-M1 exactly 70 of the 10 um bias mirror fingers, and keeps the DAC unit at 10 uA.
+Eq. 8 tracks ngspice with an offset of 0.3 to 0.5 dB, which is the induced gate noise that Eq. 8
+leaves out. The minimum of Eq. 8 is at 980 um (1.26 dB), and we kept W1 = 700 um, ten cells,
+which is 0.10 dB worse by Eq. 8 and 0.04 dB worse by ngspice. The narrower device keeps Cgs1 and
+the gate bus shorter, makes M1 exactly 70 of the 10 um bias mirror fingers, and keeps the DAC
+unit at 10 uA.
 
-The 8.44 nH and 0.54 nH of the sweep did not match in the whole amplifier, because the gate
-also sees RB1, the wire load and the 10 pF board block, which together act as about 1.05 pF
-(see failures/core-input-match.rst). Lg and Ls were trimmed in the ``sparam`` bench to 6.5 nH
-and 0.9 nH. At that point wT Ls is near 40 ohm and the two losses are about 10 ohm, as the match
-condition asks.
+The sweep's inductors are those of M1 alone. In the amplifier the gate also sees RB1, the
+10 pF board block and the drawn wiring, so Lg and Ls were trimmed in the ``sparam`` and
+``noise`` benches (failures/core-input-match.rst and failures/extracted-core-match.rst), to
+7.0 nH and 0.9 nH.
+
+M1, M2 and MF as rows of RF cells
+---------------------------------
+
+The kit's RF model adds rgo = 40 ohm of gate resistance to every instance, whatever its finger
+count, plus 3 ohm a square of poly (kit notes, RF devices). A device drawn as one instance
+therefore carries about 40 ohm in series with its gate, which for M1 is most of the 50 ohm
+source. Each RF device is a row of identical instances, each one cell of the layout, with no
+m=. ``make sweep-cells`` (scripts/sweep_cells.py) splits one device at a time into N cells of
+the same total width, keeps the others at the chosen split, and runs the ``noise`` bench of the
+whole amplifier at tt on the schematic core. Run on 2026-12-24:
+
+====== ===== ============== ================== ============ ===============
+device cells fingers a cell model Rg a cell    Rg of the    NF at tt (dB)
+                            (ohm)              row (ohm)
+====== ===== ============== ================== ============ ===============
+M1     1     70             40.4               40.43        4.76
+M1     2     35             40.9               20.43        3.55
+M1     5     14             42.2               8.43         2.70
+M1     7     10             43.0               6.15         2.52
+M1     10    7              44.3               4.43         2.40
+M1     14    5              46.1               3.29         2.31
+M1     35    2              55.2               1.58         2.34
+M2     1     60             40.5               40.51        2.65
+M2     2     30             41.0               20.51        2.50
+M2     5     12             42.5               8.51         2.42
+M2     10    6              45.1               4.51         2.40
+M2     20    3              50.1               2.51         2.38
+MF     1     40             40.8               40.76        2.54
+MF     2     20             41.5               20.76        2.45
+MF     4     10             43.0               10.76        2.40
+MF     5     8              43.8               8.76         2.40
+MF     8     5              46.1               5.76         2.38
+====== ===== ============== ================== ============ ===============
+
+The same run with all three devices on the plain model (rfmode=0, no gate resistance) gave
+2.03 dB. M1's curve falls steeply to ten cells and is flat beyond, where the cells' poly term
+grows and each cell adds a guard ring and a gate ring to the layout. We took ten M1 cells of
+seven fingers, ten M2 cells of six (one above each M1 cell) and five MF cells of eight. M1 at
+one cell is the review's failing case, 4.76 dB here against 4.5 dB.
+
+Gate resistance: the model, the extraction and a hand estimate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+For one M1 cell (seven fingers of 10 x 0.13 um, gate contacted at both ends through the
+generator's gate ring):
+
+* Schematic model: 44.3 ohm a cell, 4.4 ohm for the row of ten (``make sweep-cells``, above).
+  The 40 ohm of rgo dominates.
+* Extracted: sign-off simulates the drawn transistors finger by finger. Each finger carries
+  70.4 ohm (read from the extracted netlist's devices at the operating point), so a cell is
+  10.1 ohm and the row 1.0 ohm.
+* Hand estimate from the drawn cell: a finger is 10 / 0.13 = 77 squares of silicided gate poly.
+  At about 7 ohm a square (an assumed silicided-poly figure; the kit's process documents were
+  not read for it), fed from both ends, a distributed line gives R / 12 = 7 x 77 / 12 = 45 ohm
+  a finger, 6.4 ohm for seven in parallel. The fourteen poly contacts at about 15 ohm each add
+  about 1.1 ohm, and the gate ring's metal is small against both. That makes about 8 ohm a cell
+  and 0.8 ohm for the row.
+
+The hand estimate sits near the extraction, and the schematic model is four to five times
+higher because of rgo. We design to the worse: every noise row is also run with ``--schematic``
+and both are recorded below. The ``noise`` bench prints the share of the excess output noise
+that comes from the core's and the follower's gate resistance (core_rgate_share_pct,
+follower_rgate_share_pct), so a return to the plain model shows as a share near zero. At tt it
+is 3.1 % extracted and 14.2 % on the schematic core (the CI run below and ``signoff sim ...
+--schematic``).
+
+Where the noise comes from
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make noise-parts`` (scripts/noise_parts.py) runs the ``noise`` bench at tt on both netlists
+and sums ngspice's noise contributions at 1.9 GHz by part. The bench's source resistor is
+noiseless, so the shares are of the excess noise, F - 1. Run on 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - extracted (%)
+     - schematic (%)
+   * - Lg loss
+     - 30.5
+     - 23.4
+   * - follower (MF, tail, RG, RS)
+     - 15.5
+     - 15.9
+   * - M1 channel
+     - 12.9
+     - 10.3
+   * - gain shunt RSH
+     - 11.0
+     - 9.6
+   * - M2 channel
+     - 8.2
+     - 8.8
+   * - RB1 and RB2
+     - 3.9
+     - 3.0
+   * - M1 induced gate
+     - 3.6
+     - 2.9
+   * - M2 induced gate
+     - 2.8
+     - 3.1
+   * - M1 gate resistance
+     - 2.6
+     - 12.5
+   * - bias, detector and tester
+     - 2.3
+     - 2.2
+   * - Ls loss
+     - 2.2
+     - 1.9
+   * - Ld loss
+     - 2.0
+     - 1.7
+   * - M2 gate resistance
+     - 0.5
+     - 1.7
+   * - M1 junctions, bulk and terminal resistances
+     - 0.2
+     - 1.0
+   * - mixer load
+     - 0.1
+     - 0.1
+   * - M2 junctions, bulk and terminal resistances
+     - 0.0
+     - 0.2
+   * - sum of the listed parts
+     - 98.4
+     - 98.3
+
+The listed parts add up to 98 % of the total. ngspice lists each source on its own, so the rest
+is noise that the listing does not split out; we take it to be the correlation between the
+channel and induced gate noise, which was not checked. M2's channel, induced gate and gate
+resistance together are 11.5 % of the excess noise extracted and 13.6 % on the schematic core,
+with the 600 um M2. Lg's loss is the largest single part, which is why the cell count of M1
+stops paying beyond ten: Lg is set by the resonance and its Q.
 
 Sizing M2 and vb2 for the intercept
 -----------------------------------
@@ -100,99 +244,124 @@ stage. The coefficients are taken as follows in scripts/sweep_w2.py:
   b2 = g2 / h1^2 - g1 h2 / h1^3 and
   b3 = g3 / h1^3 - 2 g2 h2 / h1^4 + g1 (2 h2^2 - h1 h3) / h1^5.
   At low frequency this makes M2 perfectly linear, as it should be for a cascode.
-* The pair drives 120 ohm at d2, and the follower's coefficients come from a DC sweep of its
+* The pair drives the load at d2, and the follower's coefficients come from a DC sweep of its
   gate at vdd with its tail on the 20 uA diode of the bias DAC.
 
-The loop voltage per volt of half the source EMF is 2 / (w0 Cgs1 (Rs + r)), which refers the
-intercept to the available input power. Each W2 is run at the VGS2 that carries 3.5 mA with M1's
-drain at 0.25, 0.30 and 0.35 V, and again at ss_cold to see where vb2 lands. The replica holds
-M1's drain about 100 mV above its VDSAT, which is the 0.25 V set. ``make sweep-w2``, run on
-2026-12-24, gave:
+All three devices are swept as rows of RF cells. The loop voltage per volt of half the source
+EMF is 2 / (w0 Cgs1 (Rs + r)), which refers the intercept to the available input power. Each W2
+is run at the VGS2 that carries 3.5 mA with M1's drain at 0.25, 0.30 and 0.35 V, and again at
+ss_cold to see where vb2 lands. The replica holds M1's drain about 100 mV above its VDSAT, which
+is the 0.25 V set. ``make sweep-w2``, run on 2026-12-24, gave (the 0.25 V set; the 0.30 and
+0.35 V sets lie within 0.2 dB of it at every width):
 
-========== ======= ========== =============== ============== ========= ======= ========= ============ ============
-M1 VDS (V) W2 (um) vb2 tt (V) vb2 ss_cold (V) M2 VDS - VDSAT M1 (dBm)  M2 term M1 and M2 Eq. 16 total Eq. 15 signed
-                                              (mV)                     (dBm)   (dBm)     (dBm)        (dBm)
-========== ======= ========== =============== ============== ========= ======= ========= ============ ============
-0.25       70      0.923      1.001           672            -2.6      -2.0    -6.5      -6.8         -4.6
-0.25       100     0.879      0.960           696            -2.6      -2.0    -6.5      -6.8         -4.6
-0.25       140     0.842      0.926           716            -2.6      -2.0    -6.5      -6.8         -4.5
-0.25       200     0.807      0.894           732            -2.6      -1.9    -6.5      -6.8         -4.5
-0.25       280     0.777      0.867           745            -2.6      -1.6    -6.4      -6.7         -4.4
-0.25       400     0.749      0.841           755            -2.6      -1.3    -6.3      -6.6         -4.3
-0.25       560     0.725      0.820           762            -2.6      -1.3    -6.2      -6.6         -4.3
-0.25       800     0.703      0.799           767            -2.6      -1.9    -6.5      -6.8         -4.5
-0.25       1120    0.684      0.782           770            -2.6      -2.7    -6.9      -7.2         -4.8
-0.30       70      0.980      1.058           621            -2.5      -1.9    -6.4      -6.8         -4.5
-0.30       280     0.834      0.923           694            -2.5      -1.6    -6.3      -6.7         -4.3
-0.30       560     0.781      0.876           711            -2.5      -1.3    -6.2      -6.5         -4.3
-0.30       1120    0.740      0.838           720            -2.5      -2.6    -6.8      -7.1         -4.7
-0.35       70      1.037      1.114           569            -2.3      -1.9    -6.4      -6.7         -4.4
-0.35       280     0.891      0.979           643            -2.3      -1.6    -6.3      -6.6         -4.3
-0.35       560     0.838      0.932           661            -2.3      -1.3    -6.2      -6.5         -4.2
-0.35       1120    0.797      0.894           669            -2.3      -2.6    -6.8      -7.1         -4.7
-========== ======= ========== =============== ============== ========= ======= ========= ============ ============
+======= ========== =============== ============== ========= ======= ========= ============ ============
+W2 (um) vb2 tt (V) vb2 ss_cold (V) M2 VDS less    M1 alone  M2 term M1 and M2 Eq. 16 total Eq. 15 signed
+                                   VDSAT (mV)     (dBm)     (dBm)   (dBm)     (dBm)        (dBm)
+======= ========== =============== ============== ========= ======= ========= ============ ============
+200     0.807      0.894           732            -3.0      -2.2    -6.8      -7.2         -5.0
+300     0.771      0.862           747            -3.0      -1.8    -6.7      -7.1         -4.9
+400     0.749      0.841           755            -3.0      -1.5    -6.6      -7.0         -4.8
+500     0.732      0.827           760            -3.0      -1.5    -6.5      -6.9         -4.8
+600     0.720      0.816           763            -3.0      -1.7    -6.6      -7.0         -4.8
+700     0.711      0.807           765            -3.0      -1.9    -6.7      -7.1         -4.9
+800     0.703      0.799           767            -3.0      -2.2    -6.8      -7.2         -5.0
+1000    0.690      0.788           769            -3.0      -2.7    -7.0      -7.4         -5.2
+======= ========== =============== ============== ========= ======= ========= ============ ============
 
-The 0.30 and 0.35 V sets were run at all nine widths, and the rows left out here lie within
-0.1 dB of their neighbours. The M2 term has a broad best at 400 to 560 um, where M2's
-overdrive is large enough for its own intercept and C1 is still small against gm2 / w0. Narrow
-devices lose on overdrive as Eq. 21 of the paper predicts, and wide ones on C1. The best point
-that keeps vb2 100 mV under 1.08 V at ss_cold and M2 100 mV above its VDSAT is W2 = 560 um
-(56 fingers) with vb2 = 0.725 V at tt, -6.6 dBm by Eq. 16 and -4.3 dBm by Eq. 15 with its signs.
-The spread across W2 is under 1 dB, as the paper found for its own sweep (its Fig. 6), so the
-choice is set as much by vb2's headroom at ss_cold as by the intercept.
+The M2 term has a broad best at 400 to 500 um, where M2's overdrive is large enough for its own
+intercept and C1 is still small against gm2 / w0. Narrow devices lose on overdrive as Eq. 21 of
+the paper predicts, and wide ones on C1. The sweep's best is 500 um (-6.9 dBm by Eq. 16). We
+took 600 um, 0.1 dB lower, because ten cells of six fingers put one M2 cell directly above
+each M1 cell of seven fingers in the same column pitch, which keeps every d1 strap short
+(the Core layout section), and vb2 still sits 264 mV under 1.08 V at ss_cold. The spread across
+W2 is under 1 dB, as the paper found for its own sweep (its Fig. 6).
 
 Our first evaluation of Eq. 16 treated M2 as a voltage stage and predicted -15 dBm. That is
 recorded in failures/eq16-voltage-interstage.rst.
 
-Two-tone check
-~~~~~~~~~~~~~~
+Two-tone runs
+~~~~~~~~~~~~~
 
 ``make twotone`` runs the whole amplifier with two -30 dBm tones at 1.895 and 1.905 GHz, takes
 the spectrum of rf_out over 1.1 to 1.3 us (600 ns after the tones start) and reports the worst
-of the two IM3 products. ``make twotone CORNER=tt``, run on 2026-12-24, gave:
+of the two IM3 products. ``make twotone-corners`` (scripts/crossings.py --twotone) runs it at the
+four locked corners and at the highest-gain crossing, ff at 1.32 V and -40 C with wcs passives,
+with the extracted core. Run on 2026-12-24:
 
-================ =========== =========== =============
-corner           IM3 low     IM3 high    IIP3 (worst)
-================ =========== =========== =============
-tt               -58.3 dBc   -57.9 dBc   -1.07 dBm
-ff_cold_wcs      -58.1 dBc   -57.5 dBc   -1.23 dBm
-================ =========== =========== =============
+.. list-table::
+   :header-rows: 1
 
-Each run took 2.5 minutes of CPU for 1.3 us at a 10 ps step.
+   * - figure
+     - unit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_cold_wcs
+     - limit
+   * - im3_low_dbc
+     - dBc
+     - -58.2
+     - -52.7
+     - -49.9
+     - -61.8
+     - -57.9
+     -  
+   * - im3_high_dbc
+     - dBc
+     - -57.7
+     - -52.2
+     - -49.4
+     - -61.6
+     - -57.3
+     -  
+   * - iip3_dbm
+     - dBm
+     - -1.13
+     - -3.90
+     - -5.28
+     - 0.80
+     - -1.35
+     - spec: at least -12
 
-An intercept read at one level holds only where the IM3 products rise 3 dB for each dB of input,
-so the tt run was repeated at other tone levels with copies of the deck (tone amplitude edited,
-nothing else), on the same day:
-
-=============== ============ ===============
-each tone       worst IM3    IIP3 from it
-=============== ============ ===============
--40 dBm         -79.3 dBc    -0.37 dBm
--35 dBm         -69.2 dBc    -0.42 dBm
--30 dBm         -57.9 dBc    -1.07 dBm
--20 dBm         -26.5 dBc    -6.74 dBm
-=============== ============ ===============
-
-From -40 to -35 dBm the products keep the 3 to 1 slope, and at -30 dBm they are 1.3 dB above
-it, so -30 dBm is at the top of the weakly nonlinear range. At -20 dBm each tone is about
-250 mV at rf_out (32 mV at the input and 18 dB of gain), and the products rise far faster than
-the 3 to 1 slope, so that row shows compression and not an intercept. ``make twotone`` stays at
--30 dBm, the highest level on the slope, which gives the lowest intercept of that range.
+The five runs took 98.3 minutes of CPU. The slow cold corner has the highest gain (19.2 dB) and the lowest intercept, -5.28 dBm, still
+6.7 dB above the limit. None failed to run.
 
 Eq. 16 is pessimistic by design, and Eq. 15 with its signs lands between it and the two-tone
-run. Both predict that the cascade sits well above the -12 dBm limit, and the two-tone run
-agrees. The locked IIP3 row is taken from the real-number model, which is not built yet, so the
-row stands in the pending list.
+runs. All three put the cascade well above the -12 dBm limit. The locked IIP3 row is taken from
+the real-number model, which is not built yet, so the row stands in the pending list.
+
+An intercept read at one level holds only where the IM3 products rise 3 dB for each dB of
+input. At the first landing (plain MOS model, schematic core, tt, 2026-12-24) the tt run was
+repeated at -40, -35, -30 and -20 dBm a tone with copies of the deck: the products kept the 3
+to 1 slope from -40 to -35 dBm, were 1.3 dB above it at -30 dBm and far above it at -20 dBm,
+where the output compresses. -30 dBm is therefore the top of the weakly nonlinear range and
+gives the lowest intercept on it. That level sweep was not repeated on the RF model or the
+extracted core.
+
+The input match
+---------------
+
+With Lg = 7.0 nH and Ls = 0.9 nH, the impedance looking into Lg at 1.9 GHz and tt (``sparam``
+bench, Z from S11) is 38.5 + j6.2 ohm with the extracted core and 46.1 + j11.2 ohm with the
+schematic core. The real part is wT Ls plus the losses: Lg's 8.4 ohm, Ls's 1.1 ohm and M1's gate
+resistance (1.0 ohm extracted, 4.4 ohm on the schematic). That leaves wT Ls at about 28 ohm
+extracted and 32 ohm on the schematic, well under the 40 ohm that the first notes gave, because
+the board block, RB1 and the wiring load M1's gate and lower its effective wT. The pair was
+chosen so that the worse of the two netlists keeps S11 good; the extracted core is the worse,
+with -16.1 dB at tt and -14.2 dB at its worst locked corner (failures/extracted-core-match.rst).
 
 Gain and the load
 -----------------
 
-M1's effective transconductance from the source EMF is near 56 mS, so 18 dB needs only about
-100 ohm at d2 with the follower's loss. The load is Ld (8 nH, tuned against about 0.9 pF at d2)
-with an rppd shunt of 197 ohm across it, so the gain is set by a resistor and follows the rppd
-corner rather than the transistors. The shunt was trimmed in the ``ac`` bench of the whole
-amplifier to 18.05 dB at tt. The follower is AC-coupled through 5 pF, its gate is held at vdd
-by 7.9 kohm, and it passes 0.745 of the d2 swing into the mixer load at tt.
+The load at d2 is Ld (8 nH, tuned against about 0.9 pF at d2) with an rppd shunt RSH of 168 ohm
+across it. Ld's own loss at Q = 10 is r = 9.6 ohm in series, about 965 ohm in parallel, so the
+load at resonance is about 143 ohm. The gain is set by a resistor and follows the rppd corner
+rather than the transistors. RSH was trimmed in the ``ac`` bench on the extracted core to
+17.99 dB at tt. The follower is AC-coupled through 5 pF, its gate is held at vdd by 7.9 kohm,
+and it passes 0.742 of the d2 swing into the mixer load at tt (benches/blocks/output_side.sp,
+extracted core). The schematic core gives 1.3 dB less gain, because its gate resistance and
+the higher input resistance lower the voltage gain of the input network.
 
 How the shunt and Ld came to these values is in failures/follower-gain-shortfall.rst and
 failures/output-follower-coupling.rst.
@@ -204,24 +373,72 @@ iref (10 uA) sets a PMOS diode of 40 x 2 um. Every unit of the DAC is an exact c
 its own instance. A base unit and units of weight 1, 2 and 4 are steered by the code into the
 diode MB1 (one 10 um finger of M1) under MB2 (16 um at vb2), so M1 carries 70 times the DAC
 current, I(code) = I4 (1 + code) / 5. An rppd of 75 ohm under MB1 stands for the series loss
-of Ls. A second set of units feeds irep = 10 uA (2 + code) into the replica, and two fixed
-20 uA copies feed vbf and vbd from iref alone. The detector's copy runs only in test mode.
+of Ls times 70. A second set of units feeds irep = 10 uA (2 + code) into the replica, and two
+fixed 20 uA copies feed vbf and vbd from iref alone. The detector's copy runs only in test mode.
 
 The replica is a 1.3 um copy of M2 as a diode through 1 kohm, on four M1 fingers at vb1 that sit
 in triode at 10 to 30 mV. The narrow copy's extra VGS puts M1's drain about 100 mV above its
 VDSAT at every code. The failure notes bias-replica-margin, bias-mirror-drain and
-bias-irep-headroom say how the replica and the mirror got there.
+bias-irep-headroom say how the replica and the mirror got there. The ``bias`` bench reads M1's
+VDSAT from a bench-side copy of one M1 cell (xsense) driven with M1's gate, source and drain, so
+the figure does not depend on how the core is netlisted.
 
 Detector and test pin
 ---------------------
 
 The detector is a 20 um NMOS in weak inversion at 30 uA from vbd, AC-coupled from rf_out
 through 0.5 pF. Its gate is biased by a quarter-width replica and an rppd divider, so its hold
-node rests near 0.4 V at tt, where the transmission gate's NMOS is well on.
-The hold capacitor is 1 pF, and with the tester's 50 pF the settling constant
-(C_hold + C_pin) n UT / I_det is about 60 ns at tt and 76 ns at 125 C. A clear switch on the
-hold node discharges the test pin through the transmission gate at test entry. In normal mode
-vbd is held at vss and the gate bias stack is switched off, so the detector draws no current.
+node rests near 0.4 V at tt, where the transmission gate's NMOS is well on. The hold capacitor
+is 1 pF, and with the tester's 50 pF the settling constant (C_hold + C_pin) n UT / I_det is
+about 60 ns at tt and 76 ns at 125 C. A clear switch on the hold node discharges the test pin
+through the transmission gate at test entry. In normal mode vbd is held at vss and the gate
+bias stack is switched off, so the detector draws no current.
+
+The test pin is shared with other tests, which may leave it at vdd. The ``detector`` bench holds
+it there with a relay on the tester side of the bench until test entry (failures/
+detector-precharge-ic.rst), and prints its level 10 ns before entry (pin_at_entry_mv). To show
+that the clear sets the code 0 level whatever the pin's history, ``make detector-start`` runs
+the bench at every locked corner with the pin held at vdd and at 0 V until entry. Run on
+2026-12-24 with the extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - pin at entry, held at vdd (mV)
+     - code 0 level from vdd (mV)
+     - pin at entry, held at 0 V (mV)
+     - code 0 level from 0 V (mV)
+     - step from vdd / from 0 V (mV)
+   * - tt
+     - 1200
+     - 401.10
+     - 0.016
+     - 401.10
+     - 52.999 / 52.999
+   * - ss_hot
+     - 1080
+     - 343.58
+     - 0.33
+     - 343.59
+     - 54.215 / 54.214
+   * - ss_cold
+     - 1080
+     - 296.17
+     - 0.0003
+     - 296.17
+     - 65.510 / 65.506
+   * - ff_cold
+     - 1320
+     - 467.85
+     - 0.008
+     - 467.86
+     - 47.257 / 47.257
+
+The code 0 level and the step agree to within 10 uV and 4 uV between the two starts at every
+corner, so the clear sets the starting level, not the pin's history. The first run of the
+target, under load from other runs, stopped five of the eight cases at the 25-minute time-out of
+the bench; those five were run again through ``signoff sim``, one corner per run, and finished.
 
 Settling and transient windows
 ------------------------------
@@ -229,116 +446,722 @@ Settling and transient windows
 ==================================== ============= ===================================
 constant                             value         where
 ==================================== ============= ===================================
-RB1 (C_block + Cgs1)                 about 88 ns   M1's gate after the supply ramp
+RB1 (C_block + Cgs1)                 about 86 ns   M1's gate after the supply ramp
 detector with the tester's 50 pF     60 to 76 ns   test pin after each code step
 follower coupling CC RG              40 ns         follower gate after the supply ramp
 vb2 filter RB2 CB2                   8 ns          M2's gate
 ==================================== ============= ===================================
 
-The supply ramps to vdd in 100 ns in every transient bench. ``function`` and ``twotone`` open
-their windows 1 us after the ramp and 600 ns after the tones start. ``detector`` enters test mode
-at 1 us and opens its windows 0.7 us after test entry and after the step to code 7. ``bias``
-opens each window 0.8 us after its code step, and ``power`` averages from 1.5 to 2.5 us. Each of
-these is more than five of the slowest constant in the table.
+RB1 is 8 kohm and Cgs1 with the drawn gate wiring is about 0.8 pF, so RB1 (10 pF + Cgs1) is
+about 86 ns. The supply ramps to vdd in 100 ns in every transient bench. ``function`` and
+``twotone`` open their windows 1 us after the ramp and 600 ns after the tones start.
+``detector`` enters test mode at 0.6 us, clears until 0.8 us, and opens its windows 0.4 us
+after the clear ends and 0.45 us after the step to code 7; ``bias`` opens each window 0.6 us
+after its code step, and ``power`` averages from 1.5 to 2.5 us. Each of these is at least five
+of the slowest constant in the table.
+
+The detector windows were shortened from 0.7 us to 0.4 and 0.45 us when the extracted core
+made each microsecond six times dearer. ``signoff sim`` of the old and the new deck at tt on the
+schematic core (2026-12-24) gave a step of 45.08 and 44.18 mV: the code 7 level read 0.45 us
+after the step is 0.84 mV short of its settled value, which errs on the low side of the row.
 
 Cost of a simulated microsecond
 -------------------------------
 
 ``function`` at tt was timed with ``/usr/bin/time -v python3 scripts/blocksim.py
-benches/function.sp tt`` on 2026-12-24, one ngspice thread, with one other ngspice run on the
-second core:
+benches/function.sp tt``, one ngspice thread, on the schematic core at the first landing and on
+the extracted core (``-c build/extracted/naikor_core.spice``) on 2026-12-24:
 
-================================ ===============
-simulated time                   1.2 us
-time points                      65,535
-CPU time (user)                  89.9 s
-CPU per time point               1.4 ms
-CPU per simulated microsecond    about 75 s
-================================ ===============
+================================ =============== ===============
+                                 schematic core  extracted core
+================================ =============== ===============
+simulated time                   1.2 us          1.2 us
+CPU time (user)                  89.9 s          693.7 s
+CPU per simulated microsecond    about 75 s      about 580 s
+================================ =============== ===============
 
-The plan assumed about 2 minutes of CPU a simulated microsecond, so the measured cost is near
-two thirds of it. The 6 us sequence run, when it is built, should take about 8 minutes at one
-corner before the sequencer's own share.
+The extracted run shared the machine's eight cores with about ten other ngspice runs, which
+inflates CPU time, so the ratio of near eight is an upper bound. The extracted core has 130
+finger devices with their NQS and substrate networks against the schematic's 20 instances. The
+``detector`` bench (1.85 us) takes about 13 to 18 minutes of CPU a corner on the extracted core.
+The 6 us sequence run, when it is built, would take near an hour at one corner on the extracted
+core before the sequencer's own share; which core it uses stays open with the sequence bench.
+
+The core layout
+---------------
+
+.. image:: plots/naikor_core_layout.png
+
+layout/naikor_core.tcl is one Magic Tcl script that places the kit's own generators
+(sg13g2::sg13_lv_rfnmos for the RF cells, rppd, cap_cmim) and draws the straps, buses and ties.
+``make layout`` writes build/layout/naikor_core.gds, and ``make layout-png`` the picture above.
+
+* Ten columns at a 6.03 um pitch. Each column holds one M1 cell and, directly above it, the M2
+  cell that it feeds, so each d1 strap is a short strap shared with no other pair. The
+  extracted d1 nets are about 47 fF each, most of it the two cells' own diffusion and ring.
+* M1's sources join on one bus that reaches s1 from the middle of the row, and the gate bus is
+  fed from g1 at both ends, so every cell sees the same share of Ls and of the gate feed.
+* M2's gates join on g2, which RB2 feeds from vb2 and CB2 holds to vss. RB1 feeds g1 from vb1.
+  CB2 (4 pF) and CDD (5 pF, vdd to vss) are cap_cmim plates above the rows, CB2 on the g2
+  bus that it decouples.
+* A ring of substrate ties surrounds the core, and the generators' own guard rings tie each cell.
+* The ports vdd, vss, g1, s1, d2, vb1 and vb2 are labelled on metal in the top cell.
+
+The drawn core is 64.3 x 152.7 um, 9827 um^2, with 800.8 fF of extracted wiring capacitance
+(``signoff run signoff/naikor_core.toml``, 2026-12-24: DRC no violation, LVS 24 devices and 7
+ports match, capacitance only). ``make rules`` (scripts/rules.py on KLayout's Python module)
+measured on the same GDS: LU.b worst 2.405 um from a tie against 20 um, no violation; no pair of
+wide-metal shapes under any of the spacing rules, so no violation. The planted layout fault
+(tests/cases/core_gate_strap_swap.patch, M2's gate straps landing on g1) is caught by LVS.
+
+The layout's own failures are in doc/failures: layout-rppd-extblock, layout-cmim-size,
+layout-via-stack-endcap, layout-guard-ring-links, layout-topmetal-plates and
+layout-magic-batch.
+
+The core alone
+~~~~~~~~~~~~~~
+
+The ``core_noise`` bench (benches/core_noise.sp) places the core alone behind a 50 ohm source
+and the 10 pF board block, with Lg, Ls and Ld lumped, vb1 and vb2 fed through kit devices from
+bench currents as the bias blocks feed them, and d2 loaded as in the amplifier.
+``signoff run signoff/naikor_core.toml`` on 2026-12-24 (extracted) and ``signoff sim
+signoff/naikor_core.toml core_noise --schematic`` the same day gave:
+
+================ ======== ======== ======== ======== ============
+noise figure     tt       ss_hot   ss_cold  ff_cold  limit
+================ ======== ======== ======== ======== ============
+extracted (dB)   1.61     2.09     1.24     1.33     at most 4.5
+schematic (dB)   1.99     2.54     1.55     1.65     at most 4.5
+================ ======== ======== ======== ======== ============
 
 Results at the locked corners
 -----------------------------
 
-The figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``, clean clone of commit cce5d22, 2026-12-24. Every row is on the schematic, with the
-inductors as lumped models and no layout extracted.
+The extracted-core figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``,
+@@CIRUN@@. The schematic-core RF rows come from ``signoff sim signoff/naikor.toml ac noise
+sparam --schematic`` on 2026-12-24.
 
-====================================== ======== ======== ======== ======== ================
-row                                    tt       ss_hot   ss_cold  ff_cold  limit
-====================================== ======== ======== ======== ======== ================
-gain (dB)                              18.05    18.30    19.26    17.46    at least 10
-gain over 30 mismatch samples, tt (dB) 17.72                               at least 10
-noise figure (dB)                      1.85     2.35     1.41     1.56     at most 4.5
-largest S11, 1.85 to 1.95 GHz (dB)     -17.9    -15.6    -20.2    -18.2    at most -7
-smallest K                             25.0     23.6     22.4     26.6     at least 1
-largest Delta                          0.61     0.65     0.63     0.58     at most 1
-M1 current at code 0 (mA)              0.728    0.728    0.700    0.733    at least 0.1
-detector step, code 7 less 0 (mV)      57.0     58.5     71.4     50.8     at least 15
-power (mW)                             7.09                                at most 15
-function, transient gain (dB)          17.86    18.12    19.06    17.26    at least 10
-====================================== ======== ======== ======== ======== ================
+@@RESULTS@@
 
-The same run printed the figures that show the review's findings, which have no limit:
-
-====================================== ======== ======== ======== ========
-figure                                 tt       ss_hot   ss_cold  ff_cold
-====================================== ======== ======== ======== ========
-M1 at code 4 (mA)                      3.499    3.484    3.399    3.524
-M1 at code 7 (mA)                      5.548    5.531    5.419    5.581
-code 0 against I(code)                 1.040    1.045    1.029    1.040
-code 7 against I(code)                 0.991    0.992    0.997    0.990
-M1 VDS less VDSAT, code 0 (mV)         103      104      104      105
-M1 VDS less VDSAT, code 4 (mV)         93       94       95       96
-M1 VDS less VDSAT, code 7 (mV)         99       104      99       100
-vb2 below vdd, code 7 (mV)             429      277      240      582
-irep source VDS, code 7 (mV)           414      262      226      568
-rf_out rest, normal mode (mV)          677      574      492      797
-follower tail least VDS, normal (mV)   598      493      402      724
-follower tail least VDS, test (mV)     515      406      309      646
-test pin at code 0 (mV)                401      343      295      468
-====================================== ======== ======== ======== ========
-
-Code 0 sits 3 to 5 % above I(code) and code 7 within 1 % below it. The follower's tail keeps
-at least 0.3 V of VDS on the troughs of the -25 dBm test tone at every corner, against the VDSAT
-near 0.1 V for which it was sized.
+The two netlists differ most in the noise figure (0.4 to 0.5 dB worse on the schematic core)
+and the gain (1.3 dB lower on the schematic core), both from the gate resistance. Every row
+holds on both; the schematic's 2.99 dB at ss_hot is the worst noise figure, 1.5 dB inside the
+limit.
 
 Crossings outside the locked corners
 ------------------------------------
 
-The locked ff_cold corner pairs fast transistors with bcs passives, which puts the gain shunt at
-its lowest. The crossing with wcs passives at ff, 1.32 V and -40 C has the highest gain and so
-the lowest intercept. ``ac``, ``sparam`` and ``twotone`` were run there once on 2026-12-24, outside CI, with
-``scripts/blocksim.py BENCH ff_cold_wcs`` and ``make twotone CORNER=ff_cold_wcs``:
+``make crossings`` (scripts/crossings.py) runs each block's shortest bench once at every
+crossing that the specification's ranges allow beyond the locked corners: ss at -40 and 125 C
+with bcs passives, ff at 125 C and 1.08 V with both passive corners, and ff at -40 C and 1.32 V
+with wcs passives. The benches are ``ac``, ``noise``, ``sparam``, ``bias``, ``detector`` and
+``function``, all with the extracted core. Run on 2026-12-24:
 
-=============== ============ ================ ===============
-figure          ff_cold_wcs  ff_cold (locked) limit
-=============== ============ ================ ===============
-gain            18.80 dB     17.46 dB         at least 10 dB
-largest S11     -17.9 dB     -18.2 dB         at most -7 dB
-smallest K      22.5         26.6             at least 1
-largest Delta   0.62         0.58             at most 1
-IIP3, two-tone  -1.23 dBm    not run          at least -12 dBm
-=============== ============ ================ ===============
+.. list-table::
+   :header-rows: 1
 
-The wcs shunt raises the gain by about 1.3 dB over the locked ff_cold corner, less than the
-1.7 dB that a 20 % rise of the load would give, because Ld's own loss (about 950 ohm in parallel
-at Q = 10) does not follow the rppd corner and takes part of the load. The crossing holds every
-row that these benches judge, and it is kept in scripts/blocksim.py so that it can be run again.
+   * - crossing
+     - process
+     - vdd (V)
+     - temp (C)
+     - res, cap, hbt
+   * - ss_cold_bcs
+     - ss
+     - 1.08
+     - -40
+     - bcs
+   * - ss_hot_bcs
+     - ss
+     - 1.08
+     - 125
+     - bcs
+   * - ff_hot_low_wcs
+     - ff
+     - 1.08
+     - 125
+     - wcs
+   * - ff_hot_low_bcs
+     - ff
+     - 1.08
+     - 125
+     - bcs
+   * - ff_cold_wcs
+     - ff
+     - 1.32
+     - -40
+     - wcs
 
-The other crossings (ss at -40 and 125 C with bcs passives, ff at 125 C and 1.08 V) are defined
-in the same script but were not run in this release. They stand in the pending list.
+``ac``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - gain_db
+     - dB
+     - 17.71
+     - 16.82
+     - 17.81
+     - 16.36
+     - 18.81
+     - spec: at least 10
+   * - gain_low_db
+     - dB
+     - 17.78
+     - 16.87
+     - 17.84
+     - 16.43
+     - 18.85
+     -  
+   * - gain_high_db
+     - dB
+     - 17.59
+     - 16.72
+     - 17.71
+     - 16.25
+     - 18.71
+     -  
+
+``noise``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - nf_db
+     - dB
+     - 1.60
+     - 2.61
+     - 2.50
+     - 2.66
+     - 1.54
+     - spec: at most 4.5
+   * - core_rgate_share_pct
+     - %
+     - 3.1
+     - 2.8
+     - 3.0
+     - 2.8
+     - 3.3
+     -  
+   * - follower_rgate_share_pct
+     - %
+     - 1.4
+     - 1.5
+     - 1.3
+     - 1.6
+     - 1.2
+     -  
+
+``sparam``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - s11_max_db
+     - dB
+     - -18.8
+     - -14.6
+     - -14.2
+     - -14.7
+     - -16.8
+     - spec: at most -7
+   * - k_min
+     -  
+     - 33.3
+     - 34.9
+     - 27.0
+     - 33.8
+     - 26.4
+     - spec: at least 1
+   * - delta_max
+     -  
+     - 0.58
+     - 0.60
+     - 0.63
+     - 0.59
+     - 0.61
+     - spec: at most 1
+
+``bias``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - m1_code0_ma
+     - mA
+     - 0.697
+     - 0.726
+     - 0.774
+     - 0.768
+     - 0.742
+     - spec: at least 0.1
+   * - m1_code4_ma
+     - mA
+     - 3.370
+     - 3.466
+     - 3.609
+     - 3.573
+     - 3.584
+     -  
+   * - m1_code7_ma
+     - mA
+     - 5.354
+     - 5.487
+     - 5.712
+     - 5.639
+     - 5.694
+     -  
+   * - code0_vs_rule
+     -  
+     - 1.034
+     - 1.047
+     - 1.073 miss
+     - 1.075 miss
+     - 1.036
+     - budget: 0.95 to 1.05
+   * - code7_vs_rule
+     -  
+     - 0.993
+     - 0.989
+     - 0.989
+     - 0.986
+     - 0.993
+     - budget: 0.95 to 1.05
+   * - m1_margin_code0_mv
+     - mV
+     - 106.2
+     - 107.6
+     - 93.6
+     - 94.5
+     - 106.5
+     - budget: 70 to 130
+   * - m1_margin_code4_mv
+     - mV
+     - 99.7
+     - 99.7
+     - 84.6
+     - 85.8
+     - 98.1
+     - budget: 70 to 130
+   * - m1_margin_code7_mv
+     - mV
+     - 105.0
+     - 110.9
+     - 92.9
+     - 94.8
+     - 101.8
+     - budget: 70 to 130
+   * - vb2_below_vdd_code0_mv
+     - mV
+     - 384
+     - 443
+     - 559
+     - 558
+     - 726
+     - budget: at least 100
+   * - vb2_below_vdd_code4_mv
+     - mV
+     - 291
+     - 340
+     - 455
+     - 455
+     - 634
+     - budget: at least 100
+   * - vb2_below_vdd_code7_mv
+     - mV
+     - 239
+     - 276
+     - 394
+     - 394
+     - 582
+     - budget: at least 100
+   * - irep_source_vds_code7_mv
+     - mV
+     - 226
+     - 262
+     - 381
+     - 381
+     - 568
+     - budget: at least 200
+
+``detector``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - step_mv
+     - mV
+     - 52.0
+     - 42.0
+     - 48.1
+     - 36.9
+     - 60.5
+     - spec: at least 15
+   * - pin_at_entry_mv
+     - mV
+     - 1080
+     - 1080
+     - 1080
+     - 1080
+     - 1320
+     -  
+   * - code0_level_mv
+     - mV
+     - 292.1
+     - 343.1
+     - 401.7
+     - 402.2
+     - 470.3
+     -  
+   * - code7_level_mv
+     - mV
+     - 344.1
+     - 385.1
+     - 449.7
+     - 439.1
+     - 530.8
+     -  
+   * - rf_out_rest_mv
+     - mV
+     - 493
+     - 575
+     - 666
+     - 666
+     - 799
+     -  
+   * - tail_least_vds_mv
+     - mV
+     - 338
+     - 433
+     - 509
+     - 532
+     - 624
+     - budget: at least 100
+
+``function``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - ss_cold_bcs
+     - ss_hot_bcs
+     - ff_hot_low_wcs
+     - ff_hot_low_bcs
+     - ff_cold_wcs
+     - limit
+   * - tran_gain_db
+     - dB
+     - 17.46
+     - 16.60
+     - 17.58
+     - 16.13
+     - 18.58
+     - spec: at least 10
+   * - rf_out_rest_mv
+     - mV
+     - 491
+     - 573
+     - 665
+     - 665
+     - 798
+     -  
+   * - tail_least_vds_mv
+     - mV
+     - 416
+     - 505
+     - 589
+     - 600
+     - 712
+     - budget: at least 100
+
+The runs took 183.2 minutes of CPU, and every run gave all its figures. Every row of the
+specification holds at every crossing: the gain is at least 16.13 dB (transient, ff at 125 C
+and 1.08 V with bcs passives), the noise figure at most 2.66 dB, S11 at most -14.2 dB, K at
+least 26.4, Delta at most 0.63, M1 at least 0.697 mA at code 0 and the detector step at least
+36.9 mV. The hot, low-supply ff crossings are the worst for noise figure and S11 with the slow
+hot corner, and ff_cold_wcs has the highest gain.
+
+One of the design's own targets, not a row of the specification, is missed: at ff, 125 C and
+1.08 V code 0 runs 7.3 % (wcs) and 7.5 % (bcs) above I(code), against our 5 %. It is 4.0 % at tt
+and grows with fast transistors and heat; its cause was not isolated by a separate run. The
+specification asks of code 0 only that M1 carries at least 0.1 mA, which holds seven times
+over, and the codes stay in order, so the miss is recorded here and not mended. M1's VDS less
+VDSAT stays within 70 to 130 mV, vb2 at least 239 mV under vdd, and the follower's tail keeps at
+least 338 mV of VDS.
+
+Mismatch
+--------
+
+``make mismatch-bias`` and ``make mismatch-detector`` (scripts/mismatch.py) run the ``bias`` and
+``detector`` benches at tt, once on the nominal models and once for each fixed seed from 1 to 30
+on the kit's mismatch models; the bias chain with the extracted core, the detector with the
+core's schematic. The locked gain_mismatch row stays in CI.
+Run on 2026-12-24:
+
+The bias chain (``make mismatch-bias``, 11.7 min of CPU):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - nominal
+     - worst
+     - best
+     - mean
+     - sigma
+     - worse when
+     - limit
+   * - m1_code0_ma
+     - mA
+     - 0.731
+     - 0.649
+     - 0.919
+     - 0.734
+     - 0.0616
+     - lower
+     - at least 0.1
+   * - m1_code4_ma
+     - mA
+     - 3.516
+     - 3.220
+     - 4.101
+     - 3.519
+     - 0.202
+     - lower
+     -  
+   * - m1_code7_ma
+     - mA
+     - 5.575
+     - 5.173
+     - 6.365
+     - 5.577
+     - 0.275
+     - lower
+     -  
+   * - code0_vs_rule
+     -  
+     - 1.040
+     - 1.121
+     - 1.005
+     - 1.042
+     - 0.0265
+     - farther from 1
+     -  
+   * - code7_vs_rule
+     -  
+     - 0.991
+     - 0.970
+     - 1.000
+     - 0.991
+     - 0.00792
+     - farther from 1
+     -  
+   * - m1_margin_code0_mv
+     - mV
+     - 105.8
+     - 68.6
+     - 142.4
+     - 106.3
+     - 17.2
+     - lower
+     -  
+   * - m1_margin_code4_mv
+     - mV
+     - 96.8
+     - 65.4
+     - 119.5
+     - 95.7
+     - 12.3
+     - lower
+     -  
+   * - m1_margin_code7_mv
+     - mV
+     - 103.1
+     - 71.6
+     - 125.8
+     - 102.2
+     - 12.3
+     - lower
+     -  
+   * - vb2_below_vdd_code0_mv
+     - mV
+     - 577
+     - 543
+     - 608
+     - 577
+     - 16.2
+     - lower
+     -  
+   * - vb2_below_vdd_code4_mv
+     - mV
+     - 484
+     - 468
+     - 504
+     - 485
+     - 10.2
+     - lower
+     -  
+   * - vb2_below_vdd_code7_mv
+     - mV
+     - 429
+     - 413
+     - 448
+     - 431
+     - 9.87
+     - lower
+     -  
+   * - irep_source_vds_code7_mv
+     - mV
+     - 414
+     - 400
+     - 432
+     - 416
+     - 9.11
+     - lower
+     -  
+
+Codes 0, 4 and 7 stay in order in all 30 samples, and M1 carries at least 0.649 mA at code 0
+against the 0.1 mA limit. Two of the chain's own design targets, which are not rows of the
+specification, are missed in some samples. Code 0 sits up to 12.1 % above I(code) (seed 18,
+where M1 carries 4.10 mA at code 4 and 0.919 mA at code 0), against our 5 % target; the code 0
+current is still far above its floor and the codes keep their order. M1's VDS less VDSAT falls to 65.4 mV
+at code 4 in the same sample, against our 70 mV target: there M1 carries 17 % more than
+nominal, which raises its VDSAT. That figure reads VDSAT from the
+bench-side copy xsense, which draws its own mismatch, so its spread is that of one copied cell
+and not of the ten cells of M1; the replica's own offset moves vb2 by 10 mV (one sigma), which
+the 95.7 mV mean margin absorbs. vb2 stays at least 413 mV under vdd, and the replica's source
+keeps at least 400 mV of VDS at code 7.
+
+The detector (``make mismatch-detector``, 140.0 min of CPU, run on 2026-12-24 with the
+schematic of naikor_core, as the Makefile sets for this target):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - unit
+     - nominal
+     - worst
+     - best
+     - mean
+     - sigma
+     - worse when
+     - limit
+   * - step_mv
+     - mV
+     - 44.2
+     - 43.1
+     - 45.2
+     - 44.0
+     - 0.541
+     - lower
+     - at least 15
+   * - pin_at_entry_mv
+     - mV
+     - 1200
+     - 1200
+     - 1200
+     - 1200
+     - 0
+     - farther from nominal
+     -  
+   * - code0_level_mv
+     - mV
+     - 397.3
+     - 403.7
+     - 397.3
+     - 397.8
+     - 3.16
+     - farther from nominal
+     -  
+   * - code7_level_mv
+     - mV
+     - 441.5
+     - 448.4
+     - 441.5
+     - 441.8
+     - 3.46
+     - farther from nominal
+     -  
+   * - rf_out_rest_mv
+     - mV
+     - 677
+     - 672
+     - 683
+     - 678
+     - 2.52
+     - lower
+     -  
+   * - tail_least_vds_mv
+     - mV
+     - 538
+     - 533
+     - 547
+     - 539
+     - 3.34
+     - lower
+     -  
+
+The step stays between 43.1 and 45.2 mV in all 30 samples against the 15 mV limit, a sigma of
+0.54 mV, and the code 0 level moves by 3.2 mV (one sigma). The step is 44.2 mV nominal on the
+schematic core and 53.0 mV on the extracted core at tt, where the amplifier's gain is 1.4 dB
+higher (18.0 against 16.6 dB).
+The same target was first started on the extracted core; at 13 min of CPU a run it was stopped
+after the nominal run and seeds 1 to 7, to free the machine. Those runs gave a 53.00 mV step
+nominal and 53.14, 53.10, 53.82, 52.27, 53.54, 53.37 and 53.55 mV for seeds 1 to 7, a spread
+like that of the schematic core. The other 23 seeds were not run on the extracted core.
 
 What was not run
 ----------------
 
-* The real-number model, so the locked IIP3 rows and the model's gain agreement have no figure.
+* The real-number model, so the locked IIP3 row and the model's gain agreement have no figure.
 * The test sequencer, its d_cosim run of the whole circuit, its logic bench and its flow.
-* The core layout, its DRC, LVS and extraction, and the extracted core in the amplifier.
-* The crossings other than ff, 1.32 V, -40 C with wcs passives.
-* Noise, bias, detector and function at any crossing, and mismatch of any row other than the
-  gain.
-* The two-tone run at ss_hot, ss_cold and ff_cold. It was run at tt and at the ff crossing with
-  wcs passives only.
+* ``power`` and ``twotone`` at the crossings other than ff_cold_wcs, and mismatch of rows other
+  than the gain, the bias figures and the detector step.
+* The two-tone level sweep on the RF model or the extracted core (it was run on the plain
+  model only).
+* Extraction of wiring resistance: the core's extraction is capacitance only, as its
+  configuration asks, so the gate bus and d1 straps carry no series resistance in the runs.
+* Antenna and density rules on the core (sign-off does not run them on this cell).

@@ -120,8 +120,10 @@ that are not built yet.
      - moderate
      - The crossing is defined beside the locked corners in scripts/blocksim.py. ``ac``,
        ``sparam`` and ``twotone`` were run there and it held (18.8 dB, S11 -17.9 dB, K 22.5,
-       IIP3 -1.2 dBm), so no size changed. The model's IIP3 bench is not built yet.
-     - ``ac``, ``sparam`` and ``make twotone`` at ff_cold_wcs, figures in the design notes
+       IIP3 -1.2 dBm), so no size changed. With the RF model and the extracted core it was run
+       again by ``make crossings`` and ``make twotone-corners`` and held (18.81 dB, S11
+       -16.8 dB, K 26.4, IIP3 -1.35 dBm). The model's IIP3 bench is not built yet.
+     - ``make crossings`` and ``make twotone-corners``, outside CI, figures in the design notes
    * - S3
      - A model with one gain per corner hides the 7 dB fall of gain at code 0, and defines no
        test_pin response for the sequencer's bench.
@@ -129,3 +131,53 @@ that are not built yet.
      - The model takes code, test_en, test_clear and test_pin, with gain and detector level from
        block runs at all eight codes, and its gain error is the worst of codes 0, 4 and 7.
      - the model is not built yet, so this stands in the pending list
+
+Review of the first landing
+---------------------------
+
+The whole circuit at typical was reviewed once it had landed. The netlists, benches and notes
+were read, and benches were run again at the locked corners and at three crossings. The table
+gives each finding with its repair in the circuit and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - M1, M2 and MF were simulated on the plain MOS model (rfmode=0), which has no gate
+       resistance, no non-quasi-static charge and no substrate network. One 70-finger M1 on the
+       kit's RF model gives 4.53 dB at tt, and single instances of M1, M2 and MF give 5.04 dB
+       at tt and 5.93 dB at ss_hot, against 4.5 dB.
+     - serious
+     - M1, M2 and MF are the kit's RF MOS (sg13_lv_rf_nmos), each a row of repeated instances
+       that the layout draws as separate cells: M1 ten cells of 7 x 10 um, M2 ten cells of
+       6 x 10 um, MF five cells of 8 x 10 um. The count comes from ``make sweep-cells``. Eq. 8
+       was redone with the gate resistance, and Lg, Ls and the shunt were trimmed again on the
+       extracted core (7.0 nH, 0.9 nH, 168 ohm). The ``noise`` bench prints the share of the
+       output noise from the core's gate resistance (core_rgate_share_pct).
+     - ``noise_figure`` and ``core_noise_figure`` rows at every corner; ``make sweep-cells``,
+       ``make sweep-m1``; the share in the ``noise`` bench
+   * - R2
+     - The ``detector`` bench set test_pin to vdd with .ic at t = 0, while the supply was still
+       at 0 V. The charge drained through the transmission gate's PMOS into its well, so the
+       pin was at 0.9 V at test entry and the case the bench claimed was never run.
+     - moderate
+     - A relay on the tester side of the bench holds test_pin at the supply until test entry,
+       and the bench prints the pin's level just before entry. The bench's from_vdd parameter
+       holds the pin at 0 V instead, and ``make detector-start`` runs both starts at every
+       locked corner so that the code 0 levels can be compared.
+     - ``detector`` bench at every corner (pin_at_entry_mv); ``make detector-start``, outside
+       CI, recorded in the design notes
+   * - R3
+     - Figures in the notes that did not follow from the netlist: the load at d2, the input
+       resistance and wT Ls, M2's share of the noise with the wider M2, and the temperature
+       of S_id / 4kT in the M1 sweep (300.15 K for a 25 C run).
+     - minor
+     - The notes were rewritten from runs on the RF model and the extracted core. The M1 sweep
+       now takes S_id / 4kT at 298.15 K.
+     - design notes

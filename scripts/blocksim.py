@@ -41,24 +41,28 @@ def own_includes(lines):
     return found
 
 
-def header(corner, params, skip, cells=()):
+def header(corner, params, skip, cells=(), seed=None):
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     models = MODELS.replace("$PDK_ROOT", pdk)
     process = corner.get("process", "tt")
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
+    # a mismatch sample reads the _mismatch section of each kit library, as signoff does
+    twin = "" if seed is None else "_mismatch"
     lines = [
         f"* {corner['name']}, {corner['vdd']} V, {corner['temp']} C",
-        f".lib {models}/cornerMOSlv.lib mos_{process}",
-        f".lib {models}/cornerMOShv.lib mos_{process}",
-        f".lib {models}/cornerRES.lib res_{res}",
-        f".lib {models}/cornerCAP.lib cap_{cap}",
-        f".lib {models}/cornerHBT.lib hbt_{hbt}",
+        f".lib {models}/cornerMOSlv.lib mos_{process}{twin}",
+        f".lib {models}/cornerMOShv.lib mos_{process}{twin}",
+        f".lib {models}/cornerRES.lib res_{res}{twin}",
+        f".lib {models}/cornerCAP.lib cap_{cap}{twin}",
+        f".lib {models}/cornerHBT.lib hbt_{hbt}{twin}",
         f".lib {models}/cornerDIO.lib dio_tt",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     lines += [f".param {key}={value}" for key, value in params]
     replaced = {Path(cell).stem: Path(cell).resolve() for cell in cells}
     for netlist in sorted((ROOT / "build" / "netlist").glob("*.spice")):
@@ -80,7 +84,11 @@ def main():
     parser.add_argument("-o", "--out", help="run folder (default build/blocks/DECK-CORNER)")
     parser.add_argument("-c", "--cell", action="append", default=[],
                         help="netlist that stands in for build/netlist/ of the same name (sweeps)")
+    parser.add_argument("--seed", type=int,
+                        help="mismatch sample: the kit's mismatch models, drawn with this seed (1 or more)")
     args = parser.parse_args()
+    if args.seed is not None and args.seed < 1:
+        sys.exit("blocksim: --seed must be 1 or more")
 
     corners = corner_table()
     if args.corner not in corners:
@@ -90,7 +98,8 @@ def main():
     if not deck.is_file():
         sys.exit(f"blocksim: no deck {args.deck}")
 
-    tag = "-".join([deck.stem, args.corner] + [f"{k}{v}" for k, v in params])
+    tag = "-".join([deck.stem, args.corner] + [f"{k}{v}" for k, v in params]
+                   + ([] if args.seed is None else [f"seed{args.seed}"]))
     run = Path(args.out) if args.out else ROOT / "build" / "blocks" / tag
     run.mkdir(parents=True, exist_ok=True)
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -99,7 +108,7 @@ def main():
     # the deck's own title line stays first
     body = deck.read_text().splitlines(keepends=True)
     skip = own_includes(body)
-    text = body[0] + header(corners[args.corner], params, skip, args.cell) + "".join(body[1:])
+    text = body[0] + header(corners[args.corner], params, skip, args.cell, args.seed) + "".join(body[1:])
     (run / "run.sp").write_text(text)
 
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk, ROOT=str(ROOT))

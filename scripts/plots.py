@@ -17,6 +17,7 @@ from naikor_rf.sparam import read_s2p  # noqa: E402
 CORNER = sys.argv[1] if len(sys.argv) > 1 else "tt"
 WORK = ROOT / "build" / "plots" / CORNER
 OUT = ROOT / "doc" / "plots"
+EXTRACTED = ROOT / "build" / "extracted" / "naikor_core.spice"
 
 
 def simulate(bench, *edits):
@@ -30,7 +31,7 @@ def simulate(bench, *edits):
     deck.write_text(text)
     folder = WORK / bench
     result = subprocess.run([sys.executable, str(ROOT / "scripts" / "blocksim.py"), str(deck), CORNER,
-                             "-o", str(folder)], capture_output=True, text=True)
+                             "-o", str(folder), "-c", str(EXTRACTED)], capture_output=True, text=True)
     if result.returncode != 0:
         sys.exit(f"plots: {bench} failed\n{result.stderr}")
     return folder
@@ -44,7 +45,7 @@ def main():
     ac = simulate("ac", ("ac lin 21 1.8e9 2e9", "ac lin 81 1.5e9 2.3e9"),
                   ("meas ac gain_db find gain at=1.9e9", "wrdata gain.txt gain"))
     gain = np.loadtxt(ac / "gain.txt")
-    noise = simulate("noise", ("noise v(rf_out) vemf lin 5 1.8e9 2e9", "noise v(rf_out) vemf lin 81 1.5e9 2.3e9"))
+    noise = simulate("noise", ("noise v(rf_out) vemf lin 5 1.8e9 2e9 1", "noise v(rf_out) vemf lin 81 1.5e9 2.3e9"))
     freq, _, inoise = read_noise(noise / "noise.txt")
     nf_db = 10 * np.log10(noise_factor(inoise))
 
@@ -56,7 +57,7 @@ def main():
     right.plot(freq / 1e9, nf_db, color="tab:red")
     right.set_ylabel("noise figure (dB)", color="tab:red")
     left.axvspan(1.85, 1.95, color="0.9")
-    left.set_title(f"Naikor gain and noise figure, code 4, {CORNER}")
+    left.set_title(f"Naikor gain and noise figure, code 4, {CORNER}, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / f"gain_nf_{CORNER}.png")
 
@@ -70,7 +71,7 @@ def main():
     axis.set_ylabel("dB")
     axis.legend(loc="lower left", fontsize=8)
     axis.grid(True, which="both", color="0.9")
-    axis.set_title(f"Naikor S-parameters, 50 ohm ports, code 4, {CORNER}")
+    axis.set_title(f"Naikor S-parameters, code 4, {CORNER}, extracted core", fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / f"sparam_{CORNER}.png")
 

@@ -160,6 +160,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", help="layout file (GDS or OASIS)")
     parser.add_argument("--top", help="top cell, needed when the file has several")
+    parser.add_argument("--strict", action="store_true", help="exit 1 when any rule is broken")
     args = parser.parse_args()
 
     layout, top = load_top(args.gds, args.top)
@@ -170,6 +171,10 @@ def main():
 
     for name, value in figures.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.3f}")
+
+    broken = [name for name, value in figures.items() if name.endswith("_violations") and value]
+    if args.strict and broken:
+        raise SystemExit(f"rules: {args.gds}: violations in {', '.join(broken)}")
 
 
 if __name__ == "__main__":

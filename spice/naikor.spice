@@ -4,8 +4,9 @@
 
 * lumped inductors outside the drawn core
 * Lg and Ls resonate M1's gate with the board block at 1.9 GHz, and wT Ls plus
-* their 9 ohm of loss and M1's 4 ohm of gate resistance make the 50 ohm input
-* (trimmed in the sparam and noise benches)
+* their 9 ohm of loss and M1's gate resistance (4.4 ohm on the schematic's RF
+* model, 1.0 ohm extracted) make the 50 ohm input (trimmed on the extracted core
+* in the sparam and noise benches)
 xlg rf_in g1 naikor_inductor l=7n
 xls s1 vss naikor_inductor l=0.9n
 * Ld tunes out the capacitance at d2 (M2's drain and the follower's coupling)

@@ -176,3 +176,12 @@ def test_cannot_run(tmp_path, make, args):
     assert proc.returncode != 0
     assert proc.stderr.strip()
     assert proc.stdout == ""
+
+
+def test_strict_fails_only_on_a_violation(tmp_path):
+    clean = draw(tmp_path / "clean.gds", nplus(0, 0, 2, 2) + tie(19.9, 0, 21, 2))
+    broken = draw(tmp_path / "broken.gds", nplus(0, 0, 2, 2) + tie(22.1, 0, 23, 2))
+    assert run(clean, "--strict").returncode == 0
+    proc = run(broken, "--strict")
+    assert proc.returncode == 1 and "lu_b_violations" in proc.stderr
+    assert "lu_b_violations = 1" in proc.stdout

@@ -33,63 +33,67 @@ analog test pin, so that a DC meter can screen the gain from the step between co
 | test_clear | input | discharges the detector's hold node and test_pin at test entry |
 | test_pin | analog | the chip's analog test pin, read by the tester's DC meter |
 
-## Results at typical
+## Results
 
-The figures come from the sign-off run in CI (`signoff run signoff/naikor.toml` in `.ci/run`, on
-a clean clone of commit cce5d22, 2026-12-24), at tt (1.2 V, 25 C, code 4) on the schematic,
-with the inductors as lumped models and no layout extracted. The two-tone intercept is from
-`make twotone CORNER=tt` on the same day, and the locked intercept row waits for the
-real-number model.
+The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
+extracted netlist and the other blocks as schematics. The figures come from the sign-off run in
+CI (`signoff run signoff/naikor.toml` in `.ci/run`, @@CIRUN@@), at tt (1.2 V, 25 C, code 4)
+and at the worst of the four locked corners. The schematic-core column is from
+`signoff sim signoff/naikor.toml ac noise sparam --schematic` on 2026-12-24: extracted RF
+transistors carry less gate resistance than the schematic's model, so both are kept and the
+design holds on the worse. The two-tone intercept is from `make twotone-corners` on the same day,
+and the locked intercept row waits for the real-number model.
 
-| figure | at tt | limit | status |
-|---|---|---|---|
-| gain, half the source EMF to the mixer input | 18.05 dB | at least 10 dB | met |
-| gain, worst of 30 mismatch samples | 17.72 dB | at least 10 dB | met |
-| noise figure at 1.9 GHz | 1.85 dB | at most 4.5 dB, stretch 3 dB | met |
-| largest S11, 1.85 to 1.95 GHz | -17.9 dB | at most -7 dB | met |
-| smallest Rollett K, 0.1 to 10 GHz | 25.0 | at least 1 | met |
-| largest abs(Delta), 0.1 to 10 GHz | 0.61 | at most 1 | met |
-| M1 current at code 0 | 0.728 mA | at least 0.1 mA | met |
-| detector step, code 7 less code 0 | 57.0 mV | at least 15 mV | met |
-| supply power, normal mode | 7.09 mW | at most 15 mW | met |
-| whole circuit from a supply ramp, transient gain | 17.86 dB | at least 10 dB | met |
-| IIP3, two-tone transient at -30 dBm a tone | -1.07 dBm | at least -12 dBm, stretch -5 dBm | pending: the row is read from the model, not built yet |
-| model gain error, sequence, logic and flow rows | not built | | pending |
+@@README_TABLE@@
 
 ![Gain and noise figure at tt](doc/plots/gain_nf_tt.png)
 ![S-parameters at tt](doc/plots/sparam_tt.png)
 
 The curves are from `make plots CORNER=tt` (the `ac`, `noise` and `sparam` benches with their
-sweeps widened), run on 2026-12-24.
+sweeps widened, extracted core), run on 2026-12-24.
 
-The figures at every locked corner, the sizing sweeps, the two-tone run and the crossing with
-fast transistors and wcs passives are in doc/design_notes.rst. The review's findings and what covers
-each are in doc/design_review.rst, and each design failure met on the way has a note in
-doc/failures/.
+![The drawn core](doc/plots/naikor_core_layout.png)
+
+The drawn core, 64.3 x 152.7 um: ten M1 cells in the bottom row with their M2 cells above them,
+CB2 and CDD on top, a ring of substrate ties round it (`make layout-png`). Its own sign-off,
+`signoff run signoff/naikor_core.toml`, checks DRC, LVS, the capacitance extraction and the
+noise figure of the extracted core alone, and ends in SIGNOFF PASS.
+
+The figures at every locked corner on both netlists, the sizing sweeps, the two-tone runs, the
+crossings outside the locked corners and the mismatch runs are in doc/design_notes.rst. The
+reviews' findings and what covers each are in doc/design_review.rst, and each design failure met
+on the way has a note in doc/failures/.
 
 ## Set-up and use
 
 Two commands, from the project's root on a fresh machine:
 
-    bash .ci/run     # installs what it uses, runs the tests, builds every netlist and signs off
+    bash .ci/run     # installs what it uses, runs the tests, builds every netlist and the core layout, signs off
     make test        # installs the Python packages and runs the calculator tests
 
-The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice, xschem and the
-IHP SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-This release ends in SIGNOFF OPEN, because the rows in signoff/pending are not met or not built
-yet. CI prints that list after the run.
+The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice, xschem,
+Magic, Netgen, KLayout's Python module under `$PYTHON_EXE` and the IHP SG13G2 kit under
+PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI runs two
+configurations: naikor_core ends in SIGNOFF PASS, and naikor ends in SIGNOFF OPEN, because the
+rows in signoff/pending are not built yet. CI prints that list after the run.
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
-with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs`. `make sweep-m1`, `make sweep-w2` and
-`make twotone CORNER=tt` repeat the runs of the design notes.
+with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs` (add SCHEMATIC=1 for the schematic
+core). `make layout` draws the core into build/layout, `make extract` writes its extracted
+netlist, and `make rules` measures LU.b and the wide-metal spacing on it. `make sweep-cells`,
+`make sweep-m1`, `make sweep-w2`, `make noise-parts`, `make twotone-corners`, `make crossings`,
+`make mismatch-bias`, `make mismatch-detector` and `make detector-start` repeat the runs of the
+design notes, outside CI; the last five take from ten minutes to three hours of CPU and run
+JOBS ngspice jobs side by side (4 unless set).
 
 | folder | contents |
 |---|---|
 | xschem | the five leaf cells, netlisted by `make netlist` |
+| layout | the Magic Tcl script that draws naikor_core |
 | spice | the top level `naikor` and the lossy inductor |
 | benches | ngspice decks, one per group of rows, and their bench-side models |
 | naikor_rf | noise figure, IIP3 and S-parameter calculators (numpy, scikit-rf) |
-| scripts | block runs, sweeps, plots and the generator of the bias schematics |
-| signoff | the sign-off configuration, the project's copy of the limits and the pending list |
-| tests | calculator tests, their cases and the planted circuit fault |
+| scripts | block runs, sweeps, crossings, mismatch, plots, the layout rules and picture, and the generator of the core and bias schematics |
+| signoff | the two sign-off configurations, the project's copy of the limits and the pending list |
+| tests | calculator and rules tests, their cases and the planted circuit and layout faults |
