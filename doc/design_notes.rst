@@ -538,13 +538,125 @@ Results at the locked corners
 -----------------------------
 
 The extracted-core figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``,
-@@CIRUN@@. The schematic-core RF rows come from ``signoff sim signoff/naikor.toml ac noise
-sparam --schematic`` on 2026-12-24.
+the CI run on a clean clone of commit 4e223fa on 2026-12-24: naikor ended in SIGNOFF OPEN with
+11 of its 19 rows met and the other eight pending, and naikor_core in SIGNOFF PASS. The
+schematic-core RF rows come from ``signoff sim signoff/naikor.toml ac noise sparam
+--schematic`` on 2026-12-24.
 
-@@RESULTS@@
+.. list-table::
+   :header-rows: 1
 
-The two netlists differ most in the noise figure (0.4 to 0.5 dB worse on the schematic core)
-and the gain (1.3 dB lower on the schematic core), both from the gate resistance. Every row
+   * - row
+     - netlist of the core
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - limit
+   * - gain (dB)
+     - extracted
+     - 17.99
+     - 18.29
+     - 19.20
+     - 17.34
+     - at least 10
+   * - gain (dB)
+     - schematic
+     - 16.64
+     - 16.87
+     - 17.89
+     - 16.04
+     - at least 10
+   * - noise figure (dB)
+     - extracted
+     - 1.94
+     - 2.46
+     - 1.49
+     - 1.64
+     - at most 4.5
+   * - noise figure (dB)
+     - schematic
+     - 2.40
+     - 2.99
+     - 1.85
+     - 2.04
+     - at most 4.5
+   * - largest S11, 1.85 to 1.95 GHz (dB)
+     - extracted
+     - -16.1
+     - -14.2
+     - -18.0
+     - -17.3
+     - at most -7
+   * - largest S11, 1.85 to 1.95 GHz (dB)
+     - schematic
+     - -21.5
+     - -21.2
+     - -21.3
+     - -17.9
+     - at most -7
+   * - smallest Rollett K
+     - extracted
+     - 29.9
+     - 27.7
+     - 26.7
+     - 32.6
+     - at least 1
+   * - smallest Rollett K
+     - schematic
+     - 34.1
+     - 32.6
+     - 30.3
+     - 36.3
+     - at least 1
+   * - largest abs(Delta)
+     - extracted
+     - 0.602
+     - 0.640
+     - 0.624
+     - 0.571
+     - at most 1
+   * - largest abs(Delta)
+     - schematic
+     - 0.595
+     - 0.634
+     - 0.618
+     - 0.563
+     - at most 1
+   * - detector step (mV)
+     - extracted
+     - 53.0
+     - 54.2
+     - 65.5
+     - 47.3
+     - at least 15
+   * - M1 current at code 0 (mA)
+     - extracted
+     - 0.731
+     - 0.732
+     - 0.702
+     - 0.736
+     - at least 0.1
+   * - transient gain, whole circuit (dB)
+     - extracted
+     - 17.77
+     - 18.07
+     - 18.96
+     - 17.11
+     - at least 10
+
+The gain over the 30 fixed-seed mismatch samples at tt is at least 17.74 dB on the extracted
+core (sample 21) and 16.21 dB on the schematic core (sample 10), against at least 10 dB. Supply
+power in normal mode at tt is 7.11 mW against at most 15 mW, and the first
+transient run of the whole circuit at tt gives 17.77 dB. In the
+``detector`` runs the test pin reads vdd 10 ns before test entry at every corner (1199.99 mV at
+tt), held there by the bench's tester relay. The stretch noise figure at tt is 1.94 dB on the
+extracted core and 2.39 dB on the schematic core, against at most 3 dB. The rows of the
+real-number model, the test sequencer and its flow are not built and are listed in
+signoff/pending.
+
+The two netlists differ most in the noise figure (0.36 to 0.53 dB worse on the schematic core)
+and the gain (1.3 to 1.4 dB lower on the schematic core), mostly from the gate resistance. Every row
 holds on both; the schematic's 2.99 dB at ss_hot is the worst noise figure, 1.5 dB inside the
 limit.
 

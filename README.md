@@ -36,15 +36,30 @@ analog test pin, so that a DC meter can screen the gain from the step between co
 ## Results
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
-extracted netlist and the other blocks as schematics. The figures come from the sign-off run in
-CI (`signoff run signoff/naikor.toml` in `.ci/run`, @@CIRUN@@), at tt (1.2 V, 25 C, code 4)
+extracted netlist and the other blocks as schematics. The figures come from the sign-off in the
+CI run on a clean clone of commit 4e223fa on 2026-12-24 (`signoff run signoff/naikor.toml` in
+`.ci/run`, which ended in SIGNOFF OPEN with the pending rows below), at tt (1.2 V, 25 C, code 4)
 and at the worst of the four locked corners. The schematic-core column is from
 `signoff sim signoff/naikor.toml ac noise sparam --schematic` on 2026-12-24: extracted RF
 transistors carry less gate resistance than the schematic's model, so both are kept and the
 design holds on the worse. The two-tone intercept is from `make twotone-corners` on the same day,
 and the locked intercept row waits for the real-number model.
 
-@@README_TABLE@@
+| figure | tt, extracted core | worst corner, extracted core | schematic core, tt / worst | limit | status |
+|---|---|---|---|---|---|
+| gain at 1.9 GHz | 17.99 dB | 17.34 dB (ff_cold) | 16.64 / 16.04 dB (ff_cold) | at least 10 dB | met |
+| gain over 30 mismatch samples at tt | | 17.74 dB (sample 21) | 16.21 dB (sample 10) | at least 10 dB | met |
+| noise figure at 1.9 GHz | 1.94 dB | 2.46 dB (ss_hot) | 2.39 / 2.99 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met |
+| largest S11, 1.85 to 1.95 GHz | -16.1 dB | -14.2 dB (ss_hot) | -21.5 / -17.9 dB (ff_cold) | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 29.9 | 26.7 (ss_cold) | 34.1 / 30.3 (ss_cold) | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.602 | 0.640 (ss_hot) | 0.595 / 0.634 (ss_hot) | at most 1 | met |
+| detector step, code 7 less code 0, -25 dBm | 53.0 mV | 47.3 mV (ff_cold) | | at least 15 mV | met |
+| M1 current at code 0 | 0.731 mA | 0.702 mA (ss_cold) | | at least 0.1 mA | met |
+| supply power, normal mode, code 4 | 7.11 mW | (tt only) | | at most 15 mW | met |
+| transient gain of the whole circuit | 17.77 dB | 17.11 dB (ff_cold) | | at least 10 dB | met |
+| IIP3 of the real-number model | two-tone run of the circuit: -1.13 dBm | -5.28 dBm (ss_cold) | | at least -12 dBm (stretch -5 dBm) | pending: the model is not built |
+| gain error of the real-number model | | | | within 0.5 dB | pending: the model is not built |
+| sequencer run, logic bench, reset test, flow | | | | | pending: the sequencer is not built |
 
 ![Gain and noise figure at tt](doc/plots/gain_nf_tt.png)
 ![S-parameters at tt](doc/plots/sparam_tt.png)
