@@ -56,12 +56,11 @@ def read_ascii_raw(path):
     return dict(zip(names, data.T))
 
 
-def shares(vectors, freq, groups, path="rawfile"):
-    """Per cent of the output noise power at freq from each group of contributions.
+def sources(vectors, freq, path="rawfile"):
+    """The output noise power at freq, and {source: its power there}.
 
-    groups maps a figure name to a regular expression on the contribution's name. Only
-    sources count (onoise_<device>_<source>), so a device's total is never added to its
-    own parts. A group that matches nothing is an error, never a zero."""
+    Only sources count (onoise_<device>_<source>), so a device's total is never added to its
+    own parts."""
     for needed in ("frequency", "onoise_spectrum"):
         if needed not in vectors:
             raise MeasurementError(f"{path}: no {needed} vector")
@@ -76,14 +75,21 @@ def shares(vectors, freq, groups, path="rawfile"):
     # a source is a contribution with no finer parts of its own
     named = [name for name in vectors if name.startswith("onoise_") and name != "onoise_spectrum"]
     parents = {name[:cut] for name in named for cut in range(len(name)) if name[cut] == "_"}
-    parts = [name for name in named if name not in parents]
+    return total, {name: np.interp(freq, frequency, vectors[name] ** 2) for name in named if name not in parents}
+
+
+def shares(vectors, freq, groups, path="rawfile"):
+    """Per cent of the output noise power at freq from each group of sources.
+
+    groups maps a figure name to a regular expression on the source's name. A group that
+    matches nothing is an error, never a zero."""
+    total, powers = sources(vectors, freq, path)
     figures = {}
     for figure, pattern in groups.items():
-        matched = [name for name in parts if re.search(pattern, name)]
+        matched = [name for name in powers if re.search(pattern, name)]
         if not matched:
             raise MeasurementError(f"{path}: no noise source matches {pattern!r} for {figure}")
-        power = sum(np.interp(freq, frequency, vectors[name] ** 2) for name in matched)
-        figures[figure] = 100.0 * power / total
+        figures[figure] = 100.0 * sum(powers[name] for name in matched) / total
     return figures
 
 

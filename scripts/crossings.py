@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -29,19 +30,38 @@ POSTS = {
     "sparam": ([["-m", "naikor_rf.sparam", "naikor.s2p"]], ["s11_max_db", "k_min", "delta_max"]),
 }
 
-# figure: (unit, format, check); a check is (kind, lowest, highest), either bound may be None
+# a figure that a row of the specification bounds takes that row's limit from the project's
+# copy of the limits (stretch rows aside); the others carry the budget that the design set itself
 SPEC, BUDGET = "spec", "budget"
+
+
+def spec_limits():
+    """{figure: (SPEC, lowest, highest)} from signoff/naikor.limits.toml."""
+    with open(ROOT / "signoff" / "naikor.limits.toml", "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    limits = {}
+    for row in rows:
+        if row.get("stretch"):
+            continue
+        figure = row["figure"].split(".")[-1]
+        limit = (SPEC, row.get("min"), row.get("max"))
+        if limits.setdefault(figure, limit) != limit:
+            sys.exit(f"crossings: rows of the specification bound {figure} differently")
+    return limits
+
+
+# figure: (unit, format, budget); a check is (kind, lowest, highest), either bound may be None
 KNOWN = {
-    "gain_db": ("dB", ".2f", (SPEC, 10, None)),
+    "gain_db": ("dB", ".2f", None),
     "gain_low_db": ("dB", ".2f", None),
     "gain_high_db": ("dB", ".2f", None),
-    "nf_db": ("dB", ".2f", (SPEC, None, 4.5)),
+    "nf_db": ("dB", ".2f", None),
     "core_rgate_share_pct": ("%", ".1f", None),
     "follower_rgate_share_pct": ("%", ".1f", None),
-    "s11_max_db": ("dB", ".1f", (SPEC, None, -7)),
-    "k_min": ("", ".1f", (SPEC, 1, None)),
-    "delta_max": ("", ".2f", (SPEC, None, 1)),
-    "m1_code0_ma": ("mA", ".3f", (SPEC, 0.1, None)),
+    "s11_max_db": ("dB", ".1f", None),
+    "k_min": ("", ".1f", None),
+    "delta_max": ("", ".2f", None),
+    "m1_code0_ma": ("mA", ".3f", None),
     "m1_code4_ma": ("mA", ".3f", None),
     "m1_code7_ma": ("mA", ".3f", None),
     "code0_vs_rule": ("", ".3f", (BUDGET, 0.95, 1.05)),
@@ -53,17 +73,25 @@ KNOWN = {
     "vb2_below_vdd_code4_mv": ("mV", ".0f", (BUDGET, 100, None)),
     "vb2_below_vdd_code7_mv": ("mV", ".0f", (BUDGET, 100, None)),
     "irep_source_vds_code7_mv": ("mV", ".0f", (BUDGET, 200, None)),
-    "step_mv": ("mV", ".1f", (SPEC, 15, None)),
+    "step_mv": ("mV", ".1f", None),
     "pin_at_entry_mv": ("mV", ".0f", None),
     "code0_level_mv": ("mV", ".1f", None),
     "code7_level_mv": ("mV", ".1f", None),
     "rf_out_rest_mv": ("mV", ".0f", None),
     "tail_least_vds_mv": ("mV", ".0f", (BUDGET, 100, None)),
-    "tran_gain_db": ("dB", ".2f", (SPEC, 10, None)),
+    "tran_gain_db": ("dB", ".2f", None),
     "im3_low_dbc": ("dBc", ".1f", None),
     "im3_high_dbc": ("dBc", ".1f", None),
-    "iip3_dbm": ("dBm", ".2f", (SPEC, -12, None)),
+    "iip3_dbm": ("dBm", ".2f", None),
 }
+LIMITS = spec_limits()
+
+
+def check_of(name):
+    """The specification's limit on a figure, else the design's budget, else None."""
+    return LIMITS.get(name) or KNOWN.get(name, ("", "", None))[2]
+
+
 TWOTONE = ["im3_low_dbc", "im3_high_dbc", "iip3_dbm"]
 
 # longest first, so that the pool ends together
@@ -163,7 +191,8 @@ def table(title, columns, results, out):
     print("| figure | unit | " + " | ".join(columns) + " | limit |", file=out)
     print("|---|---|" + "---|" * len(columns) + "---|", file=out)
     for name in rows:
-        unit, spec, check = KNOWN.get(name, ("", ".4g", None))
+        unit, spec, _ = KNOWN.get(name, ("", ".4g", None))
+        check = check_of(name)
         cells = []
         for column in columns:
             found, failure, _ = results[column]

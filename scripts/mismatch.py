@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from crossings import KNOWN, blocksim, closing  # noqa: E402
+from crossings import KNOWN, SPEC, blocksim, check_of, closing  # noqa: E402
 
 CORE = ROOT / "build" / "extracted" / "naikor_core.spice"
 OUT = ROOT / "build" / "mismatch"
@@ -48,8 +48,8 @@ def unit_and_format(name):
 
 
 def minimum(name):
-    check = KNOWN.get(name, ("", "", None))[2]
-    return check[1] if check and check[0] == "spec" else None
+    check = check_of(name)
+    return check[1] if check and check[0] == SPEC else None
 
 
 def worst_and_best(values, worse):

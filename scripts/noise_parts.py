@@ -10,10 +10,9 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from naikor_rf.noiseshare import read_ascii_raw  # noqa: E402
+from naikor_rf.common import MeasurementError  # noqa: E402
+from naikor_rf.noiseshare import read_ascii_raw, sources  # noqa: E402
 
 FREQ = 1.9e9
 
@@ -54,19 +53,15 @@ def part_of(name, role):
 
 
 def shares(raw, core):
-    data = read_ascii_raw(raw)
-    index = int(np.argmin(abs(data["frequency"] - FREQ)))
-    total = data["onoise_spectrum"][index] ** 2
-    names = [name for name in data if name.startswith("onoise_") and name != "onoise_spectrum"]
-    # a source's total and its pieces are both listed; keep only the pieces
-    parents = {"_".join(name.split("_")[:cut]) for name in names for cut in range(1, name.count("_") + 1)}
+    try:
+        total, powers = sources(read_ascii_raw(raw), FREQ, raw)
+    except MeasurementError as exc:
+        sys.exit(f"noise_parts: {exc}")
     role = roles(core)
     found = {}
-    for name in names:
-        if name in parents:
-            continue
+    for name, power in powers.items():
         part = part_of(name, role)
-        found[part] = found.get(part, 0.0) + data[name][index] ** 2 / total
+        found[part] = found.get(part, 0.0) + power / total
     return found
 
 
