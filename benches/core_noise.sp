@@ -10,20 +10,22 @@ vemf emf 0 dc 0 ac 1
 rsrc emf src 50 noisy=0
 cblock src rf_in 10p
 
-xlg rf_in g1 naikor_inductor l=6.5n
-xls s1 0 naikor_inductor l=0.8n
+* the amplifier's Lg, Ls and Ld (spice/naikor.spice; tests/test_bench_copies.py holds them equal)
+xlg rf_in g1 naikor_inductor l=7n
+xls s1 0 naikor_inductor l=0.9n
 xld vdd d2 naikor_inductor l=8n
 xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
 
-* vb1 from the cascoded diode at code 4 (3.5 mA / 70)
+* vb1 from the cascoded diode at code 4 (3.5 mA / 70); MB2, MB1 and RDEG are
+* naikor_bias_dac's, RDEG 70 times the series loss of Ls
 ivb1 vdd vb1 dc 50u
 rvb1 vdd vb1 10meg
 cvb1 vdd vb1 1p
 xmb2 vb1 vb2 mirror_mid 0 sg13_lv_nmos w=16u l=0.13u ng=1 m=1
 xmb1 mirror_mid vb1 mirror_source 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
-xrdeg mirror_source 0 0 rppd w=10e-6 l=2.303e-06 m=1 b=0
+xrdeg mirror_source 0 0 rppd w=10e-6 l=2.625e-06 m=1 b=0
 
-* vb2 from the replica at code 4
+* vb2 from the replica at code 4: naikor_cascode_bias's MREP2, MREP1 and RDIODE
 irep vdd irep dc 60u
 rrep vdd irep 10meg
 crep vdd irep 1p
@@ -31,7 +33,8 @@ xmrep2 irep vb2 replica_mid 0 sg13_lv_nmos w=1.3u l=0.13u ng=1 m=1
 xmrep1 replica_mid vb1 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 xrdiode irep vb2 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 
-* d2 loaded as in the amplifier: the shunt and follower, and the mixer behind it
+* d2 loaded as in the amplifier: the shunt and follower, and the mixer behind it;
+* MFOL is naikor_bias_dac's diode for the follower's tail
 ivbf vdd vbf dc 20u
 rvbf vdd vbf 10meg
 cvbf vdd vbf 1p

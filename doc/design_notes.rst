@@ -523,15 +523,17 @@ The core alone
 
 The ``core_noise`` bench (benches/core_noise.sp) places the core alone behind a 50 ohm source
 and the 10 pF board block, with Lg, Ls and Ld lumped, vb1 and vb2 fed through kit devices from
-bench currents as the bias blocks feed them, and d2 loaded as in the amplifier.
-``signoff run signoff/naikor_core.toml`` on 2026-12-24 (extracted) and ``signoff sim
-signoff/naikor_core.toml core_noise --schematic`` the same day gave:
+bench currents as the bias blocks feed them, and d2 loaded as in the amplifier. Its inductors
+and feed devices are copies of the amplifier's, and tests/test_bench_copies.py holds them equal
+(failures/core-noise-bench-copies.rst). ``signoff run signoff/naikor_core.toml`` on 2026-12-24
+(extracted, after the copies were mended) and ``signoff sim signoff/naikor_core.toml core_noise
+--schematic`` the same day gave:
 
 ================ ======== ======== ======== ======== ============
 noise figure     tt       ss_hot   ss_cold  ff_cold  limit
 ================ ======== ======== ======== ======== ============
-extracted (dB)   1.61     2.09     1.24     1.33     at most 4.5
-schematic (dB)   1.99     2.54     1.55     1.65     at most 4.5
+extracted (dB)   1.66     2.14     1.28     1.38     at most 4.5
+schematic (dB)   2.05     2.60     1.60     1.71     at most 4.5
 ================ ======== ======== ======== ======== ============
 
 Results at the locked corners
