@@ -15,6 +15,7 @@ srelayhigh test_pin vdd relayhigh 0 relay
 srelaylow test_pin 0 relaylow 0 relay
 vrelayhigh relayhigh 0 pwl(0 {from_vdd} 0.6u {from_vdd} 0.6001u 0)
 vrelaylow relaylow 0 pwl(0 {1 - from_vdd} 0.6u {1 - from_vdd} 0.6001u 0)
+* closed, 100 ohm with the tester's 50 pF is a 5 ns constant; open, 1 Tohm passes at most 1.3 pA
 .model relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * -25 dBm available from 50 ohm is 35.6 mV of EMF, from test entry on

@@ -135,9 +135,9 @@ that are not built yet.
 Review of the first landing
 ---------------------------
 
-The whole circuit at typical was reviewed once it had landed. The netlists, benches and notes
-were read, and benches were run again at the locked corners and at three crossings. The table
-gives each finding with its repair in the circuit and the run that covers it.
+The design review of the first landing (the whole circuit on the schematic) raised the three
+findings below. The table gives each failing case as the review stated it, its repair here and
+the run that covers it.
 
 .. list-table::
    :header-rows: 1
