@@ -525,9 +525,9 @@ The ``core_noise`` bench (benches/core_noise.sp) places the core alone behind a 
 and the 10 pF board block, with Lg, Ls and Ld lumped, vb1 and vb2 fed through kit devices from
 bench currents as the bias blocks feed them, and d2 loaded as in the amplifier. Its inductors
 and feed devices are copies of the amplifier's, and tests/test_bench_copies.py holds them equal
-(failures/core-noise-bench-copies.rst). ``signoff run signoff/naikor_core.toml`` on 2026-12-24
-(extracted, after the copies were mended) and ``signoff sim signoff/naikor_core.toml core_noise
---schematic`` the same day gave:
+(failures/core-noise-bench-copies.rst). ``signoff run signoff/naikor_core.toml`` in the CI run
+of commit a7649a0 (extracted) and ``signoff sim signoff/naikor_core.toml core_noise --schematic``
+on 2026-12-24 (with the mended copies) gave:
 
 ================ ======== ======== ======== ======== ============
 noise figure     tt       ss_hot   ss_cold  ff_cold  limit
@@ -540,7 +540,7 @@ Results at the locked corners
 -----------------------------
 
 The extracted-core figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``,
-the CI run on a clean clone of commit 4e223fa on 2026-12-24: naikor ended in SIGNOFF OPEN with
+the CI run on a clean clone of commit a7649a0 on 2026-12-24: naikor ended in SIGNOFF OPEN with
 11 of its 19 rows met and the other eight pending, and naikor_core in SIGNOFF PASS. The
 schematic-core RF rows come from ``signoff sim signoff/naikor.toml ac noise sparam
 --schematic`` on 2026-12-24.

@@ -37,7 +37,7 @@ analog test pin, so that a DC meter can screen the gain from the step between co
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
 extracted netlist and the other blocks as schematics. The figures come from the sign-off in the
-CI run on a clean clone of commit 4e223fa on 2026-12-24 (`signoff run signoff/naikor.toml` in
+CI run on a clean clone of commit a7649a0 on 2026-12-24 (`signoff run signoff/naikor.toml` in
 `.ci/run`, which ended in SIGNOFF OPEN with the pending rows below), at tt (1.2 V, 25 C, code 4)
 and at the worst of the four locked corners. The schematic-core column is from
 `signoff sim signoff/naikor.toml ac noise sparam --schematic` on 2026-12-24: extracted RF
