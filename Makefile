@@ -74,10 +74,10 @@ twotone: netlist $(if $(SCHEMATIC),,extract)
 schematics:
 	$(PYTHON) scripts/gen_schematics.py
 
-# datasheet curves at tt, written to doc/plots
+# datasheet curves at the locked corners and the two-tone spectrum of make twotone at tt, to doc/plots
 .PHONY: plots
 plots: netlist extract
-	$(PYTHON) scripts/plots.py $(CORNER)
+	$(PYTHON) scripts/plots.py --twotone build/blocks/twotone-tt/twotone.txt
 
 # the drawn core from the kit's Magic generators, and its picture in doc/plots
 .PHONY: layout layout-png
@@ -131,6 +131,12 @@ rules: layout
 detector-start: netlist layout
 	signoff sim signoff/naikor.toml detector -j $(JOBS) --at from_vdd=0,1 --out build/detector_start
 
+# Eq. 8 at each locked corner beside core_noise's extracted noise figure from the CI run of a7649a0; outside CI
+.PHONY: eq8-corners
+eq8-corners: netlist extract
+	@mkdir -p build/sweeps
+	$(PYTHON) scripts/eq8_corners.py -j $(JOBS) --simulated 1.66 2.14 1.28 1.38 | tee build/sweeps/eq8_corners.md
+
 # the excess noise at tt split by part, extracted core and schematic core side by side; outside CI
 .PHONY: noise-parts
 noise-parts: netlist extract
@@ -140,3 +146,30 @@ noise-parts: netlist extract
 	  extracted=build/noise_parts/extracted/spec/noise/tt/noise_parts.raw:build/extracted/naikor_core.spice \
 	  schematic=build/noise_parts/schematic/spec/noise/tt/noise_parts.raw:build/netlist/naikor_core.spice \
 	  | tee build/noise_parts/table.md
+
+# the real-number model's bench at one locked corner: make model CORNER=ss_cold
+.PHONY: model
+model: netlist
+	signoff sim signoff/naikor.toml model --corner $(CORNER) --out build/model/$(CORNER)
+
+# the sequencer's testbench around the model at tt and its reset test
+.PHONY: logic flow
+logic: netlist
+	signoff sim signoff/naikor.toml logic --corner tt --out build/logic/run
+
+# the stock OpenROAD flow on the sequencer, run afresh in build/flow, which the flow bench reads
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+# the test sequencer as d_cosim runs it in the sequence bench, and that bench at tt
+.PHONY: cosim sequence
+cosim: build/cosim/naikor_sequence.vvp
+
+build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.sv
+	@mkdir -p build/cosim
+	@rm -f $@
+	iverilog -g2012 -Wall -s naikor_sequence_cosim -o $@.part $^
+	mv $@.part $@
+
+sequence: netlist cosim
+	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt

@@ -16,10 +16,10 @@ The method follows "Noise and linearity optimization methods for a 1.9GHz low no
 (Eq. 8) with the gate resistance added, and M2 from the cascaded intercept (Eq. 16), and check
 both against ngspice.
 
-.. image:: plots/gain_nf_tt.png
+.. image:: plots/gain_nf_corners.png
 
-Gain and noise figure at tt and code 4 with the extracted core, from ``make plots CORNER=tt``
-on 2026-12-24.
+Gain and noise figure at the four locked corners and code 4 with the extracted core, from
+``make plots`` on 2026-12-24.
 
 Sizing M1 for noise at a 50 ohm match
 -------------------------------------
@@ -535,6 +535,39 @@ noise figure     tt       ss_hot   ss_cold  ff_cold  limit
 extracted (dB)   1.66     2.14     1.28     1.38     at most 4.5
 schematic (dB)   2.05     2.60     1.60     1.71     at most 4.5
 ================ ======== ======== ======== ======== ============
+
+Eq. 8 at the locked corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make eq8-corners`` (scripts/eq8_corners.py) evaluates Eq. 8 for the built M1 and M2 at each
+locked corner and sets it beside the extracted core's noise figure from ``core_noise`` above.
+M1 carries 3.5 mA, as in that bench, at VDS = 0.25 V, and its gm, S_id and capacitances come
+from a device run at the corner. The noise factor is referred to 290 K, so the drain noise
+enters as S_id / 4kT0 and the series losses scale with the corner's temperature. Rg is the
+extracted row's 1.0 ohm.
+
+Eq. 8 assumes the match wT Ls + r + Rg = Rs. With the device's own wT the real part would be
+73 to 82 ohm, while the extracted input shows 36.5 to 39.3 ohm (``core_noise``'s deck with an
+AC run in place of .noise, extracted core), because the board block, RB1 and the wiring load
+M1's gate. We therefore evaluate it twice, once with the device's wT and once with the
+effective wT that the extracted input's real part gives, (Re Zin - r - Rg) / Ls. Run on
+2026-12-24:
+
+======= ======== ========= ========== ============ ========== ========== =============== ============
+corner  VGS1 (V) Cgs1 (pF) device fT  Eq. 8, device Re Zin    effective  Eq. 8, effective core_noise,
+                           (GHz)      fT (dB)       (ohm)     fT (GHz)   fT (dB)         extracted (dB)
+======= ======== ========= ========== ============ ========== ========== =============== ============
+tt      0.477    0.790     11.6       1.10         37.6       4.8        2.04            1.66
+ss_hot  0.472    0.736     11.0       1.42         36.5       4.6        2.54            2.14
+ss_cold 0.566    0.813     12.6       0.88         39.3       5.1        1.65            1.28
+ff_cold 0.460    0.851     11.6       0.90         38.3       4.9        1.68            1.38
+======= ======== ========= ========== ============ ========== ========== =============== ============
+
+The simulated figure lies between the two evaluations at every corner, 0.5 to 0.7 dB above the
+device-wT form and 0.3 to 0.4 dB below the effective-wT form, and all three follow the same order
+over the corners (ss_hot worst, ss_cold best). The device form leaves out the gate loading and
+the induced gate noise, and the effective form charges the whole loss of wT to M1's drain noise,
+so it is the safe estimate. Both stay far under the 4.5 dB limit.
 
 Results at the locked corners
 -----------------------------

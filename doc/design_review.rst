@@ -94,8 +94,8 @@ Cases from a second reading
 ---------------------------
 
 A second reading of the plan and the specification, with nothing simulated, found three more
-cases. Each was true of the plan. S2 was then run at its crossing, and S1 and S3 belong to parts
-that are not built yet.
+cases. Each was true of the plan. S2 was run at its crossing, and S1 and S3 are covered by the
+sequencer's logic bench and the model's bench.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,8 @@ that are not built yet.
      - serious
      - The sequencer's hold count is 24 bits (0.33 s at 50 MHz), and its logic bench checks a
        hold above 1,000,000 clocks with the counter preloaded. Short counts stay for ngspice.
-     - the sequencer is not built yet, so this stands in the pending list
+     - ``logic`` bench: a hold of 16,000,000 clocks (0.32 s) is loaded as each code begins,
+       then the counter is preloaded near its end so that the run stays short
    * - S2
      - ff transistors with wcs passives, 1.32 V and -40 C, is the worst crossing for IIP3
        (highest gain), and no locked corner runs it.
@@ -122,7 +123,8 @@ that are not built yet.
        ``sparam`` and ``twotone`` were run there and it held (18.8 dB, S11 -17.9 dB, K 22.5,
        IIP3 -1.2 dBm), so no size changed. With the RF model and the extracted core it was run
        again by ``make crossings`` and ``make twotone-corners`` and held (18.81 dB, S11
-       -16.8 dB, K 26.4, IIP3 -1.35 dBm). The model's IIP3 bench is not built yet.
+       -16.8 dB, K 26.4, IIP3 -1.35 dBm). The model's bench runs at the locked corners only and
+       was not run at this crossing.
      - ``make crossings`` and ``make twotone-corners``, outside CI, figures in the design notes
    * - S3
      - A model with one gain per corner hides the 7 dB fall of gain at code 0, and defines no
@@ -130,7 +132,8 @@ that are not built yet.
      - serious
      - The model takes code, test_en, test_clear and test_pin, with gain and detector level from
        block runs at all eight codes, and its gain error is the worst of codes 0, 4 and 7.
-     - the model is not built yet, so this stands in the pending list
+     - ``model`` bench: gain error at codes 0, 4 and 7 at every locked corner. ``logic`` bench:
+       test_pin levels from the detector's table rise with every code
 
 Review of the first landing
 ---------------------------

@@ -1,0 +1,176 @@
+#!/usr/bin/env python3
+"""The model bench: parameters from the blocks, tone runs of naikor_model, the whole circuit's ac gain."""
+import argparse
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "model"))
+
+import params  # noqa: E402
+from naikor_rf import MeasurementError  # noqa: E402
+from naikor_rf import cascade  # noqa: E402
+from naikor_rf.common import read_wrdata  # noqa: E402
+
+GAIN_CODES = [0, 4, 7]
+TWO_TONES = (1.895e9, 1.905e9)
+TWO_TONE_DBM = -30.0
+TWO_TONE_START = 100e-9
+TWO_TONE_STOP_NS = 1100
+# small enough that c3 moves the gain by under 0.01 dB at every code
+GAIN_TONE_DBM = -50.0
+GAIN_WINDOW = (100e-9, 300e-9)
+DETECTOR_DBM = -25.0
+
+WHOLE = """\
+* naikor model bench: the whole circuit's ac gain at the codes that the model is checked at
+.include {root}/spice/naikor.spice
+.include {root}/benches/lib/naikor_normal.spice
+
+vemf emf 0 dc 0 ac 1
+rsrc emf src 50
+cblock src rf_in 10p
+
+.control
+set num_threads=1
+{runs}.endc
+.end
+"""
+
+WHOLE_CODE = """\
+alter vctl0 dc = {ctl0}
+alter vctl1 dc = {ctl1}
+alter vctl2 dc = {ctl2}
+ac lin 1 {f0} {f0}
+let gain = db(v(rf_out) / (0.5 * v(emf)))
+echo "circuit_gain_code{code}_db = $&gain"
+"""
+
+
+def amplitude_of(dbm):
+    """Peak voltage at the matched input for an available power in dBm from 50 ohm."""
+    return math.sqrt(2 * cascade.R_SOURCE * 1e-3 * 10 ** (dbm / 10))
+
+
+def run(command, what, **kwargs):
+    result = subprocess.run(command, capture_output=True, text=True, **kwargs)
+    if result.returncode != 0:
+        raise params.RunError(f"{what} failed: {(result.stderr or result.stdout).strip()[-2000:]}")
+    return result.stdout
+
+
+def model_runs(work, parameter_file):
+    """Two tones at code 4 and one tone at each checked code, in Icarus."""
+    binary = work / "naikor_model.vvp"
+    run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "model" / "naikor_model.sv"),
+         str(ROOT / "model" / "naikor_model_tb.sv")], "iverilog")
+
+    def simulate(name, code, amplitude, stop_ns, tones):
+        out = work / f"{name}.txt"
+        arguments = [f"+naikor_params={parameter_file}", f"+out={out}", f"+code={code}",
+                     f"+amplitude={amplitude:.9g}", f"+stop_ns={stop_ns}",
+                     f"+f1={tones[0]:.9g}", f"+f2={tones[1] if len(tones) > 1 else 0:.9g}"]
+        log = run(["vvp", "-n", str(binary), *arguments], f"model run {name}")
+        (work / f"{name}.log").write_text(log)
+        if "FATAL" in log.upper() or not out.is_file():
+            raise params.RunError(f"model run {name} stopped: {log.strip()[-500:]}")
+        return out
+
+    two_tone = simulate("twotone_code4", 4, amplitude_of(TWO_TONE_DBM), TWO_TONE_STOP_NS, TWO_TONES)
+    iip3_text = run([sys.executable, "-m", "naikor_rf.iip3", str(two_tone),
+                     "--f1", str(TWO_TONES[0]), "--f2", str(TWO_TONES[1]),
+                     "--pin-dbm", str(TWO_TONE_DBM), "--start", str(TWO_TONE_START)],
+                    "naikor_rf.iip3", cwd=ROOT)
+    figures = params.figures_of(iip3_text)
+
+    # test entry at the detector bench's -25 dBm, each code held for ten settling constants
+    binary_log = run(["vvp", "-n", str(binary), f"+naikor_params={parameter_file}", f"+out={work / 'unused.txt'}",
+                      "+code=0", f"+amplitude={amplitude_of(DETECTOR_DBM):.9g}", "+stop_ns=1000",
+                      f"+f1={params.F0:.9g}", "+detector"], "model detector run")
+    (work / "detector_run.log").write_text(binary_log)
+    levels = params.figures_of(binary_log)
+    figures["model_detector_step_mv"] = 1e3 * (params.need(levels, "code7_level", "model detector run")
+                                               - params.need(levels, "code0_level", "model detector run"))
+
+    gains = {}
+    amplitude = amplitude_of(GAIN_TONE_DBM)
+    for code in GAIN_CODES:
+        out = simulate(f"tone_code{code}", code, amplitude, GAIN_WINDOW[1] * 1e9 + 10, [params.F0])
+        data, _ = read_wrdata(out, 2)
+        level = cascade.tone_amplitude(data[:, 0], data[:, 1], params.F0, *GAIN_WINDOW)
+        gains[code] = 20 * math.log10(level / amplitude)
+    return figures, gains
+
+
+def circuit_gains(sim):
+    runs = "".join(WHOLE_CODE.format(code=code, f0=params.F0, **params.code_controls(code, sim.vdd))
+                   for code in GAIN_CODES)
+    figures, _ = sim.run("whole_ac", WHOLE.format(root=ROOT, runs=runs))
+    return {code: params.need(figures, f"circuit_gain_code{code}_db", "whole circuit")
+            for code in GAIN_CODES}
+
+
+def read_parameters(path):
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 2 and not line.startswith("#"):
+            values[fields[0]] = float(fields[1])
+    return values
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", help="outside signoff: a corner of scripts/blocksim.py")
+    parser.add_argument("--work", help="run folder outside signoff (default build/model/dev-CORNER)")
+    args = parser.parse_args()
+
+    try:
+        if args.corner:
+            work = Path(args.work or ROOT / "build" / "model" / f"dev-{args.corner}").resolve()
+            header, netlist, vdd, _ = params.developer_setup(args.corner, work / "params")
+            corner_arguments = ["--corner", args.corner, "--work", str(work / "params")]
+        elif os.environ.get("SIGNOFF_DIR"):
+            work = Path(os.environ["SIGNOFF_DIR"]).resolve()
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            vdd = float(os.environ["SIGNOFF_VDD"])
+            corner_arguments = []
+        else:
+            raise params.RunError("not inside a signoff command bench; give --corner")
+        work.mkdir(parents=True, exist_ok=True)
+
+        parameter_file = work / "naikor_params.txt"
+        run([sys.executable, str(ROOT / "model" / "params.py"), "--out", str(parameter_file),
+             *corner_arguments], "model/params.py", cwd=ROOT)
+        parameters = read_parameters(parameter_file)
+
+        figures, model_gains = model_runs(work, parameter_file)
+        circuit = circuit_gains(params.Simulator(header, netlist, work, vdd))
+        error, worst_code = cascade.worst_error(model_gains, circuit)
+
+        printed = {"iip3_dbm": params.need(figures, "iip3_dbm", "naikor_rf.iip3"),
+                   "im3_low_dbc": params.need(figures, "im3_low_dbc", "naikor_rf.iip3"),
+                   "im3_high_dbc": params.need(figures, "im3_high_dbc", "naikor_rf.iip3"),
+                   "gain_error_db": error, "gain_error_code": worst_code}
+        for code in GAIN_CODES:
+            printed[f"model_gain_code{code}_db"] = model_gains[code]
+            printed[f"circuit_gain_code{code}_db"] = circuit[code]
+        printed["model_detector_step_mv"] = figures["model_detector_step_mv"]
+        printed["model_nf_db"] = params.need(parameters, "nf_db", "parameter file")
+        printed["eq15_iip3_dbm"] = params.need(parameters, "eq15_iip3_dbm", "parameter file")
+        for name, value in printed.items():
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except (params.RunError, MeasurementError, OSError) as error:
+        sys.exit(f"model bench: {error}")
+
+    for name, value in printed.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    main()

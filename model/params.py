@@ -1,0 +1,553 @@
+#!/usr/bin/env python3
+"""Write naikor_model's parameter file for one corner from runs of the blocks alone."""
+import argparse
+import datetime
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from naikor_rf import MeasurementError  # noqa: E402
+from naikor_rf import cascade  # noqa: E402
+from naikor_rf.common import read_wrdata  # noqa: E402
+from naikor_rf.nf import nf_db_at  # noqa: E402
+
+F0 = 1.9e9
+W0 = 2 * math.pi * F0
+RS = 50.0
+C_BLOCK = 10e-12
+CODES = range(8)
+CELLS = ["naikor_core", "naikor_bias_dac", "naikor_cascode_bias", "naikor_follower", "naikor_detector"]
+SWEEP_SPAN = 0.05
+SWEEP_STEP = 1e-3
+FIT_SPAN = 0.04
+FOLLOWER_SPAN = 0.06
+
+# detector tone levels at rf_out, V peak: codes 0 to 7 give about 50 to 250 mV at -25 dBm
+DETECTOR_LEVELS = [0.0, 0.05, 0.1, 0.17, 0.25, 0.34]
+# the first hold settles from the cleared level, the largest step
+DETECTOR_HOLDS = [0.6e-6, 0.35e-6, 0.35e-6, 0.35e-6, 0.35e-6, 0.35e-6]
+DETECTOR_CLEAR = (0.1e-6, 0.3e-6)
+DETECTOR_WINDOW = 100e-9
+TESTER_R, TESTER_C = 10e6, 50e-12
+
+INCLUDES = """\
+.include {root}/spice/naikor_inductor.spice
+.include {root}/benches/lib/naikor_bench.spice
+.include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+"""
+
+# the code and test_en reach the DAC through kit inverters, as in the amplifier's benches
+REGISTERS = """\
+xbit0 code0 ctl0 vdd 0 register_bit
+xbit1 code1 ctl1 vdd 0 register_bit
+xbit2 code2 ctl2 vdd 0 register_bit
+xbiten test_en ctlen vdd 0 register_bit
+vctl0 ctl0 0 {vdd}
+vctl1 ctl1 0 {vdd}
+vctl2 ctl2 0 0
+"""
+
+BIAS = """\
+xiref iref 0 iref_source
+xdac vdd 0 iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xrep vdd 0 vb1 irep vb2 naikor_cascode_bias
+"""
+
+CORE = """\
+* naikor model: core with its source, inductors and bias at each code
+vdd vdd 0 {vdd}
+{bias}{registers}vctlen ctlen 0 {vdd}
+
+vemf emf 0 dc 0 ac 1
+rsrc emf src 50 noisy=0
+cblock src rf_in 10p
+xlg rf_in g1 naikor_inductor l={lg}
+xls ls_top 0 naikor_inductor l={ls}
+* vshift moves M1's source for the DC sweep, so vb1 and vb2 stay where the DAC and the
+* replica put them; nothing is pulled through RB1
+vshift s1 ls_top dc 0
+xld vdd ld_end naikor_inductor l={ld}
+vldsense ld_end d2 dc 0
+iprobe 0 d2 dc 0 ac 0
+xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+
+.control
+set num_threads=1
+{runs}.endc
+.end
+"""
+
+CORE_CODE = """\
+alter vctl0 dc = {ctl0}
+alter vctl1 dc = {ctl1}
+alter vctl2 dc = {ctl2}
+op
+let id1 = i(vshift)
+let vd2 = v(d2)
+echo "code{code}_id1 = $&id1"
+echo "code{code}_vd2 = $&vd2"
+alter @vemf[acmag] = 1
+alter @iprobe[acmag] = 0
+ac lin 1 {f0} {f0}
+let vd1 = ({d1})/10
+let vgs1 = v(g1) - v(s1)
+{echo_ac_drive}alter @vemf[acmag] = 0
+alter @iprobe[acmag] = 1
+ac lin 1 {f0} {f0}
+let ild = i(vldsense)
+let vd1 = ({d1})/10
+let vgs1 = v(g1) - v(s1)
+{echo_ac_probe}dc vshift {lo} {hi} {step}
+let vgs1 = v(g1) - v(s1)
+let id1 = i(vshift)
+let vgs2 = v(xcore.g2) - ({d1})/10
+wrdata core_dc_{code}.txt vgs1 id1 vgs2
+"""
+
+CORE_NOISE = """\
+alter vctl0 dc = {ctl0}
+alter vctl1 dc = {ctl1}
+alter vctl2 dc = {ctl2}
+noise v(d2) vemf lin 3 {flo} {fhi}
+wrdata core_noise_{code}.txt noise{plot}.onoise_spectrum noise{plot}.inoise_spectrum
+"""
+
+FOLLOWER = """\
+* naikor model: follower with its bias and loads, driven at d2
+vdd vdd 0 {vdd}
+{bias}{registers}vctlen ctlen 0 {vdd}
+
+* the follower's own supply pin carries its DC sweep: RG holds the gate at that pin
+vfsup fsup 0 dc {vdd}
+vsig emf 0 dc {vdd} ac 1
+rsig emf d2 50
+xfollow fsup 0 d2 vbf fout naikor_follower
+vosense fout rf_out dc 0
+iout 0 fout dc 0 ac 0
+* its next stages: the mixer input and the detector in normal mode
+xload rf_out 0 mixer_load
+xdetect vdd 0 rf_out vbd test_en test_clear 0 naikor_detector
+vclear test_clear 0 0
+
+.control
+set num_threads=1
+op
+let rest = v(rf_out)
+echo "rest = $&rest"
+ac lin 1 {f0} {f0}
+let transfer = v(rf_out) / v(d2)
+let admittance = -i(vsig) / v(d2)
+let tre = real(transfer)
+let tim = imag(transfer)
+let yre = real(admittance)
+let yim = imag(admittance)
+echo "transfer_re = $&tre"
+echo "transfer_im = $&tim"
+echo "admittance_re = $&yre"
+echo "admittance_im = $&yim"
+alter @vsig[acmag] = 0
+alter @iout[acmag] = 1
+ac lin 1 {f0} {f0}
+let zout = v(fout) / (1 - i(vosense))
+let zre = real(zout)
+let zim = imag(zout)
+echo "zout_re = $&zre"
+echo "zout_im = $&zim"
+dc vfsup {lo} {hi} {step}
+wrdata follower_dc.txt v(rf_out)
+.endc
+.end
+"""
+
+DETECTOR = """\
+* naikor model: detector in test mode with the tester on its pin, tone levels at rf_out
+vdd vdd 0 {vdd}
+{bias}{registers}vctlen ctlen 0 pwl(0 {vdd} {t_test} {vdd} {t_test_edge} 0)
+xbitclr test_clear ctlclr vdd 0 register_bit
+vctlclr ctlclr 0 pwl(0 {vdd} {t_test} {vdd} {t_test_edge} 0 {t_clear_end} 0 {t_clear_edge} {vdd})
+
+* tone behind the follower's output impedance at this corner
+vamp amp 0 pwl({levels})
+bsource emf 0 v = {rest} + v(amp) * sin(2 * pi * {f0} * time)
+rsource emf rf_out {zout}
+xload rf_out 0 mixer_load
+xdetect vdd 0 rf_out vbd test_en test_clear test_pin naikor_detector
+xtester test_pin 0 tester
+* another test left the shared pin at vdd
+.ic v(test_pin)={vdd}
+
+.control
+set num_threads=1
+save v(rf_out) v(test_pin)
+tran 20p {stop} 0 20p
+wrdata detector_tran.txt v(rf_out) v(test_pin)
+.endc
+.end
+"""
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def inductors(path=ROOT / "spice" / "naikor.spice"):
+    """Lg, Ls and Ld of the amplifier's top level, in henry."""
+    values = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(xl[gsd])\s.*\bnaikor_inductor\s+l=([0-9.eE+-]+)(n?)\s*$", line, re.I)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2)) * (1e-9 if match.group(3) else 1.0)
+    if sorted(values) != ["xld", "xlg", "xls"]:
+        raise RunError(f"{path}: Lg, Ls and Ld not all found ({sorted(values)})")
+    return values["xlg"], values["xls"], values["xld"]
+
+
+def inductor_q(path=ROOT / "spice" / "naikor_inductor.spice"):
+    match = re.search(r"\.param\s+q=([0-9.eE+-]+)", path.read_text())
+    if not match:
+        raise RunError(f"{path}: no q parameter")
+    return float(match.group(1))
+
+
+def code_controls(code, vdd):
+    """Inverter inputs for a code: a bit is set by holding its inverter's input low."""
+    return {f"ctl{bit}": (0 if code >> bit & 1 else vdd) for bit in range(3)}
+
+
+def figures_of(text):
+    figures = {}
+    for line in text.splitlines():
+        key, sep, value = line.partition(" = ")
+        if sep and re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", key.strip()):
+            try:
+                figures[key.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return figures
+
+
+class Simulator:
+    """Runs decks at one corner in their own folders, with the corner's header and netlist."""
+
+    def __init__(self, header, netlist, work, vdd):
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.work = Path(work)
+        self.vdd = vdd
+        self.pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+
+    def run(self, name, deck):
+        folder = self.work / name
+        folder.mkdir(parents=True, exist_ok=True)
+        title, body = deck.split("\n", 1)
+        text = (f"{title}\n.include {self.header.resolve()}\n.include {self.netlist.resolve()}\n"
+                + INCLUDES.format(root=ROOT, pdk=self.pdk) + body)
+        (folder / "run.sp").write_text(text)
+        shutil.copy(f"{self.pdk}/ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+        env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=self.pdk)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True)
+        log = result.stdout + result.stderr
+        (folder / "run.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^\s*Error|error:|\bnan\b", log, re.M | re.I):
+            raise RunError(f"ngspice failed in {folder}, see run.log")
+        return figures_of(result.stdout), folder
+
+
+def need(figures, key, where):
+    if key not in figures or not math.isfinite(figures[key]):
+        raise RunError(f"{where}: no value for {key}")
+    return figures[key]
+
+
+def complex_of(figures, key, where):
+    return complex(need(figures, f"{key}_re", where), need(figures, f"{key}_im", where))
+
+
+def echo_complex(code, names):
+    lines = []
+    for name, expression in names.items():
+        for part in ("re", "im"):
+            function = "real" if part == "re" else "imag"
+            lines.append(f"let x = {function}({expression})")
+            lines.append(f'echo "code{code}_{name}_{part} = $&x"')
+    return "\n".join(lines) + "\n"
+
+
+def run_core(sim, lg, ls, ld):
+    d1_nodes = "+".join(f"v(xcore.d1_{n})" for n in range(1, 11))
+    runs = []
+    for code in CODES:
+        runs.append(CORE_CODE.format(
+            code=code, f0=F0, d1=d1_nodes, lo=-SWEEP_SPAN, hi=SWEEP_SPAN, step=SWEEP_STEP,
+            echo_ac_drive=echo_complex(code, {"drive_d2": "v(d2)", "vgs1": "vgs1", "vd1": "vd1"}),
+            echo_ac_probe=echo_complex(code, {"probe_d2": "v(d2)", "probe_ild": "ild",
+                                               "probe_vgs1": "vgs1", "probe_vd1": "vd1"}),
+            **code_controls(code, sim.vdd)))
+    deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld,
+                       runs="".join(runs))
+    figures, folder = sim.run("core", deck)
+
+    noise_runs = [CORE_NOISE.format(code=code, plot=2 * index + 1, flo=0.99 * F0, fhi=1.01 * F0,
+                                    **code_controls(code, sim.vdd))
+                  for index, code in enumerate(CODES)]
+    noise_deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld,
+                             runs="".join(noise_runs)).replace(
+        "* naikor model: core with", "* naikor model: noise of the core with", 1)
+    _, noise_folder = sim.run("core_noise", noise_deck)
+    return figures, folder, noise_folder
+
+
+def run_follower(sim):
+    deck = FOLLOWER.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, f0=F0,
+                           lo=sim.vdd - FOLLOWER_SPAN, hi=sim.vdd + FOLLOWER_SPAN, step=SWEEP_STEP)
+    return sim.run("follower", deck)
+
+
+def detector_schedule():
+    """(pwl text, [(level, step time, window start, window stop)], stop time) of the tone levels."""
+    points = [(0.0, 0.0)]
+    windows = []
+    t = DETECTOR_CLEAR[1]
+    for level, hold in zip(DETECTOR_LEVELS, DETECTOR_HOLDS, strict=True):
+        points += [(t, points[-1][1]), (t + 1e-9, level)]
+        windows.append((level, t, t + hold - DETECTOR_WINDOW, t + hold))
+        t += hold
+    text = " ".join(f"{time:.6g} {value:.6g}" for time, value in points)
+    return text, windows, t
+
+
+def run_detector(sim, rest, zout):
+    levels, windows, stop = detector_schedule()
+    deck = DETECTOR.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, f0=F0, levels=levels,
+                           rest=rest, zout=f"{zout:.4g}", stop=f"{stop:.6g}",
+                           t_test=DETECTOR_CLEAR[0], t_test_edge=DETECTOR_CLEAR[0] + 100e-12,
+                           t_clear_end=DETECTOR_CLEAR[1], t_clear_edge=DETECTOR_CLEAR[1] + 100e-12)
+    _, folder = sim.run("detector", deck)
+    data, _ = read_wrdata(folder / "detector_tran.txt", 4)
+    t, rf_out, pin = data[:, 0], data[:, 1], data[:, 3]
+    return detector_response(t, rf_out, pin, windows, sim.vdd)
+
+
+def detector_response(t, rf_out, pin, windows, vdd):
+    """Settled test_pin against the amplitude at rf_out, the settling and clear constants."""
+    table = []
+    for level, _, start, stop in windows:
+        inside = (t >= stop - 50e-9) & (t <= stop)
+        amplitude = 0.0 if level == 0 else cascade.tone_amplitude(t, rf_out, F0, start, stop)
+        table.append((amplitude, float(np.mean(pin[inside]))))
+    amplitudes = [a for a, _ in table]
+    if any(b <= a for a, b in zip(amplitudes, amplitudes[1:])):
+        raise MeasurementError(f"detector amplitudes do not rise: {amplitudes}")
+
+    start_clear, end_clear = DETECTOR_CLEAR
+    cleared = float(np.interp(end_clear, t, pin))
+    clear_tau = crossing_time(t, pin, start_clear, end_clear, vdd, cleared)
+
+    # settling: the first tone step, from the no-tone level to the first level
+    _, step_at, _, step_end = windows[1]
+    settle_tau = crossing_time(t, pin, step_at, step_end, table[0][1], table[1][1])
+    return table, cleared, clear_tau, settle_tau
+
+
+def crossing_time(t, y, start, stop, initial, final):
+    """Time from start until y has gone 63.2 % of the way from initial to final."""
+    target = final + (initial - final) * math.exp(-1)
+    inside = (t >= start) & (t <= stop)
+    times, values = t[inside], y[inside]
+    passed = (values - target) * np.sign(final - initial) >= 0
+    if abs(final - initial) < 1e-4 or not passed.any():
+        raise MeasurementError(f"no settling from {initial:.4f} to {final:.4f} V after {start:g} s")
+    return float(times[np.argmax(passed)] - start)
+
+
+def core_code(figures, folder, noise_folder, code, ls, r_loss):
+    where = f"core code {code}"
+    drive = complex_of(figures, f"code{code}_drive_d2", where)
+    probe = complex_of(figures, f"code{code}_probe_d2", where)
+    probe_ild = complex_of(figures, f"code{code}_probe_ild", where)
+    vin = 0.5
+
+    # the Taylor stages drive a shorted d2, so the probe run takes d2's own swing back out
+    # of M1's gate and drain (the drain sees d2 through M2 and the wiring)
+    held = drive / probe
+    vgs1 = complex_of(figures, f"code{code}_vgs1", where) - held * complex_of(figures, f"code{code}_probe_vgs1", where)
+    vd1 = complex_of(figures, f"code{code}_vd1", where) - held * complex_of(figures, f"code{code}_probe_vd1", where)
+
+    # Norton current into d2 per volt at the matched input, and the admittances at d2
+    gm = drive / probe / vin
+    y_ld = -probe_ild / probe
+    y_core = 1 / probe - y_ld
+
+    data, _ = read_wrdata(folder / f"core_dc_{code}.txt", 6)
+    vgs, id1, vgs2 = data[:, 1], data[:, 3], data[:, 5]
+    at = np.argmin(np.abs(data[:, 0]))
+    device1 = cascade.taylor(vgs, id1, vgs[at], FIT_SPAN)
+    device2 = cascade.taylor(vgs2, id1, vgs2[at], FIT_SPAN)
+
+    # effective Cgs1 from the measured gate swing, |vgs1 / vin| = 2 / (w0 (Cgs1 (Rs + r) + d1 Ls))
+    d1 = device1[0]
+    cgs1 = (2 / (W0 * abs(vgs1 / vin)) - d1 * ls) / (RS + r_loss)
+    if cgs1 <= 0:
+        raise MeasurementError(f"{where}: effective Cgs1 {cgs1:g} F is not positive")
+    feedback = ls / (cgs1 * (RS + r_loss))
+    loop_per_input = 2 / (W0 * cgs1 * (RS + r_loss))
+    first = cascade.refer_input(cascade.series_feedback(device1, feedback), loop_per_input)
+
+    # M1's drain current splits between M2's channel and C1: h1 = -i_d1 / v_d1
+    shunt = -d1 * vgs1 / vd1 - device2[0]
+    pair = cascade.cascade(first, cascade.current_stage(device2, 1j * shunt.imag))
+
+    noise = read_wrdata(noise_folder / f"core_noise_{code}.txt", 4)[0]
+    nf = nf_db_at(noise[:, 0], noise[:, 3], F0)
+    return {"gm": gm, "y_core": y_core, "y_ld": y_ld, "pair": pair, "nf_db": nf,
+            "cgs1": cgs1, "c1": shunt.imag / W0, "loop_gain": d1 * feedback,
+            "id1": need(figures, f"code{code}_id1", where)}
+
+
+def follower_stage(figures, folder, vdd):
+    transfer = complex_of(figures, "transfer", "follower")
+    admittance = complex_of(figures, "admittance", "follower")
+    data, _ = read_wrdata(folder / "follower_dc.txt", 2)
+    static = cascade.taylor(data[:, 0], data[:, 1], vdd, FOLLOWER_SPAN - SWEEP_STEP)
+    # the DC sweep moves the gate and the drain together; its curvature is referred to d2
+    # through the ratio of the 1.9 GHz transfer to the DC slope
+    coupling = transfer / static[0]
+    stage = (transfer, static[1] * coupling ** 2, static[2] * coupling ** 3)
+    return stage, admittance, transfer
+
+
+def write_parameters(path, corner, rows, detector, note):
+    table, cleared, clear_tau, settle_tau = detector
+    lines = [f"# generated by model/params.py at {corner} on "
+             f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+             f"# {note}"]
+    values = [("corner_vdd", rows["vdd"]), ("corner_temp", rows["temp"])]
+    for code in CODES:
+        row = rows[code]
+        values += [(f"gain_{code}", row["k"][0]), (f"c2_{code}", row["k"][1]), (f"c3_{code}", row["k"][2])]
+    for code in CODES:
+        values += [(f"nf_db_{code}", rows[code]["nf_db"])]
+    values += [("nf_db", rows[4]["nf_db"]), ("eq15_iip3_dbm", rows[4]["iip3_dbm"])]
+    values += [("detector_points", len(table))]
+    for index, (amplitude, level) in enumerate(table):
+        values += [(f"detector_amplitude_{index}", amplitude), (f"detector_level_{index}", level)]
+    values += [("detector_tau", settle_tau), ("detector_cleared", cleared),
+               ("detector_clear_tau", clear_tau), ("tester_tau", TESTER_R * TESTER_C)]
+    for name, value in values:
+        if not math.isfinite(value):
+            raise MeasurementError(f"parameter {name} is not finite")
+        lines.append(f"{name} {value:.9g}")
+    lines.append("end 1")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def developer_setup(corner, work):
+    """Header and netlist for a run outside signoff: the extracted core and the schematics."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    import blocksim
+
+    corners = blocksim.corner_table()
+    if corner not in corners:
+        raise RunError(f"no corner {corner}")
+    spice_files = {p.resolve() for p in (ROOT / "spice").glob("*.spice")}
+    header = [line for line in blocksim.header(corners[corner], [], spice_files).splitlines()
+              if not line.lower().startswith(".include")]
+    header.append(".option seed=1 method=gear reltol=1e-4")
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "header.spice").write_text("\n".join(header) + "\n")
+    netlists = [ROOT / "build" / "extracted" / "naikor_core.spice"]
+    netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS[1:]]
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise RunError(f"missing {netlist}; run make netlist extract")
+    (work / "cells.spice").write_text("".join(n.read_text() + "\n" for n in netlists))
+    return work / "header.spice", work / "cells.spice", corners[corner]["vdd"], corners[corner]["temp"]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", required=True, help="parameter file to write")
+    parser.add_argument("--corner", help="outside signoff: a locked corner or a crossing of scripts/blocksim.py")
+    parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR/params, or build/model/params-CORNER)")
+    args = parser.parse_args()
+
+    try:
+        if args.corner:
+            work = Path(args.work or ROOT / "build" / "model" / f"params-{args.corner}")
+            header, netlist, vdd, temp = developer_setup(args.corner, work)
+            corner = args.corner
+        else:
+            missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER",
+                                   "SIGNOFF_VDD", "SIGNOFF_TEMP") if not os.environ.get(k)]
+            if missing:
+                raise RunError(f"not inside a signoff command bench ({', '.join(missing)} unset); "
+                               "give --corner to run outside it")
+            header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+            corner = os.environ["SIGNOFF_CORNER"]
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+            work = Path(args.work or Path(os.environ["SIGNOFF_DIR"]) / "params")
+        sim = Simulator(header, netlist, work, vdd)
+
+        lg, ls, ld = inductors()
+        q = inductor_q()
+        r_loss = W0 * (lg + ls) / q
+
+        follower_figures, follower_folder = run_follower(sim)
+        follower, y_follower, _ = follower_stage(follower_figures, follower_folder, vdd)
+        zout = complex_of(follower_figures, "zout", "follower")
+        rest = need(follower_figures, "rest", "follower")
+
+        core_figures, core_folder, noise_folder = run_core(sim, lg, ls, ld)
+        rows = {"vdd": vdd, "temp": temp}
+        for code in CODES:
+            row = core_code(core_figures, core_folder, noise_folder, code, ls, r_loss)
+            load = 1 / (row["y_core"] + row["y_ld"] + y_follower)
+            total = cascade.cascade(cascade.scale(row["pair"], load), follower)
+            gain = abs(cascade.tuned_gain(row["gm"], follower[0], row["y_core"], row["y_ld"], y_follower))
+            row["k"] = cascade.real_polynomial(total, gain)
+            row["iip3_dbm"] = cascade.dbm(cascade.iip3_amplitude(total))
+            row["cascade_gain"] = abs(total[0])
+            # the follower's input conductance (mostly RSH) is taken as thermal noise at d2
+            shunt = cascade.shunt_noise_factor(y_follower.real, 0.5 * row["gm"], temp + 273.15)
+            row["nf_core_db"] = row["nf_db"]
+            row["nf_db"] = 10 * math.log10(10 ** (row["nf_db"] / 10) + shunt)
+            rows[code] = row
+
+        detector = run_detector(sim, rest, abs(zout))
+    except (RunError, MeasurementError, OSError) as error:
+        sys.exit(f"params: {error}")
+
+    note = ("noise figure: the core block's .noise at d2 (source, Lg, Ls, core, Ld and the DAC) plus the "
+            "follower's input conductance (mostly RSH) as thermal noise; the follower's transistors "
+            "and the mixer load's resistor are left out")
+    write_parameters(args.out, corner, rows, detector, note)
+    summary = work / "summary.txt"
+    with summary.open("w") as handle:
+        for code in CODES:
+            row = rows[code]
+            handle.write(
+                f"code {code}: id1 {row['id1'] * 1e3:.3f} mA, gain {20 * math.log10(row['k'][0]):.2f} dB "
+                f"(Taylor cascade {20 * math.log10(row['cascade_gain']):.2f} dB), "
+                f"Eq. 15 IIP3 {row['iip3_dbm']:.2f} dBm, NF {row['nf_db']:.2f} dB "
+                f"(core alone {row['nf_core_db']:.2f} dB), "
+                f"Cgs1 {row['cgs1'] * 1e12:.3f} pF, C1 {row['c1'] * 1e15:.0f} fF, loop gain {row['loop_gain']:.3f}\n")
+        handle.write(f"follower transfer {abs(follower[0]):.4f}, input admittance {y_follower:.5g} S, "
+                     f"output impedance {zout:.4g} ohm, rest {rest:.4f} V\n")
+        table, cleared, clear_tau, settle_tau = detector
+        handle.write(f"detector: cleared {cleared:.4f} V, clear constant {clear_tau * 1e9:.1f} ns, "
+                     f"settling constant {settle_tau * 1e9:.1f} ns, levels "
+                     + ", ".join(f"{a * 1e3:.0f} mV -> {v * 1e3:.1f} mV" for a, v in table) + "\n")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,18 @@
+#!/bin/bash
+# Sequencer testbench around the model, then the reset test, in $SIGNOFF_DIR
+set -euo pipefail
+out=${SIGNOFF_DIR:?the logic bench runs under signoff: make logic}
+
+# model parameters from this corner's block runs
+python3 model/params.py --out "$out/naikor_model.params"
+
+# testbench around the model
+iverilog -g2012 -Wall -o "$out/sequencer_tb.vvp" \
+  rtl/naikor_sequencer.sv model/naikor_model.sv tests/logic/naikor_sequencer_tb.sv
+vvp -N "$out/sequencer_tb.vvp" +naikor_params="$out/naikor_model.params" | tee "$out/sequencer_tb.log"
+grep -q '^failures = [0-9]\+$' "$out/sequencer_tb.log" || { echo "the testbench printed no failure count" >&2; exit 1; }
+
+# reset test, the sequencer alone
+iverilog -g2012 -Wall -o "$out/reset_tb.vvp" rtl/naikor_sequencer.sv tests/logic/naikor_reset_tb.sv
+vvp -N "$out/reset_tb.vvp" | tee "$out/reset_tb.log"
+grep -q '^reset_unknowns = [0-9]\+$' "$out/reset_tb.log" || { echo "the reset test printed no count" >&2; exit 1; }
