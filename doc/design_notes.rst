@@ -329,7 +329,8 @@ The five runs took 98.3 minutes of CPU. The slow cold corner has the highest gai
 
 Eq. 16 is pessimistic by design, and Eq. 15 with its signs lands between it and the two-tone
 runs. All three put the cascade well above the -12 dBm limit. The locked IIP3 row is taken from
-the real-number model, which is not built yet, so the row stands in the pending list.
+the real-number model, whose intercept follows Eq. 15 with coefficients from block runs at each
+corner (section "The real-number model" below).
 
 An intercept read at one level holds only where the IM3 products rise 3 dB for each dB of
 input. At the first landing (plain MOS model, schematic core, tt, 2026-12-24) the tt run was
@@ -484,8 +485,12 @@ The extracted run shared the machine's eight cores with about ten other ngspice 
 inflates CPU time, so the ratio of near eight is an upper bound. The extracted core has 130
 finger devices with their NQS and substrate networks against the schematic's 20 instances. The
 ``detector`` bench (1.85 us) takes about 13 to 18 minutes of CPU a corner on the extracted core.
-The 6 us sequence run, when it is built, would take near an hour at one corner on the extracted
-core before the sequencer's own share; which core it uses stays open with the sequence bench.
+The ``sequence`` bench runs 3.08 us on the extracted core and took 66.4 min of CPU at tt
+(``signoff sim signoff/naikor.toml sequence --corner tt``, 2026-12-24), about 21 min a simulated
+microsecond, twice the estimate above. Its cost is set by the 20 ps largest step that it shares
+with ``detector``. A 0.8 us schematic trial with a sine in place of the pulse clock took as long
+(145 s against 157 s), so the clock edges are not the cause, and 12-clock holds in place of 13
+would save about 5 %. The same bench took 18.5 min of CPU on the schematic core.
 
 The core layout
 ---------------
@@ -553,15 +558,54 @@ M1's gate. We therefore evaluate it twice, once with the device's wT and once wi
 effective wT that the extracted input's real part gives, (Re Zin - r - Rg) / Ls. Run on
 2026-12-24:
 
-======= ======== ========= ========== ============ ========== ========== =============== ============
-corner  VGS1 (V) Cgs1 (pF) device fT  Eq. 8, device Re Zin    effective  Eq. 8, effective core_noise,
-                           (GHz)      fT (dB)       (ohm)     fT (GHz)   fT (dB)         extracted (dB)
-======= ======== ========= ========== ============ ========== ========== =============== ============
-tt      0.477    0.790     11.6       1.10         37.6       4.8        2.04            1.66
-ss_hot  0.472    0.736     11.0       1.42         36.5       4.6        2.54            2.14
-ss_cold 0.566    0.813     12.6       0.88         39.3       5.1        1.65            1.28
-ff_cold 0.460    0.851     11.6       0.90         38.3       4.9        1.68            1.38
-======= ======== ========= ========== ============ ========== ========== =============== ============
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VGS1 (V)
+     - Cgs1 (pF)
+     - device fT (GHz)
+     - Eq. 8, device fT (dB)
+     - Re Zin (ohm)
+     - effective fT (GHz)
+     - Eq. 8, effective fT (dB)
+     - core_noise, extracted (dB)
+   * - tt
+     - 0.477
+     - 0.790
+     - 11.6
+     - 1.10
+     - 37.6
+     - 4.8
+     - 2.04
+     - 1.66
+   * - ss_hot
+     - 0.472
+     - 0.736
+     - 11.0
+     - 1.42
+     - 36.5
+     - 4.6
+     - 2.54
+     - 2.14
+   * - ss_cold
+     - 0.566
+     - 0.813
+     - 12.6
+     - 0.88
+     - 39.3
+     - 5.1
+     - 1.65
+     - 1.28
+   * - ff_cold
+     - 0.460
+     - 0.851
+     - 11.6
+     - 0.90
+     - 38.3
+     - 4.9
+     - 1.68
+     - 1.38
 
 The simulated figure lies between the two evaluations at every corner, 0.5 to 0.7 dB above the
 device-wT form and 0.3 to 0.4 dB below the effective-wT form, and all three follow the same order
@@ -573,8 +617,12 @@ Results at the locked corners
 -----------------------------
 
 The extracted-core figures below come from ``signoff run signoff/naikor.toml`` in ``.ci/run``,
-the CI run on a clean clone of commit a7649a0 on 2026-12-24: naikor ended in SIGNOFF OPEN with
-11 of its 19 rows met and the other eight pending, and naikor_core in SIGNOFF PASS. The
+the CI run on a clean clone of commit a7649a0 on 2026-12-24. The CI run of commit 0c4fb23 on
+the same day gave the same figures, to the digits shown, wherever the two were compared (each
+row's tt and worst-corner figure, and the gain, noise figure, S11 and function gain at some of
+the other corners). In that later run naikor ended in SIGNOFF
+PASS with all 19 of its rows met, the model's, sequencer's and flow's among them, and naikor_core
+in SIGNOFF PASS. The
 schematic-core RF rows come from ``signoff sim signoff/naikor.toml ac noise sparam
 --schematic`` on 2026-12-24.
 
@@ -694,6 +742,97 @@ The two netlists differ most in the noise figure (0.36 to 0.53 dB worse on the s
 and the gain (1.3 to 1.4 dB lower on the schematic core), mostly from the gate resistance. Every row
 holds on both; the schematic's 2.99 dB at ss_hot is the worst noise figure, 1.5 dB inside the
 limit.
+
+The real-number model
+---------------------
+
+naikor_model (model/naikor_model.sv) is the amplifier for the chip's own simulations. At the
+present code it gives rf_out as a cubic of rf_in plus an input-referred noise source from the
+noise figure, and in test mode it drives test_pin towards the detector's level for the tone at
+rf_out. model/params.py takes every parameter from block runs at one corner through the
+sign-off's header and netlist, with the extracted core: the core with its source, Lg, Ls, Ld and
+its bias from the DAC and replica (ac, a DC sweep of a source in series with Ls, and .noise, at
+all eight codes), the follower with the mixer load, and the detector with the tester on its pin.
+The gain at each code is the block runs' composition Gm A / (Y_core + Y_Ld + Y_follower), and the
+third-order term is Eq. 15 through M1 with its Ls feedback, M2 as a current stage and the
+follower. How each figure is read is in model/README.rst, and the first cascade, read with d2
+swinging, is in failures/model-d1-unheld.rst.
+
+The ``model`` bench writes the parameter file, runs the model in Icarus (two -30 dBm tones at
+code 4 through ``naikor_rf.iip3``, and one tone at codes 0, 4 and 7) and the whole circuit's ac
+deck at the same codes. ``make model`` at each locked corner on 2026-12-24 gave the figures
+below, beside the whole circuit's two-tone runs of the previous section:
+
+========================================= ====== ====== ======= ======= ================
+figure                                    tt     ss_hot ss_cold ff_cold limit
+========================================= ====== ====== ======= ======= ================
+Eq. 15 from the block runs (dBm)          -6.72  -6.61  -7.22   -6.45
+model two-tone, iip3_dbm (dBm)            -6.88  -6.78  -7.36   -6.60   at least -12
+two-tone run of the whole circuit (dBm)   -1.13  -3.90  -5.28   0.80
+gain_error_db, worst of codes 0, 4, 7     -0.012 -0.012 -0.011  -0.011  within 0.5
+model gain at code 4 (dB)                 17.98  18.28  19.19   17.33
+model noise figure at code 4 (dB)         1.65   2.12   1.28    1.36
+========================================= ====== ====== ======= ======= ================
+
+The model's two-tone reading lies within 0.16 dB of Eq. 15 with the same coefficients, as it
+should, since the model is that cubic. Against the circuit, Eq. 15 is 2.1 to 7.3 dB low. M1's a3
+is dominated by the term that the Ls feedback returns, 2 d2^2 f, about three times d3 (1 + T)
+at code 4 and tt. The composition gives that feedback a single real strength, while in the
+circuit the difference (10 MHz) and sum (3.8 GHz) products see other impedances. We take that to
+be the main cause, but no run has isolated it. The model therefore errs low, and it misses the
+stretch intercept of -5 dBm at tt, which the circuit's own two-tone run (-1.13 dBm) meets. The
+gain agrees within 0.02 dB at every corner because the composition is exact for a linear
+network and each block was run with its real neighbours. The model's noise figure leaves out the
+follower's transistors and the mixer load and reads 0.3 dB under the whole circuit's.
+
+The planted fault tests/cases/dac_bit2_swap.patch inverts bit 2 of the DAC, so code 4 runs M1
+near its code 0 current. ``signoff run`` of a configuration with the model bench and that fault
+alone (2026-12-24) gave a model intercept of -13.09, -13.87, -14.83 and -12.66 dBm at tt,
+ss_hot, ss_cold and ff_cold, so the iip3 row catches it at every corner.
+
+The sequencer
+-------------
+
+naikor_sequencer (rtl/naikor_sequencer.sv) steps the bias code for the gain screen. A rising
+edge of start passes a two-flop synchroniser, so test_en rises on the third clock. The clear then
+lasts 10 clocks (200 ns, the detector bench's clear) with code 0, and codes 0 to 7 follow for
+``hold`` clocks each. At the end code returns to code_in, test_en falls and done rises, all on
+one edge. Every output but code is a flop. code is ``level | (code_in & pass)``, so the
+register's code reaches the DAC while rst_n is low and before the clock runs, and at entry and
+exit only one input of each gate moves, so no stray code reaches the DAC.
+
+======================== ===========================================================
+case                     result
+======================== ===========================================================
+start while running      ignored
+start high through reset not taken as an edge (the synchroniser resets to ones)
+rst_n low at any time    idle at once: code = code_in, test_en, test_clear, done low
+hold of 0                acts as 1
+hold changed mid-run     read as each code begins, so the tester must hold it steady
+======================== ===========================================================
+
+The ``logic`` bench (tests/logic) runs the sequencer around the model at tt, with parameters
+from the same block runs, and checks the pass-through, the start latency, the clear length,
+every code's exact hold, the test_pin levels rising with code, the restore, a start during a
+run, resets in three places, holds of 0, 1 and 2, and a hold of 16,000,000 clocks that the
+counter must load before a deposit shortens it. Its reset test starts every flop unknown and
+counts unknown outputs. The planted fault tests/cases/sequencer_hold_off_by_one.patch runs the
+counter to 0 instead of 1, and the bench counted 55 failures on a patched copy (2026-12-24).
+
+The stock OpenROAD flow (flow/, ``make flow``) places and routes the sequencer on ihp-sg13g2 at
+the slow and fast library corners with a 5 % derate (231 cells). The stock finish report gives
+only the worst path over both corners, so flow/corner_slack.tcl, hooked in as the flow's own
+report step, writes each corner's worst setup and hold slack (failures/flow-corner-slack.rst).
+Hold binds at both corners, because setup has more than 11 ns to spare at 20 ns.
+
+The ``sequence`` bench runs the whole circuit with the sequencer in d_cosim (Icarus), holds of
+13 clocks, a -25 dBm tone and the tester on test_pin. Its outputs reach the IP's pins through a
+kit inverter and register_bit's own. Each code is read in the last two clocks of its hold, and
+a code counts as an error if its level is missing, if test_en, test_clear or the code pins are
+wrong through its window, or if its level is not above the code before. A failed restore adds
+one more. A copy of the sequencer that skips code 5 gave 3 errors and an IP with code1 and
+code2 swapped at the DAC gave 1 (schematic core, outside the project, 2026-12-24).
+Holds of 2 clocks were too short to read (failures/sequence-short-hold.rst).
 
 Crossings outside the locked corners
 ------------------------------------
@@ -1303,8 +1442,11 @@ like that of the schematic core. The other 23 seeds were not run on the extracte
 What was not run
 ----------------
 
-* The real-number model, so the locked IIP3 row and the model's gain agreement have no figure.
-* The test sequencer, its d_cosim run of the whole circuit, its logic bench and its flow.
+* The model's bench at the crossings outside the locked corners, and a run that splits the
+  model's low intercept between the Ls feedback's strength at 10 MHz and at 3.8 GHz.
+* The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
+  the flow's routed netlist against the logic bench, KLayout DRC of the flow's GDS and the flow's
+  ``make lvs``, which fails as installed.
 * ``power`` and ``twotone`` at the crossings other than ff_cold_wcs, and mismatch of rows other
   than the gain, the bias figures and the detector step.
 * The two-tone level sweep on the RF model or the extracted core (it was run on the plain

@@ -129,9 +129,9 @@ def model_levels(testbench_log):
 
 def plot_levels(transistors, model, title):
     figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
-    axis.plot(range(8), transistors, "o-", color="black", label="transistors, extracted core (sequence)")
+    axis.plot(range(8), transistors, "o-", color="black", label="whole circuit, extracted core (sequence bench)")
     if model:
-        axis.plot(range(8), model, "s--", color="tab:blue", label="real-number model (logic)")
+        axis.plot(range(8), model, "s--", color="tab:blue", label="real-number model (logic bench)")
     axis.set_xlabel("code")
     axis.set_ylabel("test_pin (mV)")
     axis.legend(fontsize=8)
@@ -141,6 +141,14 @@ def plot_levels(transistors, model, title):
     figure.savefig(OUT / "test_pin_levels_tt.png")
 
 
+def shrink_layout(picture):
+    """A small copy of the flow's own picture of the routed sequencer."""
+    from PIL import Image
+    with Image.open(picture) as image:
+        small = image.convert("RGB").resize((360, 360), Image.LANCZOS)
+        small.quantize(64).save(OUT / "naikor_sequencer_layout.png", optimize=True)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corners", nargs="*", default=LOCKED)
@@ -148,6 +156,7 @@ def main():
     parser.add_argument("-j", "--jobs", type=int, default=4)
     parser.add_argument("--sequence", help="run.log of the sequence bench at tt")
     parser.add_argument("--logic", help="sequencer_tb.log of the logic bench")
+    parser.add_argument("--sequencer-layout", help="final_all picture of the flow (make flow)")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     if args.corners:
@@ -155,6 +164,8 @@ def main():
             plot_corners(dict(zip(args.corners, pool.map(corner_curves, args.corners))))
     if args.twotone:
         plot_twotone(args.twotone, "Naikor two-tone output at tt, -30 dBm a tone, extracted core")
+    if args.sequencer_layout:
+        shrink_layout(args.sequencer_layout)
     if args.sequence:
         plot_levels(sequence_levels(args.sequence), model_levels(args.logic) if args.logic else None,
                     "Naikor test_pin level against code, -25 dBm tone, tt")

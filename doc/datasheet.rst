@@ -1,0 +1,208 @@
+Naikor datasheet
+================
+
+Naikor is a 1.9 GHz low-noise amplifier for IHP SG13G2, the receive input of a wireless
+microcontroller. It is an inductively degenerated cascode with a tuned, shunted load and a
+source follower into the mixer, and it runs from 1.08 to 1.32 V over -40 to 125 C. A 3-bit code
+sets the input device's bias current. In test mode a peak detector drives the chip's analog test
+pin, so that a production tester can screen the gain with a DC meter, and a small sequencer
+(naikor_sequencer) steps the codes for it. A real-number model (naikor_model) stands in for the
+amplifier in the chip's own simulations.
+
+Block diagram
+-------------
+
+::
+
+                                   vdd
+                                    |
+                              Ld || shunt
+                                    |                 naikor_follower
+ rf_in --[10 pF board]-- Lg -- g1 [ M1, M2 ] d2 ------[ AC-coupled ]------+---> rf_out
+                                |   naikor_core          ^ vbf            |
+                                Ls      ^ vb1  ^ vb2     |                v
+                                |       |      |         |        naikor_detector --> test_pin
+                               vss      |  naikor_cascode_bias    ^ vbd  ^ test_en, test_clear
+                                        |      ^ irep    |        |
+ iref, code[2:0], test_en ---> naikor_bias_dac ----------+--------+
+                                        ^
+              naikor_sequencer: code[2:0], test_en, test_clear  (clk, rst_n, start, hold, code_in)
+
+M1 is sized for the lowest noise figure at a 50 ohm match, and M2 has its own width and gate
+bias, set from the cascaded intercept of the two stages. The gain is set by the rppd shunt
+across Ld. M1, M2 and the follower are the kit's RF MOS, drawn as rows of small cells so that
+their gate resistance stays near 1 ohm. Lg, Ls and Ld are lumped inductors outside the drawn
+core, with a Q of 10 at 1.9 GHz.
+
+Pins
+----
+
+Amplifier (naikor):
+
+========== ========= =================================================================
+pin        direction use
+========== ========= =================================================================
+vdd, vss   supply    1.08 to 1.32 V
+rf_in      input     RF input on the board side of Lg, behind the board's 10 pF DC block
+rf_out     output    to the mixer input (about 300 fF beside 2 kohm behind 5 pF)
+iref       input     10 uA reference current, drawn out of the pin
+code0..2   input     bias code, M1 current I4 (1 + code) / 5; code 4 in normal use
+test_en    input     test mode: the detector is biased and switched onto test_pin
+test_clear input     discharges the detector's hold node and the test pin at test entry
+test_pin   analog    the chip's analog test pin, read by the tester's DC meter
+========== ========= =================================================================
+
+Sequencer (naikor_sequencer):
+
+========== ========= =================================================================
+pin        direction use
+========== ========= =================================================================
+clk        input     50 MHz clock
+rst_n      input     asynchronous reset, active low
+start      input     a rising edge begins a screen
+hold[23:0] input     clocks that each code is held, set by the tester (0 acts as 1)
+code_in    input     the register's bias code, passed to the IP outside a screen
+code[2:0]  output    to the IP's code0..2
+test_en    output    to the IP's test_en
+test_clear output    to the IP's test_clear
+done       output    high from the end of a screen until the next start
+========== ========= =================================================================
+
+Operating conditions
+--------------------
+
+================================= =====================================================
+supply                            1.08 to 1.32 V
+temperature                       -40 to 125 C
+process corners                   tt, ss and ff transistors with bcs and wcs passives
+source                            50 ohm, through the board's 10 pF DC block
+load                              the mixer input on rf_out, about 300 fF beside 2 kohm
+reference current                 10 uA drawn out of iref
+sequencer clock                   50 MHz
+test tone for the gain screen     -25 dBm available at 1.9 GHz
+================================= =====================================================
+
+The specification's rows hold at four locked corners: tt (1.2 V, 25 C), ss_hot (ss, 1.08 V,
+125 C, wcs passives), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs).
+The crossings between them were run once outside CI, and the worst of them for the intercept
+(ff transistors with wcs passives at 1.32 V and -40 C) is in the design notes.
+
+Electrical characteristics
+--------------------------
+
+The table gives each row of the specification at the four locked corners, from the sign-off
+(``signoff run signoff/naikor.toml``) in the CI run of commit 0c4fb23 on a clean clone on
+2026-12-24, which ended in SIGNOFF PASS. RF rows are at code 4 with the drawn core extracted
+and the other blocks as schematics. "least" and "greatest" span the corners (for the mismatch row,
+30 fixed-seed samples at tt), and "worst" is the side that the limit bounds. The model's rows
+come from its block runs at each corner, the sequence row from the whole circuit with the
+sequencer in d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout.
+The schematic core gives 1.3 to 1.4 dB less gain and 0.4 to 0.5 dB more noise figure than the
+extracted one (16.64 and 2.39 dB at tt, ``signoff sim signoff/naikor.toml ac noise sparam
+--schematic``, 2026-12-24), and still meets every RF row.
+
+.. include:: datasheet_characteristics.rst
+
+.. image:: plots/gain_nf_corners.png
+
+.. image:: plots/s11_corners.png
+
+.. image:: plots/twotone_tt.png
+
+The two-tone spectrum is from ``make twotone`` at tt with the extracted core (2026-12-24), -30
+dBm a tone. The curves above it are from ``make plots`` on the same day, at code 4 with the
+extracted core.
+
+Stretch rows
+~~~~~~~~~~~~
+
+The specification adds two stretch rows at tt, which are printed by the sign-off and gate
+nothing. The noise figure's stretch row (at most 3 dB) is met with 1.94 dB. The intercept's
+stretch row (at least -5 dBm) is missed by the model, which reads -6.88 dBm at tt, although the
+whole circuit's own two-tone run gives -1.13 dBm there (``make twotone-corners``, 2026-12-24).
+The model's Eq. 15 composition errs low, and the design notes give the likely cause.
+
+Production test
+---------------
+
+The gain is screened from the step of the test pin between code 0 and code 7, with a
+-25 dBm tone at 1.9 GHz from a 50 ohm source on rf_in and the tester's DC meter (about 50 pF
+and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
+
+#. The tester sets ``hold`` and applies the tone. The meter must read one code within one
+   hold, so for a meter that integrates over one 50 Hz cycle (20 ms) a hold of 1,250,000
+   clocks (25 ms at 50 MHz) leaves 5 ms for settling, which is far longer than the
+   detector's settling constant of 60 to 76 ns.
+#. A rising edge of start begins the screen. test_en rises on the third clock edge, and
+   test_clear is held for 10 clocks with code 0, which discharges the detector's hold node
+   and the pin whatever level another test left on it.
+#. Code k is held from clock 13 + k hold to clock 13 + (k + 1) hold after the start edge.
+   The tester reads the meter at the end of the code 0 and code 7 holds (and at the others
+   if it wants the whole curve).
+#. After code 7, code returns to code_in, test_en falls and done rises.
+
+The part passes when the step, code 7 less code 0, is at least 15 mV. At tt the step is
+53.0 mV (``detector`` bench, extracted core), and its least over the four locked corners is
+47.3 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
+circuit at tt and for the model.
+
+.. image:: plots/test_pin_levels_tt.png
+
+The levels are from the same CI run: the ``sequence`` bench (whole circuit with the sequencer in
+d_cosim, 13-clock holds, extracted core, level_errors 0, step 56.4 mV) and the ``logic`` bench
+(the model at tt, 40-clock holds, step 51.8 mV). The two curves lie within 5.3 mV of each
+other at every code.
+
+Using the model in a chip simulation
+------------------------------------
+
+naikor_model (model/naikor_model.sv) takes rf_in as a real voltage at the matched input (half
+the 50 ohm source's EMF), code[2:0], test_en and test_clear, and gives rf_out and test_pin as
+reals. rf_out is a cubic of rf_in with the gain, c2 and c3 of the present code, plus the
+amplifier's own noise referred to its input. In test mode test_pin settles to the detector's
+level for the tone at rf_out, and with test_en low it decays on the tester's load.
+
+The parameters for one corner come from a text file, given as ``+naikor_params=PATH``. The
+``model`` bench of the sign-off writes one for each locked corner
+(build/signoff/naikor/spec/model/CORNER/naikor_params.txt), and ``python3 model/params.py
+--corner CORNER --out FILE`` writes one outside it. ``+naikor_seed=N`` sets the noise seed.
+Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
+step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
+screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
+whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept is 2 to 7 dB below the
+circuit's two-tone runs, so it is the pessimistic side. Its noise figure leaves out the
+follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
+each parameter is in model/README.rst.
+
+Layout
+------
+
+.. image:: plots/naikor_core_layout.png
+
+The drawn core (M1, M2, their bias feed resistors and the decoupling capacitors) is 64.3 x
+152.7 um. Ten M1 cells sit in the bottom row with their M2 cells above them, CB2 and CDD on
+top, and a ring of substrate ties round it. Its own sign-off (``signoff run
+signoff/naikor_core.toml``) checks DRC, LVS, the capacitance extraction and the noise figure of
+the extracted core alone. The other blocks are schematics.
+
+.. image:: plots/naikor_sequencer_layout.png
+
+The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells on a die of
+20,765 um^2, at the slow and fast library corners with a 5 % derate (``make flow`` on
+2026-12-24). The picture is the flow's own, reduced by ``make plots``.
+
+What is not met
+---------------
+
+Every locked row of the specification is met at every corner in the CI run above, and the
+pending list is empty. One stretch row, which gates nothing, is missed: the model's intercept
+is -6.88 dBm at tt against a stretch of -5 dBm. The whole circuit's two-tone run gives -1.13
+dBm there, so the shortfall is the model's Eq. 15 composition, which errs low.
+
+Not covered by any run: wiring resistance in the core (the extraction is capacitance only),
+antenna and density rules on the core beyond the kit's DRC deck, the model at crossings outside
+the locked corners, the sequence run at corners other than tt, a gate-level simulation of the
+routed sequencer, and KLayout DRC and LVS of the sequencer's GDS. Noise in transient is not
+simulated (ngspice's devices are silent there), so the model's noise is the .noise figure of the
+core block referred to its input, and it leaves out the follower's transistors and the mixer
+load. A power-down mode is not part of this release.

@@ -5,6 +5,9 @@ microcontroller. It runs from 1.08 to 1.32 V over -40 to 125 C. The amplifier is
 degenerated cascode (M1, M2) with a tuned load, a gain-setting shunt and a source follower into the
 mixer. A 3-bit code sets M1's bias current, and a test mode drives a peak detector onto the chip's
 analog test pin, so that a DC meter can screen the gain from the step between code 0 and code 7.
+A small sequencer, naikor_sequencer, steps the codes for that screen, and a real-number model,
+naikor_model, stands in for the amplifier in the chip's own simulations. The datasheet is
+doc/datasheet.rst.
 
 ```
                                    vdd
@@ -33,23 +36,24 @@ analog test pin, so that a DC meter can screen the gain from the step between co
 | test_clear | input | discharges the detector's hold node and test_pin at test entry |
 | test_pin | analog | the chip's analog test pin, read by the tester's DC meter |
 
+The sequencer's ports (clk, rst_n, start, hold[23:0], code_in[2:0] in; code[2:0], test_en,
+test_clear, done out) and the model's are in the datasheet.
+
 ## Results
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
 extracted netlist and the other blocks as schematics. The figures come from the sign-off in the
-CI run on a clean clone of commit a7649a0 on 2026-12-24 (`signoff run signoff/naikor.toml` in
-`.ci/run`, which ended in SIGNOFF OPEN with the pending rows below), at tt (1.2 V, 25 C, code 4)
-and at the worst of the four locked corners. The schematic-core column is from
-`signoff sim signoff/naikor.toml ac noise sparam --schematic` on 2026-12-24: extracted RF
-transistors carry less gate resistance than the schematic's model, so both are kept and the
-design holds on the worse. The two-tone intercept is from `make twotone-corners` on the same day,
-and the locked intercept row waits for the real-number model.
+CI run on a clean clone of commit 0c4fb23 on 2026-12-24 (`signoff run signoff/naikor.toml` in
+`.ci/run`, which ended in SIGNOFF PASS with an empty pending list), at tt (1.2 V, 25 C, code 4) and at the worst of the four
+locked corners. The schematic-core column is from `signoff sim signoff/naikor.toml ac noise
+sparam --schematic` on 2026-12-24: extracted RF transistors carry less gate resistance than the
+schematic's model, so both are kept and the design holds on the worse.
 
 | figure | tt, extracted core | worst corner, extracted core | schematic core, tt / worst | limit | status |
 |---|---|---|---|---|---|
 | gain at 1.9 GHz | 17.99 dB | 17.34 dB (ff_cold) | 16.64 / 16.04 dB (ff_cold) | at least 10 dB | met |
 | gain over 30 mismatch samples at tt | | 17.74 dB (sample 21) | 16.21 dB (sample 10) | at least 10 dB | met |
-| noise figure at 1.9 GHz | 1.94 dB | 2.46 dB (ss_hot) | 2.39 / 2.99 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met |
+| noise figure at 1.9 GHz | 1.94 dB | 2.46 dB (ss_hot) | 2.39 / 2.99 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
 | largest S11, 1.85 to 1.95 GHz | -16.1 dB | -14.2 dB (ss_hot) | -21.5 / -17.9 dB (ff_cold) | at most -7 dB | met |
 | smallest Rollett K, 0.1 to 10 GHz | 29.9 | 26.7 (ss_cold) | 34.1 / 30.3 (ss_cold) | at least 1 | met |
 | largest abs(Delta), 0.1 to 10 GHz | 0.602 | 0.640 (ss_hot) | 0.595 / 0.634 (ss_hot) | at most 1 | met |
@@ -57,15 +61,23 @@ and the locked intercept row waits for the real-number model.
 | M1 current at code 0 | 0.731 mA | 0.702 mA (ss_cold) | | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.11 mW | (tt only) | | at most 15 mW | met |
 | transient gain of the whole circuit | 17.77 dB | 17.11 dB (ff_cold) | | at least 10 dB | met |
-| IIP3 of the real-number model | two-tone run of the circuit: -1.13 dBm | -5.28 dBm (ss_cold) | | at least -12 dBm (stretch -5 dBm) | pending: the model is not built |
-| gain error of the real-number model | | | | within 0.5 dB | pending: the model is not built |
-| sequencer run, logic bench, reset test, flow | | | | | pending: the sequencer is not built |
+| IIP3 of the real-number model (block runs on the extracted core) | -6.88 dBm | -7.36 dBm (ss_cold) | | at least -12 dBm (stretch -5 dBm at tt) | met, stretch missed |
+| model gain less the circuit's, worst of codes 0, 4, 7 | -0.012 dB | -0.012 dB (ss_hot) | | within 0.5 dB | met |
+| sequence run: held codes missing or out of order | 0 (step 56.4 mV) | (tt only) | | 0 | met |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | | 0 / 0 | met |
+| flow: route violations, worst slack slow / fast | 0, 0.275 / 0.112 ns | (slow and fast libraries) | | 0, at least 0 ns | met |
 
-![Gain and noise figure at tt](doc/plots/gain_nf_tt.png)
-![S-parameters at tt](doc/plots/sparam_tt.png)
+The model's intercept follows Eq. 15 with coefficients from block runs and sits 2 to 7 dB under
+the whole circuit's own two-tone runs (-1.13 dBm at tt, -5.28 dBm at ss_cold, `make
+twotone-corners` on 2026-12-24). So the stretch intercept of -5 dBm at tt, which gates nothing, is
+missed by the model and met by the circuit. The design notes give the likely cause.
 
-The curves are from `make plots CORNER=tt` (the `ac`, `noise` and `sparam` benches with their
-sweeps widened, extracted core), run on 2026-12-24.
+![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
+![S11 at the locked corners](doc/plots/s11_corners.png)
+
+The curves are from `make plots` (the `ac`, `noise` and `sparam` benches with their sweeps
+widened, extracted core), run on 2026-12-24. The datasheet has the test_pin levels, the
+two-tone spectrum and the sequencer's layout as well.
 
 ![The drawn core](doc/plots/naikor_core_layout.png)
 
@@ -74,41 +86,51 @@ CB2 and CDD on top, a ring of substrate ties round it (`make layout-png`). Its o
 `signoff run signoff/naikor_core.toml`, checks DRC, LVS, the capacitance extraction and the
 noise figure of the extracted core alone, and ends in SIGNOFF PASS.
 
-The figures at every locked corner on both netlists, the sizing sweeps, the two-tone runs, the
-crossings outside the locked corners and the mismatch runs are in doc/design_notes.rst. The
-reviews' findings and what covers each are in doc/design_review.rst, and each design failure met
-on the way has a note in doc/failures/.
+The figures at every locked corner on both netlists, the sizing sweeps, Eq. 8 and Eq. 15 against
+simulation at the locked corners, the two-tone runs, the crossings outside the locked corners,
+the mismatch runs, the model and the sequencer are in doc/design_notes.rst. The reviews' findings
+and what covers each are in doc/design_review.rst, and each design failure met on the way has a
+note in doc/failures/.
 
 ## Set-up and use
 
 Two commands, from the project's root on a fresh machine:
 
-    bash .ci/run     # installs what it uses, runs the tests, builds every netlist and the core layout, signs off
-    make test        # installs the Python packages and runs the calculator tests
+    bash .ci/run     # installs what it uses, runs the tests, builds every netlist, the core layout, the flow and the d_cosim image, signs off
+    make test        # installs the Python packages and runs the calculator, model and flow-script tests
 
-The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice, xschem,
-Magic, Netgen, KLayout's Python module under `$PYTHON_EXE` and the IHP SG13G2 kit under
-PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off. CI runs two
-configurations: naikor_core ends in SIGNOFF PASS, and naikor ends in SIGNOFF OPEN, because the
-rows in signoff/pending are not built yet. CI prints that list after the run.
+The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice (with its
+ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the
+OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
+SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
+CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
+CI takes about 85 minutes, most of it the `sequence` bench (66 min of CPU at tt).
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
 with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs` (add SCHEMATIC=1 for the schematic
 core). `make layout` draws the core into build/layout, `make extract` writes its extracted
-netlist, and `make rules` measures LU.b and the wide-metal spacing on it. `make sweep-cells`,
-`make sweep-m1`, `make sweep-w2`, `make noise-parts`, `make twotone-corners`, `make crossings`,
-`make mismatch-bias`, `make mismatch-detector` and `make detector-start` repeat the runs of the
-design notes, outside CI; the last five take from ten minutes to three hours of CPU and run
-JOBS ngspice jobs side by side (4 unless set).
+netlist, and `make rules` measures LU.b and the wide-metal spacing on it. `make model
+CORNER=ss_cold` runs the model's bench at one corner, `make logic` the sequencer's testbench
+and reset test, `make flow` the stock OpenROAD flow on the sequencer into build/flow, and `make
+sequence` the whole circuit with the sequencer in d_cosim (after `make cosim`). `make
+sweep-cells`, `make sweep-m1`, `make sweep-w2`, `make eq8-corners`, `make noise-parts`, `make
+twotone-corners`, `make crossings`, `make mismatch-bias`, `make mismatch-detector` and `make
+detector-start` repeat the runs of the design notes, outside CI. The last five take from ten
+minutes to three hours of CPU and run JOBS ngspice jobs side by side (4 unless set). `make
+plots` redraws the datasheet's curves after a sign-off run.
 
 | folder | contents |
 |---|---|
 | xschem | the five leaf cells, netlisted by `make netlist` |
 | layout | the Magic Tcl script that draws naikor_core |
 | spice | the top level `naikor` and the lossy inductor |
-| benches | ngspice decks, one per group of rows, and their bench-side models |
-| naikor_rf | noise figure, IIP3 and S-parameter calculators (numpy, scikit-rf) |
-| scripts | block runs, sweeps, crossings, mismatch, plots, the layout rules and picture, and the generator of the core and bias schematics |
+| rtl | the test sequencer naikor_sequencer |
+| model | the real-number model naikor_model, its parameter script, its bench and its testbench |
+| flow | the stock OpenROAD flow's configuration and SDC for the sequencer, and its run script |
+| benches | ngspice decks, one per group of rows, the d_cosim wrapper and the bench-side models |
+| naikor_rf | noise figure, IIP3, S-parameter and cascade calculators (numpy, scikit-rf) |
+| scripts | block runs, sweeps, crossings, mismatch, plots, the datasheet's table, the layout rules and picture, and the generator of the core and bias schematics |
 | signoff | the two sign-off configurations, the project's copy of the limits and the pending list |
-| tests | calculator and rules tests, their cases and the planted circuit and layout faults |
+| tests | calculator, model, rules and flow-script tests, the sequencer's testbench and reset test (tests/logic), their cases and the planted faults |
+| doc | the datasheet, design notes, design review, failure notes and plots |
