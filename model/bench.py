@@ -26,20 +26,26 @@ GAIN_TONE_DBM = -50.0
 GAIN_WINDOW = (100e-9, 300e-9)
 DETECTOR_DBM = -25.0
 
-WHOLE = """\
-* naikor model bench: the whole circuit's ac gain at the codes that the model is checked at
-.include {root}/spice/naikor.spice
-.include {root}/benches/lib/naikor_normal.spice
+# the ac bench's own circuit; the Simulator includes the inductor and bench models itself
+AC_BENCH = ROOT / "benches" / "ac.sp"
+SUPPLIED = {"spice/naikor_inductor.spice", "benches/lib/naikor_bench.spice"}
 
-vemf emf 0 dc 0 ac 1
-rsrc emf src 50
-cblock src rf_in 10p
 
-.control
-set num_threads=1
-{runs}.endc
-.end
-"""
+def whole_deck(runs):
+    """benches/ac.sp with its .control section replaced by the runs at the checked codes."""
+    circuit, control, _ = AC_BENCH.read_text().partition(".control")
+    if not control:
+        raise params.RunError(f"{AC_BENCH} has no .control section")
+    lines = []
+    for line in circuit.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            if words[1] in SUPPLIED:
+                continue
+            line = f".include {ROOT / words[1]}"
+        lines.append(line)
+    return "\n".join(lines) + "\n.control\nset num_threads=1\n" + runs + ".endc\n.end\n"
+
 
 WHOLE_CODE = """\
 alter vctl0 dc = {ctl0}
@@ -109,7 +115,7 @@ def model_runs(work, parameter_file):
 def circuit_gains(sim):
     runs = "".join(WHOLE_CODE.format(code=code, f0=params.F0, **params.code_controls(code, sim.vdd))
                    for code in GAIN_CODES)
-    figures, _ = sim.run("whole_ac", WHOLE.format(root=ROOT, runs=runs))
+    figures, _ = sim.run("whole_ac", whole_deck(runs))
     return {code: params.need(figures, f"circuit_gain_code{code}_db", "whole circuit")
             for code in GAIN_CODES}
 
