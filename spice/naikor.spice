@@ -7,8 +7,13 @@
 * their 9 ohm of loss and M1's gate resistance (4.4 ohm on the schematic's RF
 * model, 1.0 ohm extracted) make the 50 ohm input (trimmed on the extracted core
 * in the sparam and noise benches)
-xlg rf_in g1 naikor_inductor l=7n
-xls s1 vss naikor_inductor l=0.9n
+xlg rf_in lg_end naikor_inductor l=7n
+xls ls_end vss naikor_inductor l=0.9n
+* estimated wires from the spirals to the core's g1 and s1 on TopMetal1 (kit LEF:
+* 0.021 ohm/sq, 5.64 aF/um^2 and 50.8 aF/um of edge), until the spirals are drawn:
+* Lg's end sits about 150 um from g1 (4 um wide), Ls's about 100 um from s1 (6 um wide)
+xwg lg_end g1 vss naikor_wire r=0.79 c=18.6f
+xws s1 ls_end vss naikor_wire r=0.35 c=13.5f
 * Ld tunes out the capacitance at d2 (M2's drain and the follower's coupling)
 xld vdd d2 naikor_inductor l=8n
 

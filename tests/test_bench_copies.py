@@ -33,6 +33,13 @@ def test_lumped_inductors_are_the_amplifiers(name):
     assert spice_params(BENCH)[name]["l"] == top[name]["l"]
 
 
+@pytest.mark.parametrize("name", ["xwg", "xws"])
+def test_estimated_wires_are_the_amplifiers(name):
+    top = spice_params(REPO / "spice" / "naikor.spice")[name]
+    bench = spice_params(BENCH)[name]
+    assert (bench["r"], bench["c"]) == (top["r"], top["c"])
+
+
 @pytest.mark.parametrize("copy, block, name", [
     ("xmb2", "naikor_bias_dac", "MB2"),
     ("xmb1", "naikor_bias_dac", "MB1"),
