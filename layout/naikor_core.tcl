@@ -115,13 +115,17 @@ foreach metal {metal3 metal4} {
 rect via3 -2.0 -4.6 [expr {$last + 2.0}] -0.4
 rect via3 [expr {$middle - 3.0}] -15.5 [expr {$middle + 3.0}] -4.6
 
-# gate bus, fed from both ends
-# The feed runs round a loop and the source leaves from the middle, so every
-# cell sees the same sum of gate and source wiring.
-rect metal2 -3.015 -9.0 [expr {$last + 3.015}] -7.4
-rect metal2 -3.015 -12.0 [expr {$last + 3.015}] -10.4
-rect metal2 -3.015 -10.4 -1.415 -9.0
-rect metal2 [expr {$last + 1.415}] -10.4 [expr {$last + 3.015}] -9.0
+# gate loop, fed at the middle of its lower rail
+# The feed splits into two equal arms round the loop and the source leaves from
+# the middle, so every cell sees the same sum of gate and source wiring. The loop
+# is strapped on Metal1 under Metal2 to halve its resistance.
+foreach {y1 y2} {-9.0 -7.4 -12.0 -10.4} {
+    stack -2.915 [expr {$y1 + 0.1}] [expr {$last + 2.915}] [expr {$y2 - 0.1}] 1 1
+}
+foreach {x1 x2} [list -3.015 -1.415 [expr {$last + 1.415}] [expr {$last + 3.015}]] {
+    rect metal1 $x1 -10.4 $x2 -9.0
+    rect metal2 $x1 -10.4 $x2 -9.0
+}
 
 # drain bus
 rect metal3 -2.0 12.5 [expr {$last + 2.6}] 16.7
@@ -181,7 +185,7 @@ foreach {x1 y1 x2 y2} $sides {
 rect metal6 [expr {$middle - 1.0}] 102.3 [expr {$middle + 1.0}] 104.3
 pin vdd metal6 [expr {$middle - 1.0}] 102.3 [expr {$middle + 1.0}] 104.3 1
 pin vss metal1 [expr {$left + 0.2}] 0.0 [expr {$left + 0.8}] 1.0 2
-pin g1 metal2 20.5 -12.0 22.0 -10.4 3
+pin g1 metal2 [expr {$middle - 0.75}] -12.0 [expr {$middle + 0.75}] -10.4 3
 pin s1 metal3 [expr {$middle - 1.0}] -15.5 [expr {$middle + 1.0}] -14.5 4
 pin d2 metal3 [expr {$last + 1.6}] 14.0 [expr {$last + 2.6}] 15.2 5
 pin vb1 metal2 1.0 -14.18 2.0 -13.82 6
