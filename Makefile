@@ -177,3 +177,17 @@ build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.
 
 sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
+
+# the largest input: peaks of the RF devices under a 1.9 GHz tone stepped from -20 to +5 dBm,
+# and the gain of a -30 dBm tone before and 200 ns after it, extracted core; outside CI
+.PHONY: strong
+STRONG_CORNERS = ff_cold ss_cold
+strong: netlist extract
+	@mkdir -p build/strong
+	@rm -f build/strong/table.md
+	@for corner in $(STRONG_CORNERS); do \
+	  $(PYTHON) scripts/blocksim.py benches/strong.sp $$corner $(CORE_NETLIST) -o build/strong/$$corner > /dev/null || exit 1; \
+	  echo "## $$corner" >> build/strong/table.md; \
+	  $(PYTHON) scripts/strong_input.py build/strong/$$corner/strong.txt >> build/strong/table.md || exit 1; \
+	done
+	@cat build/strong/table.md
