@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_detector
+CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_detector naikor_enable
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 

@@ -4,7 +4,7 @@
 .include benches/lib/naikor_bench.spice
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
+xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
@@ -17,9 +17,12 @@ xbit1 code1 ctl1 vdd 0 register_bit
 xbit2 code2 ctl2 vdd 0 register_bit
 xbiten test_en vdd vdd 0 register_bit
 xbitclr test_clear vdd vdd 0 register_bit
+xbitpower en ctlpower vdd 0 register_bit
 vctl0 ctl0 0 pwl(0 0 100n {vdd} 3u {vdd} 3.0001u 0)
 vctl1 ctl1 0 pwl(0 0 100n {vdd} 3u {vdd} 3.0001u 0)
 vctl2 ctl2 0 pwl(0 0 2u 0 2.0001u {vdd} 3u {vdd} 3.0001u 0)
+* en high: the IP is awake
+vctlpower ctlpower 0 0
 
 * M1's VDSAT from a copy of one M1 cell at the same bias, since the extracted core's
 * devices are renumbered and can't be probed; the copy sits outside the IP

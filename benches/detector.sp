@@ -4,7 +4,7 @@
 .include benches/lib/naikor_bench.spice
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
+xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
@@ -29,11 +29,14 @@ xbit1 code1 ctl1 vdd 0 register_bit
 xbit2 code2 ctl2 vdd 0 register_bit
 xbiten test_en ctlen vdd 0 register_bit
 xbitclr test_clear ctlclr vdd 0 register_bit
+xbitpower en ctlpower vdd 0 register_bit
 vctl0 ctl0 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
 vctl1 ctl1 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
 vctl2 ctl2 0 pwl(0 0 0.6u 0 0.6001u {vdd} 1.3u {vdd} 1.3001u 0)
 vctlen ctlen 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0)
 vctlclr ctlclr 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0 0.8u 0 0.8001u {vdd})
+* en high: the IP is awake
+vctlpower ctlpower 0 0
 
 .options method=gear reltol=1e-4
 .control

@@ -20,7 +20,7 @@
 .csparam t_stop={t_stop}
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
+xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
@@ -62,6 +62,9 @@ xbit1 code1 ctl1 vdd 0 register_bit
 xbit2 code2 ctl2 vdd 0 register_bit
 xbiten test_en ctlen vdd 0 register_bit
 xbitclr test_clear ctlclr vdd 0 register_bit
+xbitpower en ctlpower vdd 0 register_bit
+* en high: the IP is awake
+vctlpower ctlpower 0 0
 * done drives the status register's input
 xdone done_read done vdd 0 sg13g2_inv_1
 

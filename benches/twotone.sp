@@ -4,7 +4,7 @@
 .include benches/lib/naikor_bench.spice
 
 vdd vdd 0 pwl(0 0 100n {vdd})
-xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
+xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
@@ -20,6 +20,9 @@ xbit1 code1 vdd vdd 0 register_bit
 xbit2 code2 0 vdd 0 register_bit
 xbiten test_en vdd vdd 0 register_bit
 xbitclr test_clear vdd vdd 0 register_bit
+xbitpower en ctlpower vdd 0 register_bit
+* en high: the IP is awake
+vctlpower ctlpower 0 0
 
 .options method=gear reltol=1e-4
 .control

@@ -5,7 +5,9 @@
 // gain, c2 and c3 taken for the present code from block simulations at that corner.
 // In test mode test_pin settles towards the detector's level for the tone amplitude at
 // rf_out, test_clear pulls it to the cleared level, and with test_en low it decays on the
-// tester's 10 Mohm and 50 pF. The parameters come from +naikor_params=PATH (model/params.py).
+// tester's 10 Mohm and 50 pF. With en low rf_out is 0 and test_pin is left as with test_en
+// low; when en rises the gain returns after wake_delay with the constant wake_tau. The
+// parameters come from +naikor_params=PATH (model/params.py).
 module naikor_model #(
   // noise is drawn once per step, with its density spread over 1 / (2 step)
   parameter real SAMPLE_STEP_NS = 0.01,
@@ -17,7 +19,8 @@ module naikor_model #(
   input  logic [2:0] code,
   input  logic       test_en,
   input  logic       test_clear,
-  output real        test_pin
+  output real        test_pin,
+  input  logic       en
 );
 
   localparam real BOLTZMANN = 1.380649e-23;
@@ -32,6 +35,8 @@ module naikor_model #(
   real detector_level [0:DETECTOR_POINTS_MAX-1];
   int  detector_points;
   real detector_tau, detector_cleared, detector_clear_tau, tester_tau;
+  // wake-up: negative until the parameter file gives it, and a wake without it is fatal
+  real wake_delay = -1.0, wake_tau = -1.0;
   bit  loaded = 0;
 
   // parameter file
@@ -81,6 +86,10 @@ module naikor_model #(
         detector_clear_tau = value; found = found + 1;
       end else if (name == "tester_tau") begin
         tester_tau = value; found = found + 1;
+      end else if (name == "wake_delay") begin
+        wake_delay = value;
+      end else if (name == "wake_tau") begin
+        wake_tau = value;
       end else if (name == "end") begin
         complete = 1;
       end
@@ -102,8 +111,50 @@ module naikor_model #(
     end
     if (detector_tau <= 0 || detector_clear_tau <= 0 || tester_tau <= 0)
       $fatal(1, "naikor_model: a time constant is not positive");
+    if ((wake_delay >= 0.0) != (wake_tau > 0.0))
+      $fatal(1, "naikor_model: %s needs both wake_delay (0 or more) and wake_tau (above 0)", path);
     loaded = 1;
   end
+
+  // Power-down. A rise of en after time 0 starts the wake-up clock, and the gain is scaled
+  // by 1 - exp(-(t - delay) / tau) from then. en high from time 0 is awake at once.
+  bit      awake = 0;
+  bit      waking = 0;
+  realtime wake_start = 0.0;
+
+  initial begin
+    #0;
+    awake = (en === 1'b1);
+  end
+
+  always @(en) begin
+    if (en === 1'b1 && !awake) begin
+      if ($realtime > 0.0) begin
+        if (!(wake_tau > 0.0))
+          $fatal(1, "naikor_model: en rose at %0.1f ns but the parameter file has no wake_delay and wake_tau",
+                 $realtime);
+        waking = 1;
+        wake_start = $realtime;
+      end
+      awake = 1;
+    end else if (en !== 1'b1) begin
+      awake = 0;
+      waking = 0;
+    end
+  end
+
+  function automatic real wake_factor();
+    real elapsed;
+    if (!awake) return 0.0;
+    if (!waking) return 1.0;
+    elapsed = ($realtime - wake_start) * 1.0e-9 - wake_delay;
+    if (elapsed <= 0.0) return 0.0;
+    if (elapsed > 30.0 * wake_tau) begin
+      waking = 0;
+      return 1.0;
+    end
+    return 1.0 - $exp(-elapsed / wake_tau);
+  endfunction
 
   // input-referred noise
   int  seed = 1;
@@ -142,13 +193,13 @@ module naikor_model #(
     return gain[index] * x + c2[index] * x * x + c3[index] * x * x * x;
   endfunction
 
-  always @(rf_in or code or loaded) begin
-    if (loaded && !$isunknown(code)) begin
+  always @(rf_in or code or loaded or awake) begin
+    if (loaded && awake && !$isunknown(code)) begin
       if ($realtime - last_draw >= SAMPLE_STEP_NS) begin
         noise = sigma_for(nf_db[code]) * unit_normal();
         last_draw = $realtime;
       end
-      rf_out = amplify(rf_in + noise, code);
+      rf_out = wake_factor() * amplify(rf_in + noise, code);
     end else begin
       rf_out = 0.0;
     end
@@ -171,7 +222,7 @@ module naikor_model #(
   end
 
   function automatic real amplitude_out(input real amplitude, input int index);
-    return $abs(gain[index] * amplitude + 0.75 * c3[index] * amplitude ** 3);
+    return wake_factor() * $abs(gain[index] * amplitude + 0.75 * c3[index] * amplitude ** 3);
   endfunction
 
   function automatic real detector_response(input real amplitude);
@@ -197,7 +248,7 @@ module naikor_model #(
 
   task automatic aim();
     settle();
-    if (test_en !== 1'b1) begin
+    if (test_en !== 1'b1 || en !== 1'b1) begin
       target = 0.0;
       tau_ns = tester_tau * 1.0e9;
     end else if (test_clear === 1'b1) begin
@@ -222,18 +273,18 @@ module naikor_model #(
       aim();
       if ($abs(pin - target) > 1.0e-5)
         #(tau_ns / 50.0 > 1.0 ? tau_ns / 50.0 : 1.0);
-      else if (test_en === 1'b1 && amplitude_in != 0.0) begin
+      else if (test_en === 1'b1 && en === 1'b1 && amplitude_in != 0.0) begin
         fork
-          @(code or test_en or test_clear or amplitude_in);
+          @(code or test_en or test_clear or amplitude_in or en);
           #(4.0 * AMPLITUDE_WINDOW_NS);
         join_any
         disable fork;
       end else
-        @(code or test_en or test_clear or amplitude_in);
+        @(code or test_en or test_clear or amplitude_in or en);
     end
   end
 
-  always @(code or test_en or test_clear or amplitude_in)
+  always @(code or test_en or test_clear or amplitude_in or en)
     if (loaded) aim();
 
 endmodule

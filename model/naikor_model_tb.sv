@@ -9,7 +9,7 @@ module naikor_model_tb;
   logic test_en = 1'b0, test_clear = 1'b0;
 
   naikor_model dut (.rf_in(rf_in), .rf_out(rf_out), .code(code), .test_en(test_en),
-                    .test_clear(test_clear), .test_pin(test_pin));
+                    .test_clear(test_clear), .test_pin(test_pin), .en(1'b1));
 
   localparam real STEP_NS = 0.01;
   localparam real PI = 3.14159265358979;

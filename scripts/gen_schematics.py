@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the regular schematics: the core, the bias DAC and the replica (xschem/*.sch)."""
+"""Type out the regular schematics: the core, the bias DAC, the replica and the enable cell (xschem/*.sch)."""
 import math
 from pathlib import Path
 
@@ -241,6 +241,60 @@ def core():
     return sheet
 
 
+def enable():
+    sheet = Sheet()
+    sheet.text("naikor_enable: power-down switches and the test_en gate", -900, -820, 0.4)
+    sheet.text(GENERATED, -900, -760)
+    ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "test_en"), ("iopin", "iref"),
+             ("iopin", "ref"), ("opin", "test_on"), ("iopin", "vb1"), ("iopin", "vb2"), ("iopin", "vbf")]
+    for index, (kind, net) in enumerate(ports):
+        sheet.port(kind, index, net, -900, -720)
+
+    # en and its complement
+    x, y = -400, -500
+    sheet.mos("p", "MINVENP", x, y, "en_n", "en", "vdd", "vdd", "1u", "0.13u")
+    sheet.mos("n", "MINVENN", x, y + 200, "en_n", "en", "vss", "vss", "0.5u", "0.13u")
+    sheet.text("Inverter on en, the DAC's own local size: it drives about 10 fF of switch gates", x + 60, y - 80)
+
+    # series switch between the pin and the reference diode
+    x = 0
+    sheet.mos("n", "MREFN", x, y, "iref", "en", "ref", "vss", "2u", "0.13u")
+    sheet.mos("p", "MREFP", x + 200, y, "iref", "en_n", "ref", "vdd", "2u", "0.13u")
+    sheet.text("MREFN, MREFP: transmission gate from the iref pin to MREF's diode. 2 um each keeps\n"
+               "its drop under 20 mV at 10 uA with the diode near 0.5 V at ss_cold, which comes\n"
+               "off the generator's headroom and never off the mirror", x - 60, y - 130)
+    sheet.mos("p", "MREFOFF", x + 500, y, "ref", "en", "vdd", "vdd", "1u", "0.13u")
+    sheet.text("MREFOFF: holds the mirror gates at vdd in power-down. Only\n"
+               "the gate's leakage flows in it, so a small device will do", x + 460, y - 100)
+
+    # bias pull-downs
+    x, y = -400, 0
+    sheet.text("Pull-downs, 0.5 um at L = 0.13 um: they only drain bias nodes that no longer have a\n"
+               "feed (vb1 through RB1 with the board block, 88 ns), and off they add about 1 fF and\n"
+               "pA of leakage to nodes fed with 20 to 50 uA. vbd is held by the DAC's own clamp,\n"
+               "since test_on is low whenever en is", x - 60, y - 150)
+    for name, net in [("MOFFVB1", "vb1"), ("MOFFVB2", "vb2"), ("MOFFVBF", "vbf")]:
+        sheet.mos("n", name, x, y, net, "en_n", "vss", "vss", "0.5u", "0.13u")
+        x += 200
+
+    # test_on = test_en and en
+    x, y = -400, 350
+    sheet.text("test_on = test_en and en, so test mode can't start while the IP is asleep. NAND with\n"
+               "its NMOS stacked at twice the width, then an inverter sized for the detector's\n"
+               "transmission gate and both local inverters behind it (about 30 fF)", x - 60, y - 130)
+    sheet.mos("p", "MNANDP1", x, y, "test_on_n", "test_en", "vdd", "vdd", "1u", "0.13u")
+    sheet.mos("p", "MNANDP2", x + 200, y, "test_on_n", "en", "vdd", "vdd", "1u", "0.13u")
+    sheet.mos("n", "MNANDN1", x, y + 200, "test_on_n", "test_en", "nand_mid", "vss", "1u", "0.13u")
+    sheet.mos("n", "MNANDN2", x, y + 400, "nand_mid", "en", "vss", "vss", "1u", "0.13u")
+    sheet.mos("p", "MTESTONP", x + 500, y, "test_on", "test_on_n", "vdd", "vdd", "2u", "0.13u")
+    sheet.mos("n", "MTESTONN", x + 500, y + 200, "test_on", "test_on_n", "vss", "vss", "1u", "0.13u")
+
+    sheet.wire_load("CW1", 600, 300, "test_on", "10f")
+    sheet.text("Estimated wire load: test_on to the DAC and the detector", 660, 290)
+    return sheet
+
+
 core().write(OUT / "naikor_core.sch")
 bias_dac().write(OUT / "naikor_bias_dac.sch")
 cascode_bias().write(OUT / "naikor_cascode_bias.sch")
+enable().write(OUT / "naikor_enable.sch")

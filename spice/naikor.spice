@@ -1,6 +1,6 @@
 * naikor: 1.9 GHz cascode LNA, top level
 
-.subckt naikor vdd vss rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin
+.subckt naikor vdd vss rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en
 
 * lumped inductors outside the drawn core
 * Lg and Ls resonate M1's gate with the board block at 1.9 GHz, and wT Ls plus
@@ -13,8 +13,12 @@ xls s1 vss naikor_inductor l=0.9n
 xld vdd d2 naikor_inductor l=8n
 
 xcore vdd vss g1 s1 d2 vb1 vb2 naikor_core
-xdac vdd vss iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd vss ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
 xrep vdd vss vb1 irep vb2 naikor_cascode_bias
 xfollow vdd vss d2 vbf rf_out naikor_follower
-xdetect vdd vss rf_out vbd test_en test_clear test_pin naikor_detector
+xdetect vdd vss rf_out vbd test_on test_clear test_pin naikor_detector
+
+* power-down: the pin reaches the DAC's reference diode (ref) through a switch, and
+* test_en reaches the DAC and the detector as test_on, low whenever en is
+xenable vdd vss en test_en iref ref test_on vb1 vb2 vbf naikor_enable
 .ends naikor

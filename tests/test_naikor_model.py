@@ -105,3 +105,66 @@ def test_a_damaged_parameter_file_stops_the_model(tmp_path, damage):
 def test_a_missing_parameter_file_stops_the_model(tmp_path):
     result, _ = tone_run(tmp_path, tmp_path / "none.txt", 4, 1e-4)
     assert result.returncode != 0
+
+
+def with_wake(tmp_path, delay, tau):
+    lines = KNOWN.read_text().splitlines()
+    lines[-1:-1] = [f"wake_delay {delay}", f"wake_tau {tau}"]
+    path = tmp_path / "wake_params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def wake_run(tmp_path, parameters):
+    binary = build(tmp_path, CASES / "naikor_model_wake_tb.sv")
+    out = tmp_path / "wake.txt"
+    result = subprocess.run(["vvp", "-n", str(binary), f"+naikor_params={parameters}", f"+out={out}"],
+                            capture_output=True, text=True)
+    return result, out
+
+
+def test_gain_returns_along_the_wake_constant(tmp_path):
+    # en falls at 100 ns and rises at 300 ns; the gain at code 4 is 10
+    result, out = wake_run(tmp_path, with_wake(tmp_path, 50e-9, 100e-9))
+    assert result.returncode == 0, result.stdout
+    data = np.loadtxt(out)
+
+    def gain(start_ns, periods=4):
+        start = start_ns * 1e-9
+        return cascade.tone_amplitude(data[:, 0], data[:, 1], 1.9e9, start, start + periods / 1.9e9) / 1e-4
+
+    # 10 ps samples read the tone about 0.1 % low
+    assert gain(50) == pytest.approx(10.0, rel=3e-3)
+    assert gain(150) == pytest.approx(0.0, abs=1e-6)
+    assert gain(320) == pytest.approx(0.0, abs=1e-6)
+    # 100 ns into the wake proper, about the middle of a four-period window
+    middle = 450 - 2 / 1.9
+    assert gain(middle) == pytest.approx(10.0 * (1 - math.exp(-1)), rel=0.02)
+    assert gain(1200) == pytest.approx(10.0 * (1 - math.exp(-8.5)), rel=3e-3)
+
+
+def test_test_pin_is_left_to_the_tester_while_asleep(tmp_path):
+    result, _ = wake_run(tmp_path, with_wake(tmp_path, 50e-9, 100e-9))
+    assert result.returncode == 0, result.stdout
+    levels = {line.split(" = ")[0]: float(line.split(" = ")[1])
+              for line in result.stdout.splitlines() if " = " in line}
+    # 1e-4 V at gain 10 reads 0.3 + 0.001 V, and 1 us on the tester's 500 us takes 0.2 %
+    assert levels["test_awake"] == pytest.approx(0.301, abs=1e-4)
+    assert levels["test_asleep"] == pytest.approx(0.301 * math.exp(-1e-6 / 5e-4), abs=1e-5)
+
+
+def test_a_wake_without_its_parameters_stops_the_model(tmp_path):
+    result, _ = wake_run(tmp_path, KNOWN)
+    assert result.returncode != 0
+    assert "wake_delay" in result.stdout
+
+
+@pytest.mark.parametrize("entries", [["wake_delay 5e-08"], ["wake_tau 1e-07"], ["wake_delay 5e-08", "wake_tau 0"]])
+def test_half_a_wake_entry_stops_the_model(tmp_path, entries):
+    lines = KNOWN.read_text().splitlines()
+    lines[-1:-1] = entries
+    broken = tmp_path / "half.txt"
+    broken.write_text("\n".join(lines) + "\n")
+    result, _ = tone_run(tmp_path, broken, 4, 1e-4)
+    assert result.returncode != 0
+    assert "wake" in result.stdout

@@ -14,9 +14,17 @@ ctest pin vss 50p
 rtest pin vss 10meg
 .ends tester
 
-* chip bias generator: 10 uA drawn out of iref
+* chip bias generator: 10 uA drawn out of iref by a cascoded NMOS mirror off an
+* ideal reference, so that the pin stops near vss when the IP cuts it in power-down.
+* The cascode holds the mirror's drain at its diode's voltage, since a lone long
+* device in weak inversion still moved 3 % for 0.1 V at the pin and the IP's pin
+* moves that much with corner and with the power-down switch
 .subckt iref_source iref vss
-iref iref vss dc 10u
+iref vss cascode_gate dc 10u
+xcascodediode cascode_gate cascode_gate mirror_gate vss sg13_lv_nmos w=20u l=5u ng=1 m=1
+xdiode mirror_gate mirror_gate vss vss sg13_lv_nmos w=20u l=5u ng=1 m=1
+xcascode iref cascode_gate mirror_drain vss sg13_lv_nmos w=20u l=5u ng=1 m=1
+xout mirror_drain mirror_gate vss vss sg13_lv_nmos w=20u l=5u ng=1 m=1
 rref iref vss 10meg
 cref iref vss 1p
 .ends iref_source

@@ -8,7 +8,7 @@ module naikor_model_pin_tb;
   real amplitude = 0.0;
 
   naikor_model dut (.rf_in(rf_in), .rf_out(rf_out), .code(code), .test_en(test_en),
-                    .test_clear(test_clear), .test_pin(test_pin));
+                    .test_clear(test_clear), .test_pin(test_pin), .en(1'b1));
 
   // tone at 1.9 GHz, 10 ps samples
   initial forever begin

@@ -20,6 +20,7 @@ module naikor_sequencer_tb;
     logic [2:0]  code_in = 3'd4;
     logic [2:0]  code;
     logic        test_en, test_clear, done;
+    logic        en = 1'b1;
     real         rf_in = 0.0;
     real         rf_out, test_pin;
 
@@ -33,7 +34,7 @@ module naikor_sequencer_tb;
     );
 
     naikor_model model (
-        .rf_in, .rf_out, .code, .test_en, .test_clear, .test_pin
+        .rf_in, .rf_out, .code, .test_en, .test_clear, .test_pin, .en
     );
 
     // 50 MHz clock and the -25 dBm tone at the matched input
@@ -155,6 +156,50 @@ module naikor_sequencer_tb;
         end
     endtask
 
+    // largest |rf_out| over a span, many periods of the tone
+    task automatic output_peak(input real span_ns, output real peak);
+        peak = 0.0;
+        repeat ($rtoi(span_ns / RF_STEP_NS)) begin
+            #(RF_STEP_NS);
+            if ($abs(rf_out) > peak) peak = $abs(rf_out);
+        end
+    endtask
+
+    // Power-down in idle: rf_out quiet with en low, still quiet through the wake-up delay,
+    // within 2 % of its old peak eight constants later.
+    task automatic power_cycle();
+        real awake, asleep, early, back, delay_ns, tau_ns;
+        delay_ns = model.wake_delay * 1e9;
+        tau_ns = model.wake_tau * 1e9;
+        output_peak(20.0, awake);
+        en = 1'b0;
+        #1 output_peak(200.0, asleep);
+        check(asleep == 0.0, $sformatf("power cycle: rf_out peak %0.4f V with en low", asleep));
+        en = 1'b1;
+        if (delay_ns > 2.0) begin
+            output_peak(delay_ns - 1.0, early);
+            check(early == 0.0, $sformatf("power cycle: rf_out peak %0.4f V inside the wake-up delay", early));
+        end
+        #(delay_ns + 8.0 * tau_ns);
+        output_peak(20.0, back);
+        check($abs(back / awake - 1.0) < 0.02,
+              $sformatf("power cycle: rf_out peak %0.4f V after the wake-up, %0.4f V before", back, awake));
+        $display("power cycle: wake-up delay %0.1f ns, constant %0.1f ns, rf_out peak %0.1f mV before, %0.1f mV after",
+                 delay_ns, tau_ns, awake * 1e3, back * 1e3);
+    endtask
+
+    // en dropped and raised while code 3 is held in test mode: test_pin stays where it was
+    task automatic sleep_in_test_mode();
+        real held, asleep;
+        wait (test_en === 1'b1 && test_clear === 1'b0 && code === 3'd3);
+        #100 held = test_pin;
+        en = 1'b0;
+        #500 asleep = test_pin;
+        check($abs(asleep - held) < 1e-3,
+              $sformatf("en low in test mode: test_pin moved from %0.4f to %0.4f V", held, asleep));
+        en = 1'b1;
+    endtask
+
     initial begin
         // idle pass-through
         #1 rst_n = 1'b0;
@@ -201,6 +246,14 @@ module naikor_sequencer_tb;
         run_sequence(24'd3, 3, 1'b0, -1, 1'b0, "hold 3 after reset");
         @(negedge clk);
         reset_when("reset after done", 2);
+
+        // power-down in idle, then en dropped during a sequence; the sequencer never sees en
+        power_cycle();
+        fork
+            run_sequence(24'd40, 40, 1'b0, -1, 1'b0, "en low during code 3");
+            sleep_in_test_mode();
+        join
+        check(en === 1'b1, "en not restored after the sequence");
 
         $display("failures = %0d", failures);
         $finish;

@@ -5,6 +5,8 @@ out=${SIGNOFF_DIR:?the logic bench runs under signoff: make logic}
 
 # model parameters from this corner's block runs
 python3 model/params.py --out "$out/naikor_model.params"
+# the wake-up from its own block run, until params.py writes it
+python3 model/wake.py --append "$out/naikor_model.params"
 
 # testbench around the model
 iverilog -g2012 -Wall -o "$out/sequencer_tb.vvp" \

@@ -1,0 +1,84 @@
+* naikor wakeup: en rises after a long sleep with a -30 dBm tone on; gain against time
+.include spice/naikor.spice
+.include spice/naikor_inductor.spice
+.include benches/lib/naikor_bench.spice
+
+* The run starts from the operating point with en low, which is where a long sleep
+* ends. The post step reads en's edge and the last 100 ns from wakeup.txt.
+.param t_wake=0.1u t_stop=1.3u
+* -30 dBm available from 50 ohm is 20 mV of EMF; make wake-modes sets -25 dBm
+.param emf=20m
+* code 4; make wake-modes moves to code 7 and back while asleep
+.param t_code_out=10u t_code_back=20u
+.csparam t_wake={t_wake}
+.csparam t_stop={t_stop}
+
+vdd vdd 0 {vdd}
+vmeter vdd vdd_ip 0
+xdut vdd_ip 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
+xiref iref 0 iref_source
+xload rf_out 0 mixer_load
+xtester test_pin 0 tester
+
+vemf emf 0 dc 0 sin(0 {emf} 1.9e9 0)
+rsrc emf src 50
+cblock src rf_in 10p
+
+xbit0 code0 ctl0 vdd 0 register_bit
+xbit1 code1 ctl1 vdd 0 register_bit
+xbit2 code2 0 vdd 0 register_bit
+xbiten test_en vdd vdd 0 register_bit
+xbitclr test_clear vdd vdd 0 register_bit
+xbitpower en ctlpower vdd 0 register_bit
+vctl0 ctl0 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 0 {t_code_back + 100p} {vdd})
+vctl1 ctl1 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 0 {t_code_back + 100p} {vdd})
+vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
+
+* no KLU: with it the run stopped at its first step (timestep too small) at ss_cold and
+* ff_cold, right after the operating point
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(rf_out) v(en) v(xdut.ref) v(xdut.g1) v(xdut.vb1) i(vmeter)
+tran 20p $&t_stop 0 20p
+wrdata wakeup.txt v(rf_out) v(en)
+
+* the bias chain's own constants from en's edge: the mirror gate line (ref) and vb1
+* within 5 mV of their final levels, and g1 at 63 % of its final level. g1 carries
+* the tone, so only its first crossing means anything
+let t_end = t_stop - 100n
+let ref_end = -1
+let vb1_end = -1
+let g1_end = -1
+meas tran ref_end avg v(xdut.ref) from=$&t_end to=$&t_stop
+meas tran vb1_end avg v(xdut.vb1) from=$&t_end to=$&t_stop
+meas tran g1_end avg v(xdut.g1) from=$&t_end to=$&t_stop
+let ref_level = ref_end + 5m
+let vb1_level = vb1_end - 5m
+let g1_63 = 0.632*g1_end
+let ref_at = -1
+let vb1_at = -1
+let g1_63_at = -1
+meas tran ref_at when v(xdut.ref)=$&ref_level fall=last
+meas tran vb1_at when v(xdut.vb1)=$&vb1_level rise=last
+meas tran g1_63_at when v(xdut.g1)=$&g1_63 rise=1
+* supply current over the last 50 ns of sleep, after any code change
+let t_late = t_wake - 50n
+let asleep = -1
+meas tran asleep avg i(vmeter) from=$&t_late to=$&t_wake
+if ref_at gt t_wake and vb1_at gt t_wake and g1_63_at gt t_wake and asleep gt -1
+  let ref_settle_ns = (ref_at - t_wake)*1e9
+  let vb1_settle_ns = (vb1_at - t_wake)*1e9
+  let g1_63_ns = (g1_63_at - t_wake)*1e9
+  let asleep_ua = asleep*1e6
+  echo "ref_settle_ns = $&ref_settle_ns"
+  echo "vb1_settle_ns = $&vb1_settle_ns"
+  echo "g1_63_ns = $&g1_63_ns"
+  echo "asleep_ua = $&asleep_ua"
+else
+  echo "ref_settle_ns = failed"
+  echo "vb1_settle_ns = failed"
+  echo "g1_63_ns = failed"
+end
+.endc
+.end

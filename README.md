@@ -35,9 +35,24 @@ doc/datasheet.rst.
 | test_en | input | test mode: detector biased and switched onto test_pin |
 | test_clear | input | discharges the detector's hold node and test_pin at test entry |
 | test_pin | analog | the chip's analog test pin, read by the tester's DC meter |
+| en | input | enable, high in use; low powers the IP down (beyond the specification) |
 
 The sequencer's ports (clk, rst_n, start, hold[23:0], code_in[2:0] in; code[2:0], test_en,
 test_clear, done out) and the model's are in the datasheet.
+
+## Modes
+
+| mode | en | test_en | what the IP does |
+|---|---|---|---|
+| normal | high | low | amplifies, the detector is off and test_pin is left to the rest of the chip |
+| test | high | high | the detector drives test_pin through its transmission gate |
+| power-down | low | either | no bias current, rf_out quiet, test_pin left to the rest of the chip |
+
+With en low, the enable cell (naikor_enable) opens the iref pin from the reference diode, holds
+the mirror gates at vdd and pulls vb1, vb2 and vbf to vss, and test_en reaches neither the DAC
+nor the detector. The sequencer needs no change, since the tester holds en high through a
+screen. The wake-up and the asleep current are in the results below and in the design notes
+(section "Power-down").
 
 ## Results
 
