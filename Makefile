@@ -177,3 +177,14 @@ build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.
 
 sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
+
+# power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core
+# unless CORE_NETLIST is given), and the wakeup bench with a -25 dBm tone and with code changes
+# while asleep; isolation_db is the figure to read from the first, wake_ns and asleep_ua from
+# the second
+.PHONY: wake-modes
+wake-modes: netlist extract
+	$(PYTHON) scripts/blocksim.py benches/blocks/sleep_in_test.sp tt -o build/wake_modes/sleep_in_test
+	signoff sim signoff/naikor.toml wakeup --corner tt --at emf=35.6m --out build/wake_modes/isolation
+	signoff sim signoff/naikor.toml wakeup --corner tt --at t_code_out=20n --at t_code_back=45n \
+	  --out build/wake_modes/codes

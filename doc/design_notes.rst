@@ -441,6 +441,136 @@ corner, so the clear sets the starting level, not the pin's history. The first r
 target, under load from other runs, stopped five of the eight cases at the 25-minute time-out of
 the bench; those five were run again through ``signoff sim``, one corner per run, and finished.
 
+Power-down
+----------
+
+Beyond the specification, the IP has an enable input, en, high in use. With en low no block
+carries bias current, rf_out is quiet and test_pin is left to the rest of the chip. All of the
+mode's devices sit in a sixth leaf cell, naikor_enable, placed in the top level between the
+iref pin and the DAC's reference diode. We kept them out of the five blocks so that their
+ports stay as they are, and with them the model's block runs and the core_noise bench's copies.
+Every device is sg13_lv MOS at L = 0.13 um:
+
+=================== =============================== ============== ==================================
+device              connection                      size (um)      why that size
+=================== =============================== ============== ==================================
+MINVENP, MINVENN    inverter on en                  1 / 0.5        the DAC's local inverter, about
+                                                                   10 fF of switch gates behind it
+MREFN, MREFP        series switch, iref pin to ref  2 and 2        under 20 mV at 10 uA with the
+                                                                   diode near 0.5 V at ss_cold
+MREFOFF             ref to vdd while en is low      1              carries only the gates' leakage
+MOFFVB1, MOFFVB2,   vb1, vb2, vbf to vss while en   0.5 each       only drains nodes with no feed,
+MOFFVBF             is low                                         about 1 fF and pA when off
+NAND and inverter   test_on = test_en and en        1 / 1, 2 / 1   drives the detector's gate and
+                                                                   both local inverters (30 fF)
+=================== =============================== ============== ==================================
+
+ref is the DAC's old iref net: MREF's gate and drain and the gate line of all 22 PMOS units,
+so with the series switch open and MREFOFF on, every unit is off. The DAC and the detector get
+test_on in place of test_en, so with en low the detector's gate bias is off, its transmission
+gate is open and the DAC's own clamp holds vbd at vss. Every pull-down sits on a bias node,
+never on g1, d2 or rf_out. Off, the switches add about 1 fF to nodes that carry 20 fF of wire
+load already and are fed with 20 to 60 uA.
+
+The bench's iref generator had to change with the mode, since an ideal current source drives a
+cut pin far below vss. It is now a cascoded NMOS mirror from the ideal 10 uA reference (failure
+note "Bench reference mirror off by 10 %"). Each step was checked at tt on the extracted core
+with ``signoff sim signoff/naikor.toml ac noise sparam bias power --corner tt --samples 0`` and
+the ``detector`` bench on 2026-12-25, first on commit bbea12d, then on bbea12d with only the new
+generator, then with the whole mode:
+
+============================== ============ ================ ===============
+figure at tt                   bbea12d      new generator    power-down mode
+============================== ============ ================ ===============
+gain (dB)                      17.991       17.992           17.990
+noise figure (dB)              1.9422                        1.9421
+largest S11 (dB)               -16.127                       -16.126
+smallest K                     29.934                        29.938
+largest abs(Delta)             0.60191                       0.60194
+M1 current, code 0 / 4 / 7     0.7313 /     0.7317 /         0.7312 /
+(mA)                           3.5156 /     3.5171 /         3.5150 /
+                               5.5748       5.5773           5.5738
+supply power (mW)              7.106                         7.105
+detector step (mV)             52.999       53.092           DETECTOR_AFTER
+============================== ============ ================ ===============
+
+The noise figure did not rise: the series switch sits in a branch fed by a current source, and
+the off switches make no noise worth the name.
+
+Asleep current
+~~~~~~~~~~~~~~
+
+The ``powerdown`` bench meters the IP's own vdd through a 0 V source, so the register bits, the
+mixer load and the tester are not counted. The supply ramps with en high, the normal-mode
+current is averaged from 1.5 to 2.5 us, en falls at 2.5 us, and the asleep current is averaged
+from 6.5 to 7.5 us. The wait is long because rf_out keeps creeping up on the mixer load's 5 pF
+through MF below threshold, a current that falls off as 1/t (about 50 nA 4 us after en falls).
+From ``signoff sim signoff/naikor.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold`` on
+2026-12-25 (extracted core, 130 s of CPU for the four):
+
+========= ============== =============== ============= ==================
+corner    awake (mA)     asleep (uA)     share (%)     iref pin asleep
+========= ============== =============== ============= ==================
+tt        5.921          0.088           0.0015        7 uV
+ss_hot    5.771          0.845           0.0146        17 uV
+ss_cold   5.550          0.039           0.0007        2 uV
+ff_cold   6.126          0.048           0.0008        10 uV
+========= ============== =============== ============= ==================
+
+The rows hold the asleep current to 1 uA at tt and to 1 % of the normal-mode current at every
+corner. At 125 C the leakage of the wide RF devices sets it, 0.85 uA, which is why the absolute
+row is held at typical only.
+
+Wake-up
+~~~~~~~
+
+The ``wakeup`` bench starts from the operating point with en low, which is where a long sleep
+ends, with a -30 dBm tone on from the start. en rises at 0.1 us through its register bit, and
+``python3 -m naikor_rf.wake`` demodulates rf_out over windows of four whole periods that slide
+by one period. wake_ns runs from en's edge to the end of the last window whose gain is more than
+0.5 dB from the settled gain of the last 100 ns, and the run fails if the gain still drifts
+across those 100 ns. The deck also prints the bias chain's own constants, all from en's edge:
+the mirror gate line (ref) and vb1 within 5 mV of their final levels, and g1 at 63 % of its
+final level.
+
+The design review (R6) expected the wake-up to be M1's gate charging through RB1, 95 to 140 ns
+with MB1's 1/gm. The runs show a slower node ahead of it. The gate line of the 22 PMOS units
+(MREF, the DAC, the irep units and the fixed feeds, 1760 um^2 of gate) rests at vdd and must
+fall by about 0.55 V with only the generator's 10 uA to pull it. When the switch closes, the pin
+and the gate line share their charge and the line drops at once to about 0.9 V, and from there
+it takes about 0.5 us. vb1 follows, slewing g1 and the board's 10 pF through RB1 with the DAC's
+50 uA at code 4, and the gain comes last. From ``signoff sim signoff/naikor.toml wakeup
+--corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25, extracted core:
+
+WAKE_TABLE
+
+Every corner holds the 1 us row with the bare chain, so we did not add a start-up switch across
+RB1 (which would sit on g1, the RF input) or a kick on the gate line. The margin is the gate
+line's, and a faster wake-up would have to pull that line down harder for a fixed time.
+
+The deck first ran with ``.options klu``. At tt it gave 651.6 ns, but at ss_cold and ff_cold
+(schematic core) it stopped at its first step after the operating point with "timestep too
+small" on the detector's bias node, and the same deck without KLU ran through at ss_cold
+(748.4 ns, schematic core). The deck therefore runs on the default solver.
+
+Mode changes
+~~~~~~~~~~~~
+
+Each was run once, at tt, with ``make wake-modes`` on 2026-12-25:
+
+MODES_TABLE
+
+The model follows en. With en low rf_out is 0, and test_pin is not driven: it decays on the
+tester's 10 Mohm and 50 pF as with test_en low, so over a sleep of microseconds it stays where
+the tester left it, as the circuit's does. When en rises after time 0 the gain is scaled by
+1 - exp(-(t - wake_delay) / wake_tau), and a rise without those two entries in the parameter
+file stops the model. model/wake.py measures them at the corner from two block runs of the
+bias chain and core (the core's gain and M1's current at the eight codes, then a wake-up at
+code 4 with no tone), taking the gain to follow M1's current along that table, and places the
+model's 50 % and 0.5 dB points on the block's. At tt (``make logic`` on 2026-12-25, extracted
+core) it gave wake_delay 358.9 ns and wake_tau 111.2 ns, so the model's gain is within 0.5 dB
+679.6 ns after en, against the whole circuit's WAKE_TT ns.
+
 Settling and transient windows
 ------------------------------
 

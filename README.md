@@ -137,7 +137,7 @@ plots` redraws the datasheet's curves after a sign-off run.
 
 | folder | contents |
 |---|---|
-| xschem | the five leaf cells, netlisted by `make netlist` |
+| xschem | the six leaf cells, netlisted by `make netlist` |
 | layout | the Magic Tcl script that draws naikor_core |
 | spice | the top level `naikor` and the lossy inductor |
 | rtl | the test sequencer naikor_sequencer |
