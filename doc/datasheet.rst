@@ -50,6 +50,7 @@ code0..2   input     bias code, M1 current I4 (1 + code) / 5; code 4 in normal u
 test_en    input     test mode: the detector is biased and switched onto test_pin
 test_clear input     discharges the detector's hold node and the test pin at test entry
 test_pin   analog    the chip's analog test pin, read by the tester's DC meter
+en         input     enable, high in use; low powers the IP down (beyond the specification)
 ========== ========= =================================================================
 
 Sequencer (naikor_sequencer):
@@ -158,9 +159,11 @@ Using the model in a chip simulation
 
 naikor_model (model/naikor_model.sv) takes rf_in as a real voltage at the matched input (half
 the 50 ohm source's EMF), code[2:0], test_en and test_clear, and gives rf_out and test_pin as
-reals. rf_out is a cubic of rf_in with the gain, c2 and c3 of the present code, plus the
-amplifier's own noise referred to its input. In test mode test_pin settles to the detector's
-level for the tone at rf_out, and with test_en low it decays on the tester's load.
+reals, and follows en. rf_out is a cubic of rf_in with the gain, c2 and c3 of the present code,
+plus the amplifier's own noise referred to its input. In test mode test_pin settles to the
+detector's level for the tone at rf_out, and with test_en or en low it decays on the tester's
+load. With en low rf_out is 0, and after en rises the gain returns with the wake-up delay and
+constant of the parameter file.
 
 The parameters for one corner come from a text file, given as ``+naikor_params=PATH``. The
 ``model`` bench of the sign-off writes one for each locked corner

@@ -542,7 +542,19 @@ it takes about 0.5 us. vb1 follows, slewing g1 and the board's 10 pF through RB1
 50 uA at code 4, and the gain comes last. From ``signoff sim signoff/naikor.toml wakeup
 --corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25, extracted core:
 
-WAKE_TABLE
+========= ========== =============== =============== ============ =============== ==============
+corner    wake_ns    ref within 5 mV vb1 within 5 mV g1 at 63 %   isolation at    settled gain
+                     (ns)            (ns)            (ns)         -30 dBm (dB)    (dB)
+========= ========== =============== =============== ============ =============== ==============
+tt        TT_WAKE    TT_REF          TT_VB1          TT_G1        TT_ISO          TT_GAIN
+ss_hot    707.4      599.1           677.5           318.6        46.0            18.05
+ss_cold   734.7      498.5           634.3           363.9        46.5            18.95
+ff_cold   578.4      435.4           535.3           260.2        43.7            17.12
+========= ========== =============== =============== ============ =============== ==============
+
+The run took about 20 min of CPU and of wall time a corner on a loaded machine. The isolation
+is the settled gain less the gain in the last 50 ns before en rises, and the settled gain here
+is the transient's, a little under the ``ac`` bench's.
 
 Every corner holds the 1 us row with the bare chain, so we did not add a start-up switch across
 RB1 (which would sit on g1, the RF input) or a kick on the gate line. The margin is the gate
@@ -558,7 +570,33 @@ Mode changes
 
 Each was run once, at tt, with ``make wake-modes`` on 2026-12-25:
 
-MODES_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what it does
+     - result
+   * - sleep in test mode (``benches/blocks/sleep_in_test.sp``, schematic core)
+     - test mode from the operating point with a -25 dBm tone, en low from 0.6 to 1.6 us with
+       test_en held high
+     - test_pin held at 429.9 mV. Asleep it moved at most 0.75 mV down and 0.11 mV up (the
+       transmission gate's kick as it opens) and ended 0.71 mV low. When en rose the gate closed
+       onto a hold node that had drifted with its bias off, so the pin dipped 31 mV for about
+       0.4 us and was back within 0.66 mV of its old level 0.9 us after en
+   * - isolation (``wakeup`` at -25 dBm, extracted core)
+     - the wakeup bench with 35.6 mV of EMF
+     - rf_out 44.9 dB below its settled level while asleep (-27.2 dB of gain against 17.75 dB),
+       and wake_ns 650.5
+   * - code changes asleep (``wakeup`` with code 7 from 20 to 45 ns, extracted core)
+     - code 4 to 7 and back while asleep, en rising at 100 ns
+     - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, CODES_COMPARE
+
+So a tester that drops en in the middle of a screen finds test_pin where it left it, and must
+allow about 1 us after en rises before it reads again. The sleep-in-test run printed its held
+level in volts under a name ending in _mv; the deck now prints millivolts.
+
+The isolation run's post step takes 20 mV of EMF for its gains, so its settled and asleep gains
+read 5.0 dB high; the isolation, a ratio, is right as printed.
 
 The model follows en. With en low rf_out is 0, and test_pin is not driven: it decays on the
 tester's 10 Mohm and 50 pF as with test_en low, so over a sleep of microseconds it stays where

@@ -38,7 +38,8 @@ let kick_down_mv = (held - asleep_low)*1e3
 let kick_up_mv = (asleep_high - held)*1e3
 let drift_asleep_mv = (asleep_end - held)*1e3
 let back_less_held_mv = (back - held)*1e3
-echo "test_pin_held_mv = $&held"
+let test_pin_held_mv = held*1e3
+echo "test_pin_held_mv = $&test_pin_held_mv"
 echo "kick_down_mv = $&kick_down_mv"
 echo "kick_up_mv = $&kick_up_mv"
 echo "drift_asleep_mv = $&drift_asleep_mv"
