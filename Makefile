@@ -178,10 +178,9 @@ build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.
 sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
 
-# power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core
-# unless CORE_NETLIST is given), and the wakeup bench with a -25 dBm tone and with code changes
-# while asleep; isolation_db is the figure to read from the first, wake_ns and asleep_ua from
-# the second
+# power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core),
+# and the wakeup bench with a -25 dBm tone and with code changes while asleep; isolation_db is
+# the figure to read from the first, wake_ns and asleep_ua from the second
 .PHONY: wake-modes
 wake-modes: netlist extract
 	$(PYTHON) scripts/blocksim.py benches/blocks/sleep_in_test.sp tt -o build/wake_modes/sleep_in_test

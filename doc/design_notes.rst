@@ -456,14 +456,23 @@ device              connection                      size (um)      why that size
 =================== =============================== ============== ==================================
 MINVENP, MINVENN    inverter on en                  1 / 0.5        the DAC's local inverter, about
                                                                    10 fF of switch gates behind it
-MREFN, MREFP        series switch, iref pin to ref  2 and 2        under 20 mV at 10 uA with the
-                                                                   diode near 0.5 V at ss_cold
+MREFN, MREFP        series switch, iref pin to ref  2 and 2        its drop comes off the
+                                                                   generator's headroom, never
+                                                                   off the mirror
 MREFOFF             ref to vdd while en is low      1              carries only the gates' leakage
 MOFFVB1, MOFFVB2,   vb1, vb2, vbf to vss while en   0.5 each       only drains nodes with no feed,
 MOFFVBF             is low                                         about 1 fF and pA when off
 NAND and inverter   test_on = test_en and en        1 / 1, 2 / 1   drives the detector's gate and
                                                                    both local inverters (30 fF)
 =================== =============================== ============== ==================================
+
+The series switch drops 34 mV at tt, 47 mV at ss_cold and 48 mV at ss_hot at 10 uA, and
+18 mV at ff_cold (operating points of the whole circuit through ``scripts/blocksim.py`` with the
+extracted core, 2026-12-25), so the pin sits at 0.40 V at ss_cold against 0.44 V on the diode.
+The chip's generator must comply down to 0.40 V there. The bench's cascoded mirror gives
+9.99 uA at 0.40 V at ss_cold, 0.4 % under its 10.03 uA at 0.5 V. A wider switch would give some
+of that headroom back at the cost of more leakage from ref to the pin while asleep, and we have
+not tried one.
 
 ref is the DAC's old iref net: MREF's gate and drain and the gate line of all 22 PMOS units,
 so with the series switch open and MREFOFF on, every unit is off. The DAC and the detector get
@@ -494,8 +503,8 @@ supply power (mW)              7.106                         7.105
 detector step (mV)             52.999       53.092           DETECTOR_AFTER
 ============================== ============ ================ ===============
 
-The noise figure did not rise: the series switch sits in a branch fed by a current source, and
-the off switches make no noise worth the name.
+The noise figure did not rise. The series switch sits in a branch fed by a current source, and
+the switches that are off add nothing that the run can see.
 
 Asleep current
 ~~~~~~~~~~~~~~
@@ -504,7 +513,9 @@ The ``powerdown`` bench meters the IP's own vdd through a 0 V source, so the reg
 mixer load and the tester are not counted. The supply ramps with en high, the normal-mode
 current is averaged from 1.5 to 2.5 us, en falls at 2.5 us, and the asleep current is averaged
 from 6.5 to 7.5 us. The wait is long because rf_out keeps creeping up on the mixer load's 5 pF
-through MF below threshold, a current that falls off as 1/t (about 50 nA 4 us after en falls).
+through MF below threshold, a current that falls off as C n UT / t. The ``wakeup`` bench, which
+starts asleep from the operating point, reads 0.059 uA at tt against 0.088 uA here, so about
+30 nA of the figure below is that creep.
 From ``signoff sim signoff/naikor.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold`` on
 2026-12-25 (extracted core, 130 s of CPU for the four):
 
@@ -533,34 +544,38 @@ across those 100 ns. The deck also prints the bias chain's own constants, all fr
 the mirror gate line (ref) and vb1 within 5 mV of their final levels, and g1 at 63 % of its
 final level.
 
-The design review (R6) expected the wake-up to be M1's gate charging through RB1, 95 to 140 ns
-with MB1's 1/gm. The runs show a slower node ahead of it. The gate line of the 22 PMOS units
+The design review ("Design review of the Naikor plan", section "Review of the drawn core, the
+model and the sequencer", R6) expected the wake-up to be M1's gate charging through RB1, 95 to
+140 ns with MB1's 1/gm. The runs show a slower node ahead of it. The gate line of the 22 PMOS units
 (MREF, the DAC, the irep units and the fixed feeds, 1760 um^2 of gate) rests at vdd and must
 fall by about 0.55 V with only the generator's 10 uA to pull it. When the switch closes, the pin
-and the gate line share their charge and the line drops at once to about 0.9 V, and from there
-it takes about 0.5 us. vb1 follows, slewing g1 and the board's 10 pF through RB1 with the DAC's
-50 uA at code 4, and the gain comes last. From ``signoff sim signoff/naikor.toml wakeup
---corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25, extracted core:
+and the gate line share their charge. In a run of a draft of the deck at tt on the schematic
+core (``scripts/blocksim.py``, 2026-12-25) the line dropped at once from 1.2 to 0.92 V and took
+another 0.4 us to reach its level of 0.63 V. vb1 follows, slewing g1 and the board's 10 pF
+through RB1 with the DAC's 50 uA at code 4, and the gain comes last. From ``signoff sim
+signoff/naikor.toml wakeup --corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25,
+extracted core:
 
 ========= ========== =============== =============== ============ =============== ==============
 corner    wake_ns    ref within 5 mV vb1 within 5 mV g1 at 63 %   isolation at    settled gain
                      (ns)            (ns)            (ns)         -30 dBm (dB)    (dB)
 ========= ========== =============== =============== ============ =============== ==============
-tt        TT_WAKE    TT_REF          TT_VB1          TT_G1        TT_ISO          TT_GAIN
+tt        650.5      514.9           609.0           301.2        44.9            17.77
 ss_hot    707.4      599.1           677.5           318.6        46.0            18.05
 ss_cold   734.7      498.5           634.3           363.9        46.5            18.95
 ff_cold   578.4      435.4           535.3           260.2        43.7            17.12
 ========= ========== =============== =============== ============ =============== ==============
 
-The run took about 20 min of CPU and of wall time a corner on a loaded machine. The isolation
-is the settled gain less the gain in the last 50 ns before en rises, and the settled gain here
-is the transient's, a little under the ``ac`` bench's.
+The four corners took 3756 s of CPU one after another (16 to 21 min a corner) on a loaded
+machine. The isolation is the settled gain less the gain in the last 50 ns before en rises, and
+the settled gain here is the transient's, a little under the ``ac`` bench's.
 
 Every corner holds the 1 us row with the bare chain, so we did not add a start-up switch across
 RB1 (which would sit on g1, the RF input) or a kick on the gate line. The margin is the gate
 line's, and a faster wake-up would have to pull that line down harder for a fixed time.
 
-The deck first ran with ``.options klu``. At tt it gave 651.6 ns, but at ss_cold and ff_cold
+The deck first ran with ``.options klu``. At tt (extracted core, en rising at 0.2 us) it gave
+651.6 ns, but at ss_cold and ff_cold
 (schematic core) it stopped at its first step after the operating point with "timestep too
 small" on the detector's bias node, and the same deck without KLU ran through at ss_cold
 (748.4 ns, schematic core). The deck therefore runs on the default solver.
@@ -568,7 +583,7 @@ small" on the detector's bias node, and the same deck without KLU ran through at
 Mode changes
 ~~~~~~~~~~~~
 
-Each was run once, at tt, with ``make wake-modes`` on 2026-12-25:
+Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026-12-25:
 
 .. list-table::
    :header-rows: 1
@@ -589,7 +604,8 @@ Each was run once, at tt, with ``make wake-modes`` on 2026-12-25:
        and wake_ns 650.5
    * - code changes asleep (``wakeup`` with code 7 from 20 to 45 ns, extracted core)
      - code 4 to 7 and back while asleep, en rising at 100 ns
-     - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, CODES_COMPARE
+     - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, the same as
+       the run without code changes (0.058 uA and 650.5 ns)
 
 So a tester that drops en in the middle of a screen finds test_pin where it left it, and must
 allow about 1 us after en rises before it reads again. The sleep-in-test run printed its held
@@ -607,7 +623,7 @@ bias chain and core (the core's gain and M1's current at the eight codes, then a
 code 4 with no tone), taking the gain to follow M1's current along that table, and places the
 model's 50 % and 0.5 dB points on the block's. At tt (``make logic`` on 2026-12-25, extracted
 core) it gave wake_delay 358.9 ns and wake_tau 111.2 ns, so the model's gain is within 0.5 dB
-679.6 ns after en, against the whole circuit's WAKE_TT ns.
+679.6 ns after en, against the whole circuit's 650.5 ns.
 
 Settling and transient windows
 ------------------------------

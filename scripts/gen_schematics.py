@@ -260,9 +260,9 @@ def enable():
     x = 0
     sheet.mos("n", "MREFN", x, y, "iref", "en", "ref", "vss", "2u", "0.13u")
     sheet.mos("p", "MREFP", x + 200, y, "iref", "en_n", "ref", "vdd", "2u", "0.13u")
-    sheet.text("MREFN, MREFP: transmission gate from the iref pin to MREF's diode. 2 um each keeps\n"
-               "its drop under 20 mV at 10 uA with the diode near 0.5 V at ss_cold, which comes\n"
-               "off the generator's headroom and never off the mirror", x - 60, y - 130)
+    sheet.text("MREFN, MREFP: transmission gate from the iref pin to MREF's diode, 2 um each. Its drop\n"
+               "at 10 uA (34 mV at tt, 47 mV at ss_cold and ss_hot) comes off the generator's headroom,\n"
+               "never off the mirror, and the small NMOS keeps the asleep leakage from ref to the pin low", x - 60, y - 130)
     sheet.mos("p", "MREFOFF", x + 500, y, "ref", "en", "vdd", "vdd", "1u", "0.13u")
     sheet.text("MREFOFF: holds the mirror gates at vdd in power-down. Only\n"
                "the gate's leakage flows in it, so a small device will do", x + 460, y - 100)

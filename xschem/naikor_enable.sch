@@ -7,9 +7,9 @@ E {}
 T {naikor_enable: power-down switches and the test_en gate} -900 -820 0 0 0.4 0.4 {}
 T {Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file} -900 -760 0 0 0.2 0.2 {}
 T {Inverter on en, the DAC's own local size: it drives about 10 fF of switch gates} -340 -580 0 0 0.2 0.2 {}
-T {MREFN, MREFP: transmission gate from the iref pin to MREF's diode. 2 um each keeps
-its drop under 20 mV at 10 uA with the diode near 0.5 V at ss_cold, which comes
-off the generator's headroom and never off the mirror} -60 -630 0 0 0.2 0.2 {}
+T {MREFN, MREFP: transmission gate from the iref pin to MREF's diode, 2 um each. Its drop
+at 10 uA (34 mV at tt, 47 mV at ss_cold and ss_hot) comes off the generator's headroom,
+never off the mirror, and the small NMOS keeps the asleep leakage from ref to the pin low} -60 -630 0 0 0.2 0.2 {}
 T {MREFOFF: holds the mirror gates at vdd in power-down. Only
 the gate's leakage flows in it, so a small device will do} 460 -600 0 0 0.2 0.2 {}
 T {Pull-downs, 0.5 um at L = 0.13 um: they only drain bias nodes that no longer have a

@@ -83,7 +83,7 @@ schematic's model, so both are kept and the design holds on the worse.
 | flow: route violations, worst slack slow / fast | 0, 0.275 / 0.112 ns | (slow and fast libraries) | | 0, at least 0 ns | met |
 | supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | | at most 1 uA at tt | met |
 | asleep current as a share of the normal-mode current | 0.0015 % | 0.0146 % (ss_hot) | | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | WAKE_TT ns | WAKE_WORST | | at most 1000 ns | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 650.5 ns | 734.7 ns (ss_cold) | | at most 1000 ns | met |
 
 The last three rows are the power-down mode's, which came after that CI run. They are from
 `signoff sim signoff/naikor.toml powerdown` and `wakeup` at the four locked corners on 2026-12-25
@@ -128,7 +128,7 @@ OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EX
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
 CI took about 85 minutes before the power-down mode, most of it the `sequence` bench (66 min of
-CPU at tt). The mode's `wakeup` bench adds about 20 min of CPU at each of the four corners and
+CPU at tt). The mode's `wakeup` bench adds 16 to 21 min of CPU at each of the four corners and
 `powerdown` about half a minute each (2026-12-25, extracted core); a whole CI run has not been
 timed since.
 
