@@ -10,6 +10,6 @@ at 0.27 V in weak inversion while the pin sat near 0.6 V, and a DC sweep of the 
 showed its output moving about 3 % for each 0.1 V at the pin, long channel or not.
 
 Fix: a cascoded mirror (four 20 x 5 um devices), which holds the mirror's drain at its diode's
-voltage. The generator then gives 10.02 to 10.08 uA from 0.4 to 0.8 V at the pin at all four
-locked corners (DC sweep, 2026-12-25), the old source's 10 uA plus the 10 Mohm's share, and the
-same run gave 3.517 mA and 17.99 dB.
+voltage. The generator then gives 9.99 to 10.10 uA from 0.4 to 0.8 V at the pin at the four
+locked corners (DC sweep with ``scripts/blocksim.py``, 2026-12-25), the 10 Mohm's share
+included, and the same ``signoff sim`` run gave 3.517 mA and 17.99 dB.
