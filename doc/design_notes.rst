@@ -500,7 +500,7 @@ M1 current, code 0 / 4 / 7     0.7313 /     0.7317 /         0.7312 /
 (mA)                           3.5156 /     3.5171 /         3.5150 /
                                5.5748       5.5773           5.5738
 supply power (mW)              7.106                         7.105
-detector step (mV)             52.999       53.092           DETECTOR_AFTER
+detector step (mV)             52.999       53.092           53.124
 ============================== ============ ================ ===============
 
 The noise figure did not rise. The series switch sits in a branch fed by a current source, and
