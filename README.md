@@ -30,7 +30,7 @@ doc/datasheet.rst.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | rf_in | input | RF input on the board side of Lg, behind the board's 10 pF DC block |
 | rf_out | output | to the mixer input |
-| iref | input | 10 uA reference current, drawn out of the pin |
+| iref | input | 10 uA reference current, drawn out of the pin; cut from the reference diode while en is low |
 | code0, code1, code2 | input | bias code, M1 current I4 (1 + code) / 5, code 4 for normal use |
 | test_en | input | test mode: detector biased and switched onto test_pin |
 | test_clear | input | discharges the detector's hold node and test_pin at test entry |
