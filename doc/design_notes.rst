@@ -505,6 +505,9 @@ detector step (mV)             52.999       53.092           53.124
 
 The noise figure did not rise. The series switch sits in a branch fed by a current source, and
 the switches that are off add nothing that the run can see.
+The ``model`` bench at tt with the mode (``signoff sim signoff/naikor.toml model --corner tt``,
+2026-12-25, 187 s of CPU) gave an intercept of -6.874 dBm and a gain error of -0.010 dB, against
+-6.88 dBm and -0.012 dB in the model's own notes.
 
 Asleep current
 ~~~~~~~~~~~~~~
