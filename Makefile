@@ -3,7 +3,7 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_detector
+CELLS = naikor_core naikor_bias_dac naikor_cascode_bias naikor_follower naikor_detector naikor_enable
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 CORNER ?= tt
 
@@ -191,3 +191,13 @@ strong: netlist extract
 	  $(PYTHON) scripts/strong_input.py build/strong/$$corner/strong.txt >> build/strong/table.md || exit 1; \
 	done
 	@cat build/strong/table.md
+
+# power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core),
+# and the wakeup bench with a -25 dBm tone and with code changes while asleep; isolation_db is
+# the figure to read from the first, wake_ns and asleep_ua from the second
+.PHONY: wake-modes
+wake-modes: netlist extract
+	$(PYTHON) scripts/blocksim.py benches/blocks/sleep_in_test.sp tt -o build/wake_modes/sleep_in_test
+	signoff sim signoff/naikor.toml wakeup --corner tt --at emf=35.6m --out build/wake_modes/isolation
+	signoff sim signoff/naikor.toml wakeup --corner tt --at t_code_out=20n --at t_code_back=45n \
+	  --out build/wake_modes/codes

@@ -441,6 +441,193 @@ corner, so the clear sets the starting level, not the pin's history. The first r
 target, under load from other runs, stopped five of the eight cases at the 25-minute time-out of
 the bench; those five were run again through ``signoff sim``, one corner per run, and finished.
 
+Power-down
+----------
+
+Beyond the specification, the IP has an enable input, en, high in use. With en low no block
+carries bias current, rf_out is quiet and test_pin is left to the rest of the chip. All of the
+mode's devices sit in a sixth leaf cell, naikor_enable, placed in the top level between the
+iref pin and the DAC's reference diode. We kept them out of the five blocks so that their
+ports stay as they are, and with them the model's block runs and the core_noise bench's copies.
+Every device is sg13_lv MOS at L = 0.13 um:
+
+=================== =============================== ============== ==================================
+device              connection                      size (um)      why that size
+=================== =============================== ============== ==================================
+MINVENP, MINVENN    inverter on en                  1 / 0.5        the DAC's local inverter, about
+                                                                   10 fF of switch gates behind it
+MREFN, MREFP        series switch, iref pin to ref  2 and 2        its drop comes off the
+                                                                   generator's headroom, never
+                                                                   off the mirror
+MREFOFF             ref to vdd while en is low      1              carries only the gates' leakage
+MOFFVB1, MOFFVB2,   vb1, vb2, vbf to vss while en   0.5 each       only drains nodes with no feed,
+MOFFVBF             is low                                         about 1 fF and pA when off
+NAND and inverter   test_on = test_en and en        1 / 1, 2 / 1   drives the detector's gate and
+                                                                   both local inverters (30 fF)
+=================== =============================== ============== ==================================
+
+The series switch drops 34 mV at tt, 47 mV at ss_cold and 48 mV at ss_hot at 10 uA, and
+18 mV at ff_cold (operating points of the whole circuit through ``scripts/blocksim.py`` with the
+extracted core, 2026-12-25), so the pin sits at 0.40 V at ss_cold against 0.44 V on the diode.
+The chip's generator must comply down to 0.40 V there. The bench's cascoded mirror gives
+9.99 uA at 0.40 V at ss_cold, 0.4 % under its 10.03 uA at 0.5 V. A wider switch would give some
+of that headroom back at the cost of more leakage from ref to the pin while asleep, and we have
+not tried one.
+
+ref is the DAC's old iref net: MREF's gate and drain and the gate line of all 22 PMOS units,
+so with the series switch open and MREFOFF on, every unit is off. The DAC and the detector get
+test_on in place of test_en, so with en low the detector's gate bias is off, its transmission
+gate is open and the DAC's own clamp holds vbd at vss. Every pull-down sits on a bias node,
+never on g1, d2 or rf_out. Off, the switches add about 1 fF to nodes that carry 20 fF of wire
+load already and are fed with 20 to 60 uA.
+
+The bench's iref generator had to change with the mode, since an ideal current source drives a
+cut pin far below vss. It is now a cascoded NMOS mirror from the ideal 10 uA reference (failure
+note "Bench reference mirror off by 10 %"). Each step was checked at tt on the extracted core
+with ``signoff sim signoff/naikor.toml ac noise sparam bias power --corner tt --samples 0`` and
+the ``detector`` bench on 2026-12-25, first on commit bbea12d, then on bbea12d with only the new
+generator, then with the whole mode:
+
+============================== ============ ================ ===============
+figure at tt                   bbea12d      new generator    power-down mode
+============================== ============ ================ ===============
+gain (dB)                      17.991       17.992           17.990
+noise figure (dB)              1.9422                        1.9421
+largest S11 (dB)               -16.127                       -16.126
+smallest K                     29.934                        29.938
+largest abs(Delta)             0.60191                       0.60194
+M1 current, code 0 / 4 / 7     0.7313 /     0.7317 /         0.7312 /
+(mA)                           3.5156 /     3.5171 /         3.5150 /
+                               5.5748       5.5773           5.5738
+supply power (mW)              7.106                         7.105
+detector step (mV)             52.999       53.092           53.124
+============================== ============ ================ ===============
+
+The noise figure did not rise. The series switch sits in a branch fed by a current source, and
+the switches that are off add nothing that the run can see.
+The ``model`` bench at tt with the mode (``signoff sim signoff/naikor.toml model --corner tt``,
+2026-12-25, 187 s of CPU) gave an intercept of -6.874 dBm and a gain error of -0.010 dB, against
+-6.88 dBm and -0.012 dB in the model's own notes.
+
+Asleep current
+~~~~~~~~~~~~~~
+
+The ``powerdown`` bench meters the IP's own vdd through a 0 V source, so the register bits, the
+mixer load and the tester are not counted. The supply ramps with en high, the normal-mode
+current is averaged from 1.5 to 2.5 us, en falls at 2.5 us, and the asleep current is averaged
+from 6.5 to 7.5 us. The wait is long because rf_out keeps creeping up on the mixer load's 5 pF
+through MF below threshold, a current that falls off as C n UT / t. The ``wakeup`` bench, which
+starts asleep from the operating point, reads 0.059 uA at tt against 0.088 uA here, so about
+30 nA of the figure below is that creep.
+From ``signoff sim signoff/naikor.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold`` on
+2026-12-25 (extracted core, 130 s of CPU for the four):
+
+========= ============== =============== ============= ==================
+corner    awake (mA)     asleep (uA)     share (%)     iref pin asleep
+========= ============== =============== ============= ==================
+tt        5.921          0.088           0.0015        7 uV
+ss_hot    5.771          0.845           0.0146        17 uV
+ss_cold   5.550          0.039           0.0007        2 uV
+ff_cold   6.126          0.048           0.0008        10 uV
+========= ============== =============== ============= ==================
+
+The rows hold the asleep current to 1 uA at tt and to 1 % of the normal-mode current at every
+corner. At 125 C the leakage of the wide RF devices sets it, 0.85 uA, which is why the absolute
+row is held at typical only.
+
+Wake-up
+~~~~~~~
+
+The ``wakeup`` bench starts from the operating point with en low, which is where a long sleep
+ends, with a -30 dBm tone on from the start. en rises at 0.1 us through its register bit, and
+``python3 -m naikor_rf.wake`` demodulates rf_out over windows of four whole periods that slide
+by one period. wake_ns runs from en's edge to the end of the last window whose gain is more than
+0.5 dB from the settled gain of the last 100 ns, and the run fails if the gain still drifts
+across those 100 ns. The deck also prints the bias chain's own constants, all from en's edge:
+the mirror gate line (ref) and vb1 within 5 mV of their final levels, and g1 at 63 % of its
+final level.
+
+The design review ("Design review of the Naikor plan", section "Review of the drawn core, the
+model and the sequencer", R6) expected the wake-up to be M1's gate charging through RB1, 95 to
+140 ns with MB1's 1/gm. The runs show a slower node ahead of it. The gate line of the 22 PMOS units
+(MREF, the DAC, the irep units and the fixed feeds, 1760 um^2 of gate) rests at vdd and must
+fall by about 0.55 V with only the generator's 10 uA to pull it. When the switch closes, the pin
+and the gate line share their charge. In a run of a draft of the deck at tt on the schematic
+core (``scripts/blocksim.py``, 2026-12-25) the line dropped at once from 1.2 to 0.92 V and took
+another 0.4 us to reach its level of 0.63 V. vb1 follows, slewing g1 and the board's 10 pF
+through RB1 with the DAC's 50 uA at code 4, and the gain comes last. From ``signoff sim
+signoff/naikor.toml wakeup --corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25,
+extracted core:
+
+========= ========== =============== =============== ============ =============== ==============
+corner    wake_ns    ref within 5 mV vb1 within 5 mV g1 at 63 %   isolation at    settled gain
+                     (ns)            (ns)            (ns)         -30 dBm (dB)    (dB)
+========= ========== =============== =============== ============ =============== ==============
+tt        650.5      514.9           609.0           301.2        44.9            17.77
+ss_hot    707.4      599.1           677.5           318.6        46.0            18.05
+ss_cold   734.7      498.5           634.3           363.9        46.5            18.95
+ff_cold   578.4      435.4           535.3           260.2        43.7            17.12
+========= ========== =============== =============== ============ =============== ==============
+
+The four corners took 3756 s of CPU one after another (16 to 21 min a corner) on a loaded
+machine. The isolation is the settled gain less the gain in the last 50 ns before en rises, and
+the settled gain here is the transient's, a little under the ``ac`` bench's.
+
+Every corner holds the 1 us row with the bare chain, so we did not add a start-up switch across
+RB1 (which would sit on g1, the RF input) or a kick on the gate line. The margin is the gate
+line's, and a faster wake-up would have to pull that line down harder for a fixed time.
+
+The deck first ran with ``.options klu``. At tt (extracted core, en rising at 0.2 us) it gave
+651.6 ns, but at ss_cold and ff_cold
+(schematic core) it stopped at its first step after the operating point with "timestep too
+small" on the detector's bias node, and the same deck without KLU ran through at ss_cold
+(748.4 ns, schematic core). The deck therefore runs on the default solver.
+
+Mode changes
+~~~~~~~~~~~~
+
+Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026-12-25:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - what it does
+     - result
+   * - sleep in test mode (``benches/blocks/sleep_in_test.sp``, schematic core)
+     - test mode from the operating point with a -25 dBm tone, en low from 0.6 to 1.6 us with
+       test_en held high
+     - test_pin held at 429.9 mV. Asleep it moved at most 0.75 mV down and 0.11 mV up (the
+       transmission gate's kick as it opens) and ended 0.71 mV low. When en rose the gate closed
+       onto a hold node that had drifted with its bias off, so the pin dipped 31 mV for about
+       0.4 us and was back within 0.66 mV of its old level 0.9 us after en
+   * - isolation (``wakeup`` at -25 dBm, extracted core)
+     - the wakeup bench with 35.6 mV of EMF
+     - rf_out 44.9 dB below its settled level while asleep (-27.2 dB of gain against 17.75 dB),
+       and wake_ns 650.5
+   * - code changes asleep (``wakeup`` with code 7 from 20 to 45 ns, extracted core)
+     - code 4 to 7 and back while asleep, en rising at 100 ns
+     - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, the same as
+       the run without code changes (0.058 uA and 650.5 ns)
+
+So a tester that drops en in the middle of a screen finds test_pin where it left it, and must
+allow about 1 us after en rises before it reads again. The sleep-in-test run printed its held
+level in volts under a name ending in _mv; the deck now prints millivolts.
+
+The isolation run's post step takes 20 mV of EMF for its gains, so its settled and asleep gains
+read 5.0 dB high; the isolation, a ratio, is right as printed.
+
+The model follows en. With en low rf_out is 0, and test_pin is not driven: it decays on the
+tester's 10 Mohm and 50 pF as with test_en low, so over a sleep of microseconds it stays where
+the tester left it, as the circuit's does. When en rises after time 0 the gain is scaled by
+1 - exp(-(t - wake_delay) / wake_tau), and a rise without those two entries in the parameter
+file stops the model. model/wake.py measures them at the corner from two block runs of the
+bias chain and core (the core's gain and M1's current at the eight codes, then a wake-up at
+code 4 with no tone), taking the gain to follow M1's current along that table, and places the
+model's 50 % and 0.5 dB points on the block's. At tt (``make logic`` on 2026-12-25, extracted
+core) it gave wake_delay 358.9 ns and wake_tau 111.2 ns, so the model's gain is within 0.5 dB
+679.6 ns after en, against the whole circuit's 650.5 ns.
+
 Settling and transient windows
 ------------------------------
 
