@@ -3,62 +3,111 @@
 .include spice/naikor_inductor.spice
 .include benches/lib/naikor_bench.spice
 
-vdd vdd 0 pwl(0 0 100n {vdd})
+vdd vdd 0 dc {vdd}
 xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
+* The run starts from the operating point in normal mode at code 4, and the function bench
+* covers the start-up. Test entry comes at t_entry with code 0 and a 200 ns clear, and code 7
+* at t_code7; each window is the last 100 ns before the next step or the end.
+* The code 0 window opens 0.85 us after entry, 5.2 of M1's gate constants at code 0 (164 ns
+* at ss_hot). The code 7 window opens 0.7 us after the step, 6.1 gate constants at code 7
+* (114 ns) and 7 of the detector's own (100 ns), because the two settle in cascade.
+.param t_entry=50n t_code7=1u t_stop=1.8u
+.csparam t_entry={t_entry}
+.csparam t_code7={t_code7}
+.csparam t_stop={t_stop}
+
 * tester's precharge relay: another test on the shared pin left it at vdd, and it
-* follows the supply up until test entry (make detector-start runs it from 0 V)
+* holds the pin there until test entry (make detector-start runs it from 0 V)
 .param from_vdd=1
 srelayhigh test_pin vdd relayhigh 0 relay
 srelaylow test_pin 0 relaylow 0 relay
-vrelayhigh relayhigh 0 pwl(0 {from_vdd} 0.6u {from_vdd} 0.6001u 0)
-vrelaylow relaylow 0 pwl(0 {1 - from_vdd} 0.6u {1 - from_vdd} 0.6001u 0)
+vrelayhigh relayhigh 0 pwl(0 {from_vdd} {t_entry} {from_vdd} {t_entry + 0.1n} 0)
+vrelaylow relaylow 0 pwl(0 {1 - from_vdd} {t_entry} {1 - from_vdd} {t_entry + 0.1n} 0)
 * closed, 100 ohm with the tester's 50 pF is a 5 ns constant; open, 1 Tohm passes at most 1.3 pA
 .model relay sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * -25 dBm available from 50 ohm is 35.6 mV of EMF, from test entry on
-vemf emf 0 dc 0 sin(0 35.6m 1.9e9 0.6u)
+vemf emf 0 dc 0 sin(0 35.6m 1.9e9 {t_entry})
 rsrc emf src 50
 cblock src rf_in 10p
 
-* code 4 in normal mode; test entry at 0.6 us with code 0 and a 200 ns clear; code 7 at 1.3 us
+* register inputs, inverted by the bits
 xbit0 code0 ctl0 vdd 0 register_bit
 xbit1 code1 ctl1 vdd 0 register_bit
 xbit2 code2 ctl2 vdd 0 register_bit
 xbiten test_en ctlen vdd 0 register_bit
 xbitclr test_clear ctlclr vdd 0 register_bit
-vctl0 ctl0 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
-vctl1 ctl1 0 pwl(0 0 100n {vdd} 1.3u {vdd} 1.3001u 0)
-vctl2 ctl2 0 pwl(0 0 0.6u 0 0.6001u {vdd} 1.3u {vdd} 1.3001u 0)
-vctlen ctlen 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0)
-vctlclr ctlclr 0 pwl(0 0 100n {vdd} 0.6u {vdd} 0.6001u 0 0.8u 0 0.8001u {vdd})
+vctl0 ctl0 0 pwl(0 {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
+vctl1 ctl1 0 pwl(0 {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
+vctl2 ctl2 0 pwl(0 0 {t_entry} 0 {t_entry + 0.1n} {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
+vctlen ctlen 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0)
+vctlclr ctlclr 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0 {t_entry + 200n} 0 {t_entry + 200.1n} {vdd})
 
+* Keep gear at reltol 1e-4. With KLU at reltol 1e-3 the step moved by up to 0.55 mV and the
+* code 7 level by up to 0.76 mV, over the 0.5 mV and 1 mV that this bench allows.
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(test_pin) v(rf_out)
-tran 20p 1.85u 0 20p
+save v(test_pin) v(rf_out) v(xdut.g1)
+tran 20p $&t_stop 0 20p
 
-* windows open 0.4 us after the clear and 0.45 us after the code step: five detector
-* constants with the tester's 50 pF (76 ns at 125 C), and five of RB1 with the board block
-meas tran entry find v(test_pin) at=0.59u
-meas tran level0 avg v(test_pin) from=1.2u to=1.3u
-meas tran level7 avg v(test_pin) from=1.75u to=1.85u
-meas tran rest avg v(rf_out) from=1.75u to=1.85u
-meas tran trough min v(rf_out) from=1.75u to=1.85u
-let step_mv = (level7 - level0)*1e3
-let pin_at_entry_mv = entry*1e3
-let code0_level_mv = level0*1e3
-let code7_level_mv = level7*1e3
-let rf_out_rest_mv = rest*1e3
-let tail_least_vds_mv = trough*1e3
-echo "step_mv = $&step_mv"
-echo "pin_at_entry_mv = $&pin_at_entry_mv"
-echo "code0_level_mv = $&code0_level_mv"
-echo "code7_level_mv = $&code7_level_mv"
-echo "rf_out_rest_mv = $&rf_out_rest_mv"
-echo "tail_least_vds_mv = $&tail_least_vds_mv"
+* A failed operating point would turn into a transient start. M1's gate must then move
+* before entry, which voids the step.
+let g1_start = -1e9
+let g1_entry = -1e9
+let entry = -1e9
+let level0 = -1e9
+let level7 = -1e9
+let rest = -1e9
+let trough = -1e9
+let t_before = t_entry - 10n
+let t0_begin = t_code7 - 100n
+let t7_begin = t_stop - 100n
+meas tran g1_start find v(xdut.g1) at=0
+meas tran g1_entry find v(xdut.g1) at=$&t_before
+meas tran entry find v(test_pin) at=$&t_before
+meas tran level0 avg v(test_pin) from=$&t0_begin to=$&t_code7
+meas tran level7 avg v(test_pin) from=$&t7_begin to=$&t_stop
+meas tran rest avg v(rf_out) from=$&t7_begin to=$&t_stop
+meas tran trough min v(rf_out) from=$&t7_begin to=$&t_stop
+
+let start_ok = 0
+if g1_start gt -1e8 and g1_entry gt -1e8
+  if abs(g1_entry - g1_start) lt 1m
+    let start_ok = 1
+  else
+    echo "the gate of M1 moved before entry, so the run did not start from an operating point"
+  end
+end
+if level0 gt -1e8 and level7 gt -1e8 and start_ok gt 0
+  let step_mv = (level7 - level0)*1e3
+  let code0_level_mv = level0*1e3
+  let code7_level_mv = level7*1e3
+  echo "step_mv = $&step_mv"
+  echo "code0_level_mv = $&code0_level_mv"
+  echo "code7_level_mv = $&code7_level_mv"
+else
+  echo "step_mv = failed"
+  echo "code0_level_mv = failed"
+  echo "code7_level_mv = failed"
+end
+if entry gt -1e8
+  let pin_at_entry_mv = entry*1e3
+  echo "pin_at_entry_mv = $&pin_at_entry_mv"
+else
+  echo "pin_at_entry_mv = failed"
+end
+if rest gt -1e8 and trough gt -1e8
+  let rf_out_rest_mv = rest*1e3
+  let tail_least_vds_mv = trough*1e3
+  echo "rf_out_rest_mv = $&rf_out_rest_mv"
+  echo "tail_least_vds_mv = $&tail_least_vds_mv"
+else
+  echo "rf_out_rest_mv = failed"
+  echo "tail_least_vds_mv = failed"
+end
 .endc
 .end

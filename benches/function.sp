@@ -20,7 +20,9 @@ xbit2 code2 0 vdd 0 register_bit
 xbiten test_en vdd vdd 0 register_bit
 xbitclr test_clear vdd vdd 0 register_bit
 
-.options method=gear reltol=1e-4
+* KLU and reltol 1e-3 give tran_gain_db within 0.05 dB and the rf_out levels within 1 mV of
+* gear at reltol 1e-4 at the four corners; qualified in the design notes
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save v(rf_out) v(emf)

@@ -6,8 +6,12 @@
 * sequencer timing on the 50 MHz clock; hold_clocks and code_in must match the
 * parameters of naikor_sequence_cosim, which make cosim compiles
 .param tclk=20n clear_clocks=10 hold_clocks=13 code_in=4
-* reset released and start raised once the supply and M1's gate have settled
-.param t_reset=0.5u t_start=0.6u
+* Holds of 13 clocks are only 1.6 to 2.7 of M1's gate constants (95 to 164 ns), so the levels
+* read here are not settled values. The row checks that every code is present and above the
+* one before; the detector bench reads the settled step at every corner.
+* The run starts from the operating point, and the function bench covers the start-up.
+* Reset is released and start raised within the first clocks.
+.param t_reset=20n t_start=40n
 * the run leaves the sequencer up to entry_clocks to see start, and ends after the restore
 .param entry_clocks=4
 .param t_stop={t_start + (entry_clocks + clear_clocks + 8*hold_clocks + 6)*tclk}
@@ -19,7 +23,7 @@
 .csparam t_start={t_start}
 .csparam t_stop={t_stop}
 
-vdd vdd 0 pwl(0 0 100n {vdd})
+vdd vdd 0 dc {vdd}
 xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin naikor
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
@@ -65,7 +69,9 @@ xbitclr test_clear ctlclr vdd 0 register_bit
 * done drives the status register's input
 xdone done_read done vdd 0 sg13g2_inv_1
 
-.options method=gear reltol=1e-4
+* KLU and reltol 1e-3 give the same level_errors and restore_ok, step_mv within 0.5 mV and
+* every level within 1 mV of gear at reltol 1e-4 at tt; qualified in the design notes
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save v(test_pin) v(code0) v(code1) v(code2) v(test_en) v(test_clear) v(done)

@@ -132,7 +132,7 @@ and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
 #. The tester sets ``hold`` and applies the tone. The meter must read one code within one
    hold, so for a meter that integrates over one 50 Hz cycle (20 ms) a hold of 1,250,000
    clocks (25 ms at 50 MHz) leaves 5 ms for settling, which is far longer than the
-   detector's settling constant of 60 to 76 ns.
+   settling constants of M1's bias (93 to 164 ns) and of the detector (65 to 100 ns).
 #. A rising edge of start begins the screen. test_en rises on the third clock edge, and
    test_clear is held for 10 clocks with code 0, which discharges the detector's hold node
    and the pin whatever level another test left on it.
@@ -151,7 +151,9 @@ circuit at tt and for the model.
 The levels are from the same CI run: the ``sequence`` bench (whole circuit with the sequencer in
 d_cosim, 13-clock holds, extracted core, level_errors 0, step 56.4 mV) and the ``logic`` bench
 (the model at tt, 40-clock holds, step 51.8 mV). The two curves lie within 5.3 mV of each
-other at every code.
+other at every code. The ``sequence`` bench's 13-clock holds are only 1.6 to 2.7 of
+M1's bias constants, so its levels are not settled values: they show the order of the codes,
+and the ``detector`` bench gives the settled step.
 
 Using the model in a chip simulation
 ------------------------------------
