@@ -28,9 +28,7 @@ esenses sense_s 0 xdut.s1 0 1
 esensed sense_d 0 xdut.xcore.d1_5 0 1
 xsense sense_d sense_g sense_s 0 sg13_lv_nmos w=70u l=0.13u ng=7 m=1 rfmode=1
 
-* KLU and reltol 1e-3 give every figure here within 1 % (currents, ratios) and 1 mV
-* (voltages) of gear at reltol 1e-4 at the four corners; qualified in the design notes
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(xdut.s1) v(xdut.xcore.d1_5) v(xdut.vb1) v(xdut.vb2) v(xdut.d2)

@@ -19,9 +19,7 @@ xbit2 code2 0 vdd 0 register_bit
 xbiten test_en vdd vdd 0 register_bit
 xbitclr test_clear vdd vdd 0 register_bit
 
-* KLU and reltol 1e-3 give power_mw within 1 % of gear at reltol 1e-4 at the four corners;
-* qualified in the design notes
-.options method=gear reltol=1e-3 klu
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save i(vdd) v(vdd)

@@ -69,9 +69,9 @@ xbitclr test_clear ctlclr vdd 0 register_bit
 * done drives the status register's input
 xdone done_read done vdd 0 sg13g2_inv_1
 
-* KLU and reltol 1e-3 give the same level_errors and restore_ok, step_mv within 0.5 mV and
-* every level within 1 mV of gear at reltol 1e-4 at tt; qualified in the design notes
-.options method=gear reltol=1e-3 klu
+* Keep gear at reltol 1e-4. With KLU at reltol 1e-3 the levels moved by up to 1.6 mV and the
+* step by 1.4 mV at tt, over the 1 mV and 0.5 mV that this bench allows.
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(test_pin) v(code0) v(code1) v(code2) v(test_en) v(test_clear) v(done)
