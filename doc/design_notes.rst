@@ -391,7 +391,8 @@ The detector is a 20 um NMOS in weak inversion at 30 uA from vbd, AC-coupled fro
 through 0.5 pF. Its gate is biased by a quarter-width replica and an rppd divider, so its hold
 node rests near 0.4 V at tt, where the transmission gate's NMOS is well on. The hold capacitor
 is 1 pF, and with the tester's 50 pF the settling constant (C_hold + C_pin) n UT / I_det is
-about 60 ns at tt and 76 ns at 125 C. A clear switch on the hold node discharges the test pin
+about 60 ns at tt by hand. Measured with the tone, it is 73 ns at tt and 85 ns at ss_hot at
+code 0, and up to 100 ns at code 7 (section "Settling and transient windows"). A clear switch on the hold node discharges the test pin
 through the transmission gate at test entry. In normal mode vbd is held at vss and the gate
 bias stack is switched off, so the detector draws no current.
 
@@ -444,27 +445,53 @@ the bench; those five were run again through ``signoff sim``, one corner per run
 Settling and transient windows
 ------------------------------
 
-==================================== ============= ===================================
-constant                             value         where
-==================================== ============= ===================================
-RB1 (C_block + Cgs1)                 about 86 ns   M1's gate after the supply ramp
-detector with the tester's 50 pF     60 to 76 ns   test pin after each code step
-follower coupling CC RG              40 ns         follower gate after the supply ramp
-vb2 filter RB2 CB2                   8 ns          M2's gate
-==================================== ============= ===================================
+Two constants set every window. M1's gate is fed from vb1 through RB1 (8 kohm), and vb1 is
+MB1's diode, so the gate sees RB1 plus MB1's 1/gm against the 10 pF board block and Cgs1.
+MB1's 1/gm grows as the code falls, so the constant is longest at code 0. The detector's hold
+node and the tester's 50 pF settle through the detector's own conductance, I_det / (n UT) at
+the tone's level, which falls a little at code 7. Both were measured on the extracted core
+with benches/blocks/gate_settling.sp (no tone, code 4 to 0 and then to 7, from the operating
+point) and benches/blocks/detector_settling.sp (the clear lifted at a settled code 0 or 7 with
+the -25 dBm tone), each constant from the distance to the final value at two times in the
+tail:
 
-RB1 is 8 kohm and Cgs1 with the drawn gate wiring is about 0.8 pF, so RB1 (10 pF + Cgs1) is
-about 86 ns. The supply ramps to vdd in 100 ns in every transient bench. ``function`` and
-``twotone`` open their windows 1 us after the ramp and 600 ns after the tones start.
-``detector`` enters test mode at 0.6 us, clears until 0.8 us, and opens its windows 0.4 us
-after the clear ends and 0.45 us after the step to code 7; ``bias`` opens each window 0.6 us
-after its code step, and ``power`` averages from 1.5 to 2.5 us. Each of these is at least five
-of the slowest constant in the table.
+=========== ============= ============= ================= =================
+corner      gate, code 0  gate, code 7  detector, code 0  detector, code 7
+=========== ============= ============= ================= =================
+tt          146 ns        102 ns        73 ns             87 ns
+ss_hot      164 ns        114 ns        85 ns             100 ns
+ss_cold     142 ns        109 ns        76 ns             93 ns
+ff_cold     129 ns        93 ns         65 ns             79 ns
+=========== ============= ============= ================= =================
 
-The detector windows were shortened from 0.7 us to 0.4 and 0.45 us when the extracted core
-made each microsecond six times dearer. ``signoff sim`` of the old and the new deck at tt on the
-schematic core (2026-12-24) gave a step of 45.08 and 44.18 mV: the code 7 level read 0.45 us
-after the step is 0.84 mV short of its settled value, which errs on the low side of the row.
+The runs were ``python3 scripts/blocksim.py benches/blocks/gate_settling.sp CORNER -c
+build/extracted/naikor_core.spice`` and the same for detector_settling.sp with ``-p code7=0``
+and ``-p code7=1``, at commit e4dce1c, on 2026-12-25. M1's current
+settles with nearly the same constant as its gate (121 to 146 ns at code 0). The follower's
+coupling (CC RG, 40 ns) and the vb2 filter (RB2 CB2, 8 ns) are much shorter.
+
+The windows open after at least five of the slowest constant that acts on them:
+
+* ``bias`` opens its code 4 window 1.5 us after the supply ramp and its code 0 and code 7
+  windows 0.9 us after their steps (5.5 and 7.9 gate constants at ss_hot).
+* ``power`` averages from 1.5 to 2.5 us and ``function`` reads its tone from 1.1 to 1.2 us,
+  1 us after the supply ramp and 600 ns into the tone.
+* ``detector`` starts from the operating point at code 4 and enters test mode at 50 ns with
+  code 0 and a 200 ns clear. Its code 0 window opens 0.85 us after entry (5.2 gate constants
+  at code 0 at ss_hot, 7.6 detector constants after the clear), and code 7 follows at 1 us.
+  Its code 7 window opens 0.7 us after that step (6.1 gate and 7 detector constants),
+  longer than five of the slower because the gate and the detector settle in cascade there.
+  The code 7 window is still rising at its end, by 0.04 to 0.18 mV against the settled level,
+  and the step reads 0.09 to 0.35 mV short (section "Cost of the transient runs").
+* ``sequence`` holds each code for 13 clocks (260 ns), only 1.6 to 2.7 gate constants, so its
+  levels are not settled values. Its row checks only that every code is present and above the
+  one before, which a level short of its final value still shows, and ``detector`` reads the
+  settled step at every corner. Holds of five constants (35 clocks) would nearly triple the
+  simulated time of the most costly bench.
+
+With the 0.6 us settling windows of the detector bench before 2026-12-25, the code 7 level
+was 0.42 mV under its settled value at tt and the code 0 level 0.44 mV over it, so the step
+read 0.87 mV short (failures/detector-window-settling.rst).
 
 Cost of a simulated microsecond
 -------------------------------
@@ -487,10 +514,225 @@ finger devices with their NQS and substrate networks against the schematic's 20 
 ``detector`` bench (1.85 us) takes about 13 to 18 minutes of CPU a corner on the extracted core.
 The ``sequence`` bench runs 3.08 us on the extracted core and took 66.4 min of CPU at tt
 (``signoff sim signoff/naikor.toml sequence --corner tt``, 2026-12-24), about 21 min a simulated
-microsecond, twice the estimate above. Its cost is set by the 20 ps largest step that it shares
-with ``detector``. A 0.8 us schematic trial with a sine in place of the pulse clock took as long
-(145 s against 157 s), so the clock edges are not the cause, and 12-clock holds in place of 13
-would save about 5 %. The same bench took 18.5 min of CPU on the schematic core.
+microsecond, twice the estimate above. A 0.8 us schematic trial with a sine in place of the
+pulse clock took as long (145 s against 157 s), so the clock edges are not the cause, and
+12-clock holds in place of 13 would save about 5 %. The same bench took 18.5 min of CPU on the
+schematic core. These figures are from the decks before 2026-12-25. The section below gives
+what sets the cost and how it was cut.
+
+Cost of the transient runs
+--------------------------
+
+Most of the sign-off's CPU goes to the transient benches of the whole circuit with the
+extracted core, where every point of a 1.9 GHz tone costs a solve of 130 finger devices with
+their NQS and substrate networks. We cut that cost in three ways, none of which changes what a
+bench checks:
+
+* A transient deck may set ``.options method=gear reltol=1e-3 klu`` itself, where every figure
+  it prints agreed with gear at reltol 1e-4 within the tolerance beside its .options line.
+  Only ``function`` does, and it halves its CPU. ``detector`` and ``sequence`` keep gear at
+  reltol 1e-4, because their steps moved by up to 0.55 and 1.4 mV. ``bias`` and ``power``
+  keep it too: they take under half a minute, and their runs with the new options were not
+  made. A deck's own options
+  come after the header that signoff writes from the configuration's [spice] options
+  (method=gear reltol=1e-4), and ngspice takes the later value: a check deck with both lines
+  ran with reltol 0.001 and reported KLU as its solver. The [spice] options stay as they are,
+  because they reach the .noise and .ac decks too, and KLU is not used with .noise.
+* ``detector`` and ``sequence`` start from the operating point rather than a supply ramp, which
+  saves the 0.5 to 0.6 us that each spent stepping at 20 ps while the bias settled. The
+  ``function`` bench keeps the ramp and judges the start-up.
+* Windows open after five of the measured constants (section "Settling and transient
+  windows"), which made the ``detector`` run 1.8 us and the ``bias`` run 4.4 us long.
+
+The runs below are ``signoff sim signoff/naikor.toml BENCH --corner CORNER --out
+build/cost/...``, each under /usr/bin/time, with the extracted core, on 2026-12-25. CPU is user
+plus system time in minutes, almost all of it ngspice's. Four of these runs went side by side
+with three or four runs of other work on the same eight cores (load average 7 to 9), so the
+wall times are those of about eight runs at once, and the CPU times carry some of that load.
+The before column is commit bbea12d and the after column commit d5c89bd.
+
+======== ======= ========== ========= ==========
+bench    corner  CPU before CPU after wall after
+======== ======= ========== ========= ==========
+bias     tt      0.3        0.4       0.4
+bias     ss_hot  0.3        0.4       0.4
+bias     ss_cold 0.3        0.4       0.4
+bias     ff_cold 0.3        0.4       0.4
+power    tt      0.2        0.2       0.2
+power    ss_hot  0.2        0.2       0.2
+power    ss_cold 0.2        0.2       0.2
+power    ff_cold 0.2        0.2       0.2
+detector tt      19.8       20.9      23.0
+detector ss_hot  19.8       21.2      22.9
+detector ss_cold 20.8       not run   not run
+detector ff_cold 19.3       not run   not run
+function tt      10.7       5.2       9.1
+function ss_hot  10.9       5.3       5.3
+function ss_cold 11.3       5.2       5.2
+function ff_cold 10.9       5.0       5.1
+sequence tt      66.4 (a)   59.5      80.6
+model    tt      2.8        (b)       3.7 (b)
+logic    tt      2.9        (b)       3.1 (b)
+======== ======= ========== ========= ==========
+
+(a) 66.4 min from ``signoff sim signoff/naikor.toml sequence --corner tt`` on 2026-12-24 at
+commit 0c4fb23, not rerun. (b) The command benches ``model`` and ``logic`` are unchanged; their
+rows give the CPU and wall time of the run at bbea12d.
+
+The ``detector`` bench now costs a little more than before (20.9 and
+21.2 min at tt and ss_hot against 19.8), because it reads settled levels: its 1.8 us all carry
+the tone, where the old deck spent 0.6 us without it. ``function`` costs half, and
+``sequence`` 59.5 min against 66.4, from the operating-point start alone. The ``sequence``
+bench is still the critical path, and with eight runs side by side it took 80.6 min of wall
+time, so CI on eight cores stays near its present length. Two ways to cut it further are open:
+KLU alone at reltol 1e-4, which changes no tolerance and should not move a figure, and the
+replay of the sequencer's outputs below. Neither was run. The rows marked not run were not
+timed in this round. The ``power`` deck is unchanged, so its after column repeats the before
+runs, and ``bias`` after is its deck with the longer windows.
+
+Qualifying KLU and reltol 1e-3
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A deck keeps the new options only where every figure it prints agrees with gear at reltol
+1e-4 within the tolerance beside its .options line: 1 mV on voltages and levels, 0.05 dB on
+gain, 0.5 mV on the detector step, and the same count of errors and the same restore in
+``sequence``. Each pair differs in the options alone. ``detector`` was run as its deck of
+bbea12d with the new options, ``function`` is the deck of bbea12d and of d5c89bd, which
+differ only there, and ``sequence`` is the deck of d5c89bd (gear at reltol 1e-4) against
+the same deck with the new options, as it stood at 8ae2edf. A FAIL marks a figure outside its
+tolerance. ``bias`` and ``power`` were not run with the new options. In ``sequence`` the new
+options lowered every level by 0.2 to 1.6 mV, more at the higher codes, but moved no
+difference between neighbouring codes by more than 0.3 mV against at least 4 mV between them,
+so the row's verdict would not change. The tolerance was set before the run, and the deck keeps
+the old options.
+
+======== ================= ======= ======= ======= ========== =========
+bench    figure            corner  before  after   difference tolerance
+======== ================= ======= ======= ======= ========== =========
+function tran_gain_db      tt      17.767  17.7802 +0.0132    0.05
+function rf_out_rest_mv    tt      676.678 676.679 +0.001     1
+function tail_least_vds_mv tt      598.667 599.043 +0.376     1
+function tran_gain_db      ss_hot  18.0655 18.0802 +0.0147    0.05
+function rf_out_rest_mv    ss_hot  573.778 573.781 +0.003     1
+function tail_least_vds_mv ss_hot  492.954 493.328 +0.374     1
+function tran_gain_db      ss_cold 18.963  18.9764 +0.0134    0.05
+function rf_out_rest_mv    ss_cold 491.727 491.724 -0.003     1
+function tail_least_vds_mv ss_cold 402.208 402.642 +0.434     1
+function tran_gain_db      ff_cold 17.1079 17.1185 +0.0106    0.05
+function rf_out_rest_mv    ff_cold 797.491 797.492 +0.001     1
+function tail_least_vds_mv ff_cold 725.221 725.588 +0.367     1
+detector step_mv           tt      52.999  52.5152 -0.484     0.5
+detector pin_at_entry_mv   tt      1199.99 1199.99 +0         1
+detector code0_level_mv    tt      401.095 400.966 -0.129     1
+detector code7_level_mv    tt      454.094 453.481 -0.613     1
+detector rf_out_rest_mv    tt      677.959 677.955 -0.004     1
+detector tail_least_vds_mv tt      517.59  518.373 +0.783     1
+detector step_mv           ss_hot  54.2155 53.6671 -0.548     0.5  FAIL
+detector pin_at_entry_mv   ss_hot  1079.99 1079.99 +0         1
+detector code0_level_mv    ss_hot  343.585 343.496 -0.089     1
+detector code7_level_mv    ss_hot  397.801 397.163 -0.638     1
+detector rf_out_rest_mv    ss_hot  575.6   575.597 -0.003     1
+detector tail_least_vds_mv ss_hot  409.06  410.071 +1.01      1  FAIL
+detector step_mv           ss_cold 65.5096 64.9914 -0.518     0.5  FAIL
+detector pin_at_entry_mv   ss_cold 1079.99 1079.99 +0         1
+detector code0_level_mv    ss_cold 296.169 295.927 -0.242     1
+detector code7_level_mv    ss_cold 361.679 360.919 -0.76      1
+detector rf_out_rest_mv    ss_cold 494.7   494.682 -0.018     1
+detector tail_least_vds_mv ss_cold 311.448 312.51  +1.06      1  FAIL
+detector step_mv           ff_cold 47.2572 46.8155 -0.442     0.5
+detector pin_at_entry_mv   ff_cold 1319.99 1319.99 +0         1
+detector code0_level_mv    ff_cold 467.854 467.717 -0.137     1
+detector code7_level_mv    ff_cold 515.112 514.532 -0.58      1
+detector rf_out_rest_mv    ff_cold 798.466 798.465 -0.001     1
+detector tail_least_vds_mv ff_cold 649.577 650.31  +0.733     1
+sequence level_errors      tt      0       0       +0         0
+sequence restore_ok        tt      1       1       +0         0
+sequence entry_ns          tt      50.3206 50.3276 +0.007     0.1
+sequence step_mv           tt      57.1418 55.736  -1.41      0.5  FAIL
+sequence code0_level_mv    tt      398.448 398.23  -0.218     1
+sequence code1_level_mv    tt      411.794 411.29  -0.504     1
+sequence code2_level_mv    tt      424.181 423.378 -0.803     1
+sequence code3_level_mv    tt      433.693 432.649 -1.04      1  FAIL
+sequence code4_level_mv    tt      440.934 439.667 -1.27      1  FAIL
+sequence code5_level_mv    tt      446.693 445.272 -1.42      1  FAIL
+sequence code6_level_mv    tt      451.471 449.948 -1.52      1  FAIL
+sequence code7_level_mv    tt      455.59  453.966 -1.62      1  FAIL
+======== ================= ======= ======= ======= ========== =========
+
+Starting from the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``detector`` bench starts in normal mode at code 4 with the test pin held at vdd by the
+tester's relay, and enters test mode at 50 ns with code 0, the 200 ns clear and the -25 dBm
+tone. A failed operating point would let M1's gate move before entry, so the bench compares
+the gate at 0 and 10 ns before entry and voids the step if it moved by 1 mV. The table compares
+the levels of the new deck with the settled levels of detector_settling.sp, both with KLU at
+reltol 1e-3 (the deck as at 8ae2edf), and gives the step of the old deck with the same options:
+
+======= ====== ======= ====== ======= ===== ============ ===========
+corner  code 0 settled code 7 settled step  settled step old windows
+======= ====== ======= ====== ======= ===== ============ ===========
+tt      400.75 400.65  454.43 454.52  53.68 53.86        52.52
+ss_hot  343.48 343.31  398.81 398.99  55.33 55.68        53.67
+ss_cold 295.60 295.47  362.40 362.56  66.80 67.09        64.99
+ff_cold 467.57 467.52  515.09 515.13  47.52 47.61        46.82
+======= ====== ======= ====== ======= ===== ============ ===========
+
+Levels are in mV. With the deck as committed (gear at reltol 1e-4) the step is 54.17 mV at tt
+and 55.90 mV at ss_hot, against 53.00 and 54.22 mV from the old deck; ss_cold and ff_cold were
+not run with it.
+
+The ``sequence`` bench releases reset at 20 ns and raises start at 40 ns, on the same phase of
+the clock as before, so test_en still rises on the third clock edge after start (entry_ns
+50.3). Its levels are not settled values (section "Settling and transient windows").
+
+The XSPICE step limit
+~~~~~~~~~~~~~~~~~~~~~
+
+The ``sequence`` bench costs about twice a deck of the same circuit without its digital
+part. To find the cause we ran 0.3 us slices of benches/sequence.sp on the schematic core at
+tt with one element or another taken out (copies under build/, ``python3 scripts/blocksim.py
+SLICE.sp tt``, 2026-12-25, commit bbea12d, gear at reltol 1e-4 without KLU, 20 ps largest
+step). In the slices the supply ramps in 100 ns, reset is released at 0.1 us and start rises at
+0.12 us with the tone, so test entry (170 ns) and the clear fall inside. Where an element is
+taken out, its signals come from a source with the same edges: a d_source file for digital
+ones, PWL sources with 100 ps edges for the sequencer's register outputs. CPU is ngspice's
+user time under /usr/bin/time on a machine shared with other runs, and the point counts are
+ngspice's ``rusage``.
+
+=================================================== ====== ======== ======== ========
+slice                                               CPU s  points   accepted rejected
+=================================================== ====== ======== ======== ========
+deck as it is (adc_bridge, d_cosim, dac_bridge)     85.5   34,349   27,145   7,204
+without the dac_bridge                              95.0   34,316   27,138   7,178
+without d_cosim (its outputs from a d_source)       93.0   34,329   27,137   7,192
+without the adc_bridge (clock from a d_source)      104.6  40,374   29,845   10,529
+without all three                                   47.5   19,283   16,902   2,381
+without all three, analog clock sources kept        50.3   20,124   17,294   2,830
+without all three, adc_bridge alone added back      102.0  40,363   29,973   10,390
+without all three, a 50 MHz d_source clock added    98.8   40,209   29,815   10,394
+without all three, a 5 MHz d_source clock added     100.7  40,209   29,815   10,394
+without all three, a d_source that never changes    89.6   40,209   29,815   10,394
+without all three, 40 ps largest step               48.9   17,668   13,579   4,089
+d_source that never changes, 40 ps largest step     106.1  39,195   28,817   10,378
+=================================================== ====== ======== ======== ========
+
+No single element sets the small steps. Taking out any one of the three changes nothing,
+while any event-driven instance at all, even a d_source that never changes, doubles the time
+points and quadruples the rejected steps. Counted over 50 ns spans, a slice with any such
+instance accepts 5,320 points each span from 50 ns on, a 9.4 ps step, before the tone as
+after it, whatever the largest step (20 or 40 ps) and whatever the clock rate. Without one it
+takes the 20 ps largest step before the tone and about 17 ps with it. The analog pulse sources
+of the tester's clock cost 4 %. The limit comes with ngspice's event-driven simulation itself
+(ngspice-45), not with the bench's bridges or its co-simulation, so no change to one element
+of the deck removes it.
+
+The deck keeps its d_cosim element, because the sequencer acting in the run is what the row
+checks. A way round that keeps every check would be to replay the sequencer's outputs: the
+sequencer takes nothing from the analog side, so an Icarus run of the same RTL with the
+tester's clock, reset and start and the flop's 100 ps delay gives its output edges exactly,
+and PWL sources with those edges can drive the same kit inverters. Going by the slices, the
+bench would then need about half the time points. This has not been tried.
 
 The core layout
 ---------------
