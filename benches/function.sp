@@ -23,7 +23,9 @@ xbitpower en ctlpower vdd 0 register_bit
 * en high: the IP is awake
 vctlpower ctlpower 0 0
 
-.options method=gear reltol=1e-4
+* KLU and reltol 1e-3 give tran_gain_db within 0.05 dB and the rf_out levels within 1 mV of
+* gear at reltol 1e-4 at the four corners; qualified in the design notes
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 save v(rf_out) v(emf)
