@@ -14,10 +14,13 @@ sys.path.insert(0, str(ROOT / "model"))
 import params  # noqa: E402
 from naikor_rf import MeasurementError  # noqa: E402
 from naikor_rf import cascade  # noqa: E402
+from naikor_rf import iip3  # noqa: E402
 from naikor_rf.common import read_wrdata  # noqa: E402
 
 GAIN_CODES = [0, 4, 7]
-TWO_TONES = (1.895e9, 1.905e9)
+TWO_TONES = params.TONES
+# the model is a cubic, so its intercept is the same at any level below its clip; -30 dBm keeps
+# its IM3 products well above its own noise, which -40 dBm would not
 TWO_TONE_DBM = -30.0
 TWO_TONE_START = 100e-9
 TWO_TONE_STOP_NS = 1100
@@ -31,20 +34,54 @@ AC_BENCH = ROOT / "benches" / "ac.sp"
 SUPPLIED = {"spice/naikor_inductor.spice", "benches/lib/naikor_bench.spice"}
 
 
-def whole_deck(runs):
-    """benches/ac.sp with its .control section replaced by the runs at the checked codes."""
+def whole_deck(runs, emf=None, options=None):
+    """benches/ac.sp with its .control section replaced by runs, and its vemf by emf's lines if given.
+
+    options go after the deck's own, so they win.
+    """
     circuit, control, _ = AC_BENCH.read_text().partition(".control")
     if not control:
         raise params.RunError(f"{AC_BENCH} has no .control section")
     lines = []
+    replaced = 0
     for line in circuit.splitlines():
         words = line.split()
         if len(words) == 2 and words[0].lower() == ".include":
             if words[1] in SUPPLIED:
                 continue
             line = f".include {ROOT / words[1]}"
+        if emf is not None and words and words[0].lower() == "vemf":
+            if words[1:3] != ["emf", "0"]:
+                raise params.RunError(f"{AC_BENCH}: vemf is not between emf and 0: {line}")
+            lines += emf
+            replaced += 1
+            continue
         lines.append(line)
+    if emf is not None and replaced != 1:
+        raise params.RunError(f"{AC_BENCH}: found {replaced} vemf sources, need one")
+    if options:
+        lines.append(f".options {options}")
     return "\n".join(lines) + "\n.control\nset num_threads=1\n" + runs + ".endc\n.end\n"
+
+
+# the whole circuit from its operating point, code 4, with the block two-tone runs' options
+WHOLE_TWO_TONE = """\
+save v(rf_out)
+tran 10p {stop} 0 10p
+wrdata whole_two_tone.txt v(rf_out)
+"""
+
+
+def circuit_intercept(sim):
+    """The whole circuit's two-tone intercept at the model's level, worse of the two products."""
+    emf = 2 * params.amplitude_of(params.INTERCEPT_DBM)
+    sources = [f"vemf emf tone2 dc 0 ac 0 sin(0 {emf:.9g} {TWO_TONES[0]:.9g})",
+               f"vtone2 tone2 0 dc 0 sin(0 {emf:.9g} {TWO_TONES[1]:.9g})"]
+    stop = params.TWO_TONE_SETTLE + params.TWO_TONE_WINDOW
+    _, folder = sim.run("whole_two_tone", whole_deck(WHOLE_TWO_TONE.format(stop=f"{stop:.6g}"), sources,
+                                                   params.TWO_TONE_OPTIONS))
+    t, y = iip3.read_transient(folder / "whole_two_tone.txt")
+    return iip3.iip3(t, y, *TWO_TONES, params.INTERCEPT_DBM, params.TWO_TONE_SETTLE, stop)
 
 
 WHOLE_CODE = """\
@@ -57,9 +94,7 @@ echo "circuit_gain_code{code}_db = $&gain"
 """
 
 
-def amplitude_of(dbm):
-    """Peak voltage at the matched input for an available power in dBm from 50 ohm."""
-    return math.sqrt(2 * cascade.R_SOURCE * 1e-3 * 10 ** (dbm / 10))
+amplitude_of = params.amplitude_of
 
 
 def run(command, what, **kwargs):
@@ -155,19 +190,26 @@ def main():
         parameters = read_parameters(parameter_file)
 
         figures, model_gains = model_runs(work, parameter_file)
-        circuit = circuit_gains(params.Simulator(header, netlist, work, vdd))
+        simulator = params.Simulator(header, netlist, work, vdd)
+        circuit = circuit_gains(simulator)
         error, worst_code = cascade.worst_error(model_gains, circuit)
+        intercept = circuit_intercept(simulator)
 
         printed = {"iip3_dbm": params.need(figures, "iip3_dbm", "naikor_rf.iip3"),
                    "im3_low_dbc": params.need(figures, "im3_low_dbc", "naikor_rf.iip3"),
                    "im3_high_dbc": params.need(figures, "im3_high_dbc", "naikor_rf.iip3"),
+                   "iip3_circuit_dbm": intercept["iip3_dbm"],
+                   "im3_circuit_low_dbc": intercept["im3_low_dbc"],
+                   "im3_circuit_high_dbc": intercept["im3_high_dbc"],
                    "gain_error_db": error, "gain_error_code": worst_code}
+        printed["iip3_error_db"] = printed["iip3_dbm"] - printed["iip3_circuit_dbm"]
         for code in GAIN_CODES:
             printed[f"model_gain_code{code}_db"] = model_gains[code]
             printed[f"circuit_gain_code{code}_db"] = circuit[code]
         printed["model_detector_step_mv"] = figures["model_detector_step_mv"]
         printed["model_nf_db"] = params.need(parameters, "nf_db", "parameter file")
         printed["eq15_iip3_dbm"] = params.need(parameters, "eq15_iip3_dbm", "parameter file")
+        printed["block_iip3_dbm"] = params.need(parameters, "block_iip3_dbm", "parameter file")
         for name, value in printed.items():
             if not math.isfinite(value):
                 raise MeasurementError(f"{name} is not finite")

@@ -31,6 +31,21 @@ SWEEP_STEP = 1e-3
 FIT_SPAN = 0.04
 FOLLOWER_SPAN = 0.06
 
+# two tones 10 MHz apart about F0; every product is a multiple of 5 MHz, so the window is 200 ns
+TONES = (1.895e9, 1.905e9)
+INTERCEPT_CODE = 4
+INTERCEPT_DBM = -40.0
+TWO_TONE_SETTLE = 100e-9
+TWO_TONE_WINDOW = 200e-9
+# the products that pass between the core and the follower: the tones, IM3, and the second order
+PRODUCTS = (TONES[0], TONES[1], 2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0],
+            TONES[1] - TONES[0], 2 * TONES[0], TONES[0] + TONES[1], 2 * TONES[1])
+# IM3 sits near -80 dBc at -40 dBm: the header's reltol of 1e-4 moved the whole circuit's
+# intercept by 0.4 dB at tt against 1e-5
+TWO_TONE_OPTIONS = "klu reltol=1e-5"
+# core and follower runs in turn, each fed with the other's last waveform at d2
+RELAX_PASSES = 2
+
 # detector tone levels at rf_out, V peak: codes 0 to 7 give about 50 to 250 mV at -25 dBm
 DETECTOR_LEVELS = [0.0, 0.05, 0.1, 0.17, 0.25, 0.34]
 # the first hold settles from the cleared level, the largest step
@@ -164,6 +179,59 @@ echo "zout_re = $&zre"
 echo "zout_im = $&zim"
 dc vfsup {lo} {hi} {step}
 wrdata follower_dc.txt v(rf_out)
+.endc
+.end
+"""
+
+CORE_TWO_TONE = """\
+* naikor model: core two-tone, d2 driven with the follower run's waveform
+vdd vdd 0 {vdd}
+{bias}{registers}vctlen ctlen 0 {vdd}
+
+vemf emf mid dc 0 sin(0 {emf} {f1})
+vtone2 mid 0 dc 0 sin(0 {emf} {f2})
+rsrc emf src 50 noisy=0
+cblock src rf_in 10p
+xlg rf_in g1 naikor_inductor l={lg}
+xls s1 0 naikor_inductor l={ls}
+{d2_sources}
+vcurrent d2_driven d2 dc 0
+xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+
+.options {options}
+.control
+set num_threads=1
+alter vctl0 dc = {ctl0}
+alter vctl1 dc = {ctl1}
+alter vctl2 dc = {ctl2}
+save i(vcurrent)
+tran 10p {stop} 0 10p
+wrdata core_two_tone.txt i(vcurrent)
+.endc
+.end
+"""
+
+FOLLOWER_FED = """\
+* naikor model: follower fed with the core's two-tone current at d2
+vdd vdd 0 {vdd}
+{bias}{registers}vctlen ctlen 0 {vdd}
+
+{core_sources}
+{core_admittance}xld vdd d2 naikor_inductor l={ld}
+xfollow vdd 0 d2 vbf rf_out naikor_follower
+xload rf_out 0 mixer_load
+xdetect vdd 0 rf_out vbd test_en test_clear 0 naikor_detector
+vclear test_clear 0 0
+
+.options {options}
+.control
+set num_threads=1
+alter vctl0 dc = {ctl0}
+alter vctl1 dc = {ctl1}
+alter vctl2 dc = {ctl2}
+save v(d2) v(rf_out)
+tran 10p {stop} 0 10p
+wrdata follower_fed.txt v(d2) v(rf_out)
 .endc
 .end
 """
@@ -313,6 +381,55 @@ def run_follower(sim):
     return sim.run("follower", deck)
 
 
+def two_tone_phasors(path, columns):
+    """Phasors of each column of a wrdata file at the products, over the settled window."""
+    data, _ = read_wrdata(path, 2 * columns)
+    start = TWO_TONE_SETTLE
+    return [cascade.tone_phasors(data[:, 0], data[:, 2 * index + 1], (0.0, *PRODUCTS),
+                                 start, start + TWO_TONE_WINDOW) for index in range(columns)]
+
+
+def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
+    """C1 and C3 at the matched input, one (C1, C3) a pass of the core and follower runs in turn.
+
+    The first core run holds d2 at its operating point. Each later one drives d2 with the
+    last follower run's waveform, so its current also carries the core's own output
+    admittance; the follower run keeps that admittance as R and C and takes its current at
+    the last d2 back out of the core's, so the passes settle quickly.
+    """
+    if y_core.real <= 0 or y_core.imag <= 0:
+        raise MeasurementError(f"core output admittance {y_core:.4g} S is not an R and a C")
+    amplitude = amplitude_of(INTERCEPT_DBM)
+    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    controls = code_controls(code, sim.vdd)
+    admittance = f"rcore d2 0 {1 / y_core.real:.9g}\nccore d2 0 {y_core.imag / W0:.9g}\n"
+    d2 = {0.0: vd2}
+    passes = []
+    for index in range(count):
+        deck = CORE_TWO_TONE.format(
+            vdd=sim.vdd, bias=BIAS, registers=REGISTERS, emf=f"{2 * amplitude:.9g}", f1=TONES[0], f2=TONES[1],
+            lg=lg, ls=ls, d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
+            stop=f"{stop:.6g}", options=TWO_TONE_OPTIONS, **controls)
+        _, folder = sim.run(f"core_two_tone_{index}", deck)
+        current = two_tone_phasors(folder / "core_two_tone.txt", 1)[0]
+        for frequency in PRODUCTS:
+            current[frequency] -= (y_core.real + 1j * y_core.imag * frequency / F0) * d2.get(frequency, 0.0)
+
+        deck = FOLLOWER_FED.format(
+            vdd=sim.vdd, bias=BIAS, registers=REGISTERS, ld=ld, stop=f"{stop:.6g}",
+            core_sources="\n".join(cascade.sine_sources("core", "d2", "0", current, kind="i")),
+            core_admittance=admittance, options=TWO_TONE_OPTIONS, **controls)
+        _, folder = sim.run(f"follower_fed_{index}", deck)
+        d2, rf_out = two_tone_phasors(folder / "follower_fed.txt", 2)
+        passes.append(cascade.intermodulation(rf_out, *TONES, amplitude))
+    return passes
+
+
+def amplitude_of(dbm):
+    """Peak voltage at the matched input for an available power in dBm from 50 ohm."""
+    return math.sqrt(2 * cascade.R_SOURCE * 1e-3 * 10 ** (dbm / 10))
+
+
 def detector_schedule():
     """(pwl text, [(level, step time, window start, window stop)], stop time) of the tone levels."""
     points = [(0.0, 0.0)]
@@ -426,6 +543,45 @@ def follower_stage(figures, folder, vdd):
     return stage, admittance, transfer
 
 
+def compose(row, follower, y_follower, temp):
+    """Gain, c2, c3 and noise figure of one code from the core block's runs and the follower's."""
+    # gain: Gm (core, source driving) x A (follower ac) / (Y_core + Y_Ld (core, d2 probed) + Y_follower (follower ac))
+    gain = abs(cascade.tuned_gain(row["gm"], follower[0], row["y_core"], row["y_ld"], y_follower))
+
+    # Eq. 15 shape: M1 with Ls and M2 with C1 (core DC sweep and ac runs), the load at d2, the
+    # follower (its DC sweep); its c3 is rescaled by the two-tone passes
+    load = 1 / (row["y_core"] + row["y_ld"] + y_follower)
+    total = cascade.cascade(cascade.scale(row["pair"], load), follower)
+    row["k"] = cascade.real_polynomial(total, gain)
+    row["iip3_dbm"] = cascade.dbm(cascade.iip3_amplitude(total))
+    row["cascade_gain"] = abs(total[0])
+
+    # noise: the core's .noise (core_noise) plus the follower's input conductance, mostly RSH, at d2
+    shunt = cascade.shunt_noise_factor(y_follower.real, 0.5 * row["gm"], temp + 273.15)
+    row["nf_core_db"] = row["nf_db"]
+    row["nf_db"] = 10 * math.log10(10 ** (row["nf_db"] / 10) + shunt)
+    return row
+
+
+def set_third_order(rows, passes):
+    """c3 of every code, scaled so that INTERCEPT_CODE's equals the last two-tone pass.
+
+    k3 = k1 |C3 / C1| with the sign of Re(C3 / C1), from follower_fed_N; the other codes keep
+    the Eq. 15 shape across the codes.
+    """
+    linear, third = passes[-1]
+    row = rows[INTERCEPT_CODE]
+    _, _, k3 = cascade.real_polynomial((linear, 0.0, third), row["k"][0])
+    if row["k"][2] == 0:
+        raise MeasurementError("the Eq. 15 composition gives no third order at the intercept code")
+    scale = k3 / row["k"][2]
+    for code in CODES:
+        gain, c2, c3 = rows[code]["k"]
+        rows[code]["k"] = (gain, c2, c3 * scale)
+    row["two_tone_passes"] = passes
+    row["two_tone_iip3_dbm"] = cascade.dbm(cascade.iip3_amplitude((linear, 0.0, third)))
+
+
 def write_parameters(path, corner, rows, detector, note):
     table, cleared, clear_tau, settle_tau = detector
     lines = [f"# generated by model/params.py at {corner} on "
@@ -437,7 +593,8 @@ def write_parameters(path, corner, rows, detector, note):
         values += [(f"gain_{code}", row["k"][0]), (f"c2_{code}", row["k"][1]), (f"c3_{code}", row["k"][2])]
     for code in CODES:
         values += [(f"nf_db_{code}", rows[code]["nf_db"])]
-    values += [("nf_db", rows[4]["nf_db"]), ("eq15_iip3_dbm", rows[4]["iip3_dbm"])]
+    values += [("nf_db", rows[4]["nf_db"]), ("eq15_iip3_dbm", rows[4]["iip3_dbm"]),
+               ("block_iip3_dbm", rows[INTERCEPT_CODE]["two_tone_iip3_dbm"])]
     values += [("detector_points", len(table))]
     for index, (amplitude, level) in enumerate(table):
         values += [(f"detector_amplitude_{index}", amplitude), (f"detector_level_{index}", level)]
@@ -479,6 +636,7 @@ def main():
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("--corner", help="outside signoff: a locked corner or a crossing of scripts/blocksim.py")
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR/params, or build/model/params-CORNER)")
+    parser.add_argument("--passes", type=int, default=RELAX_PASSES, help="core and follower two-tone passes")
     args = parser.parse_args()
 
     try:
@@ -510,18 +668,13 @@ def main():
         core_figures, core_folder, noise_folder = run_core(sim, lg, ls, ld)
         rows = {"vdd": vdd, "temp": temp}
         for code in CODES:
-            row = core_code(core_figures, core_folder, noise_folder, code, ls, r_loss)
-            load = 1 / (row["y_core"] + row["y_ld"] + y_follower)
-            total = cascade.cascade(cascade.scale(row["pair"], load), follower)
-            gain = abs(cascade.tuned_gain(row["gm"], follower[0], row["y_core"], row["y_ld"], y_follower))
-            row["k"] = cascade.real_polynomial(total, gain)
-            row["iip3_dbm"] = cascade.dbm(cascade.iip3_amplitude(total))
-            row["cascade_gain"] = abs(total[0])
-            # the follower's input conductance (mostly RSH) is taken as thermal noise at d2
-            shunt = cascade.shunt_noise_factor(y_follower.real, 0.5 * row["gm"], temp + 273.15)
-            row["nf_core_db"] = row["nf_db"]
-            row["nf_db"] = 10 * math.log10(10 ** (row["nf_db"] / 10) + shunt)
-            rows[code] = row
+            rows[code] = compose(core_code(core_figures, core_folder, noise_folder, code, ls, r_loss),
+                                 follower, y_follower, temp)
+
+        passes = run_two_tone(sim, INTERCEPT_CODE, lg, ls, ld,
+                              need(core_figures, f"code{INTERCEPT_CODE}_vd2", "core"),
+                              rows[INTERCEPT_CODE]["y_core"], args.passes)
+        set_third_order(rows, passes)
 
         detector = run_detector(sim, rest, abs(zout))
     except (RunError, MeasurementError, OSError) as error:
@@ -541,6 +694,10 @@ def main():
                 f"Eq. 15 IIP3 {row['iip3_dbm']:.2f} dBm, NF {row['nf_db']:.2f} dB "
                 f"(core alone {row['nf_core_db']:.2f} dB), "
                 f"Cgs1 {row['cgs1'] * 1e12:.3f} pF, C1 {row['c1'] * 1e15:.0f} fF, loop gain {row['loop_gain']:.3f}\n")
+        for index, (linear, third) in enumerate(rows[INTERCEPT_CODE]["two_tone_passes"]):
+            iip3 = cascade.dbm(cascade.iip3_amplitude((linear, 0.0, third)))
+            handle.write(f"two-tone pass {index}, code {INTERCEPT_CODE}: C1 {linear:.5g}, C3 {third:.5g}, "
+                         f"IIP3 {iip3:.2f} dBm\n")
         handle.write(f"follower transfer {abs(follower[0]):.4f}, input admittance {y_follower:.5g} S, "
                      f"output impedance {zout:.4g} ohm, rest {rest:.4f} V\n")
         table, cleared, clear_tau, settle_tau = detector

@@ -145,3 +145,79 @@ def worst_error(model, reference):
         raise MeasurementError("an error is not finite")
     key = max(keys, key=lambda k: abs(errors[k]))
     return errors[key], key
+
+
+def tone_phasors(t, y, frequencies, start, stop):
+    """Phasors c of y = sum Re(c exp(j w t)) over [start, stop), a whole number of periods of each tone.
+
+    A frequency of 0 gives the mean, as a real number.
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size != y.size or t.size < 2:
+        raise MeasurementError("need matching time and value arrays")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    if start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window {start:g} to {stop:g} s is outside the data")
+    span = stop - start
+    highest = max(frequencies)
+    for frequency in frequencies:
+        periods = span * frequency
+        if abs(periods - round(periods)) > 1e-6:
+            raise MeasurementError(f"window holds {periods:g} periods of {frequency:g} Hz, need a whole number")
+    count = max(64 * int(round(span * highest)), 2 * np.count_nonzero((t >= start) & (t < stop)), 64)
+    grid = start + span * np.arange(count) / count
+    values = np.interp(grid, t, y)
+    found = {}
+    for frequency in frequencies:
+        if frequency == 0:
+            found[frequency] = float(np.mean(values))
+        else:
+            found[frequency] = complex(2.0 * np.mean(values * np.exp(-2j * np.pi * frequency * grid)))
+    return found
+
+
+def intermodulation(phasors, first, second, amplitude):
+    """(C1, C3) of a two-tone response, each tone amplitude * sin(w t) at the input.
+
+    C1 is the response at the first tone per input phasor, C3 the worse third-order product
+    per (3/4) u^2 conj(u), so a memoryless k1 x + k3 x^3 gives (k1, k3).
+    """
+    if amplitude <= 0:
+        raise MeasurementError(f"amplitude must be positive, got {amplitude:g}")
+    u = -1j * amplitude
+    low, high = 2 * first - second, 2 * second - first
+    missing = [f for f in (first, second, low, high) if f not in phasors]
+    if missing:
+        raise MeasurementError(f"no phasor at {missing} Hz")
+    linear = phasors[first] / u
+    product = max((phasors[low], phasors[high]), key=abs)
+    third = product / (0.75 * u * u * np.conj(u))
+    if linear == 0:
+        raise MeasurementError("no response at the first tone")
+    return complex(linear), complex(third)
+
+
+def sine_sources(prefix, plus, minus, phasors, kind="v"):
+    """SPICE lines for a chain of sine sources from plus to minus that together make the phasors.
+
+    A voltage chain puts the sources in series (kind "v"); current sources (kind "i") are
+    placed side by side. A frequency of 0 is the DC value.
+    """
+    if kind not in ("v", "i"):
+        raise ValueError(f"kind must be v or i, got {kind}")
+    tones = [(f, c) for f, c in sorted(phasors.items()) if f != 0]
+    dc = float(np.real(phasors.get(0, 0.0)))
+    lines = []
+    nodes = [plus] + [f"{prefix}_{index}" for index in range(len(tones))] + [minus]
+    if kind == "i":
+        nodes = [plus] * (len(tones) + 1) + [minus]
+    # Re(c exp(j w t)) = |c| sin(w t + arg c + 90 degrees)
+    for index, (frequency, phasor) in enumerate(tones):
+        low = nodes[index + 1] if kind == "v" else minus
+        lines.append(f"{kind}{prefix}{index} {nodes[index]} {low} dc 0 "
+                     f"sin(0 {abs(phasor):.9g} {frequency:.9g} 0 0 {math.degrees(np.angle(phasor)) + 90:.9g})")
+    last = nodes[len(tones)] if kind == "v" else plus
+    lines.append(f"{kind}{prefix}dc {last} {minus} dc {dc:.9g}")
+    return lines

@@ -153,3 +153,77 @@ def test_worst_error_needs_every_pair():
         cascade.worst_error({0: 10.0, 4: 18.0}, {0: 10.0})
     with pytest.raises(MeasurementError):
         cascade.worst_error({}, {})
+
+
+def two_tone_wave(t, amplitude, k1, k3, first=1.895e9, second=1.905e9):
+    x = amplitude * np.sin(2 * np.pi * first * t) + amplitude * np.sin(2 * np.pi * second * t)
+    return k1 * x + k3 * x ** 3
+
+
+def test_tone_phasors_of_known_sines():
+    t = np.arange(0, 300e-9 + 1e-12, 1e-12)
+    y = 0.3 + 0.02 * np.cos(2 * np.pi * 1.9e9 * t + 0.5) - 1e-4 * np.sin(2 * np.pi * 10e6 * t)
+    found = cascade.tone_phasors(t, y, (0.0, 1.9e9, 10e6, 1.895e9), 100e-9, 300e-9)
+    assert found[0.0] == pytest.approx(0.3, abs=1e-9)
+    assert found[1.9e9] == pytest.approx(0.02 * np.exp(0.5j), rel=1e-4)
+    assert found[10e6] == pytest.approx(1e-4j, abs=1e-9)
+    assert abs(found[1.895e9]) < 1e-6
+
+
+def test_tone_phasors_refuse_a_broken_window():
+    t = np.arange(0, 400e-9 + 1e-12, 2e-12)
+    with pytest.raises(MeasurementError):
+        cascade.tone_phasors(t, np.sin(2 * np.pi * 1.895e9 * t), (1.895e9,), 100e-9, 200e-9)
+    with pytest.raises(MeasurementError):
+        cascade.tone_phasors(t, np.sin(2 * np.pi * 1.9e9 * t), (1.9e9,), 100e-9, 500e-9)
+
+
+@pytest.mark.parametrize("k1, k3", [(8.0, -40.0), (3.0, 25.0)])
+def test_intermodulation_of_a_known_cubic(k1, k3):
+    t = np.arange(0, 300e-9 + 1e-12, 1e-12)
+    amplitude = 3e-3
+    y = two_tone_wave(t, amplitude, k1, k3)
+    found = cascade.tone_phasors(t, y, (1.895e9, 1.905e9, 1.885e9, 1.915e9), 100e-9, 300e-9)
+    linear, third = cascade.intermodulation(found, 1.895e9, 1.905e9, amplitude)
+    assert linear == pytest.approx(k1 + 9 / 4 * k3 * amplitude ** 2, rel=1e-4)
+    assert third == pytest.approx(k3, rel=1e-4)
+
+
+def test_intermodulation_needs_its_products():
+    with pytest.raises(MeasurementError):
+        cascade.intermodulation({1.895e9: 1j, 1.905e9: 1j}, 1.895e9, 1.905e9, 1e-3)
+    with pytest.raises(MeasurementError):
+        cascade.intermodulation({1.895e9: 1j, 1.905e9: 1j, 1.885e9: 0, 1.915e9: 0}, 1.895e9, 1.905e9, 0.0)
+
+
+def evaluate_sines(lines, t):
+    """The sum of ngspice sin(0 VA F 0 0 PHASE) sources and the DC one, as the lines give them."""
+    total = np.zeros_like(t)
+    for line in lines:
+        words = line.replace("(", " ").replace(")", " ").split()
+        if "sin" in words:
+            at = words.index("sin")
+            amplitude, frequency, phase = float(words[at + 2]), float(words[at + 3]), float(words[at + 6])
+            total += amplitude * np.sin(2 * np.pi * frequency * t + np.radians(phase))
+        else:
+            total += float(words[-1])
+    return total
+
+
+@pytest.mark.parametrize("kind", ["v", "i"])
+def test_sine_sources_make_their_phasors(kind):
+    phasors = {0.0: 1.17, 1.9e9: 0.02 - 0.01j, 10e6: -3e-4j}
+    lines = cascade.sine_sources("d2", "top", "0", phasors, kind=kind)
+    t = np.arange(0, 100e-9 + 1e-12, 1e-12)
+    found = cascade.tone_phasors(t, evaluate_sines(lines, t), (0.0, 1.9e9, 10e6), 0.0, 100e-9)
+    for frequency, phasor in phasors.items():
+        assert found[frequency] == pytest.approx(phasor, rel=1e-4)
+
+
+def test_sine_sources_chain_in_series_and_stand_side_by_side():
+    series = cascade.sine_sources("d2", "top", "0", {0.0: 1.0, 1e9: 1.0, 2e9: 1.0})
+    assert [line.split()[1:3] for line in series] == [["top", "d2_0"], ["d2_0", "d2_1"], ["d2_1", "0"]]
+    parallel = cascade.sine_sources("core", "d2", "0", {0.0: 1e-3, 1e9: 1e-4}, kind="i")
+    assert all(line.split()[1:3] == ["d2", "0"] for line in parallel)
+    with pytest.raises(ValueError):
+        cascade.sine_sources("x", "a", "b", {}, kind="r")

@@ -106,3 +106,47 @@ def test_read_parameters_of_the_known_file():
     assert values["gain_4"] == 10.0
     assert values["c3_4"] == -40.0
     assert math.isclose(values["detector_tau"], 5e-8)
+
+
+def test_whole_deck_swaps_the_source_for_the_tones():
+    deck = bench.whole_deck("tran 10p 300n\n", ["vemf emf tone2 dc 0 sin(0 1m 1.895e9)", "vtone2 tone2 0 dc 0"])
+    sources = [line for line in deck.splitlines() if line.lower().startswith(("vemf", "vtone2"))]
+    assert sources == ["vemf emf tone2 dc 0 sin(0 1m 1.895e9)", "vtone2 tone2 0 dc 0"]
+    assert "ac 1" not in deck.split(".control")[0]
+    assert deck.rstrip().endswith(".end")
+
+
+def test_whole_deck_without_its_source_fails(tmp_path, monkeypatch):
+    deck = tmp_path / "ac.sp"
+    deck.write_text("* no source\n.include spice/naikor.spice\n.control\nac lin 1 1e9 1e9\n.endc\n.end\n")
+    monkeypatch.setattr(bench, "AC_BENCH", deck)
+    assert "no source" in bench.whole_deck("op\n")
+    with pytest.raises(params.RunError):
+        bench.whole_deck("op\n", ["vemf emf 0 dc 0"])
+
+
+def test_set_third_order_meets_the_two_tone_pass():
+    rows = {code: {"k": (2.0 + code, 0.1, -1.0 - code)} for code in params.CODES}
+    linear, third = 3.0 + 4.0j, -30.0 - 40.0j
+    params.set_third_order(rows, [(1.0, 1.0), (linear, third)])
+    gain, c2, c3 = rows[params.INTERCEPT_CODE]["k"]
+    assert c3 == pytest.approx(-10.0 * gain)
+    assert c2 == 0.1
+    scale = c3 / (-1.0 - params.INTERCEPT_CODE)
+    assert rows[0]["k"][2] == pytest.approx(-1.0 * scale)
+    amplitude = math.sqrt(4 / 3 * 1 / 10)
+    assert rows[params.INTERCEPT_CODE]["two_tone_iip3_dbm"] == pytest.approx(
+        10 * math.log10(amplitude ** 2 / 100 / 1e-3))
+
+
+def test_set_third_order_keeps_an_expanding_sign():
+    rows = {code: {"k": (5.0, 0.0, -2.0)} for code in params.CODES}
+    params.set_third_order(rows, [(2.0, 8.0 + 1.0j)])
+    assert rows[params.INTERCEPT_CODE]["k"][2] == pytest.approx(5.0 * abs(8.0 + 1.0j) / 2.0)
+
+
+def test_whole_deck_puts_its_options_after_the_benches():
+    deck = bench.whole_deck("op\n", options="klu reltol=1e-5").split(".control")[0]
+    options = [line for line in deck.splitlines() if line.lower().startswith(".options")]
+    assert options[-1] == ".options klu reltol=1e-5"
+    assert len(options) >= 2
