@@ -67,7 +67,7 @@ def whole_deck(runs, emf=None, options=None):
 # the whole circuit from its operating point, code 4, with the block two-tone runs' options
 WHOLE_TWO_TONE = """\
 save v(rf_out)
-tran 10p {stop} 0 10p
+tran {step} {stop} 0 {step}
 wrdata whole_two_tone.txt v(rf_out)
 """
 
@@ -78,8 +78,8 @@ def circuit_intercept(sim):
     sources = [f"vemf emf tone2 dc 0 ac 0 sin(0 {emf:.9g} {TWO_TONES[0]:.9g})",
                f"vtone2 tone2 0 dc 0 sin(0 {emf:.9g} {TWO_TONES[1]:.9g})"]
     stop = params.TWO_TONE_SETTLE + params.TWO_TONE_WINDOW
-    _, folder = sim.run("whole_two_tone", whole_deck(WHOLE_TWO_TONE.format(stop=f"{stop:.6g}"), sources,
-                                                   params.TWO_TONE_OPTIONS))
+    runs = WHOLE_TWO_TONE.format(stop=f"{stop:.6g}", step=f"{params.TWO_TONE_STEP:.6g}")
+    _, folder = sim.run("whole_two_tone", whole_deck(runs, sources, params.TWO_TONE_OPTIONS))
     t, y = iip3.read_transient(folder / "whole_two_tone.txt")
     return iip3.iip3(t, y, *TWO_TONES, params.INTERCEPT_DBM, params.TWO_TONE_SETTLE, stop)
 

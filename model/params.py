@@ -40,9 +40,15 @@ TWO_TONE_WINDOW = 200e-9
 # the products that pass between the core and the follower: the tones, IM3, and the second order
 PRODUCTS = (TONES[0], TONES[1], 2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0],
             TONES[1] - TONES[0], 2 * TONES[0], TONES[0] + TONES[1], 2 * TONES[1])
-# IM3 sits near -80 dBc at -40 dBm: the header's reltol of 1e-4 moved the whole circuit's
-# intercept by 0.4 dB at tt against 1e-5
-TWO_TONE_OPTIONS = "klu reltol=1e-5"
+# IM3 sits near -80 dBc at -40 dBm. A step that the error control sets follows the 10 MHz
+# envelope and puts its own products on the IM3 lines, so the step is held at 2.5 ps, well
+# under what reltol asks for (see the design notes for the convergence runs).
+TWO_TONE_STEP = 2.5e-12
+TWO_TONE_OPTIONS = "klu"
+# With KLU the core deck stopped on its first step (timestep too small at iref) at tt with a
+# 2.5 ps first step and at ss_cold even with 10 ps, so the block decks ask for a 10 ps print
+# step and an abstol of 10 pA; their IM3 currents at d2 are above 10 nA
+BLOCK_TWO_TONE_OPTIONS = "klu abstol=1e-11"
 # core and follower runs in turn, each fed with the other's last waveform at d2
 RELAX_PASSES = 2
 
@@ -205,7 +211,7 @@ alter vctl0 dc = {ctl0}
 alter vctl1 dc = {ctl1}
 alter vctl2 dc = {ctl2}
 save i(vcurrent)
-tran 10p {stop} 0 10p
+tran 10p {stop} 0 {step}
 wrdata core_two_tone.txt i(vcurrent)
 .endc
 .end
@@ -230,7 +236,7 @@ alter vctl0 dc = {ctl0}
 alter vctl1 dc = {ctl1}
 alter vctl2 dc = {ctl2}
 save v(d2) v(rf_out)
-tran 10p {stop} 0 10p
+tran 10p {stop} 0 {step}
 wrdata follower_fed.txt v(d2) v(rf_out)
 .endc
 .end
@@ -409,7 +415,7 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
         deck = CORE_TWO_TONE.format(
             vdd=sim.vdd, bias=BIAS, registers=REGISTERS, emf=f"{2 * amplitude:.9g}", f1=TONES[0], f2=TONES[1],
             lg=lg, ls=ls, d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
-            stop=f"{stop:.6g}", options=TWO_TONE_OPTIONS, **controls)
+            stop=f"{stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=BLOCK_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"core_two_tone_{index}", deck)
         current = two_tone_phasors(folder / "core_two_tone.txt", 1)[0]
         for frequency in PRODUCTS:
@@ -418,7 +424,7 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
         deck = FOLLOWER_FED.format(
             vdd=sim.vdd, bias=BIAS, registers=REGISTERS, ld=ld, stop=f"{stop:.6g}",
             core_sources="\n".join(cascade.sine_sources("core", "d2", "0", current, kind="i")),
-            core_admittance=admittance, options=TWO_TONE_OPTIONS, **controls)
+            core_admittance=admittance, step=f"{TWO_TONE_STEP:.6g}", options=BLOCK_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"follower_fed_{index}", deck)
         d2, rf_out = two_tone_phasors(folder / "follower_fed.txt", 2)
         passes.append(cascade.intermodulation(rf_out, *TONES, amplitude))
