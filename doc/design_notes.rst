@@ -329,16 +329,16 @@ The five runs took 98.3 minutes of CPU. The slow cold corner has the highest gai
 
 Eq. 16 is pessimistic by design, and Eq. 15 with its signs lands between it and the two-tone
 runs. All three put the cascade well above the -12 dBm limit. The locked IIP3 row is taken from
-the real-number model, whose intercept follows Eq. 15 with coefficients from block runs at each
-corner (section "The real-number model" below).
+the real-number model, whose intercept comes from two-tone runs of the blocks at each corner
+(section "The real-number model" below).
 
 An intercept read at one level holds only where the IM3 products rise 3 dB for each dB of
 input. At the first landing (plain MOS model, schematic core, tt, 2026-12-24) the tt run was
 repeated at -40, -35, -30 and -20 dBm a tone with copies of the deck: the products kept the 3
 to 1 slope from -40 to -35 dBm, were 1.3 dB above it at -30 dBm and far above it at -20 dBm,
 where the output compresses. -30 dBm is therefore the top of the weakly nonlinear range and
-gives the lowest intercept on it. That level sweep was not repeated on the RF model or the
-extracted core.
+gives the lowest intercept on it. On the RF model and the extracted core the whole circuit keeps
+a 3.04 to 1 slope from -45 to -40 dBm at tt (section "The real-number model").
 
 The input match
 ---------------
@@ -753,42 +753,125 @@ rf_out. model/params.py takes every parameter from block runs at one corner thro
 sign-off's header and netlist, with the extracted core: the core with its source, Lg, Ls, Ld and
 its bias from the DAC and replica (ac, a DC sweep of a source in series with Ls, and .noise, at
 all eight codes), the follower with the mixer load, and the detector with the tester on its pin.
-The gain at each code is the block runs' composition Gm A / (Y_core + Y_Ld + Y_follower), and the
-third-order term is Eq. 15 through M1 with its Ls feedback, M2 as a current stage and the
-follower. How each figure is read is in model/README.rst, and the first cascade, read with d2
-swinging, is in failures/model-d1-unheld.rst.
+The gain at each code is the block runs' composition Gm A / (Y_core + Y_Ld + Y_follower). How
+each figure is read is in model/README.rst, and the first cascade, read with d2 swinging, is in
+failures/model-d1-unheld.rst.
 
-The ``model`` bench writes the parameter file, runs the model in Icarus (two -30 dBm tones at
-code 4 through ``naikor_rf.iip3``, and one tone at codes 0, 4 and 7) and the whole circuit's ac
-deck at the same codes. ``make model`` at each locked corner on 2026-12-24 gave the figures
-below, beside the whole circuit's two-tone runs of the previous section:
+The third-order term
+~~~~~~~~~~~~~~~~~~~~
+
+The first model took its third-order term from Eq. 15 with Taylor coefficients from DC sweeps,
+and sat 2.8 to 6.6 dB under the circuit (failures/model-intercept-composition.rst). A DC sweep
+sees none of the terms that set the intercept here: the Ls loop's impedance at 10 MHz and
+3.8 GHz, the swing at d2 acting back on the core, and the core's 3.8 GHz products mixing with
+the tones in the follower. We therefore take the term at code 4 from two-tone runs of the
+blocks, -40 dBm a tone at 1.895 and 1.905 GHz, each started from its operating point and read
+over 100 to 300 ns:
+
+1. The core with its source, Lg, Ls and bias, d2 held at its operating point. Its current into
+   d2 is read at the tones, the two IM3 products and the products at 10 MHz, 3.79, 3.80 and
+   3.81 GHz.
+2. Ld and the follower with its loads, fed with that current through sine current sources,
+   with the core's output admittance at 1.9 GHz as an R and a C at d2.
+3. The core again, d2 driven with the waveform of step 2.
+4. The follower again, fed with the new current less the R and C's share at the last d2.
+
+The model's k3 at code 4 is k1 |C3 / C1| from the last follower run, with C1 and C3 referred
+to the matched input and the worse of the two IM3 products, so its intercept is that of the
+block runs. The other codes keep Eq. 15's shape across the codes, scaled to meet code 4. Only
+code 4 is compared with the circuit, so the other codes' c3 is known to follow the code's trend
+only as far as Eq. 15 does.
+
+The passes at code 4 (``make model``, 2026-12-25):
+
+=========================================== ======= =======
+intercept (dBm)                             tt      ss_cold
+=========================================== ======= =======
+Eq. 15 from DC sweeps, the first model      -6.72   -7.22
+pass 0, core with d2 held                   -1.07   -4.87
+pass 1, core with d2 driven                 0.00    -4.48
+whole circuit, -40 dBm a tone               +0.18   -4.41
+=========================================== ======= =======
+
+With d2 held, the core's IM3 current at tt is less than half of what it is with d2 swinging,
+and the second pass moves the intercept by 1.1 dB at tt and 0.4 dB at ss_cold. A third pass
+was run once at tt on 2026-12-25 (``python3 model/params.py --corner tt --passes 3``), but with
+the step left to the error control, whose scatter (next section) is as large as the change
+between passes, so it settles nothing. The bench stops after the second pass.
+
+Convergence of the two-tone runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At -40 dBm the IM3 products sit near -80 dBc, and the error control of the transient is not
+fine enough for them. The bench's whole-circuit deck at tt, -40 dBm a tone, code 4, was run
+with its step and tolerance changed (2026-12-25, extracted core, the same window):
+
+=============================================== ============ ============= ============
+step and tolerance                              IM3 low/high  intercept     time
+                                                (dBc)         (dBm)
+=============================================== ============ ============= ============
+10 ps largest step, reltol 1e-4                 -80.2/-79.9   -0.06         5.8 min
+10 ps largest step, reltol 1e-5 (no KLU)        -79.8/-79.1   -0.45         9.5 min
+10 ps largest step, reltol 1e-6                 -76.7/-76.5   -1.77         9.3 min
+2.5 ps step held, reltol 1e-4                   -80.7/-80.4   +0.18         12 min
+1.25 ps step held, reltol 1e-4                  -80.5/-80.1   +0.07         18 min
+=============================================== ============ ============= ============
+
+With the step left to the error control it follows the 10 MHz envelope and puts products of its
+own on the IM3 lines, and a tighter reltol made that worse, not better. With the step held, the
+2.5 ps run lies within 0.11 dB of the 1.25 ps run, so the whole circuit's figure is good to about
+0.1 dB and the bench holds its two-tone steps at 2.5 ps (KLU on, reltol 1e-4 from the
+configuration). The 10 ps runs of the first and third rows ran 400 ns, read over 100 to 300 ns.
+All but the second ran with KLU, which left the core block's IM3 products equal to within
+0.01 dB at tt. The times are CPU for the 10 ps rows and wall time on a loaded machine for the
+held steps.
+
+The circuit's IM3 slope at tt, whole circuit, extracted core, 2.5 ps step:
+
+========== ===================== ============
+level      worse IM3 (dBc)       intercept
+(dBm)                            (dBm)
+========== ===================== ============
+-45        -90.57                +0.28
+-40        -80.36                +0.18
+========== ===================== ============
+
+From -45 to -40 dBm the worse product rises 15.2 dB for 5 dB of input, a 3.04 to 1 slope, so
+-40 dBm is inside the weakly nonlinear range. The -35 dBm run was not made.
+
+Results
+~~~~~~~
+
+The ``model`` bench prints iip3_error_db, the model's intercept less the whole circuit's
+two-tone intercept at -40 dBm a tone, and the row iip3_error holds it within 1 dB at every
+locked corner. ``make model`` on 2026-12-25 gave:
 
 ========================================= ====== ====== ======= ======= ================
 figure                                    tt     ss_hot ss_cold ff_cold limit
 ========================================= ====== ====== ======= ======= ================
-Eq. 15 from the block runs (dBm)          -6.72  -6.61  -7.22   -6.45
-model two-tone, iip3_dbm (dBm)            -6.88  -6.78  -7.36   -6.60   at least -12
-two-tone run of the whole circuit (dBm)   -1.13  -3.90  -5.28   0.80
-gain_error_db, worst of codes 0, 4, 7     -0.012 -0.012 -0.011  -0.011  within 0.5
-model gain at code 4 (dB)                 17.98  18.28  19.19   17.33
-model noise figure at code 4 (dB)         1.65   2.12   1.28    1.36
+model two-tone, iip3_dbm (dBm)            -0.43  -3.26  -4.65   not run at least -12
+whole circuit two-tone, iip3_circuit_dbm  +0.18  -2.85  -4.41   not run
+iip3_error_db (dB)                        -0.61  -0.40  -0.24   not run within 1
+gain_error_db, worst of codes 0, 4, 7     -0.012 -0.012 -0.011  not run within 0.5
 ========================================= ====== ====== ======= ======= ================
 
-The model's two-tone reading lies within 0.16 dB of Eq. 15 with the same coefficients, as it
-should, since the model is that cubic. Against the circuit, Eq. 15 is 2.1 to 7.3 dB low. M1's a3
-is dominated by the term that the Ls feedback returns, 2 d2^2 f, about three times d3 (1 + T)
-at code 4 and tt. The composition gives that feedback a single real strength, while in the
-circuit the difference (10 MHz) and sum (3.8 GHz) products see other impedances. We take that to
-be the main cause, but no run has isolated it. The model therefore errs low, and it misses the
-stretch intercept of -5 dBm at tt, which the circuit's own two-tone run (-1.13 dBm) meets. The
-gain agrees within 0.02 dB at every corner because the composition is exact for a linear
-network and each block was run with its real neighbours. The model's noise figure leaves out the
-follower's transistors and the mixer load and reads 0.3 dB under the whole circuit's.
+The runs were ``signoff sim`` of the ``model`` bench at commit d8b3163 (with the bench's
+minutes changed), extracted core. The tt run's block decks had KLU alone, before their abstol
+of 10 pA was added, which ss_cold needed to start. Each corner took 30 to 32 min of wall time
+with about nine simulations running on the machine's eight cores. ff_cold was not run within
+the time we had.
 
 The planted fault tests/cases/dac_bit2_swap.patch inverts bit 2 of the DAC, so code 4 runs M1
-near its code 0 current. ``signoff run`` of a configuration with the model bench and that fault
-alone (2026-12-24) gave a model intercept of -13.09, -13.87, -14.83 and -12.66 dBm at tt,
-ss_hot, ss_cold and ff_cold, so the iip3 row catches it at every corner.
+near its code 0 current. The old model's intercept of -12.66 to -14.83 dBm with this fault came
+from its pessimism, and the corrected model was not run with it. Its noise figure at ss_hot
+rises to 4.88 dB, past the 4.5 dB limit. ``signoff run`` of a configuration holding the noise
+bench and that fault alone (2026-12-25) caught it through the noise_figure row at ss_hot, with
+2.68 to 4.88 dB over the four corners. The fault tests/cases/follower_tail_slip.patch draws the
+follower's tail at a tenth of its width (0.2 mA), aimed at the model's intercept row.
+Its parameter run at tt on a patched copy (``python3 model/params.py --corner tt``, 2026-12-25)
+gave a gain of 15.64 dB at code 4 and a block intercept of -20.51 dBm after the second pass,
+so the iip3 row catches it at tt, while Eq. 15 from the DC sweeps still gave -6.76 dBm. The
+model bench and ``signoff run`` were not run with this fault.
 
 The sequencer
 -------------
@@ -1442,15 +1525,14 @@ like that of the schematic core. The other 23 seeds were not run on the extracte
 What was not run
 ----------------
 
-* The model's bench at the crossings outside the locked corners, and a run that splits the
-  model's low intercept between the Ls feedback's strength at 10 MHz and at 3.8 GHz.
+* The model's bench at ff_cold and at the crossings outside the locked corners, its block
+  two-tone passes at codes other than 4, and the whole circuit's two-tone run at -35 dBm.
 * The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
   the flow's routed netlist against the logic bench, KLayout DRC of the flow's GDS and the flow's
   ``make lvs``, which fails as installed.
 * ``power`` and ``twotone`` at the crossings other than ff_cold_wcs, and mismatch of rows other
   than the gain, the bias figures and the detector step.
-* The two-tone level sweep on the RF model or the extracted core (it was run on the plain
-  model only).
+* The two-tone level sweep on the extracted core above -40 dBm, with the step held.
 * Extraction of wiring resistance: the core's extraction is capacitance only, as its
   configuration asks, so the gate bus and d1 straps carry no series resistance in the runs.
 * Antenna and density rules on the core (sign-off does not run them on this cell).

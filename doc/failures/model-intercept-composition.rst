@@ -21,5 +21,5 @@ The third-order term at code 4 now comes from two-tone runs of the core and the 
 in turn, each fed with the other's waveform at d2, and the model bench checks it against
 the whole circuit's two-tone run at every corner (row iip3_error). The two-tone runs hold
 their step at 2.5 ps, because with the step left to the error control the whole circuit's
-intercept moved by up to 1.8 dB between tolerances (design notes, section "The real-number
+intercept moved by up to 2 dB between tolerances (design notes, section "The real-number
 model").
