@@ -184,3 +184,76 @@ the run that covers it.
      - The notes were rewritten from runs on the RF model and the extracted core. The M1 sweep
        now takes S_id / 4kT at 298.15 K.
      - design notes
+
+Review of the drawn core, the model and the sequencer
+-----------------------------------------------------
+
+The landed IP was reviewed once the model, the sequencer and the datasheet had landed, with
+short runs of the whole circuit on the extracted core. The circuit held in every run, and the
+two serious findings are in how the design is checked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R4
+     - The model's intercept did not represent the circuit. The whole circuit's two-tone at tt
+       gives -0.24 dBm at -40 dBm a tone, and the model gave -6.88 dBm at tt and -7.36 dBm at
+       ss_cold (circuit -4.58 dBm), so it was 2.8 to 6.6 dB low, with the corners in another
+       order. The Ls feedback's second-order return was applied as one real strength at every
+       frequency, and M1's coefficients came from a sweep of its source, with the body effect.
+     - serious
+     - The third order now comes from two-tone runs of the core block and the follower block
+       at -40 dBm a tone, the core seeing d2 swing as the follower run gives it (two passes),
+       so the model is still composed from block runs. The ``model`` bench also runs the whole
+       circuit's two-tone and prints the model's intercept less the circuit's. The planted DAC
+       bit fault is now caught by the noise figure, and a follower tail slip by the intercept.
+     - ``iip3`` row and the project's ``iip3_error`` row (within 1 dB) at every locked corner
+   * - R5
+     - The ``sequence`` bench cost 66 CPU minutes at tt and set CI's length (85 to 100 minutes
+       on 8 cores), and the ``function`` bench ran past its 20-minute time-out on a busy machine.
+       Any XSPICE element doubled the time points of a slice of the sequence deck.
+     - serious
+     - The cause is ngspice itself: a deck with any 'A' device runs with trtol cut from 7 to 1
+       unless ``set xtrtol`` says otherwise, so the sequence deck sets it back to 7. The
+       ``detector`` and ``sequence`` benches start from the operating point, the ``function``
+       bench runs on KLU at reltol 1e-3, and every transient bench's time-out is at least three
+       times its wall time with eight runs side by side. Each change was kept only where the
+       deck's figures agreed within the tolerance stated beside its options.
+     - the cost and qualification tables of the design notes; CI's own time
+   * - R6
+     - M1's gate constant left out MB1's 1/gm (95 ns at code 7, 140 ns at code 0 at tt), the
+       detector's code 7 window was still rising at its end, and the sequence bench's holds
+       are 2 to 2.7 constants, so its levels are not settled values.
+     - minor
+     - The constants were measured at the four corners (gate 93 to 164 ns, detector 65 to 100
+       ns, slowest at ss_hot). Every window opens after five of them, and the datasheet says
+       that the sequence bench's levels are not settled values.
+     - ``benches/blocks/gate_settling.sp`` and ``detector_settling.sp``; ``detector`` bench
+   * - R7
+     - The gate loop was fed off-centre (arms of 24 and 36 um) on Metal2 alone, about 1.0 to
+       1.5 ohm from the feed to a cell, and extraction is capacitance only.
+     - minor
+     - g1 enters at the middle of the loop's lower rail, and the loop is strapped on Metal1 under
+       Metal2. The hand estimate (``scripts/gate_loop.py``, sheet resistance from the kit's
+       technology LEF) is 0.63 to 0.85 ohm from the feed to a cell, 0.76 ohm on average.
+     - layout; ``naikor_core`` sign-off (DRC, LVS)
+   * - R8
+     - MB1 and MB2, the reference of M1's 1:70 mirror, are plain MOS in the DAC and drawn nowhere
+       near M1 and M2.
+     - minor
+     - Not yet fixed: the reference cells are drawn beside the M1 and M2 rows when the bias
+       blocks are drawn.
+     - open
+   * - R9
+     - The top level had no wire load on g1 and s1 between the core and the lumped Lg and Ls.
+     - minor
+     - An estimated TopMetal1 wire as a pi of the kit's parasitic R and C: 150 um by 4 um to g1
+       (0.79 ohm, 18.6 fF) and 100 um by 6 um to s1 (0.35 ohm, 13.5 fF), in the top level, the
+       core noise bench and the model's block runs.
+     - ``noise``, ``sparam`` and ``core_noise`` benches

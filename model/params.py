@@ -25,7 +25,7 @@ W0 = 2 * math.pi * F0
 RS = 50.0
 C_BLOCK = 10e-12
 CODES = range(8)
-CELLS = ["naikor_core", "naikor_bias_dac", "naikor_cascode_bias", "naikor_follower", "naikor_detector"]
+CELLS = ["naikor_core", "naikor_bias_dac", "naikor_cascode_bias", "naikor_follower", "naikor_detector", "naikor_enable"]
 SWEEP_SPAN = 0.05
 SWEEP_STEP = 1e-3
 FIT_SPAN = 0.04
@@ -91,9 +91,7 @@ vdd vdd 0 {vdd}
 vemf emf 0 dc 0 ac 1
 rsrc emf src 50 noisy=0
 cblock src rf_in 10p
-xlg rf_in g1 naikor_inductor l={lg}
-xls ls_top 0 naikor_inductor l={ls}
-* vshift moves M1's source for the DC sweep, so vb1 and vb2 stay where the DAC and the
+{feed_top}* vshift moves M1's source for the DC sweep, so vb1 and vb2 stay where the DAC and the
 * replica put them; nothing is pulled through RB1
 vshift s1 ls_top dc 0
 xld vdd ld_end naikor_inductor l={ld}
@@ -198,9 +196,7 @@ vemf emf mid dc 0 sin(0 {emf} {f1})
 vtone2 mid 0 dc 0 sin(0 {emf} {f2})
 rsrc emf src 50 noisy=0
 cblock src rf_in 10p
-xlg rf_in g1 naikor_inductor l={lg}
-xls s1 0 naikor_inductor l={ls}
-{d2_sources}
+{feed_s1}{d2_sources}
 vcurrent d2_driven d2 dc 0
 xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
 
@@ -285,6 +281,21 @@ def inductors(path=ROOT / "spice" / "naikor.spice"):
     return values["xlg"], values["xls"], values["xld"]
 
 
+def feed(lg, ls, source, path=ROOT / "spice" / "naikor.spice"):
+    """Lg and Ls with the top level's estimated wires to g1 and to the given source node."""
+    wires = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(xw[gs])\s.*\bnaikor_wire\s+r=(\S+)\s+c=(\S+)\s*$", line, re.I)
+        if match:
+            wires[match.group(1).lower()] = match.group(2), match.group(3)
+    if sorted(wires) != ["xwg", "xws"]:
+        raise RunError(f"{path}: the wires to g1 and s1 not both found ({sorted(wires)})")
+    return (f"xlg rf_in lg_end naikor_inductor l={lg}\n"
+            f"xwg lg_end g1 0 naikor_wire r={wires['xwg'][0]} c={wires['xwg'][1]}\n"
+            f"xls ls_end 0 naikor_inductor l={ls}\n"
+            f"xws {source} ls_end 0 naikor_wire r={wires['xws'][0]} c={wires['xws'][1]}\n")
+
+
 def inductor_q(path=ROOT / "spice" / "naikor_inductor.spice"):
     match = re.search(r"\.param\s+q=([0-9.eE+-]+)", path.read_text())
     if not match:
@@ -367,14 +378,14 @@ def run_core(sim, lg, ls, ld):
             echo_ac_probe=echo_complex(code, {"probe_d2": "v(d2)", "probe_ild": "ild",
                                                "probe_vgs1": "vgs1", "probe_vd1": "vd1"}),
             **code_controls(code, sim.vdd)))
-    deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld,
+    deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld, feed_top=feed(lg, ls, "ls_top"),
                        runs="".join(runs))
     figures, folder = sim.run("core", deck)
 
     noise_runs = [CORE_NOISE.format(code=code, plot=2 * index + 1, flo=0.99 * F0, fhi=1.01 * F0,
                                     **code_controls(code, sim.vdd))
                   for index, code in enumerate(CODES)]
-    noise_deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld,
+    noise_deck = CORE.format(vdd=sim.vdd, bias=BIAS, registers=REGISTERS, lg=lg, ls=ls, ld=ld, feed_top=feed(lg, ls, "ls_top"),
                              runs="".join(noise_runs)).replace(
         "* naikor model: core with", "* naikor model: noise of the core with", 1)
     _, noise_folder = sim.run("core_noise", noise_deck)
@@ -414,7 +425,7 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
     for index in range(count):
         deck = CORE_TWO_TONE.format(
             vdd=sim.vdd, bias=BIAS, registers=REGISTERS, emf=f"{2 * amplitude:.9g}", f1=TONES[0], f2=TONES[1],
-            lg=lg, ls=ls, d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
+            feed_s1=feed(lg, ls, "s1"), d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
             stop=f"{stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=BLOCK_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"core_two_tone_{index}", deck)
         current = two_tone_phasors(folder / "core_two_tone.txt", 1)[0]
@@ -599,8 +610,9 @@ def write_parameters(path, corner, rows, detector, note):
         values += [(f"gain_{code}", row["k"][0]), (f"c2_{code}", row["k"][1]), (f"c3_{code}", row["k"][2])]
     for code in CODES:
         values += [(f"nf_db_{code}", rows[code]["nf_db"])]
-    values += [("nf_db", rows[4]["nf_db"]), ("eq15_iip3_dbm", rows[4]["iip3_dbm"]),
-               ("block_iip3_dbm", rows[INTERCEPT_CODE]["two_tone_iip3_dbm"])]
+    values += [("nf_db", rows[4]["nf_db"]), ("eq15_iip3_dbm", rows[4]["iip3_dbm"])]
+    if "two_tone_iip3_dbm" in rows[INTERCEPT_CODE]:
+        values += [("block_iip3_dbm", rows[INTERCEPT_CODE]["two_tone_iip3_dbm"])]
     values += [("detector_points", len(table))]
     for index, (amplitude, level) in enumerate(table):
         values += [(f"detector_amplitude_{index}", amplitude), (f"detector_level_{index}", level)]
@@ -642,8 +654,11 @@ def main():
     parser.add_argument("--out", required=True, help="parameter file to write")
     parser.add_argument("--corner", help="outside signoff: a locked corner or a crossing of scripts/blocksim.py")
     parser.add_argument("--work", help="run folder (default: $SIGNOFF_DIR/params, or build/model/params-CORNER)")
-    parser.add_argument("--passes", type=int, default=RELAX_PASSES, help="core and follower two-tone passes")
+    parser.add_argument("--passes", type=int, default=RELAX_PASSES,
+                        help="core and follower two-tone passes; with 0 every code keeps Eq. 15's third order")
     args = parser.parse_args()
+    if args.passes < 0:
+        sys.exit("params: --passes must be 0 or more")
 
     try:
         if args.corner:
@@ -677,10 +692,11 @@ def main():
             rows[code] = compose(core_code(core_figures, core_folder, noise_folder, code, ls, r_loss),
                                  follower, y_follower, temp)
 
-        passes = run_two_tone(sim, INTERCEPT_CODE, lg, ls, ld,
-                              need(core_figures, f"code{INTERCEPT_CODE}_vd2", "core"),
-                              rows[INTERCEPT_CODE]["y_core"], args.passes)
-        set_third_order(rows, passes)
+        if args.passes > 0:
+            passes = run_two_tone(sim, INTERCEPT_CODE, lg, ls, ld,
+                                  need(core_figures, f"code{INTERCEPT_CODE}_vd2", "core"),
+                                  rows[INTERCEPT_CODE]["y_core"], args.passes)
+            set_third_order(rows, passes)
 
         detector = run_detector(sim, rest, abs(zout))
     except (RunError, MeasurementError, OSError) as error:
@@ -689,6 +705,8 @@ def main():
     note = ("noise figure: the core block's .noise at d2 (source, Lg, Ls, core, Ld and the DAC) plus the "
             "follower's input conductance (mostly RSH) as thermal noise; the follower's transistors "
             "and the mixer load's resistor are left out")
+    if args.passes == 0:
+        note += "; third order from Eq. 15 at every code, with no two-tone passes"
     write_parameters(args.out, corner, rows, detector, note)
     summary = work / "summary.txt"
     with summary.open("w") as handle:
@@ -700,7 +718,7 @@ def main():
                 f"Eq. 15 IIP3 {row['iip3_dbm']:.2f} dBm, NF {row['nf_db']:.2f} dB "
                 f"(core alone {row['nf_core_db']:.2f} dB), "
                 f"Cgs1 {row['cgs1'] * 1e12:.3f} pF, C1 {row['c1'] * 1e15:.0f} fF, loop gain {row['loop_gain']:.3f}\n")
-        for index, (linear, third) in enumerate(rows[INTERCEPT_CODE]["two_tone_passes"]):
+        for index, (linear, third) in enumerate(rows[INTERCEPT_CODE].get("two_tone_passes", [])):
             iip3 = cascade.dbm(cascade.iip3_amplitude((linear, 0.0, third)))
             handle.write(f"two-tone pass {index}, code {INTERCEPT_CODE}: C1 {linear:.5g}, C3 {third:.5g}, "
                          f"IIP3 {iip3:.2f} dBm\n")

@@ -34,9 +34,7 @@ vctlpower ctlpower 0 {power}
 vemf emf 0 dc 0 ac 1
 rsrc emf src 50
 cblock src rf_in 10p
-xlg rf_in g1 naikor_inductor l={lg}
-xls ls_top 0 naikor_inductor l={ls}
-vsense s1 ls_top dc 0
+{feed}vsense s1 ls_top dc 0
 xld vdd d2 naikor_inductor l={ld}
 xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
 """
@@ -112,7 +110,7 @@ def measure(sim):
     settle well before them."""
     lg, ls, ld = params.inductors()
     registers = params.REGISTERS.format(vdd=sim.vdd)
-    awake = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=0, lg=lg, ls=ls, ld=ld)
+    awake = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=0, ld=ld, feed=params.feed(lg, ls, "ls_top"))
     runs = "".join(TABLE_CODE.format(code=code, f0=params.F0, **params.code_controls(code, sim.vdd))
                    for code in params.CODES)
     figures, _ = sim.run("wake_table", TABLE.format(circuit=awake, runs=runs))
@@ -124,7 +122,7 @@ def measure(sim):
         raise MeasurementError(f"M1's current does not rise with code: {currents}")
 
     edge = f"pwl(0 {sim.vdd} {T_WAKE} {sim.vdd} {T_WAKE + 100e-12} 0)"
-    sleeping = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=edge, lg=lg, ls=ls, ld=ld)
+    sleeping = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=edge, ld=ld, feed=params.feed(lg, ls, "ls_top"))
     _, folder = sim.run("wake_tran", TRANSIENT.format(circuit=sleeping, stop=T_STOP))
     data, _ = read_wrdata(folder / "wake_tran.txt", 4)
     t, current = data[:, 0], data[:, 1]

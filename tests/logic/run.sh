@@ -3,9 +3,10 @@
 set -euo pipefail
 out=${SIGNOFF_DIR:?the logic bench runs under signoff: make logic}
 
-# model parameters from this corner's block runs
-python3 model/params.py --out "$out/naikor_model.params"
-# the wake-up from its own block run, until params.py writes it
+# model parameters from this corner's block runs; the sequencer's checks read the gains, the
+# detector's levels and the wake-up, never the third order, so the two-tone passes are left out
+python3 model/params.py --passes 0 --out "$out/naikor_model.params"
+# the wake-up from its own block run
 python3 model/wake.py --append "$out/naikor_model.params"
 
 # testbench around the model
