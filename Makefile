@@ -75,13 +75,14 @@ schematics:
 	$(PYTHON) scripts/gen_schematics.py
 
 # datasheet curves at the locked corners, the two-tone spectrum of make twotone at tt, the
-# test_pin levels of the last signoff run and the flow's picture of the sequencer, to doc/plots
+# test_pin levels and wake-up of the last signoff run and the flow's picture of the sequencer, to doc/plots
 .PHONY: plots
 SIGNOFF_RUN = build/signoff/naikor/spec
 plots: netlist extract
 	$(PYTHON) scripts/plots.py --twotone build/blocks/twotone-tt/twotone.txt \
 	  --sequence $(SIGNOFF_RUN)/sequence/tt/run.log --logic $(SIGNOFF_RUN)/logic/tt/sequencer_tb.log \
-	  --sequencer-layout build/flow/reports/ihp-sg13g2/naikor_sequencer/base/final_all.webp.png
+	  --sequencer-layout build/flow/reports/ihp-sg13g2/naikor_sequencer/base/final_all.webp.png \
+	  --wakeup $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(SIGNOFF_RUN)/wakeup/$(corner)/wakeup.txt)
 
 # the drawn core from the kit's Magic generators, and its picture in doc/plots
 .PHONY: layout layout-png

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet curves: gain, noise figure and S-parameters at the locked corners, the two-tone spectrum."""
+"""Datasheet curves: gain, noise figure and S-parameters at the locked corners, the two-tone spectrum, the wake-up."""
 import argparse
 import re
 import subprocess
@@ -14,13 +14,16 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from naikor_rf import iip3  # noqa: E402
+from naikor_rf import iip3, wake  # noqa: E402
+from naikor_rf.common import read_wrdata  # noqa: E402
 from naikor_rf.nf import noise_factor, read_noise  # noqa: E402
 from naikor_rf.sparam import read_s2p  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 EXTRACTED = ROOT / "build" / "extracted" / "naikor_core.spice"
 LOCKED = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+# the wakeup bench's -30 dBm tone, as its post reads it
+WAKE_EMF = 0.02
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
 
 
@@ -141,6 +144,27 @@ def plot_levels(transistors, model, title):
     figure.savefig(OUT / "test_pin_levels_tt.png")
 
 
+def plot_wakeup(runs, title):
+    """Gain of the -30 dBm tone against time from en rising, from the wakeup bench's wrdata files."""
+    figure, axis = plt.subplots(figsize=(5.5, 3.4), dpi=110)
+    for corner, path in runs:
+        data, _ = read_wrdata(path, 4)
+        t, out, en = data[:, 0], data[:, 1], data[:, 3]
+        enable = wake.enable_edge(t, en)
+        ends, amplitude = wake.sliding_amplitude(t, out, 1.9e9, t[0], t[-1] - 1e-15)
+        gain = 20 * np.log10(np.maximum(amplitude, 1e-9) / (0.5 * WAKE_EMF))
+        axis.plot((ends - enable) * 1e9, gain, label=corner, linewidth=1.2)
+    axis.set_xlim(-100, None)
+    axis.set_ylim(-10, None)
+    axis.set_xlabel("time from en rising (ns)")
+    axis.set_ylabel("gain of a -30 dBm tone (dB)")
+    axis.legend(fontsize=8)
+    axis.grid(True, color="0.9")
+    axis.set_title(title, fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "wakeup_corners.png")
+
+
 def shrink_layout(picture):
     """A small copy of the flow's own picture of the routed sequencer."""
     from PIL import Image
@@ -157,8 +181,13 @@ def main():
     parser.add_argument("--sequence", help="run.log of the sequence bench at tt")
     parser.add_argument("--logic", help="sequencer_tb.log of the logic bench")
     parser.add_argument("--sequencer-layout", help="final_all picture of the flow (make flow)")
+    parser.add_argument("--wakeup", nargs="*", default=[], metavar="CORNER=FILE",
+                        help="wakeup.txt of the wakeup bench at each corner")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
+    if args.wakeup:
+        plot_wakeup([item.split("=", 1) for item in args.wakeup],
+                    "Naikor wake-up: gain of a -30 dBm tone from en rising, extracted core")
     if args.corners:
         with ThreadPoolExecutor(args.jobs) as pool:
             plot_corners(dict(zip(args.corners, pool.map(corner_curves, args.corners))))
