@@ -49,9 +49,10 @@ vctlclr ctlclr 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0 {t_entry + 200n}
 * en high: the IP is awake
 vctlpower ctlpower 0 0
 
-* Keep gear at reltol 1e-4. With KLU at reltol 1e-3 the step moved by up to 0.55 mV and the
-* code 7 level by up to 0.76 mV, over the 0.5 mV and 1 mV that this bench allows.
-.options method=gear reltol=1e-4
+* KLU at reltol 1e-4, whose figures agree with the default solver's within 0.01 mV at the four
+* corners; the step must agree within 0.5 mV and the levels within 1 mV. KLU at reltol 1e-3
+* moved the step by up to 0.55 mV and the code 7 level by up to 0.76 mV, so it is not used.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(test_pin) v(rf_out) v(xdut.g1)

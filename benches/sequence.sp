@@ -72,9 +72,11 @@ vctlpower ctlpower 0 0
 * done drives the status register's input
 xdone done_read done vdd 0 sg13g2_inv_1
 
-* Keep gear at reltol 1e-4. With KLU at reltol 1e-3 the levels moved by up to 1.6 mV and the
-* step by 1.4 mV at tt, over the 1 mV and 0.5 mV that this bench allows.
-.options method=gear reltol=1e-4
+* KLU at reltol 1e-4. Levels must agree with gear's default solver within 1 mV and the step
+* within 0.5 mV. KLU at reltol 1e-3 moved the levels by up to 1.6 mV, and trtol 7 in place of
+* the 1 that ngspice sets for a deck with XSPICE devices moved the code 7 level by 1.4 mV,
+* so neither is used.
+.options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
 save v(test_pin) v(code0) v(code1) v(code2) v(test_en) v(test_clear) v(done)

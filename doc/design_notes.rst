@@ -933,17 +933,23 @@ layout/naikor_core.tcl is one Magic Tcl script that places the kit's own generat
 * Ten columns at a 6.03 um pitch. Each column holds one M1 cell and, directly above it, the M2
   cell that it feeds, so each d1 strap is a short strap shared with no other pair. The
   extracted d1 nets are about 47 fF each, most of it the two cells' own diffusion and ring.
-* M1's sources join on one bus that reaches s1 from the middle of the row, and the gate bus is
-  fed from g1 at both ends, so every cell sees the same share of Ls and of the gate feed.
+* M1's sources join on one bus that reaches s1 from the middle of the row. The gate loop is fed
+  from g1 at the middle of its lower rail and reaches the cells round both ends, so every cell
+  sees the same share of Ls and of the gate feed. The loop is Metal2 strapped on Metal1.
+  Extraction is capacitance only, so its resistance is a hand estimate (``python3
+  scripts/gate_loop.py``, sheet resistance from the kit's technology LEF): 0.63 to 0.85 ohm from
+  g1 to a cell, 0.76 ohm on average, against 1.01 to 1.49 ohm when the loop was Metal2 alone and
+  fed 6 um off the middle.
 * M2's gates join on g2, which RB2 feeds from vb2 and CB2 holds to vss. RB1 feeds g1 from vb1.
   CB2 (4 pF) and CDD (5 pF, vdd to vss) are cap_cmim plates above the rows, CB2 on the g2
   bus that it decouples.
 * A ring of substrate ties surrounds the core, and the generators' own guard rings tie each cell.
 * The ports vdd, vss, g1, s1, d2, vb1 and vb2 are labelled on metal in the top cell.
 
-The drawn core is 64.3 x 152.7 um, 9827 um^2, with 800.8 fF of extracted wiring capacitance
-(``signoff run signoff/naikor_core.toml``, 2026-12-24: DRC no violation, LVS 24 devices and 7
-ports match, capacitance only). ``make rules`` (scripts/rules.py on KLayout's Python module)
+The drawn core is 64.3 x 152.7 um, 9827 um^2, with 811.3 fF of extracted wiring capacitance
+(``signoff run signoff/naikor_core.toml --only drc,lvs,pex`` on the layout of commit 8c1ec4a,
+2026-12-25: DRC no violation, LVS match, capacitance only; 800.8 fF before the Metal1 strap of
+the gate loop). ``make rules`` (scripts/rules.py on KLayout's Python module)
 measured on the same GDS: LU.b worst 2.405 um from a tie against 20 um, no violation; no pair of
 wide-metal shapes under any of the spacing rules, so no violation. The planted layout fault
 (tests/cases/core_gate_strap_swap.patch, M2's gate straps landing on g1) is caught by LVS.
