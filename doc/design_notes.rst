@@ -717,10 +717,11 @@ bench checks:
 
 * A transient deck may set ``.options method=gear reltol=1e-3 klu`` itself, where every figure
   it prints agreed with gear at reltol 1e-4 within the tolerance beside its .options line.
-  Only ``function`` does, and it halves its CPU. ``detector`` and ``sequence`` keep gear at
-  reltol 1e-4, because their steps moved by up to 0.55 and 1.4 mV. ``bias`` and ``power``
-  keep it too: they take under half a minute, and their runs with the new options were not
-  made. A deck's own options
+  Only ``function`` does, and it halves its CPU. ``detector`` and ``sequence`` stay at
+  reltol 1e-4, because their steps moved by up to 0.55 and 1.4 mV, and run on KLU alone
+  (section "KLU at reltol 1e-4, and trtol" below). ``bias`` and ``power`` keep gear at reltol
+  1e-4 on the default solver: they take under half a minute, and their runs with the new
+  options were not made. A deck's own options
   come after the header that signoff writes from the configuration's [spice] options
   (method=gear reltol=1e-4), and ngspice takes the later value: a check deck with both lines
   ran with reltol 0.001 and reported KLU as its solver. The [spice] options stay as they are,
@@ -771,9 +772,9 @@ The ``detector`` bench now costs a little more than before (20.9 and
 the tone, where the old deck spent 0.6 us without it. ``function`` costs half, and
 ``sequence`` 59.5 min against 66.4, from the operating-point start alone. The ``sequence``
 bench is still the critical path, and with eight runs side by side it took 80.6 min of wall
-time, so CI on eight cores stays near its present length. Two ways to cut it further are open:
-KLU alone at reltol 1e-4, which changes no tolerance and should not move a figure, and the
-replay of the sequencer's outputs below. Neither was run. The rows marked not run were not
+time, so CI on eight cores stayed near its old length. KLU alone at reltol 1e-4 and the
+trtol that ngspice sets for XSPICE decks were tried after this table, in the section below.
+The rows marked not run were not
 timed in this round. The ``power`` deck is unchanged, so its after column repeats the before
 runs, and ``bias`` after is its deck with the longer windows.
 
@@ -920,6 +921,40 @@ sequencer takes nothing from the analog side, so an Icarus run of the same RTL w
 tester's clock, reset and start and the flop's 100 ps delay gives its output edges exactly,
 and PWL sources with those edges can drive the same kit inverters. Going by the slices, the
 bench would then need about half the time points. This has not been tried.
+
+KLU at reltol 1e-4, and trtol
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The small steps of the sequence deck come from ngspice itself. A deck that holds any 'A'
+(XSPICE) device runs with trtol cut from 7 to 1, and the log says so ("Reducing trtol to 1 for
+xspice 'A' devices"); ``set xtrtol=N`` in the control section sets it back. That explains why
+any event-driven instance, even one that never changes, doubled the time points of the slices
+above.
+
+Both changes were qualified on the decks of commit d5c89bd (the circuit of bbea12d), with
+``signoff sim signoff/naikor.toml BENCH --corner CORNER`` on 2026-12-25, against the decks with
+gear at reltol 1e-4 on the default solver. Levels and steps are in mV.
+
+======== ======= ============================ ============ ============ ==========
+bench    corner  options                      step         code 7 level verdict
+======== ======= ============================ ============ ============ ==========
+detector tt      KLU, reltol 1e-4             54.173       455.05       kept
+detector ss_hot  KLU, reltol 1e-4             55.902       399.46       kept
+detector ss_cold KLU, reltol 1e-4             67.341       363.18       kept
+detector ff_cold KLU, reltol 1e-4             47.975       515.67       kept
+sequence tt      KLU, reltol 1e-4, trtol 7    55.940       454.20       not kept
+sequence tt      KLU, reltol 1e-4             57.142       455.59       kept
+======== ======= ============================ ============ ============ ==========
+
+Against the default solver the detector's figures agree within 0.001 mV at every corner (54.1731,
+55.9022, 67.342 and 47.975 mV for the step), and every other figure it prints within 0.01 mV. With
+trtol set back to 7 the sequence run took 23 min of wall time against 80.6, but its levels fell
+by 0.19 mV at code 0 and 1.39 mV at code 7, and its step by 1.20 mV (57.14 mV before), outside
+the 1 mV and 0.5 mV that the bench allows. The held levels are read 1.6 to 2.7 settling constants
+after each step, so they follow the error control's timing closely. The sequence deck keeps
+ngspice's trtol of 1 and runs on KLU alone at reltol 1e-4: every level and the step agree with
+the default solver's within 0.002 mV (step 57.1419 against 57.1418 mV), and the run took 43 min
+of wall time with about eleven runs on the eight cores.
 
 The core layout
 ---------------
@@ -1957,11 +1992,33 @@ after the nominal run and seeds 1 to 7, to free the machine. Those runs gave a 5
 nominal and 53.14, 53.10, 53.82, 52.27, 53.54, 53.37 and 53.55 mV for seeds 1 to 7, a spread
 like that of the schematic core. The other 23 seeds were not run on the extracted core.
 
+Strong input
+------------
+
+``make strong`` steps a 1.9 GHz tone from -20 to +5 dBm in 5 dB steps of 100 ns each, between
+200 ns and 300 ns of a -30 dBm tone, on the whole circuit with the extracted core
+(benches/strong.sp, from the operating point). scripts/strong_input.py finds the levels from the
+source's amplitude and prints, for each level, the largest drain-source, gate-source and
+drain-gate voltage of every M1 and M2 cell, of the follower device MF and of the detector's input
+device MD, the largest level at which no peak exceeds 1.32 V (the highest supply) and the largest
+at which none reaches 2.0 V (the least drain-source breakdown of sg13_lv in the SG13G2 process
+specification, table of MOS parameters), and the gain of the -30 dBm tone before the strong tone
+and 200 ns after it ends. Its known-answer tests are in tests/test_strong_input.py.
+
+The run has not given a figure yet. At ff_cold the first run kept every node and was killed for
+memory after 50 min of CPU (doc/failures/strong-input-memory.rst). The second, at ff_cold and
+ss_cold with KLU and a 10 ps largest step on 2026-12-25, had not finished after 126 min of CPU
+each and was stopped to free the cores for the CI run. So the datasheet rates no input yet. A
+cheaper form would run each level from the operating point in its own deck, side by side.
+
 What was not run
 ----------------
 
-* The model's bench at ff_cold and at the crossings outside the locked corners, its block
-  two-tone passes at codes other than 4, and the whole circuit's two-tone run at -35 dBm.
+* The model's bench at the crossings outside the locked corners, its block two-tone passes at
+  codes other than 4, and the whole circuit's two-tone run at -35 dBm.
+* The strong-input run (section "Strong input"), so no input is rated.
+* CI under ``taskset -c 0,1``: the CI run on two cores was not made, and CI's length on eight
+  cores is far above the 40 minutes aimed at (section "Cost of the transient runs").
 * The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
   the flow's routed netlist against the logic bench, KLayout DRC of the flow's GDS and the flow's
   ``make lvs``, which fails as installed.
