@@ -220,11 +220,14 @@ two serious findings are in how the design is checked.
        Any XSPICE element doubled the time points of a slice of the sequence deck.
      - serious
      - The cause is ngspice itself: a deck with any 'A' device runs with trtol cut from 7 to 1
-       unless ``set xtrtol`` says otherwise, so the sequence deck sets it back to 7. The
-       ``detector`` and ``sequence`` benches start from the operating point, the ``function``
-       bench runs on KLU at reltol 1e-3, and every transient bench's time-out is at least three
-       times its wall time with eight runs side by side. Each change was kept only where the
-       deck's figures agreed within the tolerance stated beside its options.
+       unless ``set xtrtol`` says otherwise. Setting it back to 7 moved the sequence deck's
+       levels by up to 1.4 mV, outside its 1 mV tolerance, so it was not kept. The ``detector``
+       and ``sequence`` benches start from the operating point and run on KLU at reltol 1e-4,
+       the ``function`` bench on KLU at reltol 1e-3, and every transient bench's time-out is at
+       least three times its wall time with eight runs side by side. Each change was kept only
+       where the deck's figures agreed within the tolerance stated beside its options. CI is
+       still far above the 40 minutes aimed at, because the model bench's two-tone runs and the
+       wake-up bench came in at the same time.
      - the cost and qualification tables of the design notes; CI's own time
    * - R6
      - M1's gate constant left out MB1's 1/gm (95 ns at code 7, 140 ns at code 0 at tt), the
