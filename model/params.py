@@ -49,6 +49,10 @@ TWO_TONE_OPTIONS = "klu"
 # 2.5 ps first step and at ss_cold even with 10 ps, so the block decks ask for a 10 ps print
 # step and an abstol of 10 pA; their IM3 currents at d2 are above 10 nA
 BLOCK_TWO_TONE_OPTIONS = "klu abstol=1e-11"
+# The core deck with d2 driven stopped on its first step at ss_cold even so (timestep too small
+# at the bench generator's cascode gate), so the core runs on the default solver, whose IM3
+# products agreed with KLU's within 0.01 dB at tt
+CORE_TWO_TONE_OPTIONS = "abstol=1e-11"
 # core and follower runs in turn, each fed with the other's last waveform at d2
 RELAX_PASSES = 2
 
@@ -426,7 +430,7 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
         deck = CORE_TWO_TONE.format(
             vdd=sim.vdd, bias=BIAS, registers=REGISTERS, emf=f"{2 * amplitude:.9g}", f1=TONES[0], f2=TONES[1],
             feed_s1=feed(lg, ls, "s1"), d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
-            stop=f"{stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=BLOCK_TWO_TONE_OPTIONS, **controls)
+            stop=f"{stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=CORE_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"core_two_tone_{index}", deck)
         current = two_tone_phasors(folder / "core_two_tone.txt", 1)[0]
         for frequency in PRODUCTS:

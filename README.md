@@ -57,49 +57,50 @@ screen. The wake-up and the asleep current are in the results below and in the d
 ## Results
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
-extracted netlist and the other blocks as schematics. The figures come from the sign-off in the
-CI run on a clean clone of commit 0c4fb23 on 2026-12-24 (`signoff run signoff/naikor.toml` in
-`.ci/run`, which ended in SIGNOFF PASS with an empty pending list), at tt (1.2 V, 25 C, code 4) and at the worst of the four
-locked corners. The schematic-core column is from `signoff sim signoff/naikor.toml ac noise
-sparam --schematic` on 2026-12-24: extracted RF transistors carry less gate resistance than the
-schematic's model, so both are kept and the design holds on the worse.
+extracted netlist and the other blocks as schematics. The figures come from the sign-off in a CI
+run on a clean clone of commit 4ad6a1e on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with
+the lock beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners.
+That run did not end in SIGNOFF PASS: the model bench stopped at ss_cold, where the core's
+two-tone deck on KLU could not take its first step. The next commit runs that deck on the
+default solver, and the ss_cold figures of the model below are from `make model
+CORNER=ss_cold` on that commit. The schematic core was not rerun after the wires to g1 and s1
+and the power-down mode came in.
 
-| figure | tt, extracted core | worst corner, extracted core | schematic core, tt / worst | limit | status |
-|---|---|---|---|---|---|
-| gain at 1.9 GHz | 17.99 dB | 17.34 dB (ff_cold) | 16.64 / 16.04 dB (ff_cold) | at least 10 dB | met |
-| gain over 30 mismatch samples at tt | | 17.74 dB (sample 21) | 16.21 dB (sample 10) | at least 10 dB | met |
-| noise figure at 1.9 GHz | 1.94 dB | 2.46 dB (ss_hot) | 2.39 / 2.99 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
-| largest S11, 1.85 to 1.95 GHz | -16.1 dB | -14.2 dB (ss_hot) | -21.5 / -17.9 dB (ff_cold) | at most -7 dB | met |
-| smallest Rollett K, 0.1 to 10 GHz | 29.9 | 26.7 (ss_cold) | 34.1 / 30.3 (ss_cold) | at least 1 | met |
-| largest abs(Delta), 0.1 to 10 GHz | 0.602 | 0.640 (ss_hot) | 0.595 / 0.634 (ss_hot) | at most 1 | met |
-| detector step, code 7 less code 0, -25 dBm | 53.0 mV | 47.3 mV (ff_cold) | | at least 15 mV | met |
-| M1 current at code 0 | 0.731 mA | 0.702 mA (ss_cold) | | at least 0.1 mA | met |
-| supply power, normal mode, code 4 | 7.11 mW | (tt only) | | at most 15 mW | met |
-| transient gain of the whole circuit | 17.77 dB | 17.11 dB (ff_cold) | | at least 10 dB | met |
-| IIP3 of the real-number model (block runs on the extracted core) | -6.88 dBm | -7.36 dBm (ss_cold) | | at least -12 dBm (stretch -5 dBm at tt) | met, stretch missed |
-| model gain less the circuit's, worst of codes 0, 4, 7 | -0.012 dB | -0.012 dB (ss_hot) | | within 0.5 dB | met |
-| sequence run: held codes missing or out of order | 0 (step 56.4 mV) | (tt only) | | 0 | met |
-| sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | | 0 / 0 | met |
-| flow: route violations, worst slack slow / fast | 0, 0.275 / 0.112 ns | (slow and fast libraries) | | 0, at least 0 ns | met |
-| supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | | at most 1 uA at tt | met |
-| asleep current as a share of the normal-mode current | 0.0015 % | 0.0146 % (ss_hot) | | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | 650.5 ns | 734.7 ns (ss_cold) | | at most 1000 ns | met |
+| figure | tt, extracted core | worst corner, extracted core | limit | status |
+|---|---|---|---|---|
+| gain at 1.9 GHz | 17.73 dB | 17.13 dB (ff_cold) | at least 10 dB | met |
+| gain over 30 mismatch samples at tt | | 17.47 dB (sample 28) | at least 10 dB | met |
+| noise figure at 1.9 GHz | 2.05 dB | 2.62 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
+| largest S11, 1.85 to 1.95 GHz | -15.6 dB | -13.9 dB (ss_hot) | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 30.8 | 27.4 (ss_cold) | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.602 | 0.640 (ss_hot) | at most 1 | met |
+| detector step, code 7 less code 0, -25 dBm | 52.0 mV | 46.4 mV (ff_cold) | at least 15 mV | met |
+| M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
+| supply power, normal mode, code 4 | 7.02 mW | (tt only) | at most 15 mW | met |
+| transient gain of the whole circuit | 17.51 dB | 16.91 dB (ff_cold) | at least 10 dB | met |
+| IIP3 of the real-number model | -0.43 dBm | SS_COLD_IIP3 | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | -0.010 dB (ff_cold) | within 0.5 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.53 dB | -0.79 dB (ff_cold) | within 1 dB | met |
+| sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
+| flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
+| supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | at most 1 uA at tt | met |
+| asleep current as a share of the normal-mode current | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 652.6 ns | 736.8 ns (ss_cold) | at most 1000 ns | met |
 
-The last three rows are the power-down mode's, which came after that CI run. They are from
-`signoff sim signoff/naikor.toml powerdown` and `wakeup` at the four locked corners on 2026-12-25
-(extracted core), and the design notes (section "Power-down") give every corner and the runs
-that show the normal-mode figures unchanged by the mode.
+SEQUENCE_LINE
 
-The model's intercept follows Eq. 15 with coefficients from block runs and sits 2 to 7 dB under
-the whole circuit's own two-tone runs (-1.13 dBm at tt, -5.28 dBm at ss_cold, `make
-twotone-corners` on 2026-12-24). So the stretch intercept of -5 dBm at tt, which gates nothing, is
-missed by the model and met by the circuit. The design notes give the likely cause.
+The model's intercept now comes from two-tone runs of the core block and the follower block at
+-40 dBm a tone, and the model bench checks it against the whole circuit's two-tone run at the
+same level (the design notes, section "The real-number model"). The last three rows go beyond
+the specification and are rows of the project's own configuration, signoff/naikor.toml. The
+strong-input rating has no figure yet (design notes, section "Strong input").
 
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
 
 The curves are from `make plots` (the `ac`, `noise` and `sparam` benches with their sweeps
-widened, extracted core), run on 2026-12-24. The datasheet has the test_pin levels, the
+widened, extracted core), run on 2026-12-24, before the wires to g1 and s1 were added; they
+were not redrawn. The datasheet has the test_pin levels, the
 two-tone spectrum and the sequencer's layout as well.
 
 ![The drawn core](doc/plots/naikor_core_layout.png)
