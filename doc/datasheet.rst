@@ -118,10 +118,43 @@ Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. The noise figure's stretch row (at most 3 dB) is met with 1.94 dB. The intercept's
-stretch row (at least -5 dBm) is missed by the model, which reads -6.88 dBm at tt, although the
-whole circuit's own two-tone run gives -1.13 dBm there (``make twotone-corners``, 2026-12-24).
-The model's Eq. 15 composition errs low, and the design notes give the likely cause.
+nothing. Both are met in the CI run of commit 4ad6a1e (2026-12-25): the noise figure is 2.05 dB
+against a stretch of 3 dB, and the model's intercept is -0.43 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone gives +0.09 dBm there.
+
+Power-down
+~~~~~~~~~~
+
+With en low the IP draws almost nothing from vdd, and with en high it wakes up within 1 us.
+The figures are from the same CI run, at the four locked corners with the extracted core.
+These rows go beyond the specification and are held by the project's own configuration.
+
+===================================== ======== ======== ======== ======== ===============
+figure                                tt       ss_hot   ss_cold  ff_cold  limit
+===================================== ======== ======== ======== ======== ===============
+supply current, en high (mA)          5.850    5.686    5.493    6.067
+supply current, en low (uA)           0.088    0.845    0.039    0.048    1 at tt
+en low as a share of en high (%)      0.0015   0.0149   0.0007   0.0008   at most 1
+wake-up, en to gain within 0.5 dB (ns) 652.6   709.5    736.8    580.0    at most 1000
+rf_out isolation, en low (dB)         44.7     45.7     46.3     43.5
+===================================== ======== ======== ======== ======== ===============
+
+The wake-up is set by the reference mirror's gate line, which the 10 uA from iref must pull
+down by about 0.55 V, and then by M1's gate through RB1. A tester that drops and raises en in
+test mode should wait about 1 us before reading test_pin (design notes, section "Power-down").
+
+.. image:: plots/wakeup_corners.png
+
+The curves are from the ``wakeup`` bench at the four locked corners on the circuit before the
+wires to g1 and s1 were added (``signoff sim signoff/naikor.toml wakeup``, 2026-12-25), and
+were not redrawn from the CI run.
+
+Largest input
+~~~~~~~~~~~~~
+
+No input is rated yet. ``make strong`` steps a 1.9 GHz tone from -20 to +5 dBm and prints the
+peak voltages of the RF devices and the gain after the strong tone, but its runs on 2026-12-25
+did not finish (design notes, section "Strong input").
 
 Production test
 ---------------
@@ -174,8 +207,10 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
 step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
 screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept is 2 to 7 dB below the
-circuit's two-tone runs, so it is the pessimistic side. Its noise figure leaves out the
+whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.39 to 0.79 dB under
+the whole circuit's two-tone run at -40 dBm a tone (tt, ss_hot and ff_cold in the CI run of
+4ad6a1e), so it is slightly on the pessimistic side. Its third order at codes other than 4
+keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
 each parameter is in model/README.rst.
 
@@ -199,15 +234,18 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every locked row of the specification is met at every corner in the CI run above, and the
-pending list is empty. One stretch row, which gates nothing, is missed: the model's intercept
-is -6.88 dBm at tt against a stretch of -5 dBm. The whole circuit's two-tone run gives -1.13
-dBm there, so the shortfall is the model's Eq. 15 composition, which errs low.
+Every row of the specification is met at every corner where the CI run of 4ad6a1e gave a
+figure. That run stopped short of SIGNOFF PASS: the model bench at ss_cold could not start the
+core's two-tone deck on KLU, so the model's rows have no ss_cold figure from it. The deck now
+runs on the default solver, and ``make model CORNER=ss_cold`` gives the model's ss_cold figures
+in the README. Both stretch rows are met.
 
-Not covered by any run: wiring resistance in the core (the extraction is capacitance only),
-antenna and density rules on the core beyond the kit's DRC deck, the model at crossings outside
-the locked corners, the sequence run at corners other than tt, a gate-level simulation of the
-routed sequencer, and KLayout DRC and LVS of the sequencer's GDS. Noise in transient is not
-simulated (ngspice's devices are silent there), so the model's noise is the .noise figure of the
-core block referred to its input, and it leaves out the follower's transistors and the mixer
-load. A power-down mode is not part of this release.
+Not covered by any run: the largest input (no rating yet), wiring resistance in the core (the
+extraction is capacitance only; the gate loop's resistance is a hand estimate), antenna and
+density rules on the core beyond the kit's DRC deck, the model at crossings outside the locked
+corners and its third order at codes other than 4, the sequence run at corners other than tt,
+a gate-level simulation of the routed sequencer, and KLayout DRC and LVS of the sequencer's GDS.
+Noise in transient is not simulated (ngspice's devices are silent there), so the model's noise
+is the .noise figure of the core block referred to its input, and it leaves out the follower's
+transistors and the mixer load. Only the core is drawn; the bias DAC, the replica, the follower,
+the detector and the enable cell are schematics.

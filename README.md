@@ -87,7 +87,10 @@ and the power-down mode came in.
 | asleep current as a share of the normal-mode current | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
 | wake-up, en to the gain within 0.5 dB (beyond the specification) | 652.6 ns | 736.8 ns (ss_cold) | at most 1000 ns | met |
 
-SEQUENCE_LINE
+The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
+in order with the restore in the same CI run: level_errors 0, code 0 at 397.9 mV and code 7 at
+452.8 mV, a step of 54.9 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
+these levels are not settled values. The flow's route violations were 0.
 
 The model's intercept now comes from two-tone runs of the core block and the follower block at
 -40 dBm a tone, and the model bench checks it against the whole circuit's two-tone run at the
