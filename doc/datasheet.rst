@@ -92,15 +92,16 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit 0c4fb23 on a clean clone on
-2026-12-24, which ended in SIGNOFF PASS. RF rows are at code 4 with the drawn core extracted
-and the other blocks as schematics. "least" and "greatest" span the corners (for the mismatch row,
-30 fixed-seed samples at tt), and "worst" is the side that the limit bounds. The model's rows
-come from its block runs at each corner, the sequence row from the whole circuit with the
-sequencer in d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout.
-The schematic core gives 1.3 to 1.4 dB less gain and 0.4 to 0.5 dB more noise figure than the
-extracted one (16.64 and 2.39 dB at tt, ``signoff sim signoff/naikor.toml ac noise sparam
---schematic``, 2026-12-24), and still meets every RF row.
+(``signoff run signoff/naikor.toml``) in the CI run of commit 4ad6a1e on a clean clone on
+2026-12-25. RF rows are at code 4 with the drawn core extracted and the other blocks as
+schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
+samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
+block runs at each corner, the sequence row from the whole circuit with the sequencer in
+d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. The rows iip3
+and model_gain_error are missing from the table, because that run's model bench stopped at
+ss_cold; their figures at the other corners are in the README, and the model's ss_cold figures
+come from ``make model CORNER=ss_cold`` on the next commit. The schematic core was not rerun
+in this round.
 
 .. include:: datasheet_characteristics.rst
 

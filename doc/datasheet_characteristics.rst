@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 0c4fb23 on 2026-12-24; do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 4ad6a1e on 2026-12-25 (no model figures at ss_cold); do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,122 +14,106 @@
    * - gain
      - at least 10
      - dB
-     - 17.34
-     - 17.99
-     - 19.2
-     - 17.34, ff_cold
+     - 17.13
+     - 17.73
+     - 18.97
+     - 17.13, ff_cold
      - transistors, extracted core
    * - gain_mismatch
      - at least 10
      - dB
-     - 17.74
+     - 17.47
      - 
-     - 18.39
-     - 17.74, tt sample 21
+     - 18.12
+     - 17.47, tt sample 28
      - transistors, extracted core
    * - noise_figure
      - at most 4.5
      - dB
-     - 1.494
-     - 1.942
-     - 2.458
-     - 2.458, ss_hot
+     - 1.566
+     - 2.046
+     - 2.621
+     - 2.621, ss_hot
      - transistors, extracted core
    * - noise_figure_stretch (stretch)
      - at most 3
      - dB
-     - 1.942
-     - 1.942
-     - 1.942
-     - 1.942, tt
+     - 2.046
+     - 2.046
+     - 2.046
+     - 2.046, tt
      - transistors, extracted core
    * - s11
      - at most -7
      - dB
-     - -17.99
-     - -16.13
-     - -14.2
-     - -14.2, ss_hot
+     - -17.09
+     - -15.59
+     - -13.94
+     - -13.94, ss_hot
      - transistors, extracted core
    * - stability_k
      - at least 1
      - 
-     - 26.7
-     - 29.93
-     - 32.62
-     - 26.7, ss_cold
+     - 27.37
+     - 30.76
+     - 33.35
+     - 27.37, ss_cold
      - transistors, extracted core
    * - stability_delta
      - at most 1
      - 
-     - 0.5709
-     - 0.6019
-     - 0.64
-     - 0.64, ss_hot
+     - 0.5711
+     - 0.6021
+     - 0.6401
+     - 0.6401, ss_hot
      - transistors, extracted core
-   * - iip3
-     - at least -12
-     - dBm
-     - -7.358
-     - -6.877
-     - -6.597
-     - -7.358, ss_cold
-     - model, from block runs on the extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -6.877
-     - -6.877
-     - -6.877
-     - -6.877, tt
-     - model, from block runs on the extracted core
-   * - model_gain_error
-     - at least -0.5 and at most 0.5
-     - dB
-     - -0.0121
-     - -0.0115
-     - -0.0107
-     - -0.0121, ss_hot
+     - -0.4327
+     - -0.4327
+     - -0.4327
+     - -0.4327, tt
      - model, from block runs on the extracted core
    * - detector_step
      - at least 15
      - mV
-     - 47.26
-     - 53
-     - 65.51
-     - 47.26, ff_cold
+     - 46.38
+     - 51.97
+     - 65.32
+     - 46.38, ff_cold
      - transistors, extracted core
    * - code0_bias
      - at least 0.1
      - mA
-     - 0.7024
-     - 0.7313
-     - 0.7363
-     - 0.7024, ss_cold
+     - 0.6901
+     - 0.7217
+     - 0.7305
+     - 0.6901, ss_cold
      - transistors, extracted core
    * - power
      - at most 15
      - mW
-     - 7.106
-     - 7.106
-     - 7.106
-     - 7.106, tt
+     - 7.02
+     - 7.02
+     - 7.02
+     - 7.02, tt
      - transistors, extracted core
    * - function_typ
      - at least 10
      - dB
-     - 17.77
-     - 17.77
-     - 17.77
-     - 17.77, tt
+     - 17.51
+     - 17.51
+     - 17.51
+     - 17.51, tt
      - transistors, extracted core
    * - function_corners
      - at least 10
      - dB
-     - 17.11
-     - 17.77
-     - 18.96
-     - 17.11, ff_cold
+     - 16.91
+     - 17.51
+     - 18.72
+     - 16.91, ff_cold
      - transistors, extracted core
    * - sequence_typ
      - at most 0
