@@ -114,14 +114,20 @@ def real_polynomial(stage, gain):
     return gain, gain * signed(c2 / c1), gain * signed(c3 / c1)
 
 
-def tone_amplitude(t, y, frequency, start, stop):
-    """Peak amplitude of one tone over [start, stop), a whole number of its periods."""
+def time_series(t, y):
+    """t and y as float arrays, of one length of at least two, with t strictly increasing."""
     t = np.asarray(t, dtype=float)
     y = np.asarray(y, dtype=float)
     if t.size != y.size or t.size < 2:
         raise MeasurementError("need matching time and value arrays")
     if np.any(np.diff(t) <= 0):
         raise MeasurementError("time is not strictly increasing")
+    return t, y
+
+
+def tone_amplitude(t, y, frequency, start, stop):
+    """Peak amplitude of one tone over [start, stop), a whole number of its periods."""
+    t, y = time_series(t, y)
     periods = (stop - start) * frequency
     if round(periods) < 1 or abs(periods - round(periods)) > 1e-6:
         raise MeasurementError(f"window holds {periods:g} periods, need a whole number")
@@ -152,12 +158,7 @@ def tone_phasors(t, y, frequencies, start, stop):
 
     A frequency of 0 gives the mean, as a real number.
     """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.size != y.size or t.size < 2:
-        raise MeasurementError("need matching time and value arrays")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    t, y = time_series(t, y)
     if start < t[0] or stop > t[-1]:
         raise MeasurementError(f"window {start:g} to {stop:g} s is outside the data")
     span = stop - start

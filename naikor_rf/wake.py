@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .cascade import tone_amplitude
+from .cascade import time_series, tone_amplitude
 from .common import MeasurementError, Parser, finite_float, read_wrdata, run_cli
 
 SAMPLES_PER_PERIOD = 64
@@ -16,12 +16,7 @@ def sliding_amplitude(t, y, frequency, start, stop, periods=4):
     Returns the end time of each window and its amplitude. The data is resampled on a
     uniform grid of 64 points a period, so every window holds whole periods exactly.
     """
-    t = np.asarray(t, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if t.size != y.size or t.size < 2:
-        raise MeasurementError("need matching time and value arrays")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("time is not strictly increasing")
+    t, y = time_series(t, y)
     if periods < 1 or frequency <= 0:
         raise MeasurementError("need a positive frequency and at least one period a window")
     if start < t[0] or stop > t[-1] or stop <= start:
