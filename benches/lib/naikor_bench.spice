@@ -21,8 +21,10 @@ rtest pin vss 10meg
 * moves that much with corner and with the power-down switch
 .subckt iref_source iref vss
 iref vss cascode_gate dc 10u
+* 20/5 um: long for output resistance, wide enough that the stack fits under 0.4 V at the pin
 xcascodediode cascode_gate cascode_gate mirror_gate vss sg13_lv_nmos w=20u l=5u ng=1 m=1
 xdiode mirror_gate mirror_gate vss vss sg13_lv_nmos w=20u l=5u ng=1 m=1
+* output pair, 1:1 copies of the diodes
 xcascode iref cascode_gate mirror_drain vss sg13_lv_nmos w=20u l=5u ng=1 m=1
 xout mirror_drain mirror_gate vss vss sg13_lv_nmos w=20u l=5u ng=1 m=1
 rref iref vss 10meg
