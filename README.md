@@ -78,7 +78,7 @@ and the power-down mode came in.
 | M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.02 mW | (tt only) | at most 15 mW | met |
 | transient gain of the whole circuit | 17.51 dB | 16.91 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -0.43 dBm | SS_COLD_IIP3 | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| IIP3 of the real-number model | -0.43 dBm | -4.50 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
 | model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | -0.010 dB (ff_cold) | within 0.5 dB | met |
 | model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.53 dB | -0.79 dB (ff_cold) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
@@ -131,10 +131,14 @@ ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenRO
 OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
-CI took about 85 minutes before the power-down mode, most of it the `sequence` bench (66 min of
-CPU at tt). The mode's `wakeup` bench adds 16 to 21 min of CPU at each of the four corners and
-`powerdown` about half a minute each (2026-12-25, extracted core); a whole CI run has not been
-timed since.
+CI's length is far over the 40 minutes aimed at. The CI run of commit 4ad6a1e on this 8-core
+machine, with two to four other simulations beside it, spent 65 min in the naikor sign-off's
+bench runs alone (3910 s), and its planted-fault runs were still going 108 min after CI
+started, when this work had to stop, so the whole run was not timed. The longest runs are the `model` bench (25 to 40 min a
+corner with its two-tone block runs, and again at every corner for its planted tail fault), the
+`sequence` bench (about 40 min at tt) and the `wakeup` bench (about 15 min a corner). CI on two
+cores was not run. Summing the bench times above gives an estimate of about 350 CPU minutes, so
+it would not meet 110 minutes there.
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
