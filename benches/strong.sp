@@ -2,12 +2,7 @@
 .include spice/naikor.spice
 .include spice/naikor_inductor.spice
 .include benches/lib/naikor_bench.spice
-
-vdd vdd 0 {vdd}
-xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en naikor
-xiref iref 0 iref_source
-xload rf_out 0 mixer_load
-xtester test_pin 0 tester
+.include benches/lib/naikor_normal.spice
 
 * EMF amplitude for P dBm available from 50 ohm: 2 sqrt(2 * 50 * 1 mW * 10^(P/10))
 .param a30={2*sqrt(0.1*10**(-3.0))} a20={2*sqrt(0.1*10**(-2.0))} a15={2*sqrt(0.1*10**(-1.5))}
@@ -19,21 +14,6 @@ vamp amp 0 pwl(0 {a30} 200n {a30} 200.01n {a20} 300n {a20} 300.01n {a15} 400n {a
 bemf emf 0 v = v(amp)*sin(2*3.14159265358979*1.9e9*time)
 rsrc emf src 50
 cblock src rf_in 10p
-
-* code 4, test mode off, awake
-xbit0 code0 ctl0 vdd 0 register_bit
-xbit1 code1 ctl1 vdd 0 register_bit
-xbit2 code2 ctl2 vdd 0 register_bit
-xbiten test_en ctlen vdd 0 register_bit
-xbitclr test_clear ctlclr vdd 0 register_bit
-xbitpower en ctlpower vdd 0 register_bit
-vctl0 ctl0 0 {vdd}
-vctl1 ctl1 0 {vdd}
-vctl2 ctl2 0 0
-vctlen ctlen 0 {vdd}
-vctlclr ctlclr 0 {vdd}
-* en high: the IP is awake
-vctlpower ctlpower 0 0
 
 .options method=gear reltol=1e-4 klu
 .control

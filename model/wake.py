@@ -110,7 +110,8 @@ def measure(sim):
     settle well before them."""
     lg, ls, ld = params.inductors()
     registers = params.REGISTERS.format(vdd=sim.vdd)
-    awake = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=0, ld=ld, feed=params.feed(lg, ls, "ls_top"))
+    feed = params.feed(lg, ls, "ls_top")
+    awake = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=0, ld=ld, feed=feed)
     runs = "".join(TABLE_CODE.format(code=code, f0=params.F0, **params.code_controls(code, sim.vdd))
                    for code in params.CODES)
     figures, _ = sim.run("wake_table", TABLE.format(circuit=awake, runs=runs))
@@ -122,7 +123,7 @@ def measure(sim):
         raise MeasurementError(f"M1's current does not rise with code: {currents}")
 
     edge = f"pwl(0 {sim.vdd} {T_WAKE} {sim.vdd} {T_WAKE + 100e-12} 0)"
-    sleeping = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=edge, ld=ld, feed=params.feed(lg, ls, "ls_top"))
+    sleeping = CIRCUIT.format(vdd=sim.vdd, registers=registers, power=edge, ld=ld, feed=feed)
     _, folder = sim.run("wake_tran", TRANSIENT.format(circuit=sleeping, stop=T_STOP))
     data, _ = read_wrdata(folder / "wake_tran.txt", 4)
     t, current = data[:, 0], data[:, 1]
