@@ -34,9 +34,10 @@ vctl0 ctl0 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 
 vctl1 ctl1 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 0 {t_code_back + 100p} {vdd})
 vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
 
-* no KLU: with it the run stopped at its first step (timestep too small) at ss_cold and
-* ff_cold, right after the operating point
-.options method=gear reltol=1e-4
+* KLU alone stopped at its first step (timestep too small) at ss_cold and ff_cold, right after
+* the operating point; with a gmin of 1 fS it starts. Every figure must agree with the default
+* solver's within 1 ns and 0.01 uA; at the four corners they agreed within 0.01 ns and 0.001 uA.
+.options method=gear reltol=1e-4 klu gmin=1e-15
 .control
 set num_threads=1
 save v(rf_out) v(en) v(xdut.ref) v(xdut.g1) v(xdut.vb1) i(vmeter)

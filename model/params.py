@@ -31,12 +31,16 @@ SWEEP_STEP = 1e-3
 FIT_SPAN = 0.04
 FOLLOWER_SPAN = 0.06
 
-# two tones 10 MHz apart about F0; every product is a multiple of 5 MHz, so the window is 200 ns
-TONES = (1.895e9, 1.905e9)
+# two tones 10 MHz apart, the upper one at F0; every product is a multiple of 10 MHz, so one
+# 100 ns window holds whole periods of all of them
+TONES = (1.89e9, 1.9e9)
 INTERCEPT_CODE = 4
 INTERCEPT_DBM = -40.0
-TWO_TONE_SETTLE = 100e-9
-TWO_TONE_WINDOW = 200e-9
+TWO_TONE_WINDOW = 100e-9
+# the whole circuit and the core read their window from 50 ns on; the follower run, fed with
+# sine currents that start at full size, needs 150 ns before its IM3 holds within 0.1 dB
+TWO_TONE_SETTLE = 50e-9
+FOLLOWER_SETTLE = 150e-9
 # the products that pass between the core and the follower: the tones, IM3, and the second order
 PRODUCTS = (TONES[0], TONES[1], 2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0],
             TONES[1] - TONES[0], 2 * TONES[0], TONES[0] + TONES[1], 2 * TONES[1])
@@ -50,9 +54,8 @@ TWO_TONE_OPTIONS = "klu"
 # step and an abstol of 10 pA; their IM3 currents at d2 are above 10 nA
 BLOCK_TWO_TONE_OPTIONS = "klu abstol=1e-11"
 # The core deck with d2 driven stopped on its first step at ss_cold even so (timestep too small
-# at the bench generator's cascode gate), so the core runs on the default solver, whose IM3
-# products agreed with KLU's within 0.01 dB at tt
-CORE_TWO_TONE_OPTIONS = "abstol=1e-11"
+# at the bench generator's cascode gate); a gmin of 1 fS lets KLU start it
+CORE_TWO_TONE_OPTIONS = "klu abstol=1e-11 gmin=1e-15"
 # core and follower runs in turn, each fed with the other's last waveform at d2
 RELAX_PASSES = 2
 
@@ -402,10 +405,9 @@ def run_follower(sim):
     return sim.run("follower", deck)
 
 
-def two_tone_phasors(path, columns):
-    """Phasors of each column of a wrdata file at the products, over the settled window."""
+def two_tone_phasors(path, columns, start):
+    """Phasors of each column of a wrdata file at the products, over the window from start."""
     data, _ = read_wrdata(path, 2 * columns)
-    start = TWO_TONE_SETTLE
     return [cascade.tone_phasors(data[:, 0], data[:, 2 * index + 1], (0.0, *PRODUCTS),
                                  start, start + TWO_TONE_WINDOW) for index in range(columns)]
 
@@ -421,7 +423,8 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
     if y_core.real <= 0 or y_core.imag <= 0:
         raise MeasurementError(f"core output admittance {y_core:.4g} S is not an R and a C")
     amplitude = amplitude_of(INTERCEPT_DBM)
-    stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    core_stop = TWO_TONE_SETTLE + TWO_TONE_WINDOW
+    follower_stop = FOLLOWER_SETTLE + TWO_TONE_WINDOW
     controls = code_controls(code, sim.vdd)
     admittance = f"rcore d2 0 {1 / y_core.real:.9g}\nccore d2 0 {y_core.imag / W0:.9g}\n"
     d2 = {0.0: vd2}
@@ -430,18 +433,18 @@ def run_two_tone(sim, code, lg, ls, ld, vd2, y_core, count=RELAX_PASSES):
         deck = CORE_TWO_TONE.format(
             vdd=sim.vdd, bias=BIAS, registers=REGISTERS, emf=f"{2 * amplitude:.9g}", f1=TONES[0], f2=TONES[1],
             feed_s1=feed(lg, ls, "s1"), d2_sources="\n".join(cascade.sine_sources("d2", "d2_driven", "0", d2)),
-            stop=f"{stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=CORE_TWO_TONE_OPTIONS, **controls)
+            stop=f"{core_stop:.6g}", step=f"{TWO_TONE_STEP:.6g}", options=CORE_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"core_two_tone_{index}", deck)
-        current = two_tone_phasors(folder / "core_two_tone.txt", 1)[0]
+        current = two_tone_phasors(folder / "core_two_tone.txt", 1, TWO_TONE_SETTLE)[0]
         for frequency in PRODUCTS:
             current[frequency] -= (y_core.real + 1j * y_core.imag * frequency / F0) * d2.get(frequency, 0.0)
 
         deck = FOLLOWER_FED.format(
-            vdd=sim.vdd, bias=BIAS, registers=REGISTERS, ld=ld, stop=f"{stop:.6g}",
+            vdd=sim.vdd, bias=BIAS, registers=REGISTERS, ld=ld, stop=f"{follower_stop:.6g}",
             core_sources="\n".join(cascade.sine_sources("core", "d2", "0", current, kind="i")),
             core_admittance=admittance, step=f"{TWO_TONE_STEP:.6g}", options=BLOCK_TWO_TONE_OPTIONS, **controls)
         _, folder = sim.run(f"follower_fed_{index}", deck)
-        d2, rf_out = two_tone_phasors(folder / "follower_fed.txt", 2)
+        d2, rf_out = two_tone_phasors(folder / "follower_fed.txt", 2, FOLLOWER_SETTLE)
         passes.append(cascade.intermodulation(rf_out, *TONES, amplitude))
     return passes
 
