@@ -956,6 +956,33 @@ ngspice's trtol of 1 and runs on KLU alone at reltol 1e-4: every level and the s
 the default solver's within 0.002 mV (step 57.1419 against 57.1418 mV), and the run took 43 min
 of wall time with about eleven runs on the eight cores.
 
+The wake-up deck and the detector's step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``wakeup`` deck first ran on the default solver, because KLU stopped it on its first step
+at ss_cold and ff_cold (failures/wakeup-klu-first-step.rst). A gmin of 1 fS lets KLU start it,
+as it does the model's core two-tone deck. ``signoff sim signoff/naikor.toml wakeup --corner
+C`` with ``klu gmin=1e-15`` (commit 2aa394b, 2026-12-25) gave every figure within 0.01 ns and
+0.001 uA of the default solver's run in the CI run of 4ad6a1e: wake_ns 652.63, 709.47, 736.84
+and 580.00 ns at tt, ss_hot, ss_cold and ff_cold, as before, and asleep_ua 0.0584 against
+0.0577 uA at tt. It took 8.4 min of CPU a corner, against 15 to 16 min, so the deck keeps it.
+
+The ``detector`` deck steps at most 20 ps, and its run holds about 105,000 points for 1.8 us,
+so the largest step sets most of its cost. With a 40 ps largest step (a copy of the deck of
+2aa394b, the four corners, 2026-12-25) it still took 102,207 points at tt, and its step moved
+by more than the 0.5 mV allowed at ff_cold, so the deck keeps 20 ps:
+
+======= =================== =================== ==========
+corner  step, 20 ps (mV)    step, 40 ps (mV)    difference
+======= =================== =================== ==========
+tt      51.974              51.631              -0.34
+ss_hot  52.938              52.584              -0.35
+ss_cold 65.315              64.994              -0.32
+ff_cold 46.375              45.497              -0.88
+======= =================== =================== ==========
+
+The 20 ps column is the CI run of 4ad6a1e.
+
 The core layout
 ---------------
 
@@ -1235,8 +1262,10 @@ and sat 2.8 to 6.6 dB under the circuit (failures/model-intercept-composition.rs
 sees none of the terms that set the intercept here: the Ls loop's impedance at 10 MHz and
 3.8 GHz, the swing at d2 acting back on the core, and the core's 3.8 GHz products mixing with
 the tones in the follower. We therefore take the term at code 4 from two-tone runs of the
-blocks, -40 dBm a tone at 1.895 and 1.905 GHz, each started from its operating point and read
-over 100 to 300 ns:
+blocks, -40 dBm a tone at 1.89 and 1.90 GHz, each started from its operating point. Every
+product is a multiple of 10 MHz, so one 100 ns window holds whole periods of them all. The core
+runs are read over 50 to 150 ns and the follower runs over 150 to 250 ns (section "Tone grid,
+windows and solver" below):
 
 1. The core with its source, Lg, Ls and bias, d2 held at its operating point. Its current into
    d2 is read at the tones, the two IM3 products and the products at 10 MHz, 3.79, 3.80 and
@@ -1269,6 +1298,65 @@ was run once at tt on 2026-12-25 (``python3 model/params.py --corner tt --passes
 the step left to the error control, whose scatter (next section) is as large as the change
 between passes, so it settles nothing. The bench stops after the second pass.
 
+The same passes with the tone grid and windows of today's bench (``make model``, commit
+2aa394b, 2026-12-25):
+
+=========================================== ======= =======
+intercept (dBm)                             tt      ss_cold
+=========================================== ======= =======
+pass 0, core with d2 held                   -1.32   -4.83
+pass 1, core with d2 driven                 -0.06   -4.27
+the model's intercept (iip3_dbm)            -0.30   -4.38
+whole circuit, -40 dBm a tone               +0.13   -4.27
+=========================================== ======= =======
+
+Tone grid, windows and solver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first two-tone bench put its tones at 1.895 and 1.905 GHz, whose products repeat only every
+200 ns, and read them over 100 to 300 ns. Its core deck ran on the default solver, since KLU
+stopped it on its first step at ss_cold. With the extracted core it took 41 to 42 min of wall
+time a corner in the CI run of 4ad6a1e, 23 min of that in the two core runs. We cut it three
+ways, and kept the cuts because the intercepts moved by less than the 0.3 dB we allow (three
+times the 0.1 dB that the step convergence below gives the whole circuit's figure):
+
+* The tones moved to 1.89 and 1.90 GHz, so the window is 100 ns. The whole circuit's run was
+  made 300 ns long at -45, -40 and -35 dBm (``python3 scripts/im3_slope.py``, tt, 2026-12-25),
+  and its intercept read over 50 to 150, 100 to 200 and 200 to 300 ns agreed within 0.04 dB
+  at every level, so the whole circuit and the core read from 50 ns on.
+* The follower run is fed with sine currents that start at full size, and it settles more
+  slowly. Its tt runs extended to 300 ns gave these intercepts by window start:
+
+  ============ ======== ======== ======== ========
+  pass         50 ns    100 ns   150 ns   200 ns
+  ============ ======== ======== ======== ========
+  pass 0       -1.76    -1.33    -1.32    -1.32
+  pass 1       -1.15    -0.34    -0.07    -0.16
+  ============ ======== ======== ======== ========
+
+  A model read from 50 ns gave -1.34 dBm at tt, 1.47 dB under the circuit, so the follower
+  runs read from 150 ns on.
+* The core decks run on KLU with ``gmin=1e-15``. With that gmin KLU starts the ss_cold deck
+  that stopped before, and at tt the core current's tones and IM3 products came out the same
+  with and without it, to the last printed digit, over every window.
+
+=========================================== ============== ============
+figure                                      before         after
+=========================================== ============== ============
+iip3_dbm, tt                                -0.43 (a)      -0.30
+iip3_circuit_dbm, tt                        +0.09 (a)      +0.13
+iip3_error_db, tt                           -0.53 (a)      -0.43
+iip3_dbm, ss_cold                           -4.50 (b)      -4.38
+iip3_circuit_dbm, ss_cold                   -4.27 (b)      -4.27
+iip3_error_db, ss_cold                      -0.23 (b)      -0.10
+gain_error_db, tt / ss_cold                 -0.010 / 0.010 -0.010 / 0.010
+wall time a corner                          41 to 42 min   18 min
+=========================================== ============== ============
+
+(a) The CI run of 4ad6a1e. (b) ``make model CORNER=ss_cold`` on 97a1420. The after column is
+``make model`` at tt and ss_cold on 2aa394b, side by side with about five other simulations on
+the eight cores, so its wall times carry that load.
+
 Convergence of the two-tone runs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1296,18 +1384,22 @@ All but the second ran with KLU, which left the core block's IM3 products equal 
 0.01 dB at tt. The times are CPU for the 10 ps rows and wall time on a loaded machine for the
 held steps.
 
-The circuit's IM3 slope at tt, whole circuit, extracted core, 2.5 ps step:
+The circuit's IM3 slope at tt, whole circuit, extracted core, 2.5 ps step, tones at 1.89 and
+1.90 GHz, read over 50 to 150 ns (``python3 scripts/im3_slope.py --corner tt``, 2026-12-25):
 
 ========== ===================== ============
 level      worse IM3 (dBc)       intercept
 (dBm)                            (dBm)
 ========== ===================== ============
--45        -90.57                +0.28
--40        -80.36                +0.18
+-45        -90.45                +0.22
+-40        -80.25                +0.13
+-35        -69.60                -0.20
 ========== ===================== ============
 
-From -45 to -40 dBm the worse product rises 15.2 dB for 5 dB of input, a 3.04 to 1 slope, so
--40 dBm is inside the weakly nonlinear range. The -35 dBm run was not made.
+From -45 to -40 dBm the worse product rises 15.2 dB for 5 dB of input, a 3.04 to 1 slope, and
+from -40 to -35 dBm 15.65 dB, 3.13 to 1. The intercept moves by 0.09 dB from -45 to -40 dBm, so
+-40 dBm is inside the weakly nonlinear range, and by 0.33 dB from -40 to -35 dBm, where the
+slope begins to steepen towards the 3.25 to 1 seen at -30 dBm.
 
 Results
 ~~~~~~~
