@@ -1448,7 +1448,12 @@ follower's tail at a tenth of its width (0.2 mA), aimed at the model's intercept
 Its parameter run at tt on a patched copy (``python3 model/params.py --corner tt``, 2026-12-25)
 gave a gain of 15.64 dB at code 4 and a block intercept of -20.51 dBm after the second pass,
 so the iip3 row catches it at tt, while Eq. 15 from the DC sweeps still gave -6.76 dBm. The
-model bench and ``signoff run`` were not run with this fault.
+model bench on a patched copy (``make model CORNER=tt``, 2026-12-25, with the tone grid of
+2aa394b but every window read from 50 ns) gave an intercept of -21.33 dBm against the
+circuit's -20.29 dBm. A planted fault reruns its row's bench at each of the row's corners in
+turn, and four model runs in a row were what took the faults phase of the landing CI past its
+limit, so the fault names iip3_typ, the locked iip3 row repeated at tt alone in the project's
+configuration, and the locked row still holds every corner.
 
 The sequencer
 -------------
