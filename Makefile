@@ -179,17 +179,26 @@ build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.
 sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
 
-# the largest input: peaks of the RF devices under a 1.9 GHz tone stepped from -20 to +5 dBm,
-# and the gain of a -30 dBm tone before and 200 ns after it, extracted core; outside CI
+# the largest input, extracted core (SCHEMATIC=1 for its schematic), outside CI: one run a level
+# from the operating point, JOBS side by side with their CPU times, and the -30 dBm run for the
+# settled gain; the strongest levels go first because they take longest
 .PHONY: strong
-STRONG_CORNERS = ff_cold ss_cold
-strong: netlist extract
+STRONG_CORNERS ?= ff_cold
+STRONG_LEVELS = 5 0 -5 -10 -15 -20 -30
+strong: netlist $(if $(SCHEMATIC),,extract)
 	@mkdir -p build/strong
 	@rm -f build/strong/table.md
+	$(PYTHON) scripts/strong_input.py include build/strong/peaks.spice $(if $(SCHEMATIC),,--core build/extracted/naikor_core.spice)
 	@for corner in $(STRONG_CORNERS); do \
-	  $(PYTHON) scripts/blocksim.py benches/strong.sp $$corner $(CORE_NETLIST) -o build/strong/$$corner > /dev/null || exit 1; \
+	  printf '%s\n' $(STRONG_LEVELS) | xargs -P $(JOBS) -I LEVEL sh -c \
+	    'mkdir -p build/strong/'$$corner'/level_LEVEL && /usr/bin/time -f "%U %S" -o build/strong/'$$corner'/level_LEVEL/time.txt \
+	     $(PYTHON) scripts/blocksim.py benches/strong.sp '$$corner' $(CORE_NETLIST) -p level=LEVEL \
+	     -o build/strong/'$$corner'/level_LEVEL > /dev/null 2>&1; echo "'$$corner' LEVEL dBm done"'; \
 	  echo "## $$corner" >> build/strong/table.md; \
-	  $(PYTHON) scripts/strong_input.py build/strong/$$corner/strong.txt >> build/strong/table.md || exit 1; \
+	  $(PYTHON) scripts/strong_input.py table build/strong/peaks.json build/strong/$$corner/level_-30 \
+	    $(foreach level,$(filter-out -30,$(STRONG_LEVELS)),build/strong/$$corner/level_$(level)) \
+	    >> build/strong/table.md; \
+	  echo >> build/strong/table.md; \
 	done
 	@cat build/strong/table.md
 

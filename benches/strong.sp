@@ -1,16 +1,18 @@
-* naikor strong input: device peaks under a 1.9 GHz tone stepped from -20 to +5 dBm, and the gain after it
+* naikor strong input: device peaks under one level of a 1.9 GHz tone, then the gain of a -30 dBm tone after it
 .include spice/naikor.spice
 .include spice/naikor_inductor.spice
 .include benches/lib/naikor_bench.spice
 .include benches/lib/naikor_normal.spice
 
-* EMF amplitude for P dBm available from 50 ohm: 2 sqrt(2 * 50 * 1 mW * 10^(P/10))
-.param a30={2*sqrt(0.1*10**(-3.0))} a20={2*sqrt(0.1*10**(-2.0))} a15={2*sqrt(0.1*10**(-1.5))}
-.param a10={2*sqrt(0.1*10**(-1.0))} a5={2*sqrt(0.1*10**(-0.5))} a0={2*sqrt(0.1)} ap5={2*sqrt(0.1*10**(0.5))}
-* -30 dBm for 200 ns, each strong level for 100 ns, then -30 dBm again for 300 ns;
-* strong_input.py finds the levels from v(amp)
-vamp amp 0 pwl(0 {a30} 200n {a30} 200.01n {a20} 300n {a20} 300.01n {a15} 400n {a15} 400.01n {a10}
-+ 500n {a10} 500.01n {a5} 600n {a5} 600.01n {a0} 700n {a0} 700.01n {ap5} 800n {ap5} 800.01n {a30})
+* The level in dBm comes from the command line (-p level=-10), and the EMF for P dBm available
+* from 50 ohm is 2 sqrt(2 * 50 * 1 mW * 10^(P/10)). The strong tone is held for 64 periods,
+* then -30 dBm follows for 200 ns and a 20-period gain window; scripts/strong_input.py keeps the
+* same timing, and the steps fall on zero crossings of the sine.
+.param hold_periods=64 recovery=200n gain_periods=20
+.param hold={hold_periods/1.9e9} stop={hold + recovery + gain_periods/1.9e9}
+.param strong={2*sqrt(0.1*10**(level/10))} weak={2*sqrt(0.1*10**(-3.0))}
+.csparam stop={stop}
+vamp amp 0 pwl(0 {strong} {hold} {strong} {hold + 1p} {weak} {stop} {weak})
 bemf emf 0 v = v(amp)*sin(2*3.14159265358979*1.9e9*time)
 rsrc emf src 50
 cblock src rf_in 10p
@@ -20,8 +22,17 @@ cblock src rf_in 10p
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(amp) v(rf_out) v(vdd) v(xdut.g1) v(xdut.s1) v(xdut.d2) v(xdut.xcore.g2) v(xdut.xcore.d1_1) v(xdut.xcore.d1_2) v(xdut.xcore.d1_3) v(xdut.xcore.d1_4) v(xdut.xcore.d1_5) v(xdut.xcore.d1_6) v(xdut.xcore.d1_7) v(xdut.xcore.d1_8) v(xdut.xcore.d1_9) v(xdut.xcore.d1_10) v(xdut.xfollow.gate) v(xdut.xdetect.detector_gate) v(xdut.xdetect.hold)
-tran 10p 1.1u 0 10p
-wrdata strong.txt v(amp) v(rf_out) v(vdd) v(xdut.g1) v(xdut.s1) v(xdut.d2) v(xdut.xcore.g2) v(xdut.xcore.d1_1) v(xdut.xcore.d1_2) v(xdut.xcore.d1_3) v(xdut.xcore.d1_4) v(xdut.xcore.d1_5) v(xdut.xcore.d1_6) v(xdut.xcore.d1_7) v(xdut.xcore.d1_8) v(xdut.xcore.d1_9) v(xdut.xcore.d1_10) v(xdut.xfollow.gate) v(xdut.xdetect.detector_gate) v(xdut.xdetect.hold)
+
+* A run that needs more points than this stops short, and strong_input.py reports it unfinished.
+stop after 1000000
+tran 10p $&stop 0 10p
+let points = length(time)
+let last = time[points - 1]
+echo "points = $&points"
+echo "last = $&last"
+wrdata strong.txt v(rf_out)
 .endc
+
+* the save list and the peak measurements of every sg13_lv device, from strong_input.py include
+.include build/strong/peaks.spice
 .end
