@@ -180,20 +180,20 @@ sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
 
 # the largest input, extracted core (SCHEMATIC=1 for its schematic), outside CI: one run a level
-# from the operating point, JOBS side by side with their CPU times, and the -30 dBm run for the
-# settled gain; the strongest levels go first because they take longest
+# and corner from the operating point, JOBS side by side with their CPU times, and a -30 dBm run
+# for the settled gain; the strongest levels go first because they take longest
 .PHONY: strong
 STRONG_CORNERS ?= ff_cold
-STRONG_LEVELS = 5 0 -5 -10 -15 -20 -30
+STRONG_LEVELS = 5 0 -2.5 -5 -10 -15 -20 -25 -30
 strong: netlist $(if $(SCHEMATIC),,extract)
 	@mkdir -p build/strong
 	@rm -f build/strong/table.md
 	$(PYTHON) scripts/strong_input.py include build/strong/peaks.spice $(if $(SCHEMATIC),,--core build/extracted/naikor_core.spice)
+	@printf '%s\n' $(foreach level,$(STRONG_LEVELS),$(foreach corner,$(STRONG_CORNERS),$(corner)/$(level))) | \
+	  xargs -n 1 -P $(JOBS) sh -c 'run=build/strong/$${1%/*}/level_$${1#*/}; rm -rf $$run; mkdir -p $$run; \
+	    /usr/bin/time -f "%U %S" -o $$run/time.txt $(PYTHON) scripts/blocksim.py benches/strong.sp $${1%/*} \
+	      $(CORE_NETLIST) -p level=$${1#*/} -o $$run > /dev/null 2>&1; echo "$$1 dBm done"' sh
 	@for corner in $(STRONG_CORNERS); do \
-	  printf '%s\n' $(STRONG_LEVELS) | xargs -P $(JOBS) -I LEVEL sh -c \
-	    'mkdir -p build/strong/'$$corner'/level_LEVEL && /usr/bin/time -f "%U %S" -o build/strong/'$$corner'/level_LEVEL/time.txt \
-	     $(PYTHON) scripts/blocksim.py benches/strong.sp '$$corner' $(CORE_NETLIST) -p level=LEVEL \
-	     -o build/strong/'$$corner'/level_LEVEL > /dev/null 2>&1; echo "'$$corner' LEVEL dBm done"'; \
 	  echo "## $$corner" >> build/strong/table.md; \
 	  $(PYTHON) scripts/strong_input.py table build/strong/peaks.json build/strong/$$corner/level_-30 \
 	    $(foreach level,$(filter-out -30,$(STRONG_LEVELS)),build/strong/$$corner/level_$(level)) \

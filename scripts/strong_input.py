@@ -223,9 +223,8 @@ def emf_amplitude(dbm):
 
 
 def finished(values):
-    if "last" not in values or "points" not in values:
-        raise MeasurementError("the log has no point count or last time")
-    return values["last"] >= STOP * (1 - 1e-5)
+    """Whether the run reached its stop time; a run stopped or killed before its echo lines has not."""
+    return "last" in values and values["last"] >= STOP * (1 - 1e-5)
 
 
 def peaks(values, entries):
@@ -338,36 +337,40 @@ def device_label(path):
 
 
 def table(results, reference):
+    """Markdown rows of the level runs with the -30 dBm run among them, the settled gain and the ratings."""
     lines = ["| level (dBm) | peak vds (V) | peak vgs (V) | peak vdg (V) | late rise (mV) "
              "| gain after - settled (dB) | points | CPU (min) |",
              "|---|---|---|---|---|---|---|---|"]
-    settled = reference["gain"] if reference and reference["finished"] else None
-    for result in sorted(results, key=lambda item: item["level"]):
+    settled = reference["gain"] if reference["finished"] else None
+    everything = sorted(results + [reference], key=lambda item: item["level"])
+    for result in everything:
         cpu = "" if result["cpu"] is None else f"{result['cpu']:.1f}"
         points = "" if result["points"] is None else f"{result['points']:.0f}"
         if not result["finished"]:
             lines.append(f"| {result['level']:+g} | not finished | | | | | {points} | {cpu} |")
             continue
         cells = [f"{result['worst'][pair][0]:.3f} ({device_label(result['worst'][pair][1])})" for pair in PAIRS]
-        change = "" if settled is None else f"{result['gain'] - settled:+.3f}"
+        if result is reference:
+            change = "settled"
+        else:
+            change = "" if settled is None else f"{result['gain'] - settled:+.3f}"
         lines.append(f"| {result['level']:+g} | " + " | ".join(cells)
                      + f" | {1000 * result['rise']:.1f} | {change} | {points} | {cpu} |")
     lines.append("")
     if settled is not None:
-        cpu = "" if reference["cpu"] is None else f", {reference['cpu']:.1f} min of CPU"
-        lines.append(f"settled gain at {WEAK_DBM:g} dBm: {settled:.3f} dB ({reference['points']:.0f} points{cpu})")
+        lines.append(f"settled gain at {WEAK_DBM:g} dBm: {settled:.3f} dB")
     else:
-        lines.append(f"settled gain at {WEAK_DBM:g} dBm: no figure, the reference run did not finish")
+        lines.append(f"settled gain at {WEAK_DBM:g} dBm: no figure, its run did not finish")
     rows = [(result["level"], max(peak for peak, _ in result["worst"].values()) if result["finished"] else None)
-            for result in results]
+            for result in everything]
     for limit, verb in ((SUPPLY_RATING, "exceeds"), (BREAKDOWN, "reaches")):
         best = rated(rows, limit)
         text = "below the lowest level run" if best is None else f"{best:+g} dBm"
         lines.append(f"largest level at which no peak {verb} {limit:.2f} V: {text}")
-    unsettled = [result["level"] for result in results if result["finished"] and result["rise"] > SETTLED]
+    unsettled = [result["level"] for result in everything if result["finished"] and result["rise"] > SETTLED]
     if unsettled:
         lines.append("peaks still rising at the end of the strong tone at "
-                     + ", ".join(f"{level:+g}" for level in sorted(unsettled)) + " dBm")
+                     + ", ".join(f"{level:+g}" for level in unsettled) + " dBm")
     return "\n".join(lines)
 
 
