@@ -249,15 +249,16 @@ def peaks(values, entries):
 
 
 def worst(found):
-    """{pair: (peak, device)} and the largest rise of a late-window peak over the early one."""
+    """{pair: (peak, device)} and (rise, device) of the largest rise of a late-window peak over the early one."""
     result = {}
-    rise = 0.0
+    rise = (0.0, "")
     for entry, pairs in found:
         name = entry["devices"][0]
         for pair, (peak, late, early) in pairs.items():
             if pair not in result or peak > result[pair][0]:
                 result[pair] = (peak, name)
-            rise = max(rise, late - early)
+            if late - early > rise[0]:
+                rise = (late - early, name)
     return result, rise
 
 
@@ -273,7 +274,10 @@ def read_gain(path):
     columns = {name: data[:, index] for index, name in enumerate(names)}
     if "v(rf_out)" not in columns:
         raise MeasurementError(f"{path}: no v(rf_out)")
-    return gain_db(columns["time"], columns["v(rf_out)"], emf_amplitude(WEAK_DBM))
+    # Only the gain window is passed on: at +5 dBm the solver takes steps of 1e-16 s near the
+    # tone's start, which the file's digits print as repeated times.
+    near = columns["time"] >= GAIN_START - 1e-9
+    return gain_db(columns["time"][near], columns["v(rf_out)"][near], emf_amplitude(WEAK_DBM))
 
 
 def run_level(run):
@@ -354,8 +358,10 @@ def table(results, reference):
             change = "settled"
         else:
             change = "" if settled is None else f"{result['gain'] - settled:+.3f}"
+        rise, riser = result["rise"]
+        rise_cell = f"{1000 * rise:.1f}" + (f" ({device_label(riser)})" if rise >= 5e-5 else "")
         lines.append(f"| {result['level']:+g} | " + " | ".join(cells)
-                     + f" | {1000 * result['rise']:.1f} | {change} | {points} | {cpu} |")
+                     + f" | {rise_cell} | {change} | {points} | {cpu} |")
     lines.append("")
     if settled is not None:
         lines.append(f"settled gain at {WEAK_DBM:g} dBm: {settled:.3f} dB")
@@ -367,7 +373,7 @@ def table(results, reference):
         best = rated(rows, limit)
         text = "below the lowest level run" if best is None else f"{best:+g} dBm"
         lines.append(f"largest level at which no peak {verb} {limit:.2f} V: {text}")
-    unsettled = [result["level"] for result in everything if result["finished"] and result["rise"] > SETTLED]
+    unsettled = [result["level"] for result in everything if result["finished"] and result["rise"][0] > SETTLED]
     if unsettled:
         lines.append("peaks still rising at the end of the strong tone at "
                      + ", ".join(f"{level:+g}" for level in unsettled) + " dBm")

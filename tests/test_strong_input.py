@@ -124,7 +124,7 @@ def test_worst_peak_names_its_device_and_the_late_rise():
     worst, rise = strong_input.worst(strong_input.peaks(values, entries))
     assert worst["ds"] == (pytest.approx(1.8), "xdut.xcore.xm2_1")
     assert worst["dg"] == (pytest.approx(1.7), "xdut.xdetect.xmd")
-    assert rise == pytest.approx(0.02)
+    assert rise == (pytest.approx(0.02), "xdut.xdetect.xmd")
     del values["u1_dg_min_late"]
     with pytest.raises(MeasurementError):
         strong_input.peaks(values, entries)
@@ -157,6 +157,8 @@ def write_run(folder, level, gain, finished=True, drain_peak=1.5):
     t = np.linspace(0, strong_input.STOP, 200001)
     amplitude = 10 ** (gain / 20) * strong_input.emf_amplitude(-30) / 2
     rf_out = 0.8 + amplitude * np.sin(2 * np.pi * strong_input.F0 * t + 0.3)
+    # repeated times near the start, as the wrdata digits print the shortest steps
+    t[1000:1003] = t[1000]
     np.savetxt(folder / "strong.txt", np.column_stack([t, rf_out]), header="time v(rf_out)", comments="")
     (folder / "time.txt").write_text("114.0 6.0\n")
     return entries
