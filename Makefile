@@ -184,7 +184,7 @@ sequence: netlist cosim
 # for the settled gain; the strongest levels go first because they take longest
 .PHONY: strong
 STRONG_CORNERS ?= ff_cold
-STRONG_LEVELS = 5 0 -2.5 -5 -10 -15 -20 -25 -30
+STRONG_LEVELS = 5 0 -2.5 -5 -10 -15 -20 -25 -30 -35
 strong: netlist $(if $(SCHEMATIC),,extract)
 	@mkdir -p build/strong
 	@rm -f build/strong/table.md

@@ -267,17 +267,17 @@ def gain_db(t, rf_out, amplitude):
     return 20 * math.log10(tone_amplitude(t, rf_out, F0, GAIN_START, stop) / (amplitude / 2))
 
 
-def read_gain(path):
+def read_gain(path, level):
     data, names = read_wrdata(path, (2, 3))
     if names is None or names[0] != "time":
         raise MeasurementError(f"{path}: no vector names (set wr_vecnames, wr_singlescale)")
     columns = {name: data[:, index] for index, name in enumerate(names)}
     if "v(rf_out)" not in columns:
         raise MeasurementError(f"{path}: no v(rf_out)")
-    # Only the gain window is passed on: at +5 dBm the solver takes steps of 1e-16 s near the
+    # Only the gain window is passed on: at +5 dBm the solver takes steps under 1e-16 s near the
     # tone's start, which the file's digits print as repeated times.
     near = columns["time"] >= GAIN_START - 1e-9
-    return gain_db(columns["time"][near], columns["v(rf_out)"][near], emf_amplitude(WEAK_DBM))
+    return gain_db(columns["time"][near], columns["v(rf_out)"][near], emf_amplitude(min(level, WEAK_DBM)))
 
 
 def run_level(run):
@@ -309,13 +309,14 @@ def read_run(run, entries):
               "finished": finished(values)}
     if result["finished"]:
         result["worst"], result["rise"] = worst(peaks(values, entries))
-        result["gain"] = read_gain(run / "strong.txt")
+        result["gain"] = read_gain(run / "strong.txt", result["level"])
     return result
 
 
 # rating
 
 def over(peak, limit):
+    """The supply rating fails when a peak passes it by more than RESOLUTION, the breakdown when reached."""
     if limit == SUPPLY_RATING:
         return peak > limit + RESOLUTION
     return peak >= limit
@@ -357,7 +358,7 @@ def table(results, reference):
         if result is reference:
             change = "settled"
         else:
-            change = "" if settled is None else f"{result['gain'] - settled:+.3f}"
+            change = "" if settled is None else f"{round(result['gain'] - settled, 3) + 0.0:+.3f}"
         rise, riser = result["rise"]
         rise_cell = f"{1000 * rise:.1f}" + (f" ({device_label(riser)})" if rise >= 5e-5 else "")
         lines.append(f"| {result['level']:+g} | " + " | ".join(cells)

@@ -155,7 +155,7 @@ def write_run(folder, level, gain, finished=True, drain_peak=1.5):
         values["last"] = strong_input.STOP / 2
     (folder / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
     t = np.linspace(0, strong_input.STOP, 200001)
-    amplitude = 10 ** (gain / 20) * strong_input.emf_amplitude(-30) / 2
+    amplitude = 10 ** (gain / 20) * strong_input.emf_amplitude(min(level, -30)) / 2
     rf_out = 0.8 + amplitude * np.sin(2 * np.pi * strong_input.F0 * t + 0.3)
     # repeated times near the start, as the wrdata digits print the shortest steps
     t[1000:1003] = t[1000]
@@ -169,14 +169,16 @@ def test_table_gives_gain_change_ratings_and_unfinished_runs(tmp_path):
     write_run(tmp_path / "a", -10, 16.5, drain_peak=1.3)
     write_run(tmp_path / "b", 0, 16.0, drain_peak=1.9)
     write_run(tmp_path / "c", 5, 15.0, finished=False)
+    write_run(tmp_path / "d", -35, 17.0, drain_peak=1.0)
     (tmp_path / "devices.json").write_text(json.dumps(entries))
     reference = strong_input.read_run(tmp_path / "ref", entries)
     assert reference["gain"] == pytest.approx(17.0, abs=1e-3)
     assert reference["cpu"] == pytest.approx(2.0)
-    results = [strong_input.read_run(tmp_path / name, entries) for name in ("c", "a", "b")]
+    results = [strong_input.read_run(tmp_path / name, entries) for name in ("c", "a", "b", "d")]
     text = strong_input.table(results, reference)
     assert "| -10 | 1.300 (xcore.xm2_1) | 0.500 (xcore.xm2_1) | 1.000 (xcore.xm2_1) | 0.0 | -0.500 |" in text
     assert "| +5 | not finished |" in text
+    assert "| -35 | 1.000 (xcore.xm2_1) | 0.500 (xcore.xm2_1) | 1.000 (xcore.xm2_1) | 0.0 | +0.000 |" in text
     assert "exceeds 1.32 V: -10 dBm" in text
     assert "reaches 2.00 V: +0 dBm" in text
     assert text.index("| -30 |") < text.index("| -10 |") < text.index("| +5 |")
