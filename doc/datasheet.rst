@@ -153,9 +153,55 @@ were not redrawn from the CI run.
 Largest input
 ~~~~~~~~~~~~~
 
-No input is rated yet. ``make strong`` steps a 1.9 GHz tone from -20 to +5 dBm and prints the
-peak voltages of the RF devices and the gain after the strong tone, but its runs on 2026-12-25
-did not finish (design notes, section "Strong input").
+A 1.9 GHz tone was held at each level for 33.7 ns from the operating point and then dropped to
+-30 dBm, in normal mode at code 4 with the extracted core. The table is at ff_cold_wcs (ff
+transistors, wcs passives, 1.32 V, -40 C), the corner run that swings most, with the highest
+supply and 1.5 dB more gain than ff_cold. It gives the largest drain-source, gate-source and
+drain-gate voltage that any sg13_lv device of the IP reached in the run, with the device, and
+the gain of the -30 dBm tone 200 ns after the strong tone ends against its settled gain
+(18.533 dB, from a run at -30 dBm alone). "logic" is the bias DAC's code inverter, which holds
+the full supply at every level. The -35 dBm run stays at -35 dBm throughout, so it has no
+recovery figure.
+
+========== ============== ============== ============== ==============
+level      peak vds (V)   peak vgs (V)   peak vdg (V)   gain change
+(dBm)                                                   (dB)
+========== ============== ============== ============== ==============
+-35        1.320 logic    1.320 logic    1.320 logic
+-30        1.320 logic    1.320 logic    1.332 MD       settled
+-25        1.320 logic    1.320 logic    1.394 MD       +0.000
+-20        1.342 M2       1.320 logic    1.502 MD       +0.000
+-15        1.558 M2       1.320 logic    1.641 MD       +0.001
+-10        1.785 M2       1.320 logic    1.685 MD       +0.001
+-5         1.950 M2       1.320 logic    1.711 MD       +0.004
+-2.5       2.016 M2       1.321 logic    1.771 M2       +0.006
+0          2.094 M2       1.321 logic    1.850 M2       +0.008
++5         2.311 M2       1.644 M1       2.063 M2       +0.004
+========== ============== ============== ============== ==============
+
+The largest input at which no device exceeds 1.32 V (the highest supply) and the largest at
+which none reaches 2.0 V (the least drain-source breakdown of sg13_lv in the SG13G2 process
+specification, table of MOS parameters) are, at each corner run:
+
+============================== ============= ============= =============
+rating                         ff_cold_wcs   ff_cold       ss_cold
+============================== ============= ============= =============
+no peak exceeds 1.32 V         -35 dBm       -30 dBm       -20 dBm
+no peak reaches 2.0 V          -5 dBm        -2.5 dBm      0 dBm
+============================== ============= ============= =============
+
+The IP is rated at the least of them: -35 dBm for the supply and -5 dBm for the breakdown.
+The detector's input device MD, which is idle in normal mode, is the first to exceed 1.32 V
+(1.332 V at -30 dBm), and M2's drain-source voltage is the first to reach 2.0 V (2.016 V at
+-2.5 dBm, settling at 2.007 V). The gain returns within 0.01 dB of its settled value 200 ns
+after every level at every corner.
+
+The ff_cold and ss_cold figures are from ``make strong JOBS=5 STRONG_CORNERS="ff_cold
+ss_cold"`` at commit 8437768, the ff_cold_wcs figures from ``make strong JOBS=5
+STRONG_CORNERS=ff_cold_wcs`` at commit 28c6206, and the -35 dBm runs from the same target's
+command for one level at commit 8bd7863, all on 2026-12-25 (``benches/strong.sp``). The method,
+the ff_cold and ss_cold tables and the CPU of each run are in the design notes, section
+"Strong input".
 
 Production test
 ---------------
