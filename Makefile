@@ -201,6 +201,7 @@ strong: netlist $(if $(SCHEMATIC),,extract)
 	  echo >> build/strong/table.md; \
 	done
 	@cat build/strong/table.md
+	@! grep -q "not finished" build/strong/table.md || { echo "strong: a run did not finish"; exit 1; }
 
 # power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core),
 # and the wakeup bench with a -25 dBm tone and with code changes while asleep; isolation_db is

@@ -96,7 +96,10 @@ The model's intercept now comes from two-tone runs of the core block and the fol
 -40 dBm a tone, and the model bench checks it against the whole circuit's two-tone run at the
 same level (the design notes, section "The real-number model"). The last three rows go beyond
 the specification and are rows of the project's own configuration, signoff/naikor.toml. The
-strong-input rating has no figure yet (design notes, section "Strong input").
+largest input at which no sg13_lv device's peak exceeds 1.32 V is -35 dBm, and the largest at
+which none reaches 2.0 V is -5 dBm, both at ff_cold_wcs with the extracted core (`make strong`,
+2026-12-25, datasheet section "Largest input"). The 1.32 V rating is set by the detector's idle
+input device, whose gate rests near vss in normal mode while its drain sits on vdd.
 
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
