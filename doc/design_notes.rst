@@ -2251,8 +2251,8 @@ ss_cold, but had not finished after 126 min of CPU a corner and was stopped.
 What was not run
 ----------------
 
-* The model's bench at the crossings outside the locked corners, its block two-tone passes at
-  codes other than 4, and the whole circuit's two-tone run at -35 dBm.
+* The model's bench at the crossings outside the locked corners, and its block two-tone passes
+  at codes other than 4.
 * The strong-input runs at tt, ss_hot and the crossings other than ff_cold_wcs, in test mode
   (detector on) and with en low, above +5 dBm, with a tone that rises over some nanoseconds
   rather than at once, and on the schematic core (section "Strong input"). The fix for MD in
@@ -2265,7 +2265,7 @@ What was not run
   ``make lvs``, which fails as installed.
 * ``power`` and ``twotone`` at the crossings other than ff_cold_wcs, and mismatch of rows other
   than the gain, the bias figures and the detector step.
-* The two-tone level sweep on the extracted core above -40 dBm, with the step held.
+* The two-tone level sweep on the extracted core above -35 dBm, with the step held.
 * Extraction of wiring resistance: the core's extraction is capacitance only, as its
   configuration asks, so the gate bus and d1 straps carry no series resistance in the runs.
 * Antenna and density rules on the core (sign-off does not run them on this cell).
