@@ -92,16 +92,13 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit 4ad6a1e on a clean clone on
+(``signoff run signoff/naikor.toml``) in the CI run of commit b1d7db6 on a clean clone on
 2026-12-25. RF rows are at code 4 with the drawn core extracted and the other blocks as
 schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
 samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
 block runs at each corner, the sequence row from the whole circuit with the sequencer in
-d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. The rows iip3
-and model_gain_error are missing from the table, because that run's model bench stopped at
-ss_cold; their figures at the other corners are in the README, and the model's ss_cold figures
-come from ``make model CORNER=ss_cold`` on the next commit. The schematic core was not rerun
-in this round.
+d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. Every spec row
+of that run was met (24 of 24). The schematic core was not rerun in this round.
 
 .. include:: datasheet_characteristics.rst
 
@@ -112,16 +109,17 @@ in this round.
 .. image:: plots/twotone_tt.png
 
 The two-tone spectrum is from ``make twotone`` at tt with the extracted core (2026-12-24), -30
-dBm a tone. The curves above it are from ``make plots`` on the same day, at code 4 with the
+dBm a tone, and was not redrawn after the wires to g1 and s1 came in. The curves above it
+are from ``python3 scripts/plots.py -j 4`` on 2026-12-25 at commit b1d7db6, at code 4 with the
 extracted core.
 
 Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. Both are met in the CI run of commit 4ad6a1e (2026-12-25): the noise figure is 2.05 dB
-against a stretch of 3 dB, and the model's intercept is -0.43 dBm against a stretch of -5 dBm.
-The whole circuit's own two-tone run at -40 dBm a tone gives +0.09 dBm there.
+nothing. Both are met in the CI run of commit b1d7db6 (2026-12-25): the noise figure is 2.05 dB
+against a stretch of 3 dB, and the model's intercept is -0.30 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone gives +0.13 dBm there.
 
 Power-down
 ~~~~~~~~~~
@@ -146,9 +144,8 @@ test mode should wait about 1 us before reading test_pin (design notes, section 
 
 .. image:: plots/wakeup_corners.png
 
-The curves are from the ``wakeup`` bench at the four locked corners on the circuit before the
-wires to g1 and s1 were added (``signoff sim signoff/naikor.toml wakeup``, 2026-12-25), and
-were not redrawn from the CI run.
+The curves are from the ``wakeup`` bench at the four locked corners in the CI run of b1d7db6,
+drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its wakeup.txt files.
 
 Largest input
 ~~~~~~~~~~~~~
@@ -223,15 +220,15 @@ and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
 #. After code 7, code returns to code_in, test_en falls and done rises.
 
 The part passes when the step, code 7 less code 0, is at least 15 mV. At tt the step is
-53.0 mV (``detector`` bench, extracted core), and its least over the four locked corners is
-47.3 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
+52.0 mV (``detector`` bench, extracted core, CI run of b1d7db6), and its least over the four
+locked corners is 46.4 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
 circuit at tt and for the model.
 
 .. image:: plots/test_pin_levels_tt.png
 
 The levels are from the same CI run: the ``sequence`` bench (whole circuit with the sequencer in
-d_cosim, 13-clock holds, extracted core, level_errors 0, step 56.4 mV) and the ``logic`` bench
-(the model at tt, 40-clock holds, step 51.8 mV). The two curves lie within 5.3 mV of each
+d_cosim, 13-clock holds, extracted core, level_errors 0, step 54.9 mV) and the ``logic`` bench
+(the model at tt, 40-clock holds, step 49.9 mV). The two curves lie within 5.9 mV of each
 other at every code. The ``sequence`` bench's 13-clock holds are only 1.6 to 2.7 of
 M1's bias constants, so its levels are not settled values: they show the order of the codes,
 and the ``detector`` bench gives the settled step.
@@ -254,9 +251,9 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
 step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
 screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.39 to 0.79 dB under
-the whole circuit's two-tone run at -40 dBm a tone (tt, ss_hot and ff_cold in the CI run of
-4ad6a1e), so it is slightly on the pessimistic side. Its third order at codes other than 4
+whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.10 to 0.43 dB under
+the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
+b1d7db6), so it is slightly on the pessimistic side. Its third order at codes other than 4
 keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
 each parameter is in model/README.rst.
@@ -281,13 +278,13 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every row of the specification is met at every corner where the CI run of 4ad6a1e gave a
-figure. That run stopped short of SIGNOFF PASS: the model bench at ss_cold could not start the
-core's two-tone deck on KLU, so the model's rows have no ss_cold figure from it. The deck now
-runs on the default solver, and ``make model CORNER=ss_cold`` gives the model's ss_cold figures
-in the README. Both stretch rows are met.
+Every row of the specification is met at every corner in the CI run of b1d7db6, and both
+stretch rows are met. That run still ended in SIGNOFF FAIL, because one planted fault (the Ls
+slip) no longer applied to the top level after the wires to g1 and s1 came in, so the faults
+check could not run it. The patch was remade and caught by the gain row at the four corners
+(failures/fault-patch-stale.rst), and CI was not rerun after that.
 
-Not covered by any run: the largest input (no rating yet), wiring resistance in the core (the
+Not covered by any run: wiring resistance in the core (the
 extraction is capacitance only; the gate loop's resistance is a hand estimate), antenna and
 density rules on the core beyond the kit's DRC deck, the model at crossings outside the locked
 corners and its third order at codes other than 4, the sequence run at corners other than tt,

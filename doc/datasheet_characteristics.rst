@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 4ad6a1e on 2026-12-25 (no model figures at ss_cold); do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit b1d7db6 on 2026-12-25; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -67,13 +67,29 @@
      - 0.6401
      - 0.6401, ss_hot
      - transistors, extracted core
+   * - iip3
+     - at least -12
+     - dBm
+     - -4.376
+     - -0.3014
+     - 1.165
+     - -4.376, ss_cold
+     - model, from block runs on the extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -0.4327
-     - -0.4327
-     - -0.4327
-     - -0.4327, tt
+     - -0.3014
+     - -0.3014
+     - -0.3014
+     - -0.3014, tt
+     - model, from block runs on the extracted core
+   * - model_gain_error
+     - at least -0.5 and at most 0.5
+     - dB
+     - -0.01
+     - -0.0097
+     - 0.0096
+     - -0.01, ff_cold
      - model, from block runs on the extracted core
    * - detector_step
      - at least 15

@@ -778,6 +778,48 @@ The rows marked not run were not
 timed in this round. The ``power`` deck is unchanged, so its after column repeats the before
 runs, and ``bias`` after is its deck with the longer windows.
 
+CI's length
+~~~~~~~~~~~
+
+After the model and wake-up cuts (sections "Tone grid, windows and solver" and "The wake-up
+deck and the detector's step") CI was run twice from clean clones on 2026-12-25, each with
+``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time``, side by side on this eight-core
+machine: commit badfec7 pinned to two cores (``taskset -c 0,1``), and commit b1d7db6 pinned
+to the other six (``taskset -c 2-7``). The two commits run the same benches. The table gives
+each bench's wall time a corner, which is close to its CPU time since no run shared its core.
+
+========= ============ ============ ========================================
+bench     six cores    two cores    note
+========= ============ ============ ========================================
+model     20 to 21 min 17 to 18 min four corners, all at once on six cores
+detector  15 to 18 min 15 to 17 min
+function  6.5 to 7.5   6.8 to 7.9
+sequence  49.1 min     49.1 min     tt only
+wakeup    12 to 13 min 12 to 14 min
+logic     4.0 min      4.2 min
+bias      0.4 to 0.5   0.4 to 0.5
+powerdown 0.7 to 0.9   0.5 to 0.7
+========= ============ ============ ========================================
+
+================================== ============ ============
+                                   six cores    two cores
+================================== ============ ============
+whole CI, wall                     104.2 min    166.1 min
+naikor spec check                  77.1 min     139.2 min
+naikor faults check                23.8 min     24.5 min
+CPU, user and system               320 min      306 min
+================================== ============ ============
+
+Neither run meets its aim (40 min on eight cores, 110 min on two). signoff starts the benches
+in the order of the locked rows, so ``sequence``, the longest single run (49 min), starts only
+when the model, detector, bias, power and function runs have left a core free: 28 min into
+the spec check on six cores. On eight cores it would start after the first detector runs, about
+15 min in, so we expect about 65 min for the spec check and 90 to 95 min for the whole run.
+The faults check is as long as its longest fault, the follower slip's model run at tt (about
+20 min). On two cores the length is about half the CPU, 166 min. Both runs met every spec row and ended in SIGNOFF FAIL on the stale Ls slip patch alone (failures/fault-patch-stale.rst). The next cuts would
+be the sequence deck's step, which ngspice's trtol of 1 for XSPICE decks sets (section "KLU at
+reltol 1e-4, and trtol"), and the detector bench's 1.8 us at 20 ps.
+
 Qualifying KLU and reltol 1e-3
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -2258,8 +2300,9 @@ What was not run
   rather than at once, and on the schematic core (section "Strong input"). The fix for MD in
   the failure note "Detector input device over the supply rating in normal mode" was not made
   or run.
-* CI under ``taskset -c 0,1``: the CI run on two cores was not made, and CI's length on eight
-  cores is far above the 40 minutes aimed at (section "Cost of the transient runs").
+* CI on all eight cores alone: the runs of section "CI's length" were pinned to six and to two
+  cores side by side, so the eight-core length is an estimate. Both measured lengths are above
+  their aims.
 * The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
   the flow's routed netlist against the logic bench, KLayout DRC of the flow's GDS and the flow's
   ``make lvs``, which fails as installed.

@@ -225,9 +225,11 @@ two serious findings are in how the design is checked.
        and ``sequence`` benches start from the operating point and run on KLU at reltol 1e-4,
        the ``function`` bench on KLU at reltol 1e-3, and every transient bench's time-out is at
        least three times its wall time with eight runs side by side. Each change was kept only
-       where the deck's figures agreed within the tolerance stated beside its options. CI is
-       still far above the 40 minutes aimed at, because the model bench's two-tone runs and the
-       wake-up bench came in at the same time.
+       where the deck's figures agreed within the tolerance stated beside its options. The
+       model bench's two-tone runs now use a 10 MHz tone grid with 100 ns windows and KLU, the
+       wake-up deck runs on KLU (both with a gmin of 1 fS, qualified at the four corners), and
+       the planted follower slip is judged at tt alone. CI is still above both aims: 104 min on
+       six cores and 166 min on two (design notes, section "CI's length").
      - the cost and qualification tables of the design notes; CI's own time
    * - R6
      - M1's gate constant left out MB1's 1/gm (95 ns at code 7, 140 ns at code 0 at tt), the

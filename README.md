@@ -58,13 +58,13 @@ screen. The wake-up and the asleep current are in the results below and in the d
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
 extracted netlist and the other blocks as schematics. The figures come from the sign-off in a CI
-run on a clean clone of commit 4ad6a1e on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with
+run on a clean clone of commit b1d7db6 on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with
 the lock beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners.
-That run did not end in SIGNOFF PASS: the model bench stopped at ss_cold, where the core's
-two-tone deck on KLU could not take its first step. The next commit runs that deck on the
-default solver, and the ss_cold figures of the model below are from `make model
-CORNER=ss_cold` on that commit. The schematic core was not rerun after the wires to g1 and s1
-and the power-down mode came in.
+Every spec row was met there (24 of 24), and naikor_core ended in SIGNOFF PASS, but naikor
+ended in SIGNOFF FAIL: the planted Ls slip no longer applied to the top level after the wires to
+g1 and s1 came in, so its fault could not run. The patch has been remade and the gain row
+catches it at the four corners (doc/failures/fault-patch-stale.rst); CI was not rerun after
+that. The schematic core was not rerun after the wires and the power-down mode came in.
 
 | figure | tt, extracted core | worst corner, extracted core | limit | status |
 |---|---|---|---|---|
@@ -78,13 +78,13 @@ and the power-down mode came in.
 | M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.02 mW | (tt only) | at most 15 mW | met |
 | transient gain of the whole circuit | 17.51 dB | 16.91 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -0.43 dBm | -4.50 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| IIP3 of the real-number model | -0.30 dBm | -4.38 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
 | model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | -0.010 dB (ff_cold) | within 0.5 dB | met |
-| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.53 dB | -0.79 dB (ff_cold) | within 1 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.43 dB | -0.43 dB (tt) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
 | supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | at most 1 uA at tt | met |
-| asleep current as a share of the normal-mode current | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
+| asleep current as a share of the normal-mode current (beyond the specification) | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
 | wake-up, en to the gain within 0.5 dB (beyond the specification) | 652.6 ns | 736.8 ns (ss_cold) | at most 1000 ns | met |
 
 The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
@@ -94,8 +94,10 @@ these levels are not settled values. The flow's route violations were 0.
 
 The model's intercept now comes from two-tone runs of the core block and the follower block at
 -40 dBm a tone, and the model bench checks it against the whole circuit's two-tone run at the
-same level (the design notes, section "The real-number model"). The last three rows go beyond
-the specification and are rows of the project's own configuration, signoff/naikor.toml. The
+same level (the design notes, section "The real-number model"). The rows marked beyond the
+specification are rows of the project's own configuration, signoff/naikor.toml, which also
+repeats the locked intercept row at tt alone (iip3_typ) as the target of the planted follower
+slip. The
 largest input at which no sg13_lv device's peak exceeds 1.32 V is -35 dBm, and the largest at
 which none reaches 2.0 V is -5 dBm, both at ff_cold_wcs with the extracted core (`make strong`,
 2026-12-25, datasheet section "Largest input"). The 1.32 V rating is set by the detector's idle
@@ -104,9 +106,8 @@ input device, whose gate rests near vss in normal mode while its drain sits on v
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
 
-The curves are from `make plots` (the `ac`, `noise` and `sparam` benches with their sweeps
-widened, extracted core), run on 2026-12-24, before the wires to g1 and s1 were added; they
-were not redrawn. The datasheet has the test_pin levels, the
+The curves are from `python3 scripts/plots.py -j 4` (the `ac`, `noise` and `sparam` benches
+with their sweeps widened, extracted core) at commit b1d7db6 on 2026-12-25. The datasheet has the test_pin levels, the
 two-tone spectrum and the sequencer's layout as well.
 
 ![The drawn core](doc/plots/naikor_core_layout.png)
@@ -134,14 +135,14 @@ ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenRO
 OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
-CI's length is far over the 40 minutes aimed at. The CI run of commit 4ad6a1e on this 8-core
-machine, with two to four other simulations beside it, spent 65 min in the naikor sign-off's
-bench runs alone (3910 s), and its planted-fault runs were still going 108 min after CI
-started, when this work had to stop, so the whole run was not timed. The longest runs are the `model` bench (25 to 40 min a
-corner with its two-tone block runs, and again at every corner for its planted tail fault), the
-`sequence` bench (about 40 min at tt) and the `wakeup` bench (about 15 min a corner). CI on two
-cores was not run. Summing the bench times above gives an estimate of about 350 CPU minutes, so
-it would not meet 110 minutes there.
+CI's length is over both of its aims (40 min on eight cores, 110 min on two). Clean-clone CI
+runs on 2026-12-25, side by side on this eight-core machine, took 104 min pinned to six cores
+(commit b1d7db6) and 166 min pinned to two (commit badfec7, the same benches), with 306 to 320
+CPU minutes in all; on eight cores alone we expect about 90 to 95 min. The longest runs are the
+`sequence` bench (49 min at tt, which signoff starts only after the model, detector and function
+runs), the `model` bench (17 to 21 min a corner, and once more at tt for its planted follower
+slip), the `detector` bench (15 to 18 min a corner) and the `wakeup` bench (12 to 14 min a
+corner). The design notes, section "CI's length", give each bench's time.
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
