@@ -1466,17 +1466,16 @@ with about nine simulations running on the machine's eight cores. ff_cold was no
 the time we had.
 
 The CI run of commit 4ad6a1e (2026-12-25), with the wires to g1 and s1 and the power-down mode
-in, gave the figures below. Its model bench stopped at ss_cold, where the core's two-tone deck
-on KLU could not take its first step with the cascoded bench generator, so the deck now runs on
-the default solver and the ss_cold column is from ``make model CORNER=ss_cold`` on commit
-97a1420.
+in, stopped at ss_cold in the core's two-tone deck on KLU. The CI run of commit b1d7db6
+(2026-12-25), with the tone grid, windows and solver of section "Tone grid, windows and
+solver", gave the figures below at the four corners.
 
 ========================================= ====== ====== ======= ======= ================
 figure                                    tt     ss_hot ss_cold ff_cold limit
 ========================================= ====== ====== ======= ======= ================
-model two-tone, iip3_dbm (dBm)            -0.43  -3.14  -4.50   +0.78   at least -12
-whole circuit two-tone, iip3_circuit_dbm  +0.09  -2.75  -4.27   +1.56
-iip3_error_db (dB)                        -0.53  -0.39  -0.23   -0.79   within 1
+model two-tone, iip3_dbm (dBm)            -0.30  -3.04  -4.38   +1.17   at least -12
+whole circuit two-tone, iip3_circuit_dbm  +0.13  -2.76  -4.27   +1.51
+iip3_error_db (dB)                        -0.43  -0.28  -0.10   -0.35   within 1
 gain_error_db, worst of codes 0, 4, 7     -0.010 -0.009 0.010   -0.010  within 0.5
 ========================================= ====== ====== ======= ======= ================
 
