@@ -72,15 +72,20 @@ wrdata whole_two_tone.txt v(rf_out)
 """
 
 
-def circuit_intercept(sim):
-    """The whole circuit's two-tone intercept at the model's level, worse of the two products."""
-    emf = 2 * params.amplitude_of(params.INTERCEPT_DBM)
+def whole_two_tone(sim, dbm, stop, name="whole_two_tone"):
+    """(t, rf_out) of the whole circuit from its operating point, two tones of dbm each at code 4."""
+    emf = 2 * params.amplitude_of(dbm)
     sources = [f"vemf emf tone2 dc 0 ac 0 sin(0 {emf:.9g} {TWO_TONES[0]:.9g})",
                f"vtone2 tone2 0 dc 0 sin(0 {emf:.9g} {TWO_TONES[1]:.9g})"]
-    stop = params.TWO_TONE_SETTLE + params.TWO_TONE_WINDOW
     runs = WHOLE_TWO_TONE.format(stop=f"{stop:.6g}", step=f"{params.TWO_TONE_STEP:.6g}")
-    _, folder = sim.run("whole_two_tone", whole_deck(runs, sources, params.TWO_TONE_OPTIONS))
-    t, y = iip3.read_transient(folder / "whole_two_tone.txt")
+    _, folder = sim.run(name, whole_deck(runs, sources, params.TWO_TONE_OPTIONS))
+    return iip3.read_transient(folder / "whole_two_tone.txt")
+
+
+def circuit_intercept(sim):
+    """The whole circuit's two-tone intercept at the model's level, worse of the two products."""
+    stop = params.TWO_TONE_SETTLE + params.TWO_TONE_WINDOW
+    t, y = whole_two_tone(sim, params.INTERCEPT_DBM, stop)
     return iip3.iip3(t, y, *TWO_TONES, params.INTERCEPT_DBM, params.TWO_TONE_SETTLE, stop)
 
 

@@ -16,15 +16,6 @@ from naikor_rf import iip3  # noqa: E402
 WINDOW = params.TWO_TONE_WINDOW
 
 
-def run_level(sim, dbm, stop):
-    emf = 2 * params.amplitude_of(dbm)
-    sources = [f"vemf emf tone2 dc 0 ac 0 sin(0 {emf:.9g} {params.TONES[0]:.9g})",
-               f"vtone2 tone2 0 dc 0 sin(0 {emf:.9g} {params.TONES[1]:.9g})"]
-    runs = bench.WHOLE_TWO_TONE.format(stop=f"{stop:.6g}", step=f"{params.TWO_TONE_STEP:.6g}")
-    _, folder = sim.run(f"level_{dbm:+.0f}", bench.whole_deck(runs, sources, params.TWO_TONE_OPTIONS))
-    return iip3.read_transient(folder / "whole_two_tone.txt")
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
@@ -40,9 +31,10 @@ def main():
     header, netlist, vdd, _ = params.developer_setup(args.corner, work)
     sim = params.Simulator(header, netlist, work, vdd)
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        waves = list(pool.map(lambda dbm: run_level(sim, dbm, args.stop), args.levels))
+        waves = list(pool.map(lambda dbm: bench.whole_two_tone(sim, dbm, args.stop, f"level_{dbm:+.0f}"),
+                              args.levels))
 
-    print(f"| level (dBm) | window (ns) | IM3 low (dBc) | IM3 high (dBc) | intercept (dBm) |")
+    print("| level (dBm) | window (ns) | IM3 low (dBc) | IM3 high (dBc) | intercept (dBm) |")
     print("|---|---|---|---|---|")
     for dbm, (t, y) in zip(args.levels, waves):
         for start in args.starts:
