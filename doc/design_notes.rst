@@ -1377,7 +1377,7 @@ times the 0.1 dB that the step convergence below gives the whole circuit's figur
   ============ ======== ======== ======== ========
 
   A model read from 50 ns gave -1.34 dBm at tt, 1.47 dB under the circuit, so the follower
-  runs read from 150 ns on.
+  runs read from 150 ns on (failures/model-follower-window.rst).
 * The core decks run on KLU with ``gmin=1e-15``. With that gmin KLU starts the ss_cold deck
   that stopped before, and at tt the core current's tones and IM3 products came out the same
   with and without it, to the last printed digit, over every window.
@@ -1492,8 +1492,9 @@ so the iip3 row catches it at tt, while Eq. 15 from the DC sweeps still gave -6.
 model bench on a patched copy (``make model CORNER=tt``, 2026-12-25, with the tone grid of
 2aa394b but every window read from 50 ns) gave an intercept of -21.33 dBm against the
 circuit's -20.29 dBm. A planted fault reruns its row's bench at each of the row's corners in
-turn, and four model runs in a row were what took the faults phase of the landing CI past its
-limit, so the fault names iip3_typ, the locked iip3 row repeated at tt alone in the project's
+turn. In the CI run of 4ad6a1e here the four model runs of this fault ran one after another,
+about 30 min each, and the landing CI of that work ran past its limit in its faults phase, so
+the fault names iip3_typ, the locked iip3 row repeated at tt alone in the project's
 configuration, and the locked row still holds every corner.
 
 The sequencer
