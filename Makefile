@@ -44,6 +44,17 @@ block: netlist $(if $(SCHEMATIC),,extract)
 extract: netlist layout
 	signoff extract signoff/naikor_core.toml naikor_core
 
+# signoff's extraction with each RF cell's fingers folded back into one kit device, the
+# netlist that both configurations simulate (design notes, section "The folded core")
+.PHONY: fold
+fold: build/folded/naikor_core.spice
+
+build/folded/naikor_core.spice: scripts/fold_rf.py build/extracted/naikor_core.spice
+	$(PYTHON) scripts/fold_rf.py build/extracted/naikor_core.spice $@
+
+build/extracted/naikor_core.spice:
+	$(MAKE) extract
+
 signoff: netlist
 	signoff run signoff/naikor.toml
 
