@@ -39,10 +39,14 @@ CORE_NETLIST = $(if $(SCHEMATIC),,-c build/extracted/naikor_core.spice)
 block: netlist $(if $(SCHEMATIC),,extract)
 	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER) $(CORE_NETLIST)
 
-# the core's extracted netlist, as sign-off simulates it
+# signoff's own finger-by-finger extraction of the core. It comes from a copy of naikor_core's
+# configuration without its extracted key, because that key names the folded netlist, which
+# is made from this one and does not exist in a clean build.
 .PHONY: extract
+OWN_CONFIG = build/own_extraction
 extract: netlist layout
-	signoff extract signoff/naikor_core.toml naikor_core
+	$(PYTHON) scripts/bench_set.py --own --config $(OWN_CONFIG) --copy-only
+	signoff extract $(OWN_CONFIG)/naikor_core.toml naikor_core
 
 # signoff's extraction with each RF cell's fingers folded back into one kit device, the
 # netlist that both configurations simulate (design notes, section "The folded core")
@@ -54,6 +58,15 @@ build/folded/naikor_core.spice: scripts/fold_rf.py build/extracted/naikor_core.s
 
 build/extracted/naikor_core.spice:
 	$(MAKE) extract
+
+# ac, noise, sparam and core_noise at the locked corners, and model, detector and function at
+# tt, on signoff's own extraction in place of the folded core, JOBS side by side; outside CI
+.PHONY: signoff-netlist
+signoff-netlist: netlist extract
+	@mkdir -p build/signoff_netlist
+	@{ $(PYTHON) scripts/bench_set.py --own --config $(OWN_CONFIG) --out build/signoff_netlist -j $(JOBS); \
+	  echo $$? > build/signoff_netlist/status; } | tee build/signoff_netlist.md
+	@exit $$(cat build/signoff_netlist/status)
 
 signoff: netlist
 	signoff run signoff/naikor.toml

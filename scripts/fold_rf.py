@@ -84,9 +84,11 @@ def fold(text):
         area = defaultdict(float)
         perimeter = defaultdict(float)
         drains = defaultdict(int)
-        width = 0.0
+        widths = [value(params["w"]) for *_, params in fingers]
+        if max(widths) > min(widths) * 1.001:
+            raise FoldError(f"fingers of {fingers[0][0]} differ in width, which an ng-finger device can't hold")
+        width = sum(widths)
         for name, drain, source, params in fingers:
-            width += value(params["w"])
             area[drain] += value(params["ad"])
             area[source] += value(params["as"])
             perimeter[drain] += value(params["pd"])
