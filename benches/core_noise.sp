@@ -11,7 +11,7 @@ rsrc emf src 50 noisy=0
 cblock src rf_in 10p
 
 * the amplifier's Lg, Ls, Ld and wires (spice/naikor.spice; tests/test_bench_copies.py holds them equal)
-xlg rf_in lg_end naikor_inductor l=7n
+xlg rf_in lg_end naikor_inductor l=7.5n
 xls ls_end 0 naikor_inductor l=0.9n
 xwg lg_end g1 0 naikor_wire r=0.79 c=18.6f
 xws s1 ls_end 0 naikor_wire r=0.35 c=13.5f

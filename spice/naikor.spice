@@ -4,10 +4,11 @@
 
 * lumped inductors outside the drawn core
 * Lg and Ls resonate M1's gate with the board block at 1.9 GHz, and wT Ls plus
-* their 9 ohm of loss and M1's gate resistance (4.4 ohm on the schematic's RF
-* model, 1.0 ohm extracted) make the 50 ohm input (trimmed on the extracted core
-* in the sparam and noise benches)
-xlg rf_in lg_end naikor_inductor l=7n
+* their 9 ohm of loss and M1's gate resistance (4.5 ohm on the kit's ng-finger
+* devices, 1.3 ohm finger by finger) make the 50 ohm input. Lg is trimmed in the
+* sparam bench so that the folded core and signoff's own finger-by-finger
+* netlist both give about -15.5 dB of S11 at tt.
+xlg rf_in lg_end naikor_inductor l=7.5n
 xls ls_end vss naikor_inductor l=0.9n
 * estimated wires from the spirals to the core's g1 and s1 on TopMetal1 (kit LEF:
 * 0.021 ohm/sq, 5.64 aF/um^2 and 50.8 aF/um of edge), until the spirals are drawn:
