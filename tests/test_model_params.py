@@ -24,7 +24,7 @@ def test_code_controls_hold_a_set_bit_low(code, expected):
 
 
 def test_inductors_of_the_top_level():
-    assert params.inductors() == pytest.approx((7e-9, 0.9e-9, 8e-9))
+    assert params.inductors() == pytest.approx((7.5e-9, 0.9e-9, 8e-9))
     assert params.inductor_q() == 10.0
 
 
