@@ -60,7 +60,8 @@ build/extracted/naikor_core.spice:
 	$(MAKE) extract
 
 # ac, noise, sparam and core_noise at the locked corners, and model, detector and function at
-# tt, on signoff's own extraction in place of the folded core, JOBS side by side; outside CI
+# tt, on signoff's own extraction in place of the folded core, JOBS side by side and without
+# the mismatch samples; outside CI. Any row not met fails it.
 .PHONY: signoff-netlist
 signoff-netlist: netlist extract
 	@mkdir -p build/signoff_netlist
