@@ -3,6 +3,8 @@
 import math
 from pathlib import Path
 
+from fold_rf import kit_junctions
+
 OUT = Path(__file__).resolve().parent.parent / "xschem"
 MB2_W = "16u"
 REP_M2_W = "1.3u"
@@ -22,6 +24,10 @@ CORE_CELLS = 10
 M1_FINGERS = 7
 M2_FINGERS = 6
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
+
+# the kit's RF symbol netlists neither junctions nor pre_layout, so the core's devices carry their own format
+RF_FORMAT = ("@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode "
+             "ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout")
 
 
 class Sheet:
@@ -53,10 +59,19 @@ class Sheet:
         self.pin(x - 20, y, g, False)
         self.pin(x + 20, y, b, True)
 
-    def rf_nmos(self, name, x, y, d, g, s, fingers):
+    def rf_nmos(self, name, x, y, d, g, s, fingers, outer="s"):
+        # Junctions as drawn, and pre_layout=0 as the extractor writes it. The kit's pre_layout=1
+        # lengthens the gate overlap by 9 nm as its estimate of the wiring, about 10 fF more on
+        # each side of every M1 cell, which detuned the input (failures/schematic-core-gain.rst).
+        # outer is the terminal that holds the end diffusions of an even row.
+        width = fingers * FINGER_UM * 1e-6
+        wide, narrow = kit_junctions(width, fingers)
+        (ad, pd), (as_, ps) = (wide, narrow) if outer == "d" else (narrow, wide)
         self.lines.append(f"C {{sg13g2_pr/sg13_lv_rf_nmos.sym}} {x} {y} 0 0 {{name={name}\nl=0.13u\n"
                           f"w={fingers * FINGER_UM}u\nng={fingers}\nm=1\nrfmode=1\nmodel=sg13_lv_nmos\n"
-                          f"lvs_model=rfnmos\nspiceprefix=X\n}}")
+                          f"lvs_model=rfnmos\nspiceprefix=X\n"
+                          f"ad={ad * 1e12:.4g}p\npd={pd * 1e6:.4g}u\nas={as_ * 1e12:.4g}p\nps={ps * 1e6:.4g}u\n"
+                          f"pre_layout=0\nformat=\"{RF_FORMAT}\"\n}}")
         self.pin(x + 20, y - 30, d, True)
         self.pin(x + 20, y + 30, s, True)
         self.pin(x - 20, y, g, False)
@@ -222,7 +237,7 @@ def core():
     for index in range(CORE_CELLS):
         x = -200 + 160 * index
         pair = f"d1_{index + 1}"
-        sheet.rf_nmos(f"M2_{index + 1}", x, -200, "d2", "g2", pair, M2_FINGERS)
+        sheet.rf_nmos(f"M2_{index + 1}", x, -200, "d2", "g2", pair, M2_FINGERS, outer="d")
         sheet.rf_nmos(f"M1_{index + 1}", x, 100, pair, "g1", "s1", M1_FINGERS)
 
     # gate feeds and decoupling
@@ -236,8 +251,9 @@ def core():
     sheet.cmim("CDD", 1500, 100, "vdd", "vss", "58e-6")
     sheet.text("CDD: 5 pF cmim, 58 x 58 um, local vdd decoupling", 1540, 70)
 
-    sheet.text("No estimated wire loads: the core is drawn (layout/naikor_core.tcl),\n"
-               "and sign-off simulates its extracted capacitance", -200, 560)
+    sheet.text("Devices as drawn: junctions of layout/naikor_core.tcl and pre_layout=0. No wire loads,\n"
+               "since sign-off's LVS refuses cparasitic in a drawn cell, and its extracted runs\n"
+               "simulate the wiring", -200, 560)
     return sheet
 
 

@@ -17,8 +17,9 @@ T {RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)} -640 -270 0 0 0.2 0.2 {}
 T {CB2: 4 pF cmim, 52 x 52 um. AC ground on M2's gate,
 about seven times Cgs2} 1540 -230 0 0 0.2 0.2 {}
 T {CDD: 5 pF cmim, 58 x 58 um, local vdd decoupling} 1540 70 0 0 0.2 0.2 {}
-T {No estimated wire loads: the core is drawn (layout/naikor_core.tcl),
-and sign-off simulates its extracted capacitance} -200 560 0 0 0.2 0.2 {}
+T {Devices as drawn: junctions of layout/naikor_core.tcl and pre_layout=0. No wire loads,
+since sign-off's LVS refuses cparasitic in a drawn cell, and its extracted runs
+simulate the wiring} -200 560 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -620 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -590 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -560 0 0 {name=p3 lab=g1}
@@ -35,6 +36,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} -180 -230 0 1 {name=l1 lab=d2}
 C {lab_pin.sym} -180 -170 0 1 {name=l2 lab=d1_1}
@@ -49,6 +56,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} -180 70 0 1 {name=l5 lab=d1_1}
 C {lab_pin.sym} -180 130 0 1 {name=l6 lab=s1}
@@ -63,6 +76,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} -20 -230 0 1 {name=l9 lab=d2}
 C {lab_pin.sym} -20 -170 0 1 {name=l10 lab=d1_2}
@@ -77,6 +96,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} -20 70 0 1 {name=l13 lab=d1_2}
 C {lab_pin.sym} -20 130 0 1 {name=l14 lab=s1}
@@ -91,6 +116,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 140 -230 0 1 {name=l17 lab=d2}
 C {lab_pin.sym} 140 -170 0 1 {name=l18 lab=d1_3}
@@ -105,6 +136,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 140 70 0 1 {name=l21 lab=d1_3}
 C {lab_pin.sym} 140 130 0 1 {name=l22 lab=s1}
@@ -119,6 +156,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 300 -230 0 1 {name=l25 lab=d2}
 C {lab_pin.sym} 300 -170 0 1 {name=l26 lab=d1_4}
@@ -133,6 +176,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 300 70 0 1 {name=l29 lab=d1_4}
 C {lab_pin.sym} 300 130 0 1 {name=l30 lab=s1}
@@ -147,6 +196,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 460 -230 0 1 {name=l33 lab=d2}
 C {lab_pin.sym} 460 -170 0 1 {name=l34 lab=d1_5}
@@ -161,6 +216,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 460 70 0 1 {name=l37 lab=d1_5}
 C {lab_pin.sym} 460 130 0 1 {name=l38 lab=s1}
@@ -175,6 +236,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 620 -230 0 1 {name=l41 lab=d2}
 C {lab_pin.sym} 620 -170 0 1 {name=l42 lab=d1_6}
@@ -189,6 +256,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 620 70 0 1 {name=l45 lab=d1_6}
 C {lab_pin.sym} 620 130 0 1 {name=l46 lab=s1}
@@ -203,6 +276,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 780 -230 0 1 {name=l49 lab=d2}
 C {lab_pin.sym} 780 -170 0 1 {name=l50 lab=d1_7}
@@ -217,6 +296,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 780 70 0 1 {name=l53 lab=d1_7}
 C {lab_pin.sym} 780 130 0 1 {name=l54 lab=s1}
@@ -231,6 +316,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 940 -230 0 1 {name=l57 lab=d2}
 C {lab_pin.sym} 940 -170 0 1 {name=l58 lab=d1_8}
@@ -245,6 +336,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 940 70 0 1 {name=l61 lab=d1_8}
 C {lab_pin.sym} 940 130 0 1 {name=l62 lab=s1}
@@ -259,6 +356,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 1100 -230 0 1 {name=l65 lab=d2}
 C {lab_pin.sym} 1100 -170 0 1 {name=l66 lab=d1_9}
@@ -273,6 +376,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 1100 70 0 1 {name=l69 lab=d1_9}
 C {lab_pin.sym} 1100 130 0 1 {name=l70 lab=s1}
@@ -287,6 +396,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.4p
+pd=82.88u
+as=11.4p
+ps=62.28u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 1260 -230 0 1 {name=l73 lab=d2}
 C {lab_pin.sym} 1260 -170 0 1 {name=l74 lab=d1_10}
@@ -301,6 +416,12 @@ rfmode=1
 model=sg13_lv_nmos
 lvs_model=rfnmos
 spiceprefix=X
+ad=14.8p
+pd=82.96u
+as=14.8p
+ps=82.96u
+pre_layout=0
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=@rfmode ad=@ad pd=@pd as=@as ps=@ps pre_layout=@pre_layout"
 }
 C {lab_pin.sym} 1260 70 0 1 {name=l77 lab=d1_10}
 C {lab_pin.sym} 1260 130 0 1 {name=l78 lab=s1}
