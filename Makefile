@@ -55,6 +55,13 @@ build/folded/naikor_core.spice: scripts/fold_rf.py build/extracted/naikor_core.s
 build/extracted/naikor_core.spice:
 	$(MAKE) extract
 
+# the schematic core's ac gain and S11 against the folded core, with the drawn junctions and each
+# net's extracted wiring added one at a time (failures/schematic-core-gain.rst)
+.PHONY: core-gap
+core-gap: netlist fold
+	@mkdir -p build/core_gap
+	$(PYTHON) scripts/core_gap.py $(CORNER) | tee build/core_gap/$(CORNER).md
+
 signoff: netlist
 	signoff run signoff/naikor.toml
 
