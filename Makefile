@@ -60,7 +60,8 @@ build/extracted/naikor_core.spice:
 .PHONY: core-gap
 core-gap: netlist fold
 	@mkdir -p build/core_gap
-	$(PYTHON) scripts/core_gap.py $(CORNER) | tee build/core_gap/$(CORNER).md
+	@$(PYTHON) scripts/core_gap.py $(CORNER) > build/core_gap/$(CORNER).md; status=$$?; \
+	  cat build/core_gap/$(CORNER).md; exit $$status
 
 signoff: netlist
 	signoff run signoff/naikor.toml

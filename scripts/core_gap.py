@@ -56,10 +56,14 @@ def variant(schematic, folded, pre_layout=False, junctions=False, groups=()):
                     line = set_param(line, name, value)
             if pre_layout:
                 line = set_param(line, "pre_layout", 0)
+        # The extraction ties its floating nets to ground through 1e15 ohm. Those ties come with
+        # every part, so that no part leaves a net held by capacitors alone.
         if line.startswith(".ends"):
             for wire in folded:
                 words = wire.split()
-                if words and words[0][0] in "CcRr" and net_group(words[1:3]) in groups:
+                if words and words[0][0] in "Rr":
+                    lines.append(wire)
+                elif words and words[0][0] in "Cc" and net_group(words[1:3]) in groups:
                     lines.append(wire)
         lines.append(line)
     return "\n".join(lines) + "\n"
