@@ -13,7 +13,7 @@ cell's gate-source overlap from 21.8 to 31.8 fF and its gate-drain overlap from 
 which moved the input network's resonance and lowered its voltage gain.
 
 ``make core-gap`` (scripts/core_gap.py) adds the folded core's parts to the schematic core one
-at a time. Run at tt at commit d599afe with ``--schematic`` naming the netlist of 899e6e4's
+at a time. Run at tt at commit c5a4e89 with ``--schematic`` naming the netlist of 899e6e4's
 schematic (2026-12-25):
 
 .. list-table::
@@ -40,29 +40,29 @@ schematic (2026-12-25):
      - 6
      - -8.2
    * - d2 wiring
-     - 16.89
-     - 18.86
-     - 34
-     - -8.2
+     - 16.90
+     - 18.90
+     - 37
+     - -8.3
    * - d1 wiring
      - 15.95
-     - 18.50
-     - -19
-     - -10.2
+     - 18.54
+     - -20
+     - -10.3
    * - g1 wiring
-     - 15.93
-     - 18.22
+     - 15.99
+     - 18.26
      - -15
-     - -13.0
+     - -13.1
    * - s1 wiring
-     - 16.39
-     - 18.21
+     - 16.42
+     - 18.26
      - 0
-     - -13.0
+     - -13.1
    * - other wiring
      - 16.45
      - 18.28
-     - 3
+     - 1
      - -13.0
 
 All of pre_layout's share is M1's: pre_layout=0 on M1 alone gave 18.17 dB and on M2 alone
