@@ -69,6 +69,14 @@ signoff-netlist: netlist extract
 	  echo $$? > build/signoff_netlist/status; } | tee build/signoff_netlist.md
 	@exit $$(cat build/signoff_netlist/status)
 
+# the schematic core's ac gain and S11 against the folded core, with the drawn junctions and each
+# net's extracted wiring added one at a time (failures/schematic-core-gain.rst)
+.PHONY: core-gap
+core-gap: netlist fold
+	@mkdir -p build/core_gap
+	@$(PYTHON) scripts/core_gap.py $(CORNER) > build/core_gap/$(CORNER).md; status=$$?; \
+	  cat build/core_gap/$(CORNER).md; exit $$status
+
 signoff: netlist
 	signoff run signoff/naikor.toml
 
