@@ -9,8 +9,10 @@ xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
 
-* -30 dBm available from 50 ohm is 20 mV of EMF, switched on at 0.5 us
-vemf emf 0 dc 0 sin(0 20m 1.9e9 0.5u)
+* -30 dBm available from 50 ohm is 20 mV of EMF. It comes on 0.2 us before the window, five
+* of the follower's coupling constant (CC RG, 40 ns) and far more than the input match and Ld
+* need, because only the tone's own transient lies between its start and the window.
+vemf emf 0 dc 0 sin(0 20m 1.9e9 0.9u)
 rsrc emf src 50
 cblock src rf_in 10p
 
@@ -31,7 +33,7 @@ set num_threads=1
 save v(rf_out) v(emf)
 tran 20p 1.2u 0 20p
 
-* window 1 us after the supply and 600 ns into the tone, against 88 ns for RB1 and the block
+* window 1 us after the supply ramp and 200 ns into the tone
 let w = 2*3.14159265*1.9e9
 let oc = v(rf_out)*cos(w*time)
 let os = v(rf_out)*sin(w*time)
