@@ -3,15 +3,20 @@
 .include spice/naikor_inductor.spice
 .include benches/lib/naikor_bench.spice
 
-* The run starts from the operating point with en low, which is where a long sleep
-* ends. The post step reads en's edge and the last 100 ns from wakeup.txt.
-.param t_wake=0.1u t_stop=1.3u
+* The wake-up run starts from the operating point with en low, which is where a long sleep
+* ends, and stops 0.9 us after en rises, at least 150 ns past the slowest corner's wake point.
+* A second run from the operating point with en high gives the settled gain and bias levels
+* over its last 100 ns, 100 ns into the tone (2.5 of the follower's CC RG constant). The post
+* step reads en's edge and the tone from wakeup.txt and the settled tone from awake.txt.
+.param t_wake=0.1u t_stop=1u t_awake=0.2u
 * -30 dBm available from 50 ohm is 20 mV of EMF; make wake-modes sets -25 dBm
 .param emf=20m
 * code 4; make wake-modes moves to code 7 and back while asleep
 .param t_code_out=10u t_code_back=20u
 .csparam t_wake={t_wake}
 .csparam t_stop={t_stop}
+.csparam t_awake={t_awake}
+.csparam supply={vdd}
 
 vdd vdd 0 {vdd}
 vmeter vdd vdd_ip 0
@@ -41,33 +46,47 @@ vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
 .control
 set num_threads=1
 save v(rf_out) v(en) v(xdut.ref) v(xdut.g1) v(xdut.vb1) i(vmeter)
+
+* wake-up
 tran 20p $&t_stop 0 20p
 wrdata wakeup.txt v(rf_out) v(en)
+set wake_plot = $curplot
+* supply current over the last 50 ns of sleep, after any code change
+let t_late = t_wake - 50n
+let asleep = -1
+meas tran asleep avg i(vmeter) from=$&t_late to=$&t_wake
 
-* the bias chain's own constants from en's edge: the mirror gate line (ref) and vb1
-* within 5 mV of their final levels, and g1 at 63 % of its final level. g1 carries
-* the tone, so only its first crossing means anything
-let t_end = t_stop - 100n
+* awake at code 4, the settled reference
+alter @vctlpower[pwl] = [ 0 0 1 0 ]
+alter @vctl0[pwl] = [ 0 $&supply 1 $&supply ]
+alter @vctl1[pwl] = [ 0 $&supply 1 $&supply ]
+tran 20p $&t_awake 0 20p
+wrdata awake.txt v(rf_out)
+let t_end = t_awake - 100n
 let ref_end = -1
 let vb1_end = -1
 let g1_end = -1
-meas tran ref_end avg v(xdut.ref) from=$&t_end to=$&t_stop
-meas tran vb1_end avg v(xdut.vb1) from=$&t_end to=$&t_stop
-meas tran g1_end avg v(xdut.g1) from=$&t_end to=$&t_stop
-let ref_level = ref_end + 5m
-let vb1_level = vb1_end - 5m
-let g1_63 = 0.632*g1_end
+meas tran ref_end avg v(xdut.ref) from=$&t_end to=$&t_awake
+meas tran vb1_end avg v(xdut.vb1) from=$&t_end to=$&t_awake
+meas tran g1_end avg v(xdut.g1) from=$&t_end to=$&t_awake
+set ref_final = "$&ref_end"
+set vb1_final = "$&vb1_end"
+set g1_final = "$&g1_end"
+
+* the bias chain's own constants from en's edge: the mirror gate line (ref) and vb1
+* within 5 mV of their settled levels, and g1 at 63 % of its settled level. g1 carries
+* the tone, so only its first crossing means anything
+setplot $wake_plot
+let ref_level = $ref_final + 5m
+let vb1_level = $vb1_final - 5m
+let g1_63 = 0.632*$g1_final
 let ref_at = -1
 let vb1_at = -1
 let g1_63_at = -1
 meas tran ref_at when v(xdut.ref)=$&ref_level fall=last
 meas tran vb1_at when v(xdut.vb1)=$&vb1_level rise=last
 meas tran g1_63_at when v(xdut.g1)=$&g1_63 rise=1
-* supply current over the last 50 ns of sleep, after any code change
-let t_late = t_wake - 50n
-let asleep = -1
-meas tran asleep avg i(vmeter) from=$&t_late to=$&t_wake
-if ref_at gt t_wake and vb1_at gt t_wake and g1_63_at gt t_wake and asleep gt -1
+if ref_at gt t_wake and vb1_at gt t_wake and g1_63_at gt t_wake and asleep gt -1 and $ref_final gt 0 and $vb1_final gt 0 and $g1_final gt 0
   let ref_settle_ns = (ref_at - t_wake)*1e9
   let vb1_settle_ns = (vb1_at - t_wake)*1e9
   let g1_63_ns = (g1_63_at - t_wake)*1e9

@@ -35,32 +35,61 @@ def sliding_amplitude(t, y, frequency, start, stop, periods=4):
     return start + ends * step, amplitude
 
 
-def wake_time(t, y, frequency, enable, settle_start, settle_stop, band_db=0.5, periods=4):
-    """Time from enable until the windowed tone amplitude stays within band_db of its settled value.
+def settled_amplitude(t, y, frequency, start, stop, band_db=0.5, periods=4):
+    """Tone amplitude over [start, stop), which must hold whole periods.
 
-    The settled value is the amplitude over [settle_start, settle_stop), which must hold whole
-    periods. The first and last windows of that span must agree within a fifth of the band,
-    or the run had not settled and no figure is given.
+    The first and last windows of that span must agree within a fifth of the band, or the
+    run had not settled and no figure is given.
     """
-    if not settle_start > enable:
-        raise MeasurementError("the settling window must open after enable")
-    settled = tone_amplitude(t, y, frequency, settle_start, settle_stop)
+    settled = tone_amplitude(t, y, frequency, start, stop)
     if settled <= 0:
         raise MeasurementError("no tone in the settling window")
-    ends, amplitude = sliding_amplitude(t, y, frequency, enable, settle_stop, periods)
+    ends, amplitude = sliding_amplitude(t, y, frequency, start, stop, periods)
+    if ends.size < 2:
+        raise MeasurementError("the settling window holds fewer than two windows")
+    with np.errstate(divide="ignore"):
+        error_db = 20 * np.log10(amplitude / settled)
+    drift = abs(error_db[-1] - error_db[0])
+    if not drift <= band_db / 5:
+        raise MeasurementError(f"the gain still drifts {drift:.3f} dB across the settling window")
+    return settled
+
+
+def last_outside(t, y, frequency, enable, stop, settled, band_db=0.5, periods=4):
+    """Time from enable to the end of the last window whose amplitude is outside the band."""
+    ends, amplitude = sliding_amplitude(t, y, frequency, enable, stop, periods)
     with np.errstate(divide="ignore"):
         error_db = 20 * np.log10(amplitude / settled)
     outside = ~(np.abs(error_db) <= band_db)
-    starts = ends - periods / frequency
-    inside_settle = np.flatnonzero(starts >= settle_start - 1e-15)
-    if inside_settle.size < 2:
-        raise MeasurementError("the settling window holds fewer than two windows")
-    drift = abs(error_db[inside_settle[-1]] - error_db[inside_settle[0]])
-    if not drift <= band_db / 5:
-        raise MeasurementError(f"the gain still drifts {drift:.3f} dB across the settling window")
     if not outside.any():
-        return ends[0] - enable, settled
-    return ends[np.flatnonzero(outside)[-1]] - enable, settled
+        return ends[0] - enable
+    return ends[np.flatnonzero(outside)[-1]] - enable
+
+
+def wake_time(t, y, frequency, enable, settle_start, settle_stop, band_db=0.5, periods=4):
+    """Time from enable until the windowed tone amplitude stays within band_db of its settled value.
+
+    The settled value is the amplitude over [settle_start, settle_stop) of the same run.
+    """
+    if not settle_start > enable:
+        raise MeasurementError("the settling window must open after enable")
+    settled = settled_amplitude(t, y, frequency, settle_start, settle_stop, band_db, periods)
+    return last_outside(t, y, frequency, enable, settle_stop, settled, band_db, periods), settled
+
+
+def wake_time_against(t, y, frequency, enable, settled, hold, band_db=0.5, periods=4):
+    """Wake time against a settled amplitude from another run.
+
+    The run must go on for at least hold after the wake point, so that the gain is seen to
+    stay within the band.
+    """
+    stop = t[-1] - 1e-15
+    whole = math.floor((stop - enable) * frequency + 1e-9)
+    wake = last_outside(t, y, frequency, enable, enable + whole / frequency, settled, band_db, periods)
+    if not stop - enable - wake >= hold:
+        raise MeasurementError(f"the run ends {(stop - enable - wake) * 1e9:.1f} ns after the wake point, "
+                               f"under the {hold * 1e9:.0f} ns that show the gain staying in the band")
+    return wake
 
 
 def enable_edge(t, en):
@@ -85,9 +114,13 @@ def main(argv=None):
                         help="the settled value is read over the last whole periods of this span (default 100)")
     parser.add_argument("--band-db", type=finite_float, default=0.5, help="band in dB (default 0.5)")
     parser.add_argument("--periods", type=int, default=4, help="periods a window (default 4)")
+    parser.add_argument("--reference", help="wrdata FILE v(rf_out) of a run that was awake throughout; "
+                        "its last --settle-ns give the settled value in place of the run's own")
+    parser.add_argument("--hold-ns", type=finite_float, default=100.0,
+                        help="with --reference, the least run after the wake point (default 100)")
     args = parser.parse_args(argv)
-    if args.emf <= 0 or args.settle_ns <= 0:
-        parser.error("--emf and --settle-ns must be positive")
+    if args.emf <= 0 or args.settle_ns <= 0 or args.hold_ns <= 0:
+        parser.error("--emf, --settle-ns and --hold-ns must be positive")
 
     def compute():
         data, _ = read_wrdata(args.file, 4)
@@ -96,9 +129,17 @@ def main(argv=None):
             raise MeasurementError("the two vectors have different time points")
         enable = enable_edge(t, en)
         count = math.floor(args.settle_ns * 1e-9 * args.f0)
-        stop = t[-1] - 1e-15
-        settle = (stop - count / args.f0, stop)
-        wake, settled = wake_time(t, out, args.f0, enable, *settle, band_db=args.band_db, periods=args.periods)
+        if args.reference:
+            awake, _ = read_wrdata(args.reference, 2)
+            stop = awake[-1, 0] - 1e-15
+            settled = settled_amplitude(awake[:, 0], awake[:, 1], args.f0, stop - count / args.f0, stop,
+                                        args.band_db, args.periods)
+            wake = wake_time_against(t, out, args.f0, enable, settled, args.hold_ns * 1e-9,
+                                     args.band_db, args.periods)
+        else:
+            stop = t[-1] - 1e-15
+            settle = (stop - count / args.f0, stop)
+            wake, settled = wake_time(t, out, args.f0, enable, *settle, band_db=args.band_db, periods=args.periods)
         # the last whole periods before the edge give the gain while asleep
         asleep_count = math.floor(min(args.settle_ns * 1e-9, 0.5 * (enable - t[0])) * args.f0)
         if asleep_count < args.periods:

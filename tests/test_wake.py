@@ -126,3 +126,40 @@ def test_cli_fails_on_a_missing_or_garbled_file(tmp_path):
     garbled.write_text(" 0.0 1.0 0.0 0.0\n 1e-12 x 1e-12 0.0\n")
     result = run_cli(garbled, "--emf", 0.02)
     assert result.returncode != 0 and "wake_ns" not in result.stdout
+
+
+def write_awake(path, final=0.0632, stop=200e-9, step=20e-12):
+    t = np.arange(0.0, stop, step)
+    y = final * np.sin(2 * np.pi * F0 * t + 0.3)
+    path.write_text("".join(f" {a:.12e}  {b:.12e}\n" for a, b in zip(t, y)))
+    return path
+
+
+def test_reference_run_gives_the_same_time(tmp_path):
+    tau = 80e-9
+    t, y = rising(tau, final=0.0632, step=20e-12, asleep=0.0002)
+    own = figures_of(run_cli(write_run(tmp_path / "wakeup.txt", t, y), "--emf", 0.02))
+    short = t < ENABLE + 0.6e-6
+    against = figures_of(run_cli(write_run(tmp_path / "short.txt", t[short], y[short]), "--emf", 0.02,
+                                 "--reference", write_awake(tmp_path / "awake.txt")))
+    assert against["wake_ns"] == pytest.approx(own["wake_ns"], abs=1)
+    assert against["settled_gain_db"] == pytest.approx(own["settled_gain_db"], abs=0.01)
+    assert against["isolation_db"] == pytest.approx(own["isolation_db"], abs=0.01)
+
+
+def test_reference_run_needs_a_hold_after_the_wake_point(tmp_path):
+    tau = 80e-9
+    t, y = rising(tau, final=0.0632, step=20e-12, asleep=0.0002)
+    short = t < ENABLE + exact_wake(tau, 0.0632, 0.0002) + 50e-9
+    result = run_cli(write_run(tmp_path / "short.txt", t[short], y[short]), "--emf", 0.02,
+                     "--reference", write_awake(tmp_path / "awake.txt"))
+    assert result.returncode != 0 and "wake_ns" not in result.stdout
+
+
+def test_unsettled_reference_run_fails(tmp_path):
+    t, y = rising(80e-9, final=0.0632, step=20e-12, asleep=0.0002)
+    awake_t, awake_y = rising(1e-6, final=0.0632, step=20e-12, stop=300e-9)
+    awake = tmp_path / "awake.txt"
+    awake.write_text("".join(f" {a:.12e}  {b:.12e}\n" for a, b in zip(awake_t, awake_y)))
+    result = run_cli(write_run(tmp_path / "wakeup.txt", t, y), "--emf", 0.02, "--reference", awake)
+    assert result.returncode != 0 and "wake_ns" not in result.stdout
