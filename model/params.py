@@ -634,7 +634,7 @@ def write_parameters(path, corner, rows, detector, note):
 
 
 def developer_setup(corner, work):
-    """Header and netlist for a run outside signoff: the extracted core and the schematics."""
+    """Header and netlist for a run outside signoff: the folded core, as signoff runs it, and the schematics."""
     sys.path.insert(0, str(ROOT / "scripts"))
     import blocksim
 
@@ -647,11 +647,11 @@ def developer_setup(corner, work):
     header.append(".option seed=1 method=gear reltol=1e-4")
     work.mkdir(parents=True, exist_ok=True)
     (work / "header.spice").write_text("\n".join(header) + "\n")
-    netlists = [ROOT / "build" / "extracted" / "naikor_core.spice"]
+    netlists = [ROOT / "build" / "folded" / "naikor_core.spice"]
     netlists += [ROOT / "build" / "netlist" / f"{cell}.spice" for cell in CELLS[1:]]
     for netlist in netlists:
         if not netlist.is_file():
-            raise RunError(f"missing {netlist}; run make netlist extract")
+            raise RunError(f"missing {netlist}; run make netlist fold")
     (work / "cells.spice").write_text("".join(n.read_text() + "\n" for n in netlists))
     return work / "header.spice", work / "cells.spice", corners[corner]["vdd"], corners[corner]["temp"]
 
