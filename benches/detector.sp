@@ -1,4 +1,4 @@
-* naikor detector: test pin step from code 0 to code 7 with a -25 dBm tone
+* naikor detector: test pin at code 0 and at code 7 with a -25 dBm tone
 .include spice/naikor.spice
 .include spice/naikor_inductor.spice
 .include benches/lib/naikor_bench.spice
@@ -8,16 +8,20 @@ xdut vdd 0 rf_in rf_out iref code0 code1 code2 test_en test_clear test_pin en na
 xiref iref 0 iref_source
 xload rf_out 0 mixer_load
 xtester test_pin 0 tester
-* The run starts from the operating point in normal mode at code 4, and the function bench
-* covers the start-up. Test entry comes at t_entry with code 0 and a 200 ns clear, and code 7
-* at t_code7; each window is the last 100 ns before the next step or the end.
-* The code 0 window opens 0.85 us after entry, 5.2 of M1's gate constants at code 0 (164 ns
-* at ss_hot). The code 7 window opens 0.7 us after the step, 6.1 gate constants at code 7
-* (114 ns) and 7 of the detector's own (100 ns), because the two settle in cascade.
-.param t_entry=50n t_code7=1u t_stop=1.8u
+* Two runs, one at code 0 and one at code 7, each from the operating point in normal mode at its
+* own code, so that M1's gate has settled before entry and the function bench covers the
+* start-up. Test entry comes at t_entry with a 200 ns clear, and each window is the last
+* 100 ns of its run.
+.param t_entry=50n t_clear=200n t_window=100n
+* Each window opens five of the detector's own constants after the clear lifts, at the slowest
+* corner (ss_hot): 85 ns at code 0 and 100 ns at code 7, from the clear lifted at a settled code.
+.param t_open0=430n t_open7=500n
+.param t_stop0={t_entry + t_clear + t_open0 + t_window}
+.param t_stop7={t_entry + t_clear + t_open7 + t_window}
 .csparam t_entry={t_entry}
-.csparam t_code7={t_code7}
-.csparam t_stop={t_stop}
+.csparam t_stop0={t_stop0}
+.csparam t_stop7={t_stop7}
+.csparam t_window={t_window}
 
 * tester's precharge relay: another test on the shared pin left it at vdd, and it
 * holds the pin there until test entry (make detector-start runs it from 0 V)
@@ -34,18 +38,16 @@ vemf emf 0 dc 0 sin(0 35.6m 1.9e9 {t_entry})
 rsrc emf src 50
 cblock src rf_in 10p
 
-* register inputs, inverted by the bits
-xbit0 code0 ctl0 vdd 0 register_bit
-xbit1 code1 ctl1 vdd 0 register_bit
-xbit2 code2 ctl2 vdd 0 register_bit
+* register inputs, inverted by the bits; the code is set between the runs
+xbit0 code0 ctlcode vdd 0 register_bit
+xbit1 code1 ctlcode vdd 0 register_bit
+xbit2 code2 ctlcode vdd 0 register_bit
 xbiten test_en ctlen vdd 0 register_bit
 xbitclr test_clear ctlclr vdd 0 register_bit
 xbitpower en ctlpower vdd 0 register_bit
-vctl0 ctl0 0 pwl(0 {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
-vctl1 ctl1 0 pwl(0 {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
-vctl2 ctl2 0 pwl(0 0 {t_entry} 0 {t_entry + 0.1n} {vdd} {t_code7} {vdd} {t_code7 + 0.1n} 0)
+vctlcode ctlcode 0 dc {vdd}
 vctlen ctlen 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0)
-vctlclr ctlclr 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0 {t_entry + 200n} 0 {t_entry + 200.1n} {vdd})
+vctlclr ctlclr 0 pwl(0 {vdd} {t_entry} {vdd} {t_entry + 0.1n} 0 {t_entry + t_clear} 0 {t_entry + t_clear + 0.1n} {vdd})
 * en high: the IP is awake
 vctlpower ctlpower 0 0
 
@@ -56,35 +58,57 @@ vctlpower ctlpower 0 0
 .control
 set num_threads=1
 save v(test_pin) v(rf_out) v(xdut.g1)
-tran 20p $&t_stop 0 20p
+let t_before = t_entry - 10n
+let t0_begin = t_stop0 - t_window
+let t7_begin = t_stop7 - t_window
 
-* A failed operating point would turn into a transient start. M1's gate must then move
-* before entry, which voids the step.
+* code 0
+tran 20p $&t_stop0 0 20p
 let g1_start = -1e9
 let g1_entry = -1e9
 let entry = -1e9
-let level0 = -1e9
-let level7 = -1e9
-let rest = -1e9
-let trough = -1e9
-let t_before = t_entry - 10n
-let t0_begin = t_code7 - 100n
-let t7_begin = t_stop - 100n
+let level = -1e9
 meas tran g1_start find v(xdut.g1) at=0
 meas tran g1_entry find v(xdut.g1) at=$&t_before
 meas tran entry find v(test_pin) at=$&t_before
-meas tran level0 avg v(test_pin) from=$&t0_begin to=$&t_code7
-meas tran level7 avg v(test_pin) from=$&t7_begin to=$&t_stop
-meas tran rest avg v(rf_out) from=$&t7_begin to=$&t_stop
-meas tran trough min v(rf_out) from=$&t7_begin to=$&t_stop
-
-let start_ok = 0
+meas tran level avg v(test_pin) from=$&t0_begin to=$&t_stop0
+let moved = 1
 if g1_start gt -1e8 and g1_entry gt -1e8
-  if abs(g1_entry - g1_start) lt 1m
-    let start_ok = 1
-  else
-    echo "the gate of M1 moved before entry, so the run did not start from an operating point"
-  end
+  let moved = abs(g1_entry - g1_start)
+end
+set g1_moved0 = "$&moved"
+set pin_entry = "$&entry"
+set level0_v = "$&level"
+
+* code 7
+alter vctlcode dc = 0
+tran 20p $&t_stop7 0 20p
+let g1_start = -1e9
+let g1_entry = -1e9
+let level = -1e9
+let rest = -1e9
+let trough = -1e9
+meas tran g1_start find v(xdut.g1) at=0
+meas tran g1_entry find v(xdut.g1) at=$&t_before
+meas tran level avg v(test_pin) from=$&t7_begin to=$&t_stop7
+meas tran rest avg v(rf_out) from=$&t7_begin to=$&t_stop7
+meas tran trough min v(rf_out) from=$&t7_begin to=$&t_stop7
+let moved = 1
+if g1_start gt -1e8 and g1_entry gt -1e8
+  let moved = abs(g1_entry - g1_start)
+end
+let moved0 = $g1_moved0
+let entry = $pin_entry
+let level0 = $level0_v
+let level7 = level
+
+* A failed operating point would turn into a transient start. M1's gate must then move
+* before entry, which voids the step.
+let start_ok = 0
+if moved0 lt 1m and moved lt 1m
+  let start_ok = 1
+else
+  echo "the gate of M1 moved before entry, so a run did not start from an operating point"
 end
 if level0 gt -1e8 and level7 gt -1e8 and start_ok gt 0
   let step_mv = (level7 - level0)*1e3
