@@ -74,12 +74,12 @@ xdone done_read done vdd 0 sg13g2_inv_1
 
 * KLU at reltol 1e-4. KLU at reltol 1e-3 moved the levels by up to 1.6 mV, so it is not used.
 * ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices and ignores a trtol in
-* .options there; xtrtol sets it back to the 7 of a deck without them, which halves the
-* time points.
+* .options there, so xtrtol sets it. At 3 the step moved by 0.52 mV against the 0.62 mV
+* allowed, and the run took 30 % less CPU. At 7 the step moved by 1.23 mV.
 .options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-set xtrtol=7
+set xtrtol=3
 save v(test_pin) v(code0) v(code1) v(code2) v(test_en) v(test_clear) v(done)
 tran 20p $&t_stop 0 20p
 
