@@ -33,10 +33,10 @@ sim: netlist
 	signoff sim signoff/naikor.toml $(BENCH) --corner $(CORNER)
 
 # a deck that sign-off doesn't list, or a crossing outside the locked corners, with the
-# extracted core (SCHEMATIC=1 for its schematic):
+# folded extraction of the core that sign-off simulates (SCHEMATIC=1 for its schematic):
 # make block BENCH=benches/blocks/bias_chain.sp CORNER=ff_cold_wcs
-CORE_NETLIST = $(if $(SCHEMATIC),,-c build/extracted/naikor_core.spice)
-block: netlist $(if $(SCHEMATIC),,extract)
+CORE_NETLIST = $(if $(SCHEMATIC),,-c build/folded/naikor_core.spice)
+block: netlist $(if $(SCHEMATIC),,fold)
 	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER) $(CORE_NETLIST)
 
 # signoff's own finger-by-finger extraction of the core. It comes from a copy of naikor_core's
@@ -97,7 +97,7 @@ sweep-w2: netlist
 	@mkdir -p build/sweeps
 	$(PYTHON) scripts/sweep_w2.py | tee build/sweeps/w2.md
 
-twotone: netlist $(if $(SCHEMATIC),,extract)
+twotone: netlist $(if $(SCHEMATIC),,fold)
 	$(PYTHON) scripts/blocksim.py benches/twotone.sp $(CORNER) $(CORE_NETLIST) > /dev/null
 	$(PYTHON) -m naikor_rf.iip3 build/blocks/twotone-$(CORNER)/twotone.txt \
 	  --f1 1.895e9 --f2 1.905e9 --pin-dbm -30 --start 1.1e-6 --stop 1.3e-6
@@ -111,7 +111,7 @@ schematics:
 # test_pin levels and wake-up of the last signoff run and the flow's picture of the sequencer, to doc/plots
 .PHONY: plots
 SIGNOFF_RUN = build/signoff/naikor/spec
-plots: netlist extract
+plots: netlist fold
 	$(PYTHON) scripts/plots.py --twotone build/blocks/twotone-tt/twotone.txt \
 	  --sequence $(SIGNOFF_RUN)/sequence/tt/run.log --logic $(SIGNOFF_RUN)/logic/tt/sequencer_tb.log \
 	  --sequencer-layout build/flow/reports/ihp-sg13g2/naikor_sequencer/base/final_all.webp.png \
@@ -129,20 +129,20 @@ layout:
 layout-png: layout
 	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/naikor_core.gds doc/plots/naikor_core_layout.png
 
-# Once outside CI, with the extracted core: every block's shortest bench at each crossing,
+# Once outside CI, with the folded core: every block's shortest bench at each crossing,
 # the two-tone run at the locked corners and ff_cold_wcs, and mismatch at tt. Each script
 # runs JOBS ngspice jobs side by side (4 unless set), and its tables are kept beside its runs.
 .PHONY: crossings twotone-corners mismatch-bias mismatch-detector
 TWOTONE_CORNERS = tt ss_hot ss_cold ff_cold ff_cold_wcs
 JOBS ?= 4
 
-crossings: netlist extract
+crossings: netlist fold
 	@mkdir -p build/crossings
 	@{ $(PYTHON) scripts/crossings.py -j $(JOBS); echo $$? > build/crossings/status; } | tee build/crossings.md
 	@exit $$(cat build/crossings/status)
 
-# the corners' make twotone runs skip the extract, which is done once here
-twotone-corners: netlist extract
+# the corners' make twotone runs skip the fold, which is done once here
+twotone-corners: netlist fold
 	@mkdir -p build/twotone
 	@{ $(PYTHON) scripts/crossings.py -j $(JOBS) --twotone $(TWOTONE_CORNERS); echo $$? > build/twotone/status; } \
 	  | tee build/twotone/corners.md
@@ -152,7 +152,7 @@ twotone-corners: netlist extract
 # runs on the core's schematic (4.5 min each in the run of 2026-12-24); the bias chain's runs on
 # the extracted core.
 MISMATCH_CORE_detector = --schematic
-mismatch-bias mismatch-detector: mismatch-%: netlist extract
+mismatch-bias mismatch-detector: mismatch-%: netlist fold
 	@mkdir -p build/mismatch
 	@{ $(PYTHON) scripts/mismatch.py -j $(JOBS) $(MISMATCH_CORE_$*) $*; echo $$? > build/mismatch/$*.status; } \
 	  | tee build/mismatch/$*.md
@@ -171,17 +171,17 @@ detector-start: netlist layout
 
 # Eq. 8 at each locked corner beside core_noise's extracted noise figure from the CI run of a7649a0; outside CI
 .PHONY: eq8-corners
-eq8-corners: netlist extract
+eq8-corners: netlist fold
 	@mkdir -p build/sweeps
 	$(PYTHON) scripts/eq8_corners.py -j $(JOBS) --simulated 1.66 2.14 1.28 1.38 | tee build/sweeps/eq8_corners.md
 
 # the excess noise at tt split by part, extracted core and schematic core side by side; outside CI
 .PHONY: noise-parts
-noise-parts: netlist extract
+noise-parts: netlist fold
 	signoff sim signoff/naikor.toml noise --corner tt --out build/noise_parts/extracted
 	signoff sim signoff/naikor.toml noise --corner tt --schematic --out build/noise_parts/schematic
 	$(PYTHON) scripts/noise_parts.py \
-	  extracted=build/noise_parts/extracted/spec/noise/tt/noise_parts.raw:build/extracted/naikor_core.spice \
+	  extracted=build/noise_parts/extracted/spec/noise/tt/noise_parts.raw:build/folded/naikor_core.spice \
 	  schematic=build/noise_parts/schematic/spec/noise/tt/noise_parts.raw:build/netlist/naikor_core.spice \
 	  | tee build/noise_parts/table.md
 
@@ -218,10 +218,10 @@ sequence: netlist cosim
 .PHONY: strong
 STRONG_CORNERS ?= ff_cold
 STRONG_LEVELS = 5 0 -2.5 -5 -10 -15 -20 -25 -30 -35
-strong: netlist $(if $(SCHEMATIC),,extract)
+strong: netlist $(if $(SCHEMATIC),,fold)
 	@mkdir -p build/strong
 	@rm -f build/strong/table.md
-	$(PYTHON) scripts/strong_input.py include build/strong/peaks.spice $(if $(SCHEMATIC),,--core build/extracted/naikor_core.spice)
+	$(PYTHON) scripts/strong_input.py include build/strong/peaks.spice $(if $(SCHEMATIC),,--core build/folded/naikor_core.spice)
 	@printf '%s\n' $(foreach level,$(STRONG_LEVELS),$(foreach corner,$(STRONG_CORNERS),$(corner)/$(level))) | \
 	  xargs -n 1 -P $(JOBS) sh -c 'run=build/strong/$${1%/*}/level_$${1#*/}; rm -rf $$run; mkdir -p $$run; \
 	    /usr/bin/time -f "%U %S" -o $$run/time.txt $(PYTHON) scripts/blocksim.py benches/strong.sp $${1%/*} \
@@ -240,7 +240,7 @@ strong: netlist $(if $(SCHEMATIC),,extract)
 # and the wakeup bench with a -25 dBm tone and with code changes while asleep; isolation_db is
 # the figure to read from the first, wake_ns and asleep_ua from the second
 .PHONY: wake-modes
-wake-modes: netlist extract
+wake-modes: netlist fold
 	$(PYTHON) scripts/blocksim.py benches/blocks/sleep_in_test.sp tt -o build/wake_modes/sleep_in_test
 	signoff sim signoff/naikor.toml wakeup --corner tt --at emf=35.6m --out build/wake_modes/isolation
 	signoff sim signoff/naikor.toml wakeup --corner tt --at t_code_out=20n --at t_code_back=45n \

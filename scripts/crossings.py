@@ -15,7 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from blocksim import CROSSINGS  # noqa: E402
 
-CORE = ROOT / "build" / "extracted" / "naikor_core.spice"
+CORE = ROOT / "build" / "folded" / "naikor_core.spice"
 OUT = ROOT / "build" / "crossings"
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
@@ -237,7 +237,7 @@ def closing(failures, out):
 
 def crossings(jobs, out):
     if not CORE.is_file():
-        sys.exit(f"crossings: no extracted core at {CORE.relative_to(ROOT)}, run make extract")
+        sys.exit(f"crossings: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
     OUT.mkdir(parents=True, exist_ok=True)
     names = [crossing["name"] for crossing in CROSSINGS]
     work = [(bench, name) for bench in BENCHES for name in names]
@@ -263,7 +263,7 @@ def crossings(jobs, out):
 
 def twotone(corners, jobs, out):
     if not CORE.is_file():
-        sys.exit(f"crossings: no extracted core at {CORE.relative_to(ROOT)}, run make extract")
+        sys.exit(f"crossings: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
     (ROOT / "build" / "twotone").mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         done = dict(zip(corners, pool.map(run_twotone, corners)))

@@ -87,7 +87,7 @@ def one_corner(corner):
                                   w2fingers=M2_FINGERS, cells=M1_CELLS, cellfingers=M1_CELL_FINGERS,
                                   cellwidth=M1_CELL_FINGERS * sweep_m1.FINGER_UM, vds1=VDS1, id=ID, f0=sweep_m1.F0)
     fig = run(deck, corner, "device")
-    fig |= run(input_deck(), corner, "input", "-c", str(ROOT / "build" / "extracted" / "naikor_core.spice"))
+    fig |= run(input_deck(), corner, "input", "-c", str(ROOT / "build" / "folded" / "naikor_core.spice"))
     return corner, fig
 
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 from crossings import KNOWN, SPEC, blocksim, check_of, closing  # noqa: E402
 
-CORE = ROOT / "build" / "extracted" / "naikor_core.spice"
+CORE = ROOT / "build" / "folded" / "naikor_core.spice"
 OUT = ROOT / "build" / "mismatch"
 CORNER = "tt"
 
@@ -115,7 +115,7 @@ def main():
     parser.add_argument("--schematic", action="store_true", help="the core's schematic netlist, not its extraction")
     args = parser.parse_args()
     if not args.schematic and not CORE.is_file():
-        sys.exit(f"mismatch: no extracted core at {CORE.relative_to(ROOT)}, run make extract")
+        sys.exit(f"mismatch: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
 
     seeds = list(range(1, args.samples + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -20,7 +20,7 @@ from naikor_rf.nf import noise_factor, read_noise  # noqa: E402
 from naikor_rf.sparam import read_s2p  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
-EXTRACTED = ROOT / "build" / "extracted" / "naikor_core.spice"
+EXTRACTED = ROOT / "build" / "folded" / "naikor_core.spice"
 LOCKED = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 # the wakeup bench's -30 dBm tone, as its post reads it
 WAKE_EMF = 0.02
