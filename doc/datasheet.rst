@@ -30,8 +30,9 @@ Block diagram
 
 M1 is sized for the lowest noise figure at a 50 ohm match, and M2 has its own width and gate
 bias, set from the cascaded intercept of the two stages. The gain is set by the rppd shunt
-across Ld. M1, M2 and the follower are the kit's RF MOS, drawn as rows of small cells so that
-their gate resistance stays near 1 ohm. Lg, Ls and Ld are lumped inductors outside the drawn
+across Ld. M1, M2 and the follower are the kit's RF MOS, drawn as rows of small cells, each
+one ng-finger kit device, so that M1's gate resistance is about 4.5 ohm against the 40 ohm that
+the kit's model adds to a single instance. Lg, Ls and Ld are lumped inductors outside the drawn
 core, with a Q of 10 at 1.9 GHz.
 
 Pins

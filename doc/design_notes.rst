@@ -79,7 +79,8 @@ unit at 10 uA.
 The sweep's inductors are those of M1 alone. In the amplifier the gate also sees RB1, the
 10 pF board block and the drawn wiring, so Lg and Ls were trimmed in the ``sparam`` and
 ``noise`` benches (failures/core-input-match.rst and failures/extracted-core-match.rst), to
-7.0 nH and 0.9 nH.
+7.0 nH and 0.9 nH on signoff's finger-by-finger extraction. Lg was later re-trimmed to 7.5 nH
+on the folded core (section "The folded core").
 
 M1, M2 and MF as rows of RF cells
 ---------------------------------
@@ -351,6 +352,8 @@ extracted and 32 ohm on the schematic, well under the 40 ohm that the first note
 the board block, RB1 and the wiring load M1's gate and lower its effective wT. The pair was
 chosen so that the worse of the two netlists keeps S11 good; the extracted core is the worse,
 with -16.1 dB at tt and -14.2 dB at its worst locked corner (failures/extracted-core-match.rst).
+These figures are from the finger-by-finger netlist. The sign-off now simulates the folded core,
+whose M1 has less gate capacitance, and Lg is 7.5 nH (section "The folded core").
 
 Gain and the load
 -----------------
@@ -361,8 +364,9 @@ load at resonance is about 143 ohm. The gain is set by a resistor and follows th
 rather than the transistors. RSH was trimmed in the ``ac`` bench on the extracted core to
 17.99 dB at tt. The follower is AC-coupled through 5 pF, its gate is held at vdd by 7.9 kohm,
 and it passes 0.742 of the d2 swing into the mixer load at tt (benches/blocks/output_side.sp,
-extracted core). The schematic core gives 1.3 dB less gain, because its gate resistance and
-the higher input resistance lower the voltage gain of the input network.
+extracted core). The schematic core used to give 1.3 dB less gain. The cause was the kit's
+pre_layout=1 on its devices rather than their gate resistance, and the schematic now tracks the
+folded core within 0.2 dB (section "The schematic core as drawn").
 
 How the shunt and Ld came to these values is in failures/follower-gain-shortfall.rst and
 failures/output-follower-coupling.rst.
@@ -662,14 +666,14 @@ The windows open after at least five of the slowest constant that acts on them:
 * ``bias`` opens its code 4 window 1.5 us after the supply ramp and its code 0 and code 7
   windows 0.9 us after their steps (5.5 and 7.9 gate constants at ss_hot).
 * ``power`` averages from 1.5 to 2.5 us and ``function`` reads its tone from 1.1 to 1.2 us,
-  1 us after the supply ramp and 600 ns into the tone.
-* ``detector`` starts from the operating point at code 4 and enters test mode at 50 ns with
-  code 0 and a 200 ns clear. Its code 0 window opens 0.85 us after entry (5.2 gate constants
-  at code 0 at ss_hot, 7.6 detector constants after the clear), and code 7 follows at 1 us.
-  Its code 7 window opens 0.7 us after that step (6.1 gate and 7 detector constants),
-  longer than five of the slower because the gate and the detector settle in cascade there.
-  The code 7 window is still rising at its end, by 0.04 to 0.18 mV against the settled level,
-  and the step reads 0.09 to 0.35 mV short (section "Cost of the transient runs").
+  1 us after the supply ramp. The tone starts at 0.9 us, five of the follower's coupling
+  constant before the window.
+* ``detector`` reads each code in a run of its own from that code's operating point, entering
+  test mode at 50 ns with a 200 ns clear. With no code step, M1's gate has nothing to settle,
+  and each window opens five of the detector's own constants at ss_hot after the clear lifts:
+  430 ns at code 0 and 500 ns at code 7 (section "Windows cut to what they measure").
+* ``wakeup`` takes its settled gain from a 0.2 us run awake and stops 0.9 us after en rises,
+  at least 100 ns after the wake point at every corner.
 * ``sequence`` holds each code for 13 clocks (260 ns), only 1.6 to 2.7 gate constants, so its
   levels are not settled values. Its row checks only that every code is present and above the
   one before, which a level short of its final value still shows, and ``detector`` reads the
@@ -1025,6 +1029,283 @@ ff_cold 46.375              45.497              -0.88
 
 The 20 ps column is the CI run of 4ad6a1e.
 
+Windows cut to what they measure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the core folded (section "The folded core") each transient bench was cut to little more
+than it measures. Every cut was qualified against the deck before it, both on the folded core.
+
+* ``function`` keeps its supply ramp and its window at 1.1 to 1.2 us, 1 us after the ramp. The
+  tone now starts at 0.9 us in place of 0.5 us. Its 200 ns before the window are five of the
+  follower's coupling constant (CC RG, 40 ns), the slowest that acts on the tone once the bias
+  has settled, and far more than the input match and the Ld tank need.
+* ``detector`` reads code 0 and code 7 in two transient runs of one deck, each from the
+  operating point in normal mode at its own code, with the tester's relay holding the pin at
+  vdd until entry at 50 ns, the 200 ns clear and the tone from entry. The code is set between
+  the runs with ``alter vctlcode dc = 0``. M1's gate has no code step to follow, so each window
+  opens five of the detector's own constants after the clear lifts, at the slowest corner
+  (ss_hot, 85 ns at code 0 and 100 ns at code 7 in the table of section "Settling and
+  transient windows"): 430 ns at code 0 and 500 ns at code 7. The two runs are 0.78 and
+  0.85 us long, 1.63 us in all against 1.8 us. Every figure is printed as before, and each run
+  checks that M1's gate held within 1 mV from 0 to 10 ns before entry.
+* ``wakeup`` takes its settled reference from a second run of the same deck from the operating
+  point with en high and code 4, 0.2 us long, read over its last 100 ns (2.5 follower coupling
+  constants into the tone). The same run gives the final levels of ref, vb1 and g1 for the
+  bias chain's constants. The wake-up run stops 0.9 us after en rises, against 1.2 us. The post
+  step (``python3 -m naikor_rf.wake ... --reference awake.txt``) takes the settled gain from
+  awake.txt, keeps the check that the reference does not drift by more than a fifth of the
+  band, and fails when the run ends less than 100 ns after the wake point (``--hold-ns``), so
+  that the gain is seen to stay within 0.5 dB. At the slowest corner (ss_cold, 740.5 ns) the
+  run goes on for 160 ns after the wake point.
+* ``sequence`` sets ``xtrtol=3`` in its control section (section "trtol 3 in the sequence deck").
+* ``model``: its block runs take the folded core with the rest. In the runs of
+  ``signoff sim signoff/naikor.toml model`` the params decks include the run folder's
+  cells.spice, whose naikor_core is the folded netlist (20 kit devices with ng = 6 and 7).
+  ``python3 model/params.py --corner C`` outside signoff now reads the folded netlist too.
+  Its follower runs were not changed (section "The model's follower runs and the planted
+  follower slip").
+
+Runs of the new detector deck with both windows opening 900 ns after the clear (copies with
+``wrdata``, ``python3 scripts/blocksim.py build/explore/detector_long.sp CORNER -c
+build/folded/naikor_core.spice``, 2026-12-25) give the level over a 100 ns window that opens a
+given time after the clear, less the level 900 to 1000 ns after it, in mV:
+
+======= ====== ====== ====== ====== ====== ====== ======
+corner  code   300 ns 400 ns 430 ns 500 ns 600 ns 700 ns
+======= ====== ====== ====== ====== ====== ====== ======
+ss_hot  0      -1.85  -0.59  -0.41  -0.18  -0.05  -0.01
+ss_hot  7      -4.36  -1.70  -1.28  -0.66  -0.25  -0.09
+tt      0      -0.79  -0.19  -0.13  -0.04  -0.01  0.00
+tt      7      -2.34  -0.78  -0.56  -0.26  -0.08  -0.03
+======= ====== ====== ====== ====== ====== ====== ======
+
+With the windows at 430 and 500 ns the step reads 0.25 mV short of its settled value at ss_hot
+(58.99 against 59.23 mV) and 0.13 mV short at tt (58.92 against 59.05 mV), where the deck of
+899e6e4 read 0.39 and 0.21 mV short (58.84 and 58.85 mV). Both levels rise towards their final
+values, so their shortfalls partly cancel in the step.
+
+trtol 3 in the sequence deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice-45 cuts trtol from 7 to 1 in any deck that holds an XSPICE ('A') device, and a trtol
+in ``.options`` does not survive that. With ``.options method=gear reltol=1e-4 klu trtol=7`` a
+0.3 us copy of the sequence deck logged "Reducing trtol to 1 for xspice 'A' devices" and took
+exactly the time points of the deck without the option (41,470, of which 9,864 rejected, 94 s
+of CPU). With ``set xtrtol=7`` in the control section it logged "Override trtol to 7" and took
+20,164 points (2,762 rejected, 48 s). The copies ran with ``signoff sim signoff/naikor.toml
+sequence --corner tt`` on the folded core and an added ``rusage all``.
+
+At trtol 7 the whole run took half the CPU (6.3 against 12.9 min), but every level fell, more
+at the higher codes (1.39 mV at code 7), and the step moved by 1.23 mV against the 0.62 mV
+allowed, so it was not kept. At trtol 3 the step moved by 0.52 mV and the run took 9.1 min, 30 %
+less, and at trtol 2 by 0.27 mV with 10.5 min. The deck keeps 3, the largest value that
+passes. Its step uses 85 % of its tolerance, so 2 is the choice if a smaller move is wanted.
+
+The order of the sign-off's runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff starts the benches in the order of the locked rows, not in the order of the
+``[[bench]]`` entries. ``signoff run signoff/naikor.toml --only spec -j 1`` (stopped after a
+minute, 2026-12-25) created its run folders in this order: ac at the four corners and its 30
+mismatch samples, noise, sparam, then model at tt, although sequence is the first
+``[[bench]]`` in naikor.toml. The locked rows list gain, noise figure, S11, stability, the
+intercept, the detector step, code 0 bias, power, function and then sequence_typ, so the
+sequence bench starts only after the model, detector, bias, power and function runs have been
+started and a core frees. The configuration cannot move it forward, since the locked file
+sets the order. With the folded core and trtol 3 it is a 9.1 min run, about as long as one
+model run (8.5 to 8.9 min), so starting late now costs CI on eight cores about one such run.
+
+Qualifying the cuts
+~~~~~~~~~~~~~~~~~~~
+
+Each pair is ``signoff sim signoff/naikor.toml BENCH --corner C --out build/qual/<before|after>/BENCH-C``
+on 2026-12-25, before on the decks of commit 899e6e4 and after on the decks of commits e4b859c
+(function), b8976a8 (detector), efefcd2 (wakeup) and 7b25caa (sequence), with the same
+netlists, folded core and d_cosim image, so that each pair differs in its deck alone. A
+figure passes when it moves by less than 1 % of its value or 5 % of its margin to its limit,
+whichever is larger (limits: function tran_gain_db at least 10 dB, detector step_mv at least
+15 mV, wakeup wake_ns at most 1000 ns), and a count (level_errors, restore_ok) must stay the
+same. (a) The smallest difference between neighbouring codes' levels, from the printed levels.
+
+================ ================= ======= ============ ============ ========== ========= =======
+bench            figure            corner  before       after        difference tolerance verdict
+================ ================= ======= ============ ============ ========== ========= =======
+function         tran_gain_db      tt      18.0776      18.0767      -0.0009    0.404     pass
+function         rf_out_rest_mv    tt      676.708      676.698      -0.01      6.77      pass
+function         tail_least_vds_mv tt      596.306      596.305      -0.001     5.96      pass
+function         tran_gain_db      ss_hot  18.1618      18.1613      -0.0005    0.408     pass
+function         rf_out_rest_mv    ss_hot  573.847      573.84       -0.007     5.74      pass
+function         tail_least_vds_mv ss_hot  492.545      492.539      -0.006     4.93      pass
+function         tran_gain_db      ss_cold 19.4331      19.4324      -0.0007    0.472     pass
+function         rf_out_rest_mv    ss_cold 492.014      492          -0.014     4.92      pass
+function         tail_least_vds_mv ss_cold 398.059      398.062      +0.003     3.98      pass
+function         tran_gain_db      ff_cold 17.6129      17.6122      -0.0007    0.381     pass
+function         rf_out_rest_mv    ff_cold 797.455      797.449      -0.006     7.97      pass
+function         tail_least_vds_mv ff_cold 721.308      721.308      +0         7.21      pass
+detector         step_mv           tt      58.8478      58.9231      +0.0753    2.19      pass
+detector         code0_level_mv    tt      400.503      400.282      -0.221     4.01      pass
+detector         code7_level_mv    tt      459.351      459.205      -0.146     4.59      pass
+detector         pin_at_entry_mv   tt      1199.99      1199.99      +0         12        pass
+detector         rf_out_rest_mv    tt      678.392      678.405      +0.013     6.78      pass
+detector         tail_least_vds_mv tt      510.644      510.613      -0.031     5.11      pass
+detector         step_mv           ss_hot  58.8364      58.9895      +0.153     2.19      pass
+detector         code0_level_mv    ss_hot  342.945      342.382      -0.563     3.43      pass
+detector         code7_level_mv    ss_hot  401.782      401.372      -0.41      4.02      pass
+detector         pin_at_entry_mv   ss_hot  1079.99      1079.99      +0         10.8      pass
+detector         rf_out_rest_mv    ss_hot  576.295      576.354      +0.059     5.76      pass
+detector         tail_least_vds_mv ss_hot  405.237      405.173      -0.064     4.05      pass
+detector         step_mv           ss_cold 74.6443      74.7594      +0.115     2.98      pass
+detector         code0_level_mv    ss_cold 296.033      295.707      -0.326     2.96      pass
+detector         code7_level_mv    ss_cold 370.678      370.466      -0.212     3.71      pass
+detector         pin_at_entry_mv   ss_cold 1079.99      1079.99      +0         10.8      pass
+detector         rf_out_rest_mv    ss_cold 496.033      496.077      +0.044     4.96      pass
+detector         tail_least_vds_mv ss_cold 301.442      301.444      +0.002     3.01      pass
+detector         step_mv           ff_cold 53.6765      53.7009      +0.0244    1.93      pass
+detector         code0_level_mv    ff_cold 467.74       467.646      -0.094     4.68      pass
+detector         code7_level_mv    ff_cold 521.416      521.347      -0.069     5.21      pass
+detector         pin_at_entry_mv   ff_cold 1319.99      1319.99      +0         13.2      pass
+detector         rf_out_rest_mv    ff_cold 798.703      798.713      +0.01      7.99      pass
+detector         tail_least_vds_mv ff_cold 640.239      640.221      -0.018     6.4       pass
+wakeup           wake_ns           tt      657.368      658.421      +1.05      17.1      pass
+wakeup           settled_gain_db   tt      18.0715      18.0778      +0.00634   0.181     pass
+wakeup           asleep_gain_db    tt      -27.4431     -27.4431     +0         0.274     pass
+wakeup           isolation_db      tt      45.5146      45.5209      +0.00634   0.455     pass
+wakeup           ref_settle_ns     tt      514.868      515.369      +0.501     5.15      pass
+wakeup           vb1_settle_ns     tt      611.127      612.178      +1.05      6.11      pass
+wakeup           g1_63_ns          tt      301.242      301.243      +0.001     3.01      pass
+wakeup           asleep_ua         tt      0.058797     0.058797     +0         0.000588  pass
+wakeup           wake_ns           ss_hot  716.316      720.526      +4.21      14.2      pass
+wakeup           settled_gain_db   ss_hot  18.1599      18.1774      +0.0176    0.182     pass
+wakeup           asleep_gain_db    ss_hot  -28.2335     -28.2335     +0         0.282     pass
+wakeup           isolation_db      ss_hot  46.3933      46.4109      +0.0176    0.464     pass
+wakeup           ref_settle_ns     ss_hot  599.058      600.667      +1.61      5.99      pass
+wakeup           vb1_settle_ns     ss_hot  679.539      682.709      +3.17      6.8       pass
+wakeup           g1_63_ns          ss_hot  319.13       319.137      +0.007     3.19      pass
+wakeup           asleep_ua         ss_hot  0.845873     0.845873     +0         0.00846   pass
+wakeup           wake_ns           ss_cold 738.421      740.526      +2.11      13.1      pass
+wakeup           settled_gain_db   ss_cold 19.4313      19.4436      +0.0123    0.194     pass
+wakeup           asleep_gain_db    ss_cold -27.7906     -27.7906     +0         0.278     pass
+wakeup           isolation_db      ss_cold 47.2219      47.2342      +0.0123    0.472     pass
+wakeup           ref_settle_ns     ss_cold 498.455      498.529      +0.074     4.98      pass
+wakeup           vb1_settle_ns     ss_cold 636.374      636.918      +0.544     6.36      pass
+wakeup           g1_63_ns          ss_cold 363.867      363.869      +0.002     3.64      pass
+wakeup           asleep_ua         ss_cold -0.000854656 -0.000854656 +0         8.55e-06  pass
+wakeup           wake_ns           ff_cold 582.105      582.632      +0.526     20.9      pass
+wakeup           settled_gain_db   ff_cold 17.6085      17.6104      +0.00196   0.176     pass
+wakeup           asleep_gain_db    ff_cold -26.8131     -26.8131     +0         0.268     pass
+wakeup           isolation_db      ff_cold 44.4215      44.4235      +0.00196   0.444     pass
+wakeup           ref_settle_ns     ff_cold 435.335      435.371      +0.036     4.35      pass
+wakeup           vb1_settle_ns     ff_cold 537.433      537.442      +0.009     5.37      pass
+wakeup           g1_63_ns          ff_cold 260.188      260.189      +0.001     2.6       pass
+wakeup           asleep_ua         ff_cold 0.0135748    0.0135748    +0         0.000136  pass
+sequence trtol 7 entry_ns          tt      50.2824      50.2749      -0.0075    0.503     pass
+sequence trtol 7 code0_level_mv    tt      398.084      397.924      -0.16      3.98      pass
+sequence trtol 7 code1_level_mv    tt      411.749      411.37       -0.379     4.12      pass
+sequence trtol 7 code2_level_mv    tt      425.029      424.396      -0.633     4.25      pass
+sequence trtol 7 code3_level_mv    tt      435.498      434.656      -0.842     4.35      pass
+sequence trtol 7 code4_level_mv    tt      443.518      442.51       -1.01      4.44      pass
+sequence trtol 7 code5_level_mv    tt      449.933      448.774      -1.16      4.5       pass
+sequence trtol 7 code6_level_mv    tt      455.249      453.963      -1.29      4.55      pass
+sequence trtol 7 code7_level_mv    tt      459.78       458.391      -1.39      4.6       pass
+sequence trtol 7 restore_ok        tt      1            1            +0         same      pass
+sequence trtol 7 level_errors      tt      0            0            +0         same      pass
+sequence trtol 7 step_mv           tt      61.696       60.4666      -1.23      0.617     FAIL
+sequence trtol 7 smallest gap (a)  tt      4.531        4.428        -0.103     0.0453    FAIL
+sequence trtol 3 entry_ns          tt      50.2824      50.2865      +0.0041    0.503     pass
+sequence trtol 3 code0_level_mv    tt      398.084      398.022      -0.062     3.98      pass
+sequence trtol 3 code1_level_mv    tt      411.749      411.607      -0.142     4.12      pass
+sequence trtol 3 code2_level_mv    tt      425.029      424.774      -0.255     4.25      pass
+sequence trtol 3 code3_level_mv    tt      435.498      435.106      -0.392     4.35      pass
+sequence trtol 3 code4_level_mv    tt      443.518      443.073      -0.445     4.44      pass
+sequence trtol 3 code5_level_mv    tt      449.933      449.439      -0.494     4.5       pass
+sequence trtol 3 code6_level_mv    tt      455.249      454.692      -0.557     4.55      pass
+sequence trtol 3 code7_level_mv    tt      459.78       459.195      -0.585     4.6       pass
+sequence trtol 3 restore_ok        tt      1            1            +0         same      pass
+sequence trtol 3 level_errors      tt      0            0            +0         same      pass
+sequence trtol 3 step_mv           tt      61.696       61.173       -0.523     0.617     pass
+sequence trtol 3 smallest gap (a)  tt      4.531        4.503        -0.028     0.0453    pass
+sequence trtol 2 entry_ns          tt      50.2824      50.2778      -0.0046    0.503     pass
+sequence trtol 2 code0_level_mv    tt      398.084      398.05       -0.034     3.98      pass
+sequence trtol 2 code1_level_mv    tt      411.749      411.679      -0.07      4.12      pass
+sequence trtol 2 code2_level_mv    tt      425.029      424.895      -0.134     4.25      pass
+sequence trtol 2 code3_level_mv    tt      435.498      435.312      -0.186     4.35      pass
+sequence trtol 2 code4_level_mv    tt      443.518      443.299      -0.219     4.44      pass
+sequence trtol 2 code5_level_mv    tt      449.933      449.681      -0.252     4.5       pass
+sequence trtol 2 code6_level_mv    tt      455.249      454.956      -0.293     4.55      pass
+sequence trtol 2 code7_level_mv    tt      459.78       459.476      -0.304     4.6       pass
+sequence trtol 2 restore_ok        tt      1            1            +0         same      pass
+sequence trtol 2 level_errors      tt      0            0            +0         same      pass
+sequence trtol 2 step_mv           tt      61.696       61.4263      -0.27      0.617     pass
+sequence trtol 2 smallest gap (a)  tt      4.531        4.52         -0.011     0.0453    pass
+================ ================= ======= ============ ============ ========== ========= =======
+
+CPU is user plus system time of ``/usr/bin/time -v`` around each signoff command, in minutes,
+almost all of it ngspice's, and wall time is from the same run. Four of these runs went side by
+side with two to four simulations of other work on the eight cores (load average 5.8 to 7.4,
+six to eight ngspice processes), so the wall times are those of about seven runs at once.
+Every run had a core to itself, and its wall time is within 1 % of its CPU time.
+
+================ ======= ========== =========== =========== ==========
+bench            corner  CPU before wall before CPU after   wall after
+================ ======= ========== =========== =========== ==========
+function         tt      1.74       1.73        1.50        1.49
+function         ss_hot  1.63       1.62        1.47        1.47
+function         ss_cold 1.63       1.62        1.51        1.51
+function         ff_cold 1.82       1.82        1.54        1.54
+detector         tt      4.94       4.94        4.43        4.43
+detector         ss_hot  4.26       4.25        3.88        3.87
+detector         ss_cold 4.61       4.60        4.06        4.05
+detector         ff_cold 4.08       4.08        3.79        3.79
+wakeup           tt      3.42       3.41        3.00        3.00
+wakeup           ss_hot  3.06       3.06        2.89        2.89
+wakeup           ss_cold 3.19       3.18        3.02        3.01
+wakeup           ff_cold 3.08       3.08        2.75        2.75
+sequence trtol 7 tt      12.95      13.07       6.29        6.32
+sequence trtol 3 tt      12.95      13.07       9.06        9.12
+sequence trtol 2 tt      12.95      13.07       10.51       10.58
+model            tt      8.51       8.57        not changed
+model            ss_hot  8.75       8.80        not changed
+model            ss_cold 8.82       8.88        not changed
+model            ff_cold 8.54       8.53        not changed
+================ ======= ========== =========== =========== ==========
+
+Over the seventeen runs of these five benches at signoff's corners the CPU falls from 85.0 to
+77.5 min. The cuts save 7 to 16 % on ``function``, 7 to 12 % on ``detector``, 5 to 12 % on
+``wakeup`` and 30 % on ``sequence``. The folded core, not these cuts, accounts for most of the
+drop from the 306 to 320 CPU minutes of the last CI runs. The time-outs in naikor.toml
+are about four times the wall times above: sequence 40, model 40, wakeup 15, detector 20 and
+function 10 min. bias and power keep 10 min.
+
+The model's follower runs and the planted follower slip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower's two-tone runs already start from their operating point (``tran 10p 250n 0 2.5p``
+without uic). The 150 ns before their window is the settling of the coupling network after the
+sine sources switch on at full size, not a bias settling, so starting from the operating point
+cannot remove it (section "Tone grid, windows and solver"), and the runs were not changed.
+
+The planted follower slip (tests/cases/follower_tail_slip.patch, the follower's tail at a
+tenth of its width) was tried on the short benches, with ``signoff sim signoff/naikor.toml ac
+noise sparam bias power powerdown --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 1`` and
+``function`` at tt and ss_hot, on a patched copy with its netlist rebuilt (2026-12-25). No row
+of these benches fails:
+
+==================== ======= ================ ============= =============
+row                  corner  without the slip with the slip limit
+==================== ======= ================ ============= =============
+stability_delta      ss_hot  0.638            0.841         at most 1
+noise_figure_stretch tt      2.14 dB          2.56 dB       at most 3.0
+gain                 ss_hot  18.37 dB         14.80 dB      at least 10
+noise_figure         ss_hot  2.76 dB          3.25 dB       at most 4.5
+function_corners     ss_hot  18.16 dB         13.47 dB      at least 10
+power                tt      7.02 mW          4.65 mW       at most 15
+==================== ======= ================ ============= =============
+
+The fault therefore stays on the project's ``iip3_typ`` row, the locked intercept row at tt
+alone, where it fails by 9 dB. On the folded core that rerun is one model run at tt (about 9
+CPU minutes), inside the budget below. It moves to the follower's own row when the follower is
+drawn.
+
 The core layout
 ---------------
 
@@ -1152,6 +1433,256 @@ over the corners (ss_hot worst, ss_cold best). The device form leaves out the ga
 the induced gate noise, and the effective form charges the whole loss of wT to M1's drain noise,
 so it is the safe estimate. Both stay far under the 4.5 dB limit.
 
+The folded core
+---------------
+
+signoff extracts the drawn core as 130 single-finger RF devices, one for every poly finger of
+the 20 cells. scripts/fold_rf.py (``make fold``) joins the fingers of each cell back into one
+kit device: the fingers that share a gate, a bulk, a length and the same two nets become one
+instance with ng equal to their count and w equal to their sum. Every other line of the
+extraction is kept as it was, so every net, wire capacitance, resistor and MIM stays. The
+drain and source junctions of a folded device are the sums of Magic's per-finger areas and
+perimeters on each net, and the script fails unless they agree within 1 % with the areas and
+perimeters that the kit's rfmode=1 branch (sg13g2_moslv_mod.lib) gives an ng-finger device of
+that width. It also fails on fingers of unequal width, on a finger that already has ng or m
+above 1, and on an extraction with no single-finger RF device. Both configurations simulate
+the folded netlist through naikor_core's ``extracted`` key.
+
+On today's extraction the fold gives ten M1 cells of ng = 7 (70 um) and ten M2 cells of ng = 6
+(60 um), all at l = 0.13 um, as in the schematic. Each M1 cell has 14.8 um2 and 82.96 um of
+junction on both sides. Each M2 cell has 14.4 um2 and 82.88 um on the net that holds both ends
+of the cell and 11.4 um2 and 62.28 um on the other, the kit's outer and inner junctions of a
+6-finger device. The other 90 lines of the extraction (82 wire capacitances, two rppd, two
+MIMs, two resistors on floating nets and the subcircuit lines) are the same text in both
+netlists, and the total width, finger count, junction area and perimeter of every net agree
+with the extraction. tests/test_fold_rf.py folds a hand-made netlist of a 3-finger and a
+4-finger cell and checks the result against hand-computed junctions.
+
+Both netlists compared
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table gives every figure that a locked row judges, at Lg = 7.5 nH (section "The match
+re-trimmed" below). signoff's netlist is its own extraction, simulated from a copy of each
+configuration without the ``extracted`` key (``make signoff-netlist JOBS=2`` at d39dbb6). The
+folded netlist ran through the configurations themselves (``python3 scripts/bench_set.py
+--config signoff --out build/compare/folded -j 2`` at 059e130, which changes no bench or
+netlist). Both sets are ``signoff sim CONFIG BENCH --corner C --samples 0 -j 1``, run two at a
+time on 2026-12-25. The difference is folded less signoff's.
+
+============================ ======= ================ ======== ==========
+figure                       corner  signoff's netlist folded  difference
+============================ ======= ================ ======== ==========
+gain (dB)                    tt      17.66            18.28    +0.62
+gain (dB)                    ss_hot  17.91            18.40    +0.49
+gain (dB)                    ss_cold 18.88            19.66    +0.78
+gain (dB)                    ff_cold 17.03            17.80    +0.76
+noise figure (dB)            tt      2.09             2.16     +0.07
+noise figure (dB)            ss_hot  2.65             2.77     +0.12
+noise figure (dB)            ss_cold 1.60             1.65     +0.05
+noise figure (dB)            ff_cold 1.76             1.79     +0.03
+core noise figure (dB)       tt      1.79             1.91     +0.12
+core noise figure (dB)       ss_hot  2.32             2.49     +0.16
+core noise figure (dB)       ss_cold 1.38             1.47     +0.09
+core noise figure (dB)       ff_cold 1.48             1.56     +0.08
+largest S11 (dB)             tt      -15.43           -15.55   -0.13
+largest S11 (dB)             ss_hot  -15.68           -13.63   +2.05
+largest S11 (dB)             ss_cold -15.39           -16.37   -0.98
+largest S11 (dB)             ff_cold -14.29           -17.97   -3.69
+smallest K                   tt      31.2             27.4     -3.8
+smallest K                   ss_hot  29.1             26.0     -3.1
+smallest K                   ss_cold 27.8             23.6     -4.1
+smallest K                   ff_cold 33.8             29.2     -4.7
+largest abs(Delta)           tt      0.603            0.600    -0.003
+largest abs(Delta)           ss_hot  0.641            0.639    -0.002
+largest abs(Delta)           ss_cold 0.625            0.623    -0.002
+largest abs(Delta)           ff_cold 0.572            0.569    -0.003
+model IIP3 (dBm)             tt      0.02             -0.84    -0.87
+model IIP3 error (dB)        tt      -0.38            -0.44    -0.06
+model gain error (dB)        tt      -0.010           -0.010   0.000
+detector step (mV)           tt      51.0             58.6     +7.6
+transient gain (dB)          tt      17.42            18.06    +0.64
+============================ ======= ================ ======== ==========
+
+Every row was met on both netlists. The noise bench's share of M1 and M2's gate resistance in
+the output noise (core_rgate_share_pct) is 2.7 % on signoff's netlist and 11.1 % folded at tt.
+
+The folded core costs about a third of the CPU in the transient benches:
+
+======== ================== ============== =====
+bench    signoff's netlist  folded         ratio
+======== ================== ============== =====
+model    989 s              497 s          2.0
+detector 702 s              254 s          2.8
+function 299 s              102 s          2.9
+======== ================== ============== =====
+
+The model bench gains less, because part of it (its Icarus runs and the decks of the other
+blocks) does not simulate the core. ``ac``, ``noise``, ``sparam`` and ``core_noise`` take 2 to 7 s a corner on either.
+
+Why they differ
+~~~~~~~~~~~~~~~
+
+The kit's RF model is PSP with ng fingers, each simulated as one finger whose currents are
+multiplied by ng. Its parameters in sg13g2_moslv_parm.lib, and how PSP scales them
+(PSP103_module.include), give four parts that depend on the instance rather than on the
+finger:
+
+* rgo = 40 ohm of gate resistance enters PSP as ng times rgo a finger, so it is 40 ohm once an
+  instance. The rest of the gate resistance, rshg = 3 ohm per square along each finger and
+  rint over the finger's area, scales a finger and is the same in both netlists. A cell of
+  seven single-finger devices carries 40 / 7 = 5.7 ohm of rgo, the folded cell 40 ohm.
+* dlq, the channel length offset of the gate charge, gains 40 nm for devices of fewer than
+  three fingers (``ng<3 ? 4e-08 : 0``). With l = 0.13 um, lap and the pre_layout = 0 terms the
+  charge length is about 22 nm at ng >= 3 and 62 nm at ng = 1, so every one of signoff's
+  fingers holds more intrinsic gate charge than a finger of the folded device. Overlap, the
+  rfmode width term dwq and the fringe do not change, so the whole gate capacitance rises by
+  about a quarter.
+* rbulko and rwello are 0.002 ng / w, 200 ohm an instance for 10 um fingers, so the substrate
+  network under a cell is 200 ohm folded and 29 ohm as seven fingers. rjunso and rjundo
+  (5000 l / w) come to the same 9.3 ohm a cell both ways.
+* cfrw is divided by ng, but at pre_layout = 0 it is 1e-18 F/um, about 0.01 fF a finger, which
+  is negligible.
+
+NQS (swnqs = 5) splits the channel of each finger into the same five sections whatever ng, so
+it adds no difference of its own. The junctions are equal by construction.
+
+A single M1 cell shows the first two parts alone (benches/blocks/fold_cell.sp, ``python3
+scripts/blocksim.py benches/blocks/fold_cell.sp CORNER -o build/fold_cell/CORNER`` at 059e130,
+2026-12-25). Each gate is biased at M1's current a cell at code 4 and fed 1 V AC at 1.9 GHz,
+with drain and source at AC ground. Every case draws the same drain current (326.7 uA at tt),
+so the DC model is the same. Rin and Cin are the real part and the capacitance of the input
+impedance.
+
+================================ ========== ========== ========== ==========
+case at 1.9 GHz                  tt Rin     tt Cin     ss_hot Cin ff_cold Cin
+================================ ========== ========== ========== ==========
+seven ng=1 fingers (signoff's)   12.7 ohm   62.7 fF    58.1 fF    68.5 fF
+one ng=7 device (folded)         45.1 ohm   49.7 fF    46.6 fF    53.2 fF
+the schematic's ng=7 instance    45.6 ohm   75.7 fF    70.8 fF    81.3 fF
+three ng=2 devices, 6 fingers    21.7 ohm   53.7 fF    49.7 fF    58.7 fF
+two ng=3 devices, 6 fingers      25.8 ohm   42.6 fF    39.9 fF    45.6 fF
+================================ ========== ========== ========== ==========
+
+Finger by finger the cell has 26 % more input capacitance at tt. A finger of an ng=2 device
+holds 8.95 fF and one of an ng=3 device 7.10 fF, as do a single finger (8.96 fF) and a finger
+of the folded cell (7.10 fF), so the whole difference sits at the dlq step between two and
+three fingers. Rin falls by 32.5 ohm a cell against the 34.3 ohm that rgo alone accounts for.
+Over ten cells M1's input is 1.3 ohm and 627 fF finger by finger, 4.5 ohm and 497 fF folded.
+The schematic is larger again, because pre_layout = 1 drops the 20 nm dlq and 9 nm lov
+reductions that the kit applies to extracted devices.
+
+These two parts explain the table. The folded M1 has less capacitance, so its wT is higher and
+its input resonates higher, and at fixed Lg and Ls the input network delivers more voltage to
+the gate: the gain rises by 0.5 to 0.8 dB, and with it the detector step and the model's gain.
+Its gate resistance is 3.2 ohm more, which shows as the larger gate-resistance share and 0.03
+to 0.16 dB more noise figure. The higher gain lowers the model's IIP3 by 0.87 dB. The match
+moves because the resonance does.
+
+The layout has ten M1 cells and ten M2 cells, each one kit PCell with its gate ring, which
+the kit's model describes as one instance of 6 or 7 fingers. The folded netlist gives each
+cell the gate resistance and gate charge of that instance and keeps the extraction's wiring,
+while the finger-by-finger netlist applies the model's one-finger terms seventy times to M1.
+We have no measurement to tell which is nearer the silicon, so the re-trim below keeps both
+netlists in view.
+
+The match re-trimmed
+~~~~~~~~~~~~~~~~~~~~
+
+Lg (7.0 nH) and Ls (0.9 nH) were trimmed on signoff's finger-by-finger netlist, and the shunt
+RSH (168 ohm) for 18.0 dB there. At those values the folded core gave the figures below
+(``signoff sim CONFIG BENCH --corner C --samples 0`` with either configuration, in a scratch copy
+of the tree at 899e6e4 whose Lg and Ls lines were edited for each point, 2026-12-25).
+
+======= ==================== ==================== ============== ==============
+corner  S11 signoff's (dB)   S11 folded (dB)      NF signoff's   NF folded
+======= ==================== ==================== ============== ==============
+tt      -15.59               -13.05               2.05           2.14
+ss_hot  -13.94               -11.54               2.62           2.76
+ss_cold -17.09               -13.63               1.57           1.63
+ff_cold -16.21               -14.92               1.72           1.76
+======= ==================== ==================== ============== ==============
+
+The limit of -7 dB held, but the worst corner lost 2.4 dB and the folded match centred above
+the band: at tt it was best near Lg = 8.0 nH (-18.6 dB), and finger by finger near 7.0 to
+7.5 nH. Since the sign-off now runs on the folded core, we re-trimmed Lg. At tt, on the folded
+core:
+
+====== ====== ========= ======= ========
+Lg     Ls     S11 (dB)  NF (dB) gain (dB)
+====== ====== ========= ======= ========
+6.5 nH 0.9 nH -11.06    2.13    18.23
+7.0 nH 0.9 nH -13.05    2.14    18.28
+7.5 nH 0.8 nH -14.95    2.12    18.62
+7.5 nH 0.9 nH -15.56    2.16    18.28
+7.5 nH 1.0 nH -15.75    2.20    17.96
+8.0 nH 0.8 nH -17.21    2.15    18.57
+8.0 nH 0.9 nH -18.57    2.19    18.25
+8.5 nH 0.9 nH -17.28    2.22    18.18
+====== ====== ========= ======= ========
+
+and finger by finger at Ls = 0.9 nH: -11.71, -13.63, -15.59, -15.43 and -13.48 dB at 6.0, 6.5,
+7.0, 7.5 and 8.0 nH. Lg = 7.5 nH gives both netlists about -15.5 dB at tt, with -13.6 dB
+(folded, ss_hot) and -14.3 dB (finger by finger, ff_cold) at their worst corners, for 0.02 dB
+more noise figure folded and 0.04 dB finger by finger. Lg = 8.0 nH would suit the folded core
+alone and take the other netlist back to -13.5 dB.
+
+Ls stays at 0.9 nH. At Lg = 7.5 nH, 1.0 nH buys 0.2 dB of S11 for 0.04 dB of noise figure and
+0.3 dB of gain, and 0.8 nH loses 0.6 dB of S11. RDEG in the bias DAC follows Ls and stays too.
+
+RSH stays at 168 ohm. The gain at tt is 18.28 dB folded and 17.66 dB finger by finger, either
+side of the 18 dB of the budget and 0.6 dB apart because of the netlists, and the gain follows
+the rppd corner more than that. The highest gain at a locked corner, 19.66 dB folded at ss_cold,
+stays under the budget's ceiling of 20 dB.
+
+The first table of this section is at the re-trimmed values, and every row held on both
+netlists there. tests/cases/ls_decade_slip.patch was remade against the new top level and
+applies (``patch -p1 --dry-run``), and benches/core_noise.sp carries the new Lg, which
+tests/test_bench_copies.py checks. On the folded core at tt and the new Lg, ``bias``, ``power``,
+``powerdown`` and ``wakeup`` also met their rows (``signoff sim signoff/naikor.toml BENCH
+--corner tt --samples 0`` at 3dcba3b, 2026-12-25): M1 at 0.722 mA at code 0, 7.02 mW, 0.088 uA
+asleep and a wake-up of 657 ns. With the Ls slip patched into a copy of 4454a9d, ``ac`` on the
+folded core gave 7.11, 7.30, 7.95 and 6.73 dB at tt, ss_hot, ss_cold and ff_cold, so the gain
+row still catches it (``signoff sim signoff/naikor.toml ac --corner C --samples 0``,
+2026-12-25). The whole faults check was not run. ``sequence``,
+``logic`` and ``flow`` were not run at the new Lg, nor any bench at the mismatch samples.
+
+The schematic core as drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RF devices of the schematic core carry the junction areas and perimeters of the drawn
+cells and pre_layout=0, as the extraction does. The kit's default pre_layout=1 is its estimate
+of the wiring of a device not yet drawn. It lengthens the gate overlap by 9 nm a side, which
+on M1 put about 200 fF more at g1 than the drawn core has, and left the schematic 1.8 to 2.0 dB
+under the folded core's gain at every locked corner (failures/schematic-core-gain.rst). The
+drawn junctions also put the end diffusions of each six-finger M2 on d2, where the kit's
+default puts them on d1. The wiring itself stays out of the schematic, since sign-off's LVS
+refuses cparasitic in a drawn cell and the hand-written top level is shared with the extracted
+runs. ``make core-gap`` gives each net's share. At tt the wiring at d2, d1 and g1 moves the gain
+by +0.68, -0.36 and -0.28 dB, which nearly cancel.
+
+The figures below are from ``signoff sim signoff/naikor.toml ac noise sparam --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0``, with ``--schematic`` for the schematic columns, at
+commit 7f32dfa with Lg = 7.5 nH (2026-12-25). The gap is the folded core's gain less the
+schematic's. With pre_layout=1 the gap was 1.8 to 2.0 dB at every corner (Lg = 7.0 nH, commit
+899e6e4).
+
+======= ============== =========== ====== ============ ========= ============ =========
+corner  gain schematic gain folded gap    NF schematic NF folded S11 schematic S11 folded
+======= ============== =========== ====== ============ ========= ============ =========
+tt      18.33          18.28       -0.05  2.19         2.16      -9.3         -15.6
+ss_hot  18.34          18.40       +0.06  2.83         2.77      -8.0         -13.6
+ss_cold 19.61          19.66       +0.05  1.69         1.65      -9.5         -16.4
+ff_cold 17.95          17.80       -0.16  1.79         1.79      -10.7        -18.0
+======= ============== =========== ====== ============ ========= ============ =========
+
+Gain, noise figure and S11 are in dB. The gain and the noise figure of the schematic now follow
+the drawn core, and the noise figure is no longer 0.3 dB worse on the schematic. S11 does not
+follow. Without the wiring at g1 and d1 the schematic's input resonates higher, and its worst
+S11 in the band is 5 to 7 dB above the folded core's, -8.0 dB at ss_hot against the -7 dB
+limit. With pre_layout=1 it was 8 dB below the folded core's instead. The locked rows are
+judged on the folded core, so the schematic's S11 is a designer's figure only, and the match
+is trimmed on the folded core.
+
 Results at the locked corners
 -----------------------------
 
@@ -1278,9 +1809,10 @@ real-number model, the test sequencer and its flow are not built and are listed 
 signoff/pending.
 
 The two netlists differ most in the noise figure (0.36 to 0.53 dB worse on the schematic core)
-and the gain (1.3 to 1.4 dB lower on the schematic core), mostly from the gate resistance. Every row
-holds on both; the schematic's 2.99 dB at ss_hot is the worst noise figure, 1.5 dB inside the
-limit.
+and the gain (1.3 to 1.4 dB lower on the schematic core). Every row holds on both; the
+schematic's 2.99 dB at ss_hot is the worst noise figure, 1.5 dB inside the limit. Most of both
+differences came from the kit's pre_layout=1 on the schematic's devices, since removed (section
+"The schematic core as drawn").
 
 The real-number model
 ---------------------

@@ -262,3 +262,47 @@ two serious findings are in how the design is checked.
        (0.79 ohm, 18.6 fF) and 100 um by 6 um to s1 (0.35 ohm, 13.5 fF), in the top level, the
        core noise bench and the model's block runs.
      - ``noise``, ``sparam`` and ``core_noise`` benches
+
+Review of the power-down mode, the model's intercept and the rated input
+------------------------------------------------------------------------
+
+The review of the landed power-down mode, the model's intercept and the rated input raised
+R10 to R15. R12 and R14 are repaired below. R10 (the asleep current at ff, 1.32 V and 125 C),
+R11 (the rated input measures a DC condition rather than each device's stress), R13 (the
+wake-up rests on the reference generator) and R15 (the model's third pass, the recovery after a
+long sleep in test mode) are not yet repaired.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R12
+     - CI needed 306 to 320 CPU minutes, 166 minutes on two cores against CI's 120-minute limit.
+       signoff's extraction simulates each RF finger as a device of its own, at 2.85 times the
+       CPU a time point of one ng-finger device, and the transient benches ran far longer than
+       their windows.
+     - serious
+     - The core's RF cells are folded back into the kit's ng-finger devices (scripts/fold_rf.py,
+       ``make fold``), and both configurations simulate that netlist through the core's
+       ``extracted`` key. Lg was re-trimmed to 7.5 nH on it. The ``function``, ``detector`` and
+       ``wakeup`` benches were cut to their windows and the sequence deck runs at trtol 3, each
+       change qualified at the four corners. ``make signoff-netlist`` runs the RF and tone
+       benches on signoff's own extraction. The budget is 150 CPU minutes, 100 minutes on two
+       cores and 40 on eight (design notes, sections "The folded core", "Windows cut to what
+       they measure" and "Cost budget").
+     - CI on two and eight cores; the notes' cost table
+   * - R14
+     - The schematic core gave 1.3 to 1.8 dB less gain than the drawn core at tt (16.43 dB against
+       17.73 dB finger by finger and 18.24 dB folded).
+     - moderate
+     - The kit's pre_layout=1, its estimate of the wiring of an undrawn device, put about 200 fF
+       of gate overlap on M1 that the drawn core does not have. The schematic's RF devices now
+       carry pre_layout=0 and the drawn junctions, and its gain is within 0.16 dB of the folded
+       core at every locked corner. Its S11 reads 5 to 7 dB worse, because the layout's wiring
+       at g1 and d1 stays out of it (sign-off's LVS refuses wire capacitors in a drawn cell).
+     - ``ac`` with ``--schematic`` at the four corners; ``make core-gap``
