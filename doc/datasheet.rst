@@ -93,13 +93,16 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit b1d7db6 on a clean clone on
-2026-12-25. RF rows are at code 4 with the drawn core extracted and the other blocks as
-schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
+(``signoff run signoff/naikor.toml``) in the CI run of commit 97435a0 on a clean clone on
+eight cores on 2026-12-25. RF rows are at code 4 with the drawn core extracted, its RF fingers
+folded into the kit's ng-finger devices, and the other blocks as schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
 samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
 block runs at each corner, the sequence row from the whole circuit with the sequencer in
 d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. Every spec row
-of that run was met (24 of 24). The schematic core was not rerun in this round.
+of that run was met (24 of 24). With the schematic core the gain is within 0.16 dB of these
+figures and the noise figure within 0.06 dB, while S11 reads 5 to 7 dB worse (-8.0 dB at
+ss_hot), because the layout's wiring capacitance is not in the schematic (design notes,
+section "The schematic core as drawn").
 
 .. include:: datasheet_characteristics.rst
 
@@ -109,18 +112,18 @@ of that run was met (24 of 24). The schematic core was not rerun in this round.
 
 .. image:: plots/twotone_tt.png
 
-The two-tone spectrum is from ``make twotone`` at tt with the extracted core (2026-12-24), -30
-dBm a tone, and was not redrawn after the wires to g1 and s1 came in. The curves above it
-are from ``python3 scripts/plots.py -j 4`` on 2026-12-25 at commit b1d7db6, at code 4 with the
-extracted core.
+The two-tone spectrum is from ``make twotone`` at tt with signoff's finger-by-finger extraction
+(2026-12-24), -30 dBm a tone, and was not redrawn after the wires to g1 and s1, the fold and the
+re-trim of Lg came in. The curves above it are from ``python3 scripts/plots.py -j 6`` on
+2026-12-25 at commit 97435a0, at code 4 with the folded extracted core.
 
 Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. Both are met in the CI run of commit b1d7db6 (2026-12-25): the noise figure is 2.05 dB
-against a stretch of 3 dB, and the model's intercept is -0.30 dBm against a stretch of -5 dBm.
-The whole circuit's own two-tone run at -40 dBm a tone gives +0.13 dBm there.
+nothing. Both are met in the CI run of commit 97435a0 (2026-12-25): the noise figure is 2.16 dB
+against a stretch of 3 dB, and the model's intercept is -0.84 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone gives -0.40 dBm there.
 
 Power-down
 ~~~~~~~~~~
@@ -135,8 +138,8 @@ figure                                tt       ss_hot   ss_cold  ff_cold  limit
 supply current, en high (mA)          5.850    5.686    5.493    6.067
 supply current, en low (uA)           0.088    0.845    0.039    0.048    1 at tt
 en low as a share of en high (%)      0.0015   0.0149   0.0007   0.0008   at most 1
-wake-up, en to gain within 0.5 dB (ns) 652.6   709.5    736.8    580.0    at most 1000
-rf_out isolation, en low (dB)         44.7     45.7     46.3     43.5
+wake-up, en to gain within 0.5 dB (ns) 658.4   719.5    741.1    582.6    at most 1000
+rf_out isolation, en low (dB)         45.2     46.1     46.9     44.0
 ===================================== ======== ======== ======== ======== ===============
 
 The wake-up is set by the reference mirror's gate line, which the 10 uA from iref must pull
@@ -145,7 +148,7 @@ test mode should wait about 1 us before reading test_pin (design notes, section 
 
 .. image:: plots/wakeup_corners.png
 
-The curves are from the ``wakeup`` bench at the four locked corners in the CI run of b1d7db6,
+The curves are from the ``wakeup`` bench at the four locked corners in the CI run of 97435a0,
 drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its wakeup.txt files.
 
 Largest input
@@ -197,7 +200,9 @@ after every level at every corner.
 The ff_cold and ss_cold figures are from ``make strong JOBS=5 STRONG_CORNERS="ff_cold
 ss_cold"`` at commit 8437768, the ff_cold_wcs figures from ``make strong JOBS=5
 STRONG_CORNERS=ff_cold_wcs`` at commit 28c6206, and the -35 dBm runs from the same target's
-command for one level at commit 8bd7863, all on 2026-12-25 (``benches/strong.sp``). The method,
+command for one level at commit 8bd7863, all on 2026-12-25 (``benches/strong.sp``), on signoff's
+finger-by-finger extraction with Lg at 7.0 nH, before the fold and the re-trim. They were not
+rerun on the folded core. The method,
 the ff_cold and ss_cold tables and the CPU of each run are in the design notes, section
 "Strong input".
 
@@ -221,15 +226,15 @@ and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
 #. After code 7, code returns to code_in, test_en falls and done rises.
 
 The part passes when the step, code 7 less code 0, is at least 15 mV. At tt the step is
-52.0 mV (``detector`` bench, extracted core, CI run of b1d7db6), and its least over the four
-locked corners is 46.4 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
+58.7 mV (``detector`` bench, folded extracted core, CI run of 97435a0), and its least over the
+four locked corners is 53.4 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
 circuit at tt and for the model.
 
 .. image:: plots/test_pin_levels_tt.png
 
 The levels are from the same CI run: the ``sequence`` bench (whole circuit with the sequencer in
-d_cosim, 13-clock holds, extracted core, level_errors 0, step 54.9 mV) and the ``logic`` bench
-(the model at tt, 40-clock holds, step 49.9 mV). The two curves lie within 5.9 mV of each
+d_cosim, 13-clock holds, folded extracted core, level_errors 0, step 61.0 mV) and the ``logic``
+bench (the model at tt, 40-clock holds, step 56.2 mV). The two curves lie within 6.1 mV of each
 other at every code. The ``sequence`` bench's 13-clock holds are only 1.6 to 2.7 of
 M1's bias constants, so its levels are not settled values: they show the order of the codes,
 and the ``detector`` bench gives the settled step.
@@ -252,9 +257,9 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
 step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
 screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.10 to 0.43 dB under
+whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.17 to 0.44 dB under
 the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
-b1d7db6), so it is slightly on the pessimistic side. Its third order at codes other than 4
+97435a0), so it is slightly on the pessimistic side. Its third order at codes other than 4
 keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
 each parameter is in model/README.rst.
@@ -279,11 +284,8 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every row of the specification is met at every corner in the CI run of b1d7db6, and both
-stretch rows are met. That run still ended in SIGNOFF FAIL, because one planted fault (the Ls
-slip) no longer applied to the top level after the wires to g1 and s1 came in, so the faults
-check could not run it. The patch was remade and caught by the gain row at the four corners
-(failures/fault-patch-stale.rst), and CI was not rerun after that.
+Every row of the specification is met at every corner in the CI run of 97435a0, both stretch
+rows are met, every planted fault is caught, and both configurations end in SIGNOFF PASS.
 
 Not covered by any run: wiring resistance in the core (the
 extraction is capacitance only; the gate loop's resistance is a hand estimate), antenna and

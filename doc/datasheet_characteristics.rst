@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit b1d7db6 on 2026-12-25; do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 97435a0 on eight cores, 2026-12-25; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,99 +14,99 @@
    * - gain
      - at least 10
      - dB
-     - 17.13
-     - 17.73
-     - 18.97
-     - 17.13, ff_cold
-     - transistors, extracted core
+     - 17.8
+     - 18.28
+     - 19.66
+     - 17.8, ff_cold
+     - transistors, folded extracted core
    * - gain_mismatch
      - at least 10
      - dB
-     - 17.47
+     - 17.91
      - 
-     - 18.12
-     - 17.47, tt sample 28
-     - transistors, extracted core
+     - 18.58
+     - 17.91, tt sample 17
+     - transistors, folded extracted core
    * - noise_figure
      - at most 4.5
      - dB
-     - 1.566
-     - 2.046
-     - 2.621
-     - 2.621, ss_hot
-     - transistors, extracted core
+     - 1.65
+     - 2.16
+     - 2.773
+     - 2.773, ss_hot
+     - transistors, folded extracted core
    * - noise_figure_stretch (stretch)
      - at most 3
      - dB
-     - 2.046
-     - 2.046
-     - 2.046
-     - 2.046, tt
-     - transistors, extracted core
+     - 2.16
+     - 2.16
+     - 2.16
+     - 2.16, tt
+     - transistors, folded extracted core
    * - s11
      - at most -7
      - dB
-     - -17.09
-     - -15.59
-     - -13.94
-     - -13.94, ss_hot
-     - transistors, extracted core
+     - -17.97
+     - -15.55
+     - -13.63
+     - -13.63, ss_hot
+     - transistors, folded extracted core
    * - stability_k
      - at least 1
      - 
-     - 27.37
-     - 30.76
-     - 33.35
-     - 27.37, ss_cold
-     - transistors, extracted core
+     - 23.62
+     - 27.43
+     - 29.16
+     - 23.62, ss_cold
+     - transistors, folded extracted core
    * - stability_delta
      - at most 1
      - 
-     - 0.5711
-     - 0.6021
-     - 0.6401
-     - 0.6401, ss_hot
-     - transistors, extracted core
+     - 0.5687
+     - 0.6002
+     - 0.6387
+     - 0.6387, ss_hot
+     - transistors, folded extracted core
    * - iip3
      - at least -12
      - dBm
-     - -4.376
-     - -0.3014
-     - 1.165
-     - -4.376, ss_cold
-     - model, from block runs on the extracted core
+     - -5.041
+     - -0.8448
+     - 0.3947
+     - -5.041, ss_cold
+     - model, from block runs on the folded extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -0.3014
-     - -0.3014
-     - -0.3014
-     - -0.3014, tt
-     - model, from block runs on the extracted core
+     - -0.8448
+     - -0.8448
+     - -0.8448
+     - -0.8448, tt
+     - model, from block runs on the folded extracted core
    * - model_gain_error
      - at least -0.5 and at most 0.5
      - dB
-     - -0.01
-     - -0.0097
-     - 0.0096
-     - -0.01, ff_cold
-     - model, from block runs on the extracted core
+     - -0.0101
+     - -0.0098
+     - 0.0106
+     - 0.0106, ss_cold
+     - model, from block runs on the folded extracted core
    * - detector_step
      - at least 15
      - mV
-     - 46.38
-     - 51.97
-     - 65.32
-     - 46.38, ff_cold
-     - transistors, extracted core
+     - 53.37
+     - 58.67
+     - 74.5
+     - 53.37, ff_cold
+     - transistors, folded extracted core
    * - code0_bias
      - at least 0.1
      - mA
-     - 0.6901
-     - 0.7217
+     - 0.69
+     - 0.7216
      - 0.7305
-     - 0.6901, ss_cold
-     - transistors, extracted core
+     - 0.69, ss_cold
+     - transistors, folded extracted core
    * - power
      - at most 15
      - mW
@@ -114,23 +114,23 @@
      - 7.02
      - 7.02
      - 7.02, tt
-     - transistors, extracted core
+     - transistors, folded extracted core
    * - function_typ
      - at least 10
      - dB
-     - 17.51
-     - 17.51
-     - 17.51
-     - 17.51, tt
-     - transistors, extracted core
+     - 18.06
+     - 18.06
+     - 18.06
+     - 18.06, tt
+     - transistors, folded extracted core
    * - function_corners
      - at least 10
      - dB
-     - 16.91
-     - 17.51
-     - 18.72
-     - 16.91, ff_cold
-     - transistors, extracted core
+     - 17.57
+     - 18.06
+     - 19.41
+     - 17.57, ff_cold
+     - transistors, folded extracted core
    * - sequence_typ
      - at most 0
      - 
@@ -138,7 +138,7 @@
      - 0
      - 0
      - 0, tt
-     - transistors, extracted core
+     - transistors, folded extracted core
    * - logic_bench
      - at most 0
      - 

@@ -782,10 +782,11 @@ The rows marked not run were not
 timed in this round. The ``power`` deck is unchanged, so its after column repeats the before
 runs, and ``bias`` after is its deck with the longer windows.
 
-CI's length
-~~~~~~~~~~~
+CI's length before the fold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-After the model and wake-up cuts (sections "Tone grid, windows and solver" and "The wake-up
+This subsection gives CI as it stood before the core was folded (section "Cost budget" has
+it now). After the model and wake-up cuts (sections "Tone grid, windows and solver" and "The wake-up
 deck and the detector's step") CI was run twice from clean clones on 2026-12-25, each with
 ``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time``, side by side on this eight-core
 machine: commit badfec7 pinned to two cores (``taskset -c 0,1``), and commit b1d7db6 pinned
@@ -1305,6 +1306,83 @@ The fault therefore stays on the project's ``iip3_typ`` row, the locked intercep
 alone, where it fails by 9 dB. On the folded core that rerun is one model run at tt (about 9
 CPU minutes), inside the budget below. It moves to the follower's own row when the follower is
 drawn.
+
+Cost budget
+-----------
+
+CI must stay within 150 CPU minutes, 100 minutes of wall time on two cores and 40 on eight. A
+new bench, row or fault comes with its measured cost and must keep CI inside that budget, and
+a cut is made in how a bench runs (solver, start, windows, qualified against its figures),
+never in what it checks.
+
+Both runs below are clean clones of commit 97435a0 with a copy of the lock beside them, run as
+``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time -v`` on this eight-core machine with
+nothing else running, one after the other on 2026-12-25: first on all eight cores (``taskset -c
+0-7``), then on two (``taskset -c 0,1``). signoff takes its number of side-by-side runs from the
+cores it may use. The CPU of each run comes from ``scripts/cpu_watch.py``, which read every
+process's CPU time and working folder from /proc every 3 s and sums them by run folder. Runs
+shorter than that period are partly missed, so the ``ac``, ``noise``, ``sparam`` and
+``core_noise`` runs (2 to 7 s each) and ``power`` appear as under 0.1 min.
+
+================================== =========== ===========
+whole CI                           eight cores two cores
+================================== =========== ===========
+wall time                          25.8 min    49.3 min
+naikor spec check                  14.6 min    38.2 min
+naikor faults check                8.5 min     8.5 min
+everything else (set-up, tests,    2.7 min     2.6 min
+layouts, flow, naikor_core)
+CPU, user and system               93.0 min    90.1 min
+================================== =========== ===========
+
+The CPU minutes of each run, at each corner (both CI runs) against the CI runs before the fold
+(commit b1d7db6 on six cores and badfec7 on two, section "CI's length before the fold", where
+each bench's wall time a corner stood for its CPU time, given as a range over the corners):
+
+========= ======= =============== =========== =========
+bench     corner  before          eight cores two cores
+========= ======= =============== =========== =========
+model     tt      17 to 21        7.55        8.07
+model     ss_hot  17 to 21        7.68        8.10
+model     ss_cold 17 to 21        7.88        7.42
+model     ff_cold 17 to 21        7.61        7.15
+detector  tt      15 to 18        3.82        3.58
+detector  ss_hot  15 to 18        3.65        3.47
+detector  ss_cold 15 to 18        4.00        3.64
+detector  ff_cold 15 to 18        3.76        3.45
+wakeup    tt      12 to 14        2.79        2.81
+wakeup    ss_hot  12 to 14        2.77        2.89
+wakeup    ss_cold 12 to 14        2.92        2.89
+wakeup    ff_cold 12 to 14        2.80        2.73
+function  tt      6.5 to 7.9      1.44        1.42
+function  ss_hot  6.5 to 7.9      1.45        1.41
+function  ss_cold 6.5 to 7.9      1.48        1.42
+function  ff_cold 6.5 to 7.9      1.44        1.41
+sequence  tt      49.1            9.06        8.85
+logic     tt      4.0 to 4.2      1.87        1.78
+bias      each    0.4 to 0.5      0.08 to 0.11 0.04 to 0.07
+powerdown each    0.5 to 0.9      0.11 to 0.14 0.08 to 0.12
+========= ======= =============== =========== =========
+
+The faults rerun their rows' benches in patched copies:
+
+========================== ================================ =========== =========
+fault                      row and its runs                 eight cores two cores
+========================== ================================ =========== =========
+follower_tail_slip         iip3_typ, model at tt            8.17        8.23
+sequencer_hold_off_by_one  logic_bench, logic               1.90        1.90
+enable_refoff_on_pin       powerdown_current, at tt         0.09        0.08
+ls_decade_slip             gain, ac at four corners         under 0.1   under 0.1
+dac_bit2_swap              noise_figure, four corners       under 0.1   under 0.1
+========================== ================================ =========== =========
+
+Before the fold the follower slip's model run took about 20 minutes and the faults check 24
+minutes. The model bench, with the follower slip's run, now takes 42 % of CI's CPU (39 of 93
+minutes on eight cores), and the faults check's length is that one model run, so on eight cores
+the fault sets a third of CI's wall time. Each transient bench's
+time-out in naikor.toml is about four times the wall times above (sequence and model 40 min,
+detector 20, wakeup 15, function 10), and since every run had a core of its own in both CI
+runs, a run's wall time is close to its CPU time.
 
 The core layout
 ---------------
@@ -2832,9 +2910,12 @@ What was not run
   rather than at once, and on the schematic core (section "Strong input"). The fix for MD in
   the failure note "Detector input device over the supply rating in normal mode" was not made
   or run.
-* CI on all eight cores alone: the runs of section "CI's length" were pinned to six and to two
-  cores side by side, so the eight-core length is an estimate. Both measured lengths are above
-  their aims.
+* Since the core was folded and Lg re-trimmed to 7.5 nH, the runs of sections "Crossings outside
+  the locked corners", "Mismatch", "Strong input", "Two-tone runs" and "Eq. 8 at the locked
+  corners" and the sizing sweeps were not rerun. Their figures are from signoff's
+  finger-by-finger extraction at Lg = 7.0 nH.
+* The schematic core as drawn (section "The schematic core as drawn") ran ``ac``, ``noise`` and
+  ``sparam`` alone, not the transient, model or wake-up benches.
 * The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
   the flow's routed netlist against the logic bench, KLayout DRC of the flow's GDS and the flow's
   ``make lvs``, which fails as installed.

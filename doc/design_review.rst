@@ -229,7 +229,7 @@ two serious findings are in how the design is checked.
        model bench's two-tone runs now use a 10 MHz tone grid with 100 ns windows and KLU, the
        wake-up deck runs on KLU (both with a gmin of 1 fS, qualified at the four corners), and
        the planted follower slip is judged at tt alone. CI is still above both aims: 104 min on
-       six cores and 166 min on two (design notes, section "CI's length").
+       six cores and 166 min on two (design notes, section "CI's length before the fold").
      - the cost and qualification tables of the design notes; CI's own time
    * - R6
      - M1's gate constant left out MB1's 1/gm (95 ns at code 7, 140 ns at code 0 at tt), the

@@ -8,13 +8,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# what each bench simulates; the core is drawn and extracted, the other blocks are schematics
+# what each bench simulates; the core is drawn, extracted and folded, the other blocks are schematics
 SOURCES = {
-    "model": "model, from block runs on the extracted core",
+    "model": "model, from block runs on the folded extracted core",
     "logic": "RTL, Icarus",
     "flow": "sequencer layout, stock flow",
 }
-TRANSISTORS = "transistors, extracted core"
+TRANSISTORS = "transistors, folded extracted core"
 
 
 def limit_text(spec):

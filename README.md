@@ -57,39 +57,37 @@ screen. The wake-up and the asleep current are in the results below and in the d
 ## Results
 
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
-extracted netlist and the other blocks as schematics. The figures come from the sign-off in a CI
-run on a clean clone of commit b1d7db6 on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with
-the lock beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners.
-Every spec row was met there (24 of 24), and naikor_core ended in SIGNOFF PASS, but naikor
-ended in SIGNOFF FAIL: the planted Ls slip no longer applied to the top level after the wires to
-g1 and s1 came in, so its fault could not run. The patch has been remade and the gain row
-catches it at the four corners (doc/failures/fault-patch-stale.rst); CI was not rerun after
-that. The schematic core was not rerun after the wires and the power-down mode came in.
+extracted netlist, each RF cell's fingers folded back into one kit device (`make fold`), and the
+other blocks as schematics. The figures come from the sign-off in a CI run on a clean clone of
+commit 97435a0 on eight cores on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with the lock
+beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners. Every spec
+row was met (24 of 24), every planted fault was caught, and both configurations ended in
+SIGNOFF PASS.
 
-| figure | tt, extracted core | worst corner, extracted core | limit | status |
+| figure | tt | worst corner | limit | status |
 |---|---|---|---|---|
-| gain at 1.9 GHz | 17.73 dB | 17.13 dB (ff_cold) | at least 10 dB | met |
-| gain over 30 mismatch samples at tt | | 17.47 dB (sample 28) | at least 10 dB | met |
-| noise figure at 1.9 GHz | 2.05 dB | 2.62 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
-| largest S11, 1.85 to 1.95 GHz | -15.6 dB | -13.9 dB (ss_hot) | at most -7 dB | met |
-| smallest Rollett K, 0.1 to 10 GHz | 30.8 | 27.4 (ss_cold) | at least 1 | met |
-| largest abs(Delta), 0.1 to 10 GHz | 0.602 | 0.640 (ss_hot) | at most 1 | met |
-| detector step, code 7 less code 0, -25 dBm | 52.0 mV | 46.4 mV (ff_cold) | at least 15 mV | met |
+| gain at 1.9 GHz | 18.28 dB | 17.80 dB (ff_cold) | at least 10 dB | met |
+| gain over 30 mismatch samples at tt | | 17.91 dB (sample 17) | at least 10 dB | met |
+| noise figure at 1.9 GHz | 2.16 dB | 2.77 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
+| largest S11, 1.85 to 1.95 GHz | -15.6 dB | -13.6 dB (ss_hot) | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 27.4 | 23.6 (ss_cold) | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.600 | 0.639 (ss_hot) | at most 1 | met |
+| detector step, code 7 less code 0, -25 dBm | 58.7 mV | 53.4 mV (ff_cold) | at least 15 mV | met |
 | M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.02 mW | (tt only) | at most 15 mW | met |
-| transient gain of the whole circuit | 17.51 dB | 16.91 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -0.30 dBm | -4.38 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
-| model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | -0.010 dB (ff_cold) | within 0.5 dB | met |
-| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.43 dB | -0.43 dB (tt) | within 1 dB | met |
+| transient gain of the whole circuit | 18.06 dB | 17.57 dB (ff_cold) | at least 10 dB | met |
+| IIP3 of the real-number model | -0.84 dBm | -5.04 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | 0.011 dB (ss_cold) | within 0.5 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.44 dB | -0.44 dB (tt) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
 | supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | at most 1 uA at tt | met |
 | asleep current as a share of the normal-mode current (beyond the specification) | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | 652.6 ns | 736.8 ns (ss_cold) | at most 1000 ns | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 658.4 ns | 741.1 ns (ss_cold) | at most 1000 ns | met |
 
 The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
-in order with the restore in the same CI run: level_errors 0, code 0 at 397.9 mV and code 7 at
-452.8 mV, a step of 54.9 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
+in order with the restore in the same CI run: level_errors 0, code 0 at 398.2 mV and code 7 at
+459.1 mV, a step of 61.0 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
 these levels are not settled values. The flow's route violations were 0.
 
 The model's intercept now comes from two-tone runs of the core block and the follower block at
@@ -99,15 +97,16 @@ specification are rows of the project's own configuration, signoff/naikor.toml, 
 repeats the locked intercept row at tt alone (iip3_typ) as the target of the planted follower
 slip. The
 largest input at which no sg13_lv device's peak exceeds 1.32 V is -35 dBm, and the largest at
-which none reaches 2.0 V is -5 dBm, both at ff_cold_wcs with the extracted core (`make strong`,
-2026-12-25, datasheet section "Largest input"). The 1.32 V rating is set by the detector's idle
+which none reaches 2.0 V is -5 dBm, both at ff_cold_wcs (`make strong`, 2026-12-25, datasheet
+section "Largest input"). That rating was run on signoff's finger-by-finger extraction with Lg
+at 7.0 nH, before the fold and the re-trim, and was not rerun. The 1.32 V rating is set by the detector's idle
 input device, whose gate rests near vss in normal mode while its drain sits on vdd.
 
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
 
-The curves are from `python3 scripts/plots.py -j 4` (the `ac`, `noise` and `sparam` benches
-with their sweeps widened, extracted core) at commit b1d7db6 on 2026-12-25. The datasheet has the test_pin levels, the
+The curves are from `python3 scripts/plots.py -j 6` (the `ac`, `noise` and `sparam` benches
+with their sweeps widened, folded extracted core) at commit 97435a0 on 2026-12-25. The datasheet has the test_pin levels, the
 two-tone spectrum and the sequencer's layout as well.
 
 ![The drawn core](doc/plots/naikor_core_layout.png)
@@ -116,6 +115,18 @@ The drawn core, 64.3 x 152.7 um: ten M1 cells in the bottom row with their M2 ce
 CB2 and CDD on top, a ring of substrate ties round it (`make layout-png`). Its own sign-off,
 `signoff run signoff/naikor_core.toml`, checks DRC, LVS, the capacitance extraction and the
 noise figure of the extracted core alone, and ends in SIGNOFF PASS.
+
+signoff's own extraction gives each RF finger a device of its own, and the kit's RF model adds
+its 40 ohm gate resistance and its substrate network once an instance and more gate charge to
+devices of fewer than three fingers. Folded into ten 7-finger and ten 6-finger devices, as the
+layout draws them, the core runs at about a third of the CPU, with 0.5 to 0.8 dB more gain and
+0.03 to 0.12 dB more noise figure than finger by finger. Lg was re-trimmed to 7.5 nH so that
+both netlists keep S11 near -15.5 dB at tt. `make signoff-netlist` runs the RF benches at the
+four corners and the detector, function and model benches at tt on signoff's own extraction;
+its run at commit 7f32dfa met every row (gain 17.66 dB, noise figure 2.09 dB, S11 -15.4 dB,
+detector step 51.1 mV, model intercept +0.02 dBm at tt). The schematic core carries the drawn
+junctions and pre_layout=0 and tracks the folded core's gain within 0.16 dB at every corner
+(design notes, sections "The folded core" and "The schematic core as drawn").
 
 The figures at every locked corner on both netlists, the sizing sweeps, Eq. 8 and Eq. 15 against
 simulation at the locked corners, the two-tone runs, the crossings outside the locked corners,
@@ -127,7 +138,7 @@ note in doc/failures/.
 
 Two commands, from the project's root on a fresh machine:
 
-    bash .ci/run     # installs what it uses, runs the tests, builds every netlist, the core layout, the flow and the d_cosim image, signs off
+    bash .ci/run     # installs what it uses, runs the tests, builds every netlist, the core layout and its folded extraction, the flow and the d_cosim image, signs off
     make test        # installs the Python packages and runs the calculator, model and flow-script tests
 
 The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice (with its
@@ -135,20 +146,22 @@ ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenRO
 OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
-CI's length is over both of its aims (40 min on eight cores, 110 min on two). Clean-clone CI
-runs on 2026-12-25, side by side on this eight-core machine, took 104 min pinned to six cores
-(commit b1d7db6) and 166 min pinned to two (commit badfec7, the same benches), with 306 to 320
-CPU minutes in all; on eight cores alone we expect about 90 to 95 min. The longest runs are the
-`sequence` bench (49 min at tt, which signoff starts only after the model, detector and function
-runs), the `model` bench (17 to 21 min a corner, and once more at tt for its planted follower
-slip), the `detector` bench (15 to 18 min a corner) and the `wakeup` bench (12 to 14 min a
-corner). The design notes, section "CI's length", give each bench's time.
+CI is kept within 150 CPU minutes, 100 minutes on two cores and 40 on eight. Clean-clone
+runs of commit 97435a0 on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, nothing else running)
+took 25.8 min on all eight cores and 49.3 min pinned to two (`taskset -c 0,1`), with 93.0 and
+90.1 CPU minutes. The longest runs are the `model` bench (7 to 8 min a corner, and once more at
+tt for its planted follower slip), the `sequence` bench (9 min at tt), the `detector` bench
+(3.5 to 4 min a corner) and the `wakeup` bench (3 min a corner). The design notes, section
+"Cost budget", give each run's CPU.
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
 with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs` (add SCHEMATIC=1 for the schematic
-core). `make layout` draws the core into build/layout, `make extract` writes its extracted
-netlist, and `make rules` measures LU.b and the wide-metal spacing on it. `make model
+core). `make layout` draws the core into build/layout, `make extract` writes signoff's
+extraction of it, `make fold` folds that into the netlist that the sign-off simulates, and
+`make rules` measures LU.b and the wide-metal spacing on it. `make signoff-netlist` runs the RF
+and tone benches on signoff's own extraction, and `make core-gap` splits the gain between the
+schematic and the folded core by part. `make model
 CORNER=ss_cold` runs the model's bench at one corner, `make logic` the sequencer's testbench
 and reset test, `make flow` the stock OpenROAD flow on the sequencer into build/flow, and `make
 sequence` the whole circuit with the sequencer in d_cosim (after `make cosim`). `make
@@ -169,7 +182,7 @@ power-down mode changes of the design notes (about 45 min of CPU).
 | flow | the stock OpenROAD flow's configuration and SDC for the sequencer, and its run script |
 | benches | ngspice decks, one per group of rows, the d_cosim wrapper and the bench-side models |
 | naikor_rf | noise figure, IIP3, S-parameter and cascade calculators (numpy, scikit-rf) |
-| scripts | block runs, sweeps, crossings, mismatch, plots, the datasheet's table, the layout rules and picture, and the generator of the core and bias schematics |
+| scripts | block runs, sweeps, crossings, mismatch, plots, the datasheet's table, the layout rules and picture, the fold of the extracted core, the bench set on signoff's own extraction, the schematic-to-layout gain split, the CI cost watch, and the generator of the core and bias schematics |
 | signoff | the two sign-off configurations, the project's copy of the limits and the pending list |
 | tests | calculator, model, rules and flow-script tests, the sequencer's testbench and reset test (tests/logic), their cases and the planted faults |
 | doc | the datasheet, design notes, design review, failure notes and plots |
