@@ -1584,6 +1584,12 @@ transient gain (dB)          tt      17.42            18.06    +0.64
 Every row was met on both netlists. The noise bench's share of M1 and M2's gate resistance in
 the output noise (core_rgate_share_pct) is 2.7 % on signoff's netlist and 11.1 % folded at tt.
 
+``make signoff-netlist JOBS=6`` was run once more on signoff's netlist after the transient
+benches were cut (commit 7f32dfa, 2026-12-25). The RF figures were the same as in the table,
+and with the cut decks the detector step read 51.1 mV, the transient gain 17.42 dB and the
+model's intercept +0.02 dBm at tt, every row met. It took 15.9 min of wall time, most of it
+the model run (16 CPU minutes) and the detector run (10 CPU minutes).
+
 The folded core costs about a third of the CPU in the transient benches:
 
 ======== ================== ============== =====

@@ -122,9 +122,10 @@ devices of fewer than three fingers. Folded into ten 7-finger and ten 6-finger d
 layout draws them, the core runs at about a third of the CPU, with 0.5 to 0.8 dB more gain and
 0.03 to 0.12 dB more noise figure than finger by finger. Lg was re-trimmed to 7.5 nH so that
 both netlists keep S11 near -15.5 dB at tt. `make signoff-netlist` runs the RF benches at the
-four corners and the detector, function and model benches at tt on signoff's own extraction;
-its run at commit 7f32dfa met every row (gain 17.66 dB, noise figure 2.09 dB, S11 -15.4 dB,
-detector step 51.1 mV, model intercept +0.02 dBm at tt). The schematic core carries the drawn
+four corners and the detector, function and model benches at tt on signoff's own extraction.
+Its run at commit 7f32dfa (15.9 min with six jobs) met every row, with a gain of 17.66 dB, a
+noise figure of 2.09 dB, S11 of -15.4 dB, a detector step of 51.1 mV and a model intercept of
++0.02 dBm at tt. The schematic core carries the drawn
 junctions and pre_layout=0 and tracks the folded core's gain within 0.16 dB at every corner
 (design notes, sections "The folded core" and "The schematic core as drawn").
 
