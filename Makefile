@@ -49,15 +49,12 @@ extract: netlist layout
 	signoff extract $(OWN_CONFIG)/naikor_core.toml naikor_core
 
 # signoff's extraction with each RF cell's fingers folded back into one kit device, the
-# netlist that both configurations simulate (design notes, section "The folded core")
+# netlist that both configurations simulate (design notes, section "The folded core"). It is
+# remade from a fresh extraction every time, as the extraction itself is, so that it never
+# trails the layout.
 .PHONY: fold
-fold: build/folded/naikor_core.spice
-
-build/folded/naikor_core.spice: scripts/fold_rf.py build/extracted/naikor_core.spice
-	$(PYTHON) scripts/fold_rf.py build/extracted/naikor_core.spice $@
-
-build/extracted/naikor_core.spice:
-	$(MAKE) extract
+fold: extract
+	$(PYTHON) scripts/fold_rf.py build/extracted/naikor_core.spice build/folded/naikor_core.spice
 
 # ac, noise, sparam and core_noise at the locked corners, and model, detector and function at
 # tt, on signoff's own extraction in place of the folded core, JOBS side by side and without

@@ -2919,7 +2919,9 @@ What was not run
 * Since the core was folded and Lg re-trimmed to 7.5 nH, the runs of sections "Crossings outside
   the locked corners", "Mismatch", "Strong input", "Two-tone runs" and "Eq. 8 at the locked
   corners" and the sizing sweeps were not rerun. Their figures are from signoff's
-  finger-by-finger extraction at Lg = 7.0 nH.
+  finger-by-finger extraction at Lg = 7.0 nH. The sizing sweeps (scripts/sweep_cells.py,
+  sweep_m1.py) still write their resized devices with the kit's default pre_layout=1 and
+  junctions, unlike the schematic core as drawn.
 * The schematic core as drawn (section "The schematic core as drawn") ran ``ac``, ``noise`` and
   ``sparam`` alone, not the transient, model or wake-up benches.
 * The ``sequence`` bench at corners other than tt (its row is at tt alone), a gate-level run of
