@@ -138,7 +138,28 @@ device rb1 rppd 12.0 -14.0 w 0.5 l 15.3 bar 0
 turn rb1
 rect metal2 19.705 -14.18 20.075 -11.0
 rect metal2 1.0 -14.18 4.295 -13.82
-rect metal1 10.0 -16.5 14.0 -14.73
+rect metal1 10.0 -26.0 14.0 -14.73
+
+# start switch below RB1's vb1 end
+# Its two outer diffusions are vb1 on a Metal3 strap and the middle one is g1, brought out on
+# Metal4 to the gate loop's corner, so that the g1 side keeps one diffusion's capacitance.
+device mstart sg13_lv_nmos 1.5 -21.0 w 5 l 0.13 nf 2
+rect via2 0.89 -20.5 1.09 -19.0
+rect via2 1.91 -20.5 2.11 -19.0
+rect metal3 0.8 -20.6 2.2 -18.9
+rect metal3 1.2 -18.9 1.8 -13.9
+stack 1.3 -14.2 1.7 -13.8 2 2
+rect via2 1.4 -23.0 1.6 -22.0
+rect metal3 1.3 -23.1 1.7 -21.9
+rect via3 1.4 -23.0 1.6 -22.0
+rect metal4 -1.0 -23.1 1.7 -21.9
+rect metal4 -1.0 -23.1 -0.4 -11.5
+stack -0.9 -11.9 -0.5 -11.5 2 3
+rect metal1 1.03 -23.825 1.97 -23.615
+rect metal1 1.03 -18.385 1.97 -18.175
+rect metal2 1.145 -18.425 1.855 -18.135
+rect metal2 1.145 -23.865 1.855 -23.575
+rect metal2 1.3 -25.0 1.7 -23.575
 
 # RB2 beside CB2
 device rb2 rppd -1.7 23.5 w 0.5 l 3.6 bar 0
@@ -167,7 +188,7 @@ stack [expr {$last + 4.2}] 45.2 [expr {$last + 4.8}] 48.8 1 4
 # substrate tie ring
 set left -5.0
 set right [expr {$last + 5.0}]
-set bottom -17.5
+set bottom -27.0
 set top 135.2
 set sides [list $left $bottom $right [expr {$bottom + 1.0}] \
                $left [expr {$top - 1.0}] $right $top \
@@ -190,6 +211,7 @@ pin s1 metal3 [expr {$middle - 1.0}] -15.5 [expr {$middle + 1.0}] -14.5 4
 pin d2 metal3 [expr {$last + 1.6}] 14.0 [expr {$last + 2.6}] 15.2 5
 pin vb1 metal2 1.0 -14.18 2.0 -13.82 6
 pin vb2 metal2 -1.88 27.5 -1.52 28.5 7
+pin start metal2 1.3 -25.0 1.7 -24.6 8
 pin g2 metal2 [expr {$middle - 1.0}] 18.8 [expr {$middle + 1.0}] 20.0
 
 select clear

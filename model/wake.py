@@ -36,7 +36,7 @@ rsrc emf src 50
 cblock src rf_in 10p
 {feed}vsense s1 ls_top dc 0
 xld vdd d2 naikor_inductor l={ld}
-xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd 0 g1 s1 d2 vb1 vb2 0 naikor_core
 """
 
 TABLE = """\

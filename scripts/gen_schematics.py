@@ -222,7 +222,7 @@ def core():
     sheet.text("naikor_core: inductively degenerated cascode", -600, -720, 0.4)
     sheet.text(GENERATED, -600, -660)
     for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "g1"), ("iopin", "s1"),
-                                         ("iopin", "d2"), ("ipin", "vb1"), ("ipin", "vb2")]):
+                                         ("iopin", "d2"), ("ipin", "vb1"), ("ipin", "vb2"), ("ipin", "start")]):
         sheet.port(kind, index, net, -600, -620)
 
     # cascode pairs, M2 over M1 with its own d1 strap
@@ -244,6 +244,11 @@ def core():
     sheet.rppd("RB1", -460, 100, "vb1", "g1", "0.5e-6", "15.3e-6")
     sheet.text("RB1: 8 kohm rppd. At least 8 kohm for noise,\n"
                "and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns", -640, 170)
+    sheet.mos("n", "MSTART", -460, 400, "vb1", "start", "g1", "vss", "10u", "0.13u", ng=2)
+    sheet.text("MSTART: start switch across RB1, 10 um in two fingers. It is on for a short time after\n"
+               "en rises, so that g1 and the board block charge from vb1 and not through RB1's 88 ns.\n"
+               "Off in use its gate is at vss about 0.5 V below both ends, so it adds only its 10 fF\n"
+               "of junction and overlap to g1 and no noise", -640, 470)
     sheet.rppd("RB2", -460, -200, "vb2", "g2", "0.5e-6", "3.6e-6")
     sheet.text("RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)", -640, -270)
     sheet.cmim("CB2", 1500, -200, "g2", "vss", "52e-6")
