@@ -41,7 +41,7 @@ ivbf vdd vbf dc 20u
 rvbf vdd vbf 10meg
 cvbf vdd vbf 1p
 xmfol vbf vbf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xfollow vdd 0 d2 vbf rf_out naikor_follower
+xfollow vdd 0 d2 vbf rf_out 0 naikor_follower
 xload rf_out 0 mixer_load
 
 .options method=gear reltol=1e-4

@@ -263,6 +263,7 @@ def enable():
     sheet.text(GENERATED, -900, -760)
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "test_en"), ("iopin", "iref"),
              ("iopin", "ref"), ("opin", "test_on"), ("iopin", "vb1"), ("iopin", "vb2"), ("iopin", "vbf")]
+    ports.append(("opin", "en_n"))
     for index, (kind, net) in enumerate(ports):
         sheet.port(kind, index, net, -900, -720)
 
@@ -307,6 +308,8 @@ def enable():
 
     sheet.wire_load("CW1", 600, 300, "test_on", "10f")
     sheet.text("Estimated wire load: test_on to the DAC and the detector", 660, 290)
+    sheet.wire_load("CW2", 600, 450, "en_n", "10f")
+    sheet.text("Estimated wire load: en_n to the follower's gate switches", 660, 440)
     return sheet
 
 

@@ -20,6 +20,7 @@ T {test_on = test_en and en, so test mode can't start while the IP is asleep. NA
 its NMOS stacked at twice the width, then an inverter sized for the detector's
 transmission gate and both local inverters behind it (about 30 fF)} -460 220 0 0 0.2 0.2 {}
 T {Estimated wire load: test_on to the DAC and the detector} 660 290 0 0 0.2 0.2 {}
+T {Estimated wire load: en_n to the follower's gate switches} 660 440 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -720 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -690 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -660 0 0 {name=p3 lab=en}
@@ -30,6 +31,7 @@ C {opin.sym} -900 -540 0 0 {name=p7 lab=test_on}
 C {iopin.sym} -900 -510 0 0 {name=p8 lab=vb1}
 C {iopin.sym} -900 -480 0 0 {name=p9 lab=vb2}
 C {iopin.sym} -900 -450 0 0 {name=p10 lab=vbf}
+C {opin.sym} -900 -420 0 0 {name=p11 lab=en_n}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -500 0 0 {name=MINVENP
 l=0.13u
 w=1u
@@ -205,3 +207,10 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 270 0 0 {name=l57 lab=test_on}
 C {lab_pin.sym} 600 330 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CW2
+model=cparasitic
+C=10f
+spiceprefix=X
+}
+C {lab_pin.sym} 600 420 0 0 {name=l59 lab=en_n}
+C {lab_pin.sym} 600 480 0 0 {name=l60 lab=vss}

@@ -9,8 +9,14 @@ T {RSH: 168 ohm rppd across Ld, the shunt that sets the gain. Trimmed in the
 whole amplifier's ac bench to 18.0 dB at tt with the extracted core, Ld (8 nH) tuned to d2} -560 -140 0 0 0.2 0.2 {}
 T {CC: 5 pF cmim, 58 x 58 um. MF's gate loads it with about 220 fF (bootstrapped
 from 450 fF), so CC loses 4.5 %. CC RG = 40 ns} -180 -290 0 0 0.2 0.2 {}
-T {RG: 7.9 kohm rppd. Holds the gate at vdd, which buys the output
+T {RG: 7.9 kohm rppd. Holds the gate at vdd in use, which buys the output
 its rest level at ss_cold} 140 -360 0 0 0.2 0.2 {}
+T {MGATEFEED: 1 x 0.13 um PMOS between vdd and RG, on while en is high. Asleep it
+opens RG's feed, so the pull-down below draws no vdd/RG. In use it carries only MF's
+gate leakage, and its few kohm in series with RG shunt the gate less, never more} 140 -520 0 0 0.2 0.2 {}
+T {MGATEOFF: 0.5 x 0.13 um NMOS, gate_ac to vss while en is low. MF is then off and
+rf_out rests near vss, since a gate left at vdd put the tail's whole leakage on the
+supply at 125 C. Off it adds about 1 fF beside MF's 220 fF} 300 -310 0 0 0.2 0.2 {}
 T {RS: 50 ohm rppd in series with the gate, damps Ld and the gate wiring} 140 -60 0 0 0.2 0.2 {}
 T {MF: 5 RF cells of 8 x 10 um at L = 0.13 um (400 um). gm/ID = 15.2 at tt and 16.9 at ss_cold
 at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
@@ -22,6 +28,7 @@ C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -500 0 0 {name=p3 lab=d2}
 C {ipin.sym} -600 -470 0 0 {name=p4 lab=vbf}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=rf_out}
+C {ipin.sym} -600 -410 0 0 {name=p6 lab=en_n}
 C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RSH
 w=10e-6
 l=6.2e-6
@@ -51,7 +58,7 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 100 -330 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 100 -330 0 0 {name=l5 lab=rg_top}
 C {lab_pin.sym} 100 -270 0 0 {name=l6 lab=gate_ac}
 C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=RS
 w=4e-6
@@ -160,3 +167,27 @@ spiceprefix=X
 }
 C {lab_pin.sym} 700 230 0 0 {name=l19 lab=rf_out}
 C {lab_pin.sym} 700 290 0 0 {name=l20 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 0 {name=MGATEFEED
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 120 -450 0 1 {name=l21 lab=vdd}
+C {lab_pin.sym} 80 -420 0 0 {name=l22 lab=en_n}
+C {lab_pin.sym} 120 -390 0 1 {name=l23 lab=rg_top}
+C {lab_pin.sym} 120 -420 0 1 {name=l24 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -240 0 0 {name=MGATEOFF
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_ac}
+C {lab_pin.sym} 230 -240 0 0 {name=l26 lab=en_n}
+C {lab_pin.sym} 270 -210 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 270 -240 0 1 {name=l28 lab=vss}
