@@ -36,12 +36,14 @@ xmrep1 replica_mid vb1 0 0 sg13_lv_nmos w=40u l=0.13u ng=4 m=1
 xrdiode irep vb2 0 rppd w=0.5e-6 l=1.67e-6 m=1 b=0
 
 * d2 loaded as in the amplifier: the shunt and follower, and the mixer behind it;
-* MFOL is naikor_bias_dac's diode for the follower's tail
+* MFOL and MFOLON are naikor_bias_dac's diode for the follower's tail and its switch copy;
+* en_n low and en high, as in use
 ivbf vdd vbf dc 20u
 rvbf vdd vbf 10meg
 cvbf vdd vbf 1p
-xmfol vbf vbf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
-xfollow vdd 0 d2 vbf rf_out 0 naikor_follower
+xmfol vbf vbf follower_source 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmfolon follower_source vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+xfollow vdd 0 d2 vbf rf_out 0 vdd naikor_follower
 xload rf_out 0 mixer_load
 
 .options method=gear reltol=1e-4

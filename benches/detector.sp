@@ -57,7 +57,7 @@ vctlpower ctlpower 0 0
 .options method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save v(test_pin) v(rf_out) v(xdut.g1)
+save v(test_pin) v(rf_out) v(xdut.g1) v(xdut.xfollow.tail_source)
 let t_before = t_entry - 10n
 let t0_begin = t_stop0 - t_window
 let t7_begin = t_stop7 - t_window
@@ -92,7 +92,9 @@ meas tran g1_start find v(xdut.g1) at=0
 meas tran g1_entry find v(xdut.g1) at=$&t_before
 meas tran level avg v(test_pin) from=$&t7_begin to=$&t_stop7
 meas tran rest avg v(rf_out) from=$&t7_begin to=$&t_stop7
-meas tran trough min v(rf_out) from=$&t7_begin to=$&t_stop7
+* the tail's own VDS, above its switch MTAILON
+let tail_vds = v(rf_out) - v(xdut.xfollow.tail_source)
+meas tran trough min tail_vds from=$&t7_begin to=$&t_stop7
 let moved = 1
 if g1_start gt -1e8 and g1_entry gt -1e8
   let moved = abs(g1_entry - g1_start)

@@ -30,7 +30,7 @@ vctlpower ctlpower 0 0
 .options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
-save v(rf_out) v(emf)
+save v(rf_out) v(emf) v(xdut.xfollow.tail_source)
 tran 20p 1.2u 0 20p
 
 * window 1 us after the supply ramp and 200 ns into the tone
@@ -44,7 +44,9 @@ meas tran osi integ os from=1.1u to=1.2u
 meas tran eci integ ec from=1.1u to=1.2u
 meas tran esi integ es from=1.1u to=1.2u
 meas tran rest avg v(rf_out) from=1.1u to=1.2u
-meas tran trough min v(rf_out) from=1.1u to=1.2u
+* the tail's own VDS, above its switch MTAILON
+let tail_vds = v(rf_out) - v(xdut.xfollow.tail_source)
+meas tran trough min tail_vds from=1.1u to=1.2u
 let tran_gain_db = db(sqrt(oci^2 + osi^2)/(0.5*sqrt(eci^2 + esi^2)))
 let rf_out_rest_mv = rest*1e3
 let tail_least_vds_mv = trough*1e3

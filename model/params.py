@@ -156,7 +156,7 @@ vdd vdd 0 {vdd}
 vfsup fsup 0 dc {vdd}
 vsig emf 0 dc {vdd} ac 1
 rsig emf d2 50
-xfollow fsup 0 d2 vbf fout 0 naikor_follower
+xfollow fsup 0 d2 vbf fout 0 vdd naikor_follower
 vosense fout rf_out dc 0
 iout 0 fout dc 0 ac 0
 * its next stages: the mixer input and the detector in normal mode
@@ -227,7 +227,7 @@ vdd vdd 0 {vdd}
 
 {core_sources}
 {core_admittance}xld vdd d2 naikor_inductor l={ld}
-xfollow vdd 0 d2 vbf rf_out 0 naikor_follower
+xfollow vdd 0 d2 vbf rf_out 0 vdd naikor_follower
 xload rf_out 0 mixer_load
 xdetect vdd 0 rf_out vbd test_en test_clear 0 naikor_detector
 vclear test_clear 0 0

@@ -169,8 +169,11 @@ def bias_dac():
 
     # follower and detector diodes
     x = 2700
-    sheet.mos("n", "MFOL", x, y, "vbf", "vbf", "vss", "vss", "2u", "0.5u")
+    sheet.mos("n", "MFOL", x, y, "vbf", "vbf", "follower_source", "vss", "2u", "0.5u")
     sheet.text("MFOL: 2 x 0.5 um at 20 uA, the unit of the follower's\ntail (100 of them for 2 mA)", x + 60, y - 60)
+    sheet.mos("n", "MFOLON", x + 300, y + 100, "follower_source", "vdd", "vss", "vss", "1u", "0.13u")
+    sheet.text("MFOLON: always on, a 1/100 copy of the follower's tail switch\n"
+               "MTAILON, so MFOL sees the tail's source drop", x + 360, y + 60)
     sheet.mos("p", "MDETSW", x, y + 250, "vbd", "test_en_n", "detector_feed", "vdd", "2u", "0.13u")
     sheet.mos("n", "MDET", x, y + 450, "vbd", "vbd", "vss", "vss", "2u", "0.5u")
     sheet.mos("n", "MDETCLAMP", x + 300, y + 450, "vbd", "test_en_n", "vss", "vss", "0.5u", "0.13u")

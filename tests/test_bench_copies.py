@@ -45,6 +45,7 @@ def test_estimated_wires_are_the_amplifiers(name):
     ("xmb1", "naikor_bias_dac", "MB1"),
     ("xrdeg", "naikor_bias_dac", "RDEG"),
     ("xmfol", "naikor_bias_dac", "MFOL"),
+    ("xmfolon", "naikor_bias_dac", "MFOLON"),
     ("xmrep2", "naikor_cascode_bias", "MREP2"),
     ("xmrep1", "naikor_cascode_bias", "MREP1"),
     ("xrdiode", "naikor_cascode_bias", "RDIODE"),

@@ -27,6 +27,8 @@ against M2's 0.9 V, and its DIBL left MB1's drain 40 mV under M1's
 (M1 8 % high at code 0). The wider device gives that back} -480 -160 0 0 0.2 0.2 {}
 T {MFOL: 2 x 0.5 um at 20 uA, the unit of the follower's
 tail (100 of them for 2 mA)} 2760 -160 0 0 0.2 0.2 {}
+T {MFOLON: always on, a 1/100 copy of the follower's tail switch
+MTAILON, so MFOL sees the tail's source drop} 3060 -40 0 0 0.2 0.2 {}
 T {MDET: same unit as MFOL, fed only in test mode through MDETSW.
 MDETCLAMP holds vbd at vss in normal mode, so the detector draws nothing} 2760 430 0 0 0.2 0.2 {}
 T {Local inverters, 0.5 um NMOS and 1 um PMOS at L = 0.13 um: under 3 fF on the register's
@@ -497,9 +499,21 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2720 -130 0 1 {name=l147 lab=vbf}
-C {lab_pin.sym} 2720 -70 0 1 {name=l148 lab=vss}
+C {lab_pin.sym} 2720 -70 0 1 {name=l148 lab=follower_source}
 C {lab_pin.sym} 2680 -100 0 0 {name=l149 lab=vbf}
 C {lab_pin.sym} 2720 -100 0 1 {name=l150 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 0 0 0 {name=MFOLON
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 -30 0 1 {name=l151 lab=follower_source}
+C {lab_pin.sym} 3020 30 0 1 {name=l152 lab=vss}
+C {lab_pin.sym} 2980 0 0 0 {name=l153 lab=vdd}
+C {lab_pin.sym} 3020 0 0 1 {name=l154 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2700 150 0 0 {name=MDETSW
 l=0.13u
 w=2u
@@ -508,10 +522,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 120 0 1 {name=l151 lab=detector_feed}
-C {lab_pin.sym} 2720 180 0 1 {name=l152 lab=vbd}
-C {lab_pin.sym} 2680 150 0 0 {name=l153 lab=test_en_n}
-C {lab_pin.sym} 2720 150 0 1 {name=l154 lab=vdd}
+C {lab_pin.sym} 2720 120 0 1 {name=l155 lab=detector_feed}
+C {lab_pin.sym} 2720 180 0 1 {name=l156 lab=vbd}
+C {lab_pin.sym} 2680 150 0 0 {name=l157 lab=test_en_n}
+C {lab_pin.sym} 2720 150 0 1 {name=l158 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 350 0 0 {name=MDET
 l=0.5u
 w=2u
@@ -520,10 +534,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2720 320 0 1 {name=l155 lab=vbd}
-C {lab_pin.sym} 2720 380 0 1 {name=l156 lab=vss}
-C {lab_pin.sym} 2680 350 0 0 {name=l157 lab=vbd}
-C {lab_pin.sym} 2720 350 0 1 {name=l158 lab=vss}
+C {lab_pin.sym} 2720 320 0 1 {name=l159 lab=vbd}
+C {lab_pin.sym} 2720 380 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 2680 350 0 0 {name=l161 lab=vbd}
+C {lab_pin.sym} 2720 350 0 1 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 350 0 0 {name=MDETCLAMP
 l=0.13u
 w=0.5u
@@ -532,10 +546,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 320 0 1 {name=l159 lab=vbd}
-C {lab_pin.sym} 3020 380 0 1 {name=l160 lab=vss}
-C {lab_pin.sym} 2980 350 0 0 {name=l161 lab=test_en_n}
-C {lab_pin.sym} 3020 350 0 1 {name=l162 lab=vss}
+C {lab_pin.sym} 3020 320 0 1 {name=l163 lab=vbd}
+C {lab_pin.sym} 3020 380 0 1 {name=l164 lab=vss}
+C {lab_pin.sym} 2980 350 0 0 {name=l165 lab=test_en_n}
+C {lab_pin.sym} 3020 350 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 350 0 0 {name=MINVCODE0P
 l=0.13u
 w=1u
@@ -544,10 +558,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 320 0 1 {name=l163 lab=vdd}
-C {lab_pin.sym} -280 380 0 1 {name=l164 lab=code0_n}
-C {lab_pin.sym} -320 350 0 0 {name=l165 lab=code0}
-C {lab_pin.sym} -280 350 0 1 {name=l166 lab=vdd}
+C {lab_pin.sym} -280 320 0 1 {name=l167 lab=vdd}
+C {lab_pin.sym} -280 380 0 1 {name=l168 lab=code0_n}
+C {lab_pin.sym} -320 350 0 0 {name=l169 lab=code0}
+C {lab_pin.sym} -280 350 0 1 {name=l170 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} -300 550 0 0 {name=MINVCODE0N
 l=0.13u
 w=0.5u
@@ -556,10 +570,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} -280 520 0 1 {name=l167 lab=code0_n}
-C {lab_pin.sym} -280 580 0 1 {name=l168 lab=vss}
-C {lab_pin.sym} -320 550 0 0 {name=l169 lab=code0}
-C {lab_pin.sym} -280 550 0 1 {name=l170 lab=vss}
+C {lab_pin.sym} -280 520 0 1 {name=l171 lab=code0_n}
+C {lab_pin.sym} -280 580 0 1 {name=l172 lab=vss}
+C {lab_pin.sym} -320 550 0 0 {name=l173 lab=code0}
+C {lab_pin.sym} -280 550 0 1 {name=l174 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 350 0 0 {name=MINVCODE1P
 l=0.13u
 w=1u
@@ -568,10 +582,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 320 0 1 {name=l171 lab=vdd}
-C {lab_pin.sym} 20 380 0 1 {name=l172 lab=code1_n}
-C {lab_pin.sym} -20 350 0 0 {name=l173 lab=code1}
-C {lab_pin.sym} 20 350 0 1 {name=l174 lab=vdd}
+C {lab_pin.sym} 20 320 0 1 {name=l175 lab=vdd}
+C {lab_pin.sym} 20 380 0 1 {name=l176 lab=code1_n}
+C {lab_pin.sym} -20 350 0 0 {name=l177 lab=code1}
+C {lab_pin.sym} 20 350 0 1 {name=l178 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 550 0 0 {name=MINVCODE1N
 l=0.13u
 w=0.5u
@@ -580,10 +594,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 20 520 0 1 {name=l175 lab=code1_n}
-C {lab_pin.sym} 20 580 0 1 {name=l176 lab=vss}
-C {lab_pin.sym} -20 550 0 0 {name=l177 lab=code1}
-C {lab_pin.sym} 20 550 0 1 {name=l178 lab=vss}
+C {lab_pin.sym} 20 520 0 1 {name=l179 lab=code1_n}
+C {lab_pin.sym} 20 580 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} -20 550 0 0 {name=l181 lab=code1}
+C {lab_pin.sym} 20 550 0 1 {name=l182 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 350 0 0 {name=MINVCODE2P
 l=0.13u
 w=1u
@@ -592,10 +606,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 320 0 1 {name=l179 lab=vdd}
-C {lab_pin.sym} 320 380 0 1 {name=l180 lab=code2_n}
-C {lab_pin.sym} 280 350 0 0 {name=l181 lab=code2}
-C {lab_pin.sym} 320 350 0 1 {name=l182 lab=vdd}
+C {lab_pin.sym} 320 320 0 1 {name=l183 lab=vdd}
+C {lab_pin.sym} 320 380 0 1 {name=l184 lab=code2_n}
+C {lab_pin.sym} 280 350 0 0 {name=l185 lab=code2}
+C {lab_pin.sym} 320 350 0 1 {name=l186 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 550 0 0 {name=MINVCODE2N
 l=0.13u
 w=0.5u
@@ -604,10 +618,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 320 520 0 1 {name=l183 lab=code2_n}
-C {lab_pin.sym} 320 580 0 1 {name=l184 lab=vss}
-C {lab_pin.sym} 280 550 0 0 {name=l185 lab=code2}
-C {lab_pin.sym} 320 550 0 1 {name=l186 lab=vss}
+C {lab_pin.sym} 320 520 0 1 {name=l187 lab=code2_n}
+C {lab_pin.sym} 320 580 0 1 {name=l188 lab=vss}
+C {lab_pin.sym} 280 550 0 0 {name=l189 lab=code2}
+C {lab_pin.sym} 320 550 0 1 {name=l190 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 350 0 0 {name=MINVTESTENP
 l=0.13u
 w=1u
@@ -616,10 +630,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 320 0 1 {name=l187 lab=vdd}
-C {lab_pin.sym} 620 380 0 1 {name=l188 lab=test_en_n}
-C {lab_pin.sym} 580 350 0 0 {name=l189 lab=test_en}
-C {lab_pin.sym} 620 350 0 1 {name=l190 lab=vdd}
+C {lab_pin.sym} 620 320 0 1 {name=l191 lab=vdd}
+C {lab_pin.sym} 620 380 0 1 {name=l192 lab=test_en_n}
+C {lab_pin.sym} 580 350 0 0 {name=l193 lab=test_en}
+C {lab_pin.sym} 620 350 0 1 {name=l194 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 550 0 0 {name=MINVTESTENN
 l=0.13u
 w=0.5u
@@ -628,42 +642,42 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 620 520 0 1 {name=l191 lab=test_en_n}
-C {lab_pin.sym} 620 580 0 1 {name=l192 lab=vss}
-C {lab_pin.sym} 580 550 0 0 {name=l193 lab=test_en}
-C {lab_pin.sym} 620 550 0 1 {name=l194 lab=vss}
+C {lab_pin.sym} 620 520 0 1 {name=l195 lab=test_en_n}
+C {lab_pin.sym} 620 580 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 580 550 0 0 {name=l197 lab=test_en}
+C {lab_pin.sym} 620 550 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CW1
 model=cparasitic
 C=30f
 spiceprefix=X
 }
-C {lab_pin.sym} 1200 570 0 0 {name=l195 lab=iref}
-C {lab_pin.sym} 1200 630 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 1200 570 0 0 {name=l199 lab=iref}
+C {lab_pin.sym} 1200 630 0 0 {name=l200 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CW2
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 570 0 0 {name=l197 lab=vb1}
-C {lab_pin.sym} 1300 630 0 0 {name=l198 lab=vss}
+C {lab_pin.sym} 1300 570 0 0 {name=l201 lab=vb1}
+C {lab_pin.sym} 1300 630 0 0 {name=l202 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CW3
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 1400 570 0 0 {name=l199 lab=irep}
-C {lab_pin.sym} 1400 630 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 1400 570 0 0 {name=l203 lab=irep}
+C {lab_pin.sym} 1400 630 0 0 {name=l204 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW4
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 570 0 0 {name=l201 lab=vbf}
-C {lab_pin.sym} 1500 630 0 0 {name=l202 lab=vss}
+C {lab_pin.sym} 1500 570 0 0 {name=l205 lab=vbf}
+C {lab_pin.sym} 1500 630 0 0 {name=l206 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CW5
 model=cparasitic
 C=20f
 spiceprefix=X
 }
-C {lab_pin.sym} 1600 570 0 0 {name=l203 lab=vbd}
-C {lab_pin.sym} 1600 630 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 1600 570 0 0 {name=l207 lab=vbd}
+C {lab_pin.sym} 1600 630 0 0 {name=l208 lab=vss}

@@ -22,6 +22,10 @@ T {MF: 5 RF cells of 8 x 10 um at L = 0.13 um (400 um). gm/ID = 15.2 at tt and 1
 at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
 at the trough of a 0.15 V peak. Five cells keep the model's gate resistance near 9 ohm} 360 -210 0 0 0.2 0.2 {}
 T {MT: 100 x 2 um at L = 0.5 um, 100 times the 20 uA vbf diode for 2.0 mA} 360 130 0 0 0.2 0.2 {}
+T {MTAILON: 100 x 0.13 um NMOS under MT, on while en is high. Asleep it is a third off
+device in MF's stack, so the tail's source rises and its leakage falls from 2.3 uA to 0.15 uA
+at ff, 1.32 V, 125 C. In use it drops about 14 mV at 2 mA. MFOL's source sits on a 1 um copy
+in the DAC, so the mirror keeps its ratio and only the tail's headroom pays} 360 280 0 0 0.2 0.2 {}
 T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
@@ -29,6 +33,7 @@ C {iopin.sym} -600 -500 0 0 {name=p3 lab=d2}
 C {ipin.sym} -600 -470 0 0 {name=p4 lab=vbf}
 C {opin.sym} -600 -440 0 0 {name=p5 lab=rf_out}
 C {ipin.sym} -600 -410 0 0 {name=p6 lab=en_n}
+C {ipin.sym} -600 -380 0 0 {name=p7 lab=en}
 C {sg13g2_pr/rppd.sym} -300 -200 0 0 {name=RSH
 w=10e-6
 l=6.2e-6
@@ -151,7 +156,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 320 70 0 1 {name=l13 lab=rf_out}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vbf}
-C {lab_pin.sym} 320 130 0 1 {name=l15 lab=vss}
+C {lab_pin.sym} 320 130 0 1 {name=l15 lab=tail_source}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=CW1
 model=cparasitic
@@ -191,3 +196,15 @@ C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_ac}
 C {lab_pin.sym} 230 -240 0 0 {name=l26 lab=en_n}
 C {lab_pin.sym} 270 -210 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 -240 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MTAILON
+l=0.13u
+w=100u
+ng=10
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 320 270 0 1 {name=l29 lab=tail_source}
+C {lab_pin.sym} 280 300 0 0 {name=l30 lab=en}
+C {lab_pin.sym} 320 330 0 1 {name=l31 lab=vss}
+C {lab_pin.sym} 320 300 0 1 {name=l32 lab=vss}

@@ -23,7 +23,8 @@ csource emf_r d2 100p
 
 * bias DAC stand-ins
 ifollow vdd vbf 20u
-xmbf vbf vbf 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmbf vbf vbf follower_source 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
+xmbfon follower_source vdd 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 idetect vdd vbd pwl(0 0 {t_test} 0 {t_test+20n} 20u)
 xmbd vbd vbd 0 0 sg13_lv_nmos w=2u l=0.5u ng=1 m=1
 
@@ -33,7 +34,8 @@ ven en_ctl 0 pwl(0 {vdd} {t_test} {vdd} {t_test+100p} 0)
 xclear test_clear clear_ctl vdd 0 register_bit
 vclear clear_ctl 0 pwl(0 {vdd} {t_clear} {vdd} {t_clear+100p} 0 {t_clear_end} 0 {t_clear_end+100p} {vdd})
 
-xfollow vdd 0 d2 vbf rf_out 0 naikor_follower
+* en_n low and en high, as in use
+xfollow vdd 0 d2 vbf rf_out 0 vdd naikor_follower
 xdetect vdd_detect 0 rf_out vbd test_en test_clear test_pin naikor_detector
 xmix rf_out 0 mixer_load
 xtest test_pin 0 tester
@@ -43,8 +45,9 @@ xtest test_pin 0 tester
 
 .control
 set num_threads=1
-save v(d2) v(rf_out) v(test_pin) i(vdetect) @n.xfollow.xmt.nsg13_lv_nmos[ids]
+save v(d2) v(rf_out) v(test_pin) i(vdetect) @n.xfollow.xmt.nsg13_lv_nmos[ids] v(xfollow.tail_source)
 tran 5p 1.85u
+let tail_vds = v(rf_out) - v(xfollow.tail_source)
 
 * windows open five detector time constants (76 ns at 125 C) after each step
 
@@ -53,7 +56,7 @@ meas tran rf_out_rest_v avg v(rf_out) from=0.2u to=0.25u
 
 * normal mode at code 4
 meas tran follower_ma avg @n.xfollow.xmt.nsg13_lv_nmos[ids] from=0.45u to=0.6u
-meas tran tail_vds_min_code4_v min v(rf_out) from=0.45u to=0.6u
+meas tran tail_vds_min_code4_v min tail_vds from=0.45u to=0.6u
 meas tran detector_normal_ua avg i(vdetect) from=0.45u to=0.6u
 meas tran detector_idle_ua avg i(vdetect) from=0.2u to=0.25u
 let follower_ma = follower_ma * 1e3
@@ -66,7 +69,7 @@ meas tran test_pin_code0_v avg v(test_pin) from=1.15u to=1.3u
 meas tran test_pin_code0_start_v avg v(test_pin) from=1.15u to=1.16u
 meas tran test_pin_code7_v avg v(test_pin) from=1.7u to=1.85u
 meas tran test_pin_code7_start_v avg v(test_pin) from=1.7u to=1.71u
-meas tran tail_vds_min_code7_v min v(rf_out) from=1.7u to=1.85u
+meas tran tail_vds_min_code7_v min tail_vds from=1.7u to=1.85u
 meas tran detector_test_ua avg i(vdetect) from=1.7u to=1.85u
 let detector_test_ua = detector_test_ua * 1e6
 let step_mv = (test_pin_code7_v - test_pin_code0_v) * 1e3
