@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 BLOCKS = ["xcore", "xdac", "xrep", "xfollow", "xdetect", "xenable", "xld"]
-WINDOW = ("6.5u", "7.5u")
+WINDOW = ("0.5u", "1u")
 
 
 def split_deck(text):
@@ -49,7 +49,7 @@ def split_deck(text):
                         f"let m{index}_na = m{index}*1e9\n"
                         f"echo \"{label}_na = $&m{index}_na\"")
     text = re.sub(r"save i\(vmeter\)", "save i(vmeter) " + " ".join(probes), text)
-    text = text.replace("let awake = -1", "\n".join(measures) + "\nlet awake = -1")
+    text = text.replace("let awake = $awake_value", "\n".join(measures) + "\nlet awake = $awake_value")
     return text
 
 
