@@ -23,7 +23,7 @@ at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSA
 at the trough of a 0.15 V peak. Five cells keep the model's gate resistance near 9 ohm} 360 -210 0 0 0.2 0.2 {}
 T {MT: 100 x 2 um at L = 0.5 um, 100 times the 20 uA vbf diode for 2.0 mA} 360 130 0 0 0.2 0.2 {}
 T {MTAILON: 100 x 0.13 um NMOS under MT, on while en is high. Asleep it is a third off
-device in MF's stack, so the tail's source rises and its leakage falls from 2.3 uA to 0.15 uA
+device in MF's stack, so the tail's source rises and its leakage falls from 2.3 uA to 0.34 uA
 at ff, 1.32 V, 125 C. In use it drops about 14 mV at 2 mA. MFOL's source sits on a 1 um copy
 in the DAC, so the mirror keeps its ratio and only the tail's headroom pays} 360 280 0 0 0.2 0.2 {}
 T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
