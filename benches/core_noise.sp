@@ -16,7 +16,7 @@ xls ls_end 0 naikor_inductor l=0.9n
 xwg lg_end g1 0 naikor_wire r=0.79 c=18.6f
 xws s1 ls_end 0 naikor_wire r=0.35 c=13.5f
 xld vdd d2 naikor_inductor l=8n
-xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd 0 g1 s1 d2 vb1 vb2 0 naikor_core
 
 * vb1 from the cascoded diode at code 4 (3.5 mA / 70); MB2, MB1 and RDEG are
 * naikor_bias_dac's, RDEG 70 times the series loss of Ls

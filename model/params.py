@@ -104,7 +104,7 @@ vshift s1 ls_top dc 0
 xld vdd ld_end naikor_inductor l={ld}
 vldsense ld_end d2 dc 0
 iprobe 0 d2 dc 0 ac 0
-xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd 0 g1 s1 d2 vb1 vb2 0 naikor_core
 
 .control
 set num_threads=1
@@ -205,7 +205,7 @@ rsrc emf src 50 noisy=0
 cblock src rf_in 10p
 {feed_s1}{d2_sources}
 vcurrent d2_driven d2 dc 0
-xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd 0 g1 s1 d2 vb1 vb2 0 naikor_core
 
 .options {options}
 .control

@@ -24,7 +24,7 @@ BAND = 10 ** (-0.5 / 20)
 CIRCUIT = """\
 vdd vdd 0 {vdd}
 xiref iref 0 iref_source
-xenable vdd 0 en test_en iref ref test_on vb1 vb2 vbf naikor_enable
+xenable vdd 0 en test_en iref ref test_on vb1 vb2 vbf start naikor_enable
 xdac vdd 0 ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
 xrep vdd 0 vb1 irep vb2 naikor_cascode_bias
 {registers}vctlen ctlen 0 {vdd}
@@ -36,7 +36,7 @@ rsrc emf src 50
 cblock src rf_in 10p
 {feed}vsense s1 ls_top dc 0
 xld vdd d2 naikor_inductor l={ld}
-xcore vdd 0 g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd 0 g1 s1 d2 vb1 vb2 start naikor_core
 """
 
 TABLE = """\
@@ -75,7 +75,7 @@ wrdata wake_tran.txt i(vsense) v(en)
 
 def fit(t, ratio, enable):
     """Delay and constant of 1 - exp(-(t - enable - delay) / tau) through the block's 50 % point
-    and the last time it is below the 0.5 dB band."""
+    and the last time it is outside the 0.5 dB band, below or above it."""
     t = np.asarray(t, dtype=float)
     ratio = np.asarray(ratio, dtype=float)
     after = t >= enable
@@ -83,7 +83,10 @@ def fit(t, ratio, enable):
         raise MeasurementError("the run does not end settled")
     times, values = t[after], ratio[after]
     half = np.flatnonzero(values >= 0.5)
-    low = np.flatnonzero(values < BAND)
+    # The start pulse can carry the gain above its settled value for a while, so the band
+    # is left on either side. The model's exponential then reaches the band when the block
+    # last leaves it, from whichever side.
+    low = np.flatnonzero((values < BAND) | (values > 1 / BAND))
     if half.size == 0 or low.size == 0 or low[-1] + 1 >= values.size:
         raise MeasurementError("no wake-up in the run")
 
@@ -94,7 +97,8 @@ def fit(t, ratio, enable):
     if half[0] == 0:
         raise MeasurementError("the gain is already up at en's edge")
     t_half = crossing(half[0], 0.5)
-    t_band = crossing(low[-1] + 1, BAND)
+    last = low[-1] + 1
+    t_band = crossing(last, BAND if values[last - 1] < BAND else 1 / BAND)
     tau = (t_band - t_half) / (math.log(1 / (1 - BAND)) - math.log(2))
     if not tau > 0:
         raise MeasurementError("the gain reaches the band before half of it")

@@ -222,7 +222,7 @@ def core():
     sheet.text("naikor_core: inductively degenerated cascode", -600, -720, 0.4)
     sheet.text(GENERATED, -600, -660)
     for index, (kind, net) in enumerate([("iopin", "vdd"), ("iopin", "vss"), ("iopin", "g1"), ("iopin", "s1"),
-                                         ("iopin", "d2"), ("ipin", "vb1"), ("ipin", "vb2")]):
+                                         ("iopin", "d2"), ("ipin", "vb1"), ("ipin", "vb2"), ("ipin", "start")]):
         sheet.port(kind, index, net, -600, -620)
 
     # cascode pairs, M2 over M1 with its own d1 strap
@@ -244,6 +244,9 @@ def core():
     sheet.rppd("RB1", -460, 100, "vb1", "g1", "0.5e-6", "15.3e-6")
     sheet.text("RB1: 8 kohm rppd. At least 8 kohm for noise,\n"
                "and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns", -640, 170)
+    sheet.mos("n", "MSTART", -700, 100, "vb1", "start", "g1", "vss", "10u", "0.13u", ng=2)
+    sheet.text("MSTART: bypasses RB1 for the start pulse after en rises, so the board's 10 pF\n"
+               "charges from MB1's diode and not through 8 kohm. Off in use", -1000, 20)
     sheet.rppd("RB2", -460, -200, "vb2", "g2", "0.5e-6", "3.6e-6")
     sheet.text("RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)", -640, -270)
     sheet.cmim("CB2", 1500, -200, "g2", "vss", "52e-6")
@@ -263,6 +266,7 @@ def enable():
     sheet.text(GENERATED, -900, -760)
     ports = [("iopin", "vdd"), ("iopin", "vss"), ("ipin", "en"), ("ipin", "test_en"), ("iopin", "iref"),
              ("iopin", "ref"), ("opin", "test_on"), ("iopin", "vb1"), ("iopin", "vb2"), ("iopin", "vbf")]
+    ports += [("opin", "start")]
     for index, (kind, net) in enumerate(ports):
         sheet.port(kind, index, net, -900, -720)
 
@@ -274,8 +278,8 @@ def enable():
 
     # series switch between the pin and the reference diode
     x = 0
-    sheet.mos("n", "MREFN", x, y, "iref", "en", "ref", "vss", "2u", "0.13u")
-    sheet.mos("p", "MREFP", x + 200, y, "iref", "en_n", "ref", "vdd", "2u", "0.13u")
+    sheet.mos("n", "MREFN", x, y, "iref", "pin_on", "ref", "vss", "2u", "0.13u")
+    sheet.mos("p", "MREFP", x + 200, y, "iref", "pin_on_n", "ref", "vdd", "2u", "0.13u")
     sheet.text("MREFN, MREFP: transmission gate from the iref pin to MREF's diode, 2 um each. Its drop\n"
                "at 10 uA (34 mV at tt, 47 mV at ss_cold and ss_hot) comes off the generator's headroom,\n"
                "never off the mirror, and the small NMOS keeps the asleep leakage from ref to the pin low", x - 60, y - 130)
@@ -307,7 +311,126 @@ def enable():
 
     sheet.wire_load("CW1", 600, 300, "test_on", "10f")
     sheet.text("Estimated wire load: test_on to the DAC and the detector", 660, 290)
+
+    wake_start(sheet)
     return sheet
+
+
+def rppd_length(ohms, width):
+    """Length of an rppd bar of the given width, with the kit's 70 ohm um of end resistance."""
+    return f"{(ohms - 70e-6 / width) * (width + 6e-9) / 260:.4e}"
+
+
+def inverter(sheet, name, x, y, out, inp, wp="1u", wn="0.5u"):
+    sheet.mos("p", f"{name}P", x, y, out, inp, "vdd", "vdd", wp, "0.13u")
+    sheet.mos("n", f"{name}N", x, y + 200, out, inp, "vss", "vss", wn, "0.13u")
+
+
+def nor(sheet, name, x, y, out, a, b, wp="2u", wn="0.5u"):
+    sheet.mos("p", f"{name}P1", x, y, f"{out}_mid", a, "vdd", "vdd", wp, "0.13u")
+    sheet.mos("p", f"{name}P2", x, y + 200, out, b, f"{out}_mid", "vdd", wp, "0.13u")
+    sheet.mos("n", f"{name}N1", x, y + 400, out, a, "vss", "vss", wn, "0.13u")
+    sheet.mos("n", f"{name}N2", x + 200, y + 400, out, b, "vss", "vss", wn, "0.13u")
+
+
+# wake-up timing: three RC stages of rppd and cmim after en rises (ohms, at tt)
+WAKE_STAGES = [129e3, 155e3, 43e3]
+WAKE_CAP_SIDE = "18e-6"
+BANK_UNITS = 12
+PULL_REF_OHMS = 2e3
+PULL_VB1_OHMS = 2.1e3
+
+
+def wake_start(sheet):
+    """The wake-up assist: a one-shot from en and the strong, short start currents it gates."""
+    x0, y0 = 1400, -500
+    sheet.text("Wake-up assist. en's rising edge starts three RC delays, which give three phases:\n"
+               "pull (about 35 ns at tt): ref, vb1 and vb2 are pulled hard toward their levels;\n"
+               "late (until about 95 ns): ref settles on a bank of MREF copies fed with 13 times the\n"
+               "pin's own current; start (until about 115 ns): MSTART holds g1 on vb1 while MB1 sets it.\n"
+               "During pull and late the pin feeds MPROBE, not MREF, so the generator's current is\n"
+               "copied without the gate line's 1760 um2 on it", x0, y0 - 300)
+
+    # delay line
+    source = "en_b"
+    inverter(sheet, "MENB", x0, y0, "en_b", "en_n")
+    for index, ohms in enumerate(WAKE_STAGES, start=1):
+        x = x0 + 300 * index
+        node = f"delay{index}"
+        sheet.rppd(f"RDELAY{index}", x, y0, source, node, "0.5e-6", rppd_length(ohms, 0.5e-6))
+        sheet.cmim(f"CDELAY{index}", x + 100, y0, node, "vss", WAKE_CAP_SIDE)
+        sheet.mos("n", f"MDELAYRST{index}", x + 200, y0, node, "en_n", "vss", "vss", "0.5u", "0.13u")
+        if index < len(WAKE_STAGES):
+            inverter(sheet, f"MDELAYA{index}", x, y0 + 300, f"delay{index}_n", node)
+            inverter(sheet, f"MDELAYB{index}", x + 150, y0 + 300, f"delay{index}_b", f"delay{index}_n")
+            source = f"delay{index}_b"
+    sheet.text("Each stage's cap is shorted while en is low, so even a short sleep\n"
+               "gives a full pulse at the next wake", x0 + 300, y0 + 560)
+
+    # phase gates
+    y = y0 + 800
+    nor(sheet, "MPULL", x0, y, "pull", "en_n", "delay1")
+    inverter(sheet, "MPULLINV", x0 + 400, y, "pull_n", "pull", "2u", "1u")
+    nor(sheet, "MBOOST", x0 + 700, y, "boost", "en_n", "delay2")
+    inverter(sheet, "MBOOSTINV", x0 + 1100, y, "boost_n", "boost", "2u", "1u")
+    nor(sheet, "MLATE", x0 + 1400, y, "late", "pull", "boost_n")
+    nor(sheet, "MPINON", x0 + 1800, y, "pin_on", "en_n", "boost")
+    inverter(sheet, "MPINONINV", x0 + 2200, y, "pin_on_n", "pin_on", "2u", "1u")
+    nor(sheet, "MSTARTGATE", x0 + 2500, y, "start", "en_n", "delay3", "4u", "1u")
+
+    # bank of MREF copies on its own node, joined to ref while boost is high
+    y = y0 + 1600
+    for index in range(BANK_UNITS):
+        sheet.mos("p", f"MBANK{index + 1}", x0 + 140 * index, y, "bank", "bank", "vdd", "vdd", "40u", "2u")
+    sheet.text(f"MBANK: {BANK_UNITS} copies of MREF. With MREF they carry 13 times the pin's current, so ref\n"
+               "settles at its own level with 13 times MREF's gm. The bank keeps its own node and\n"
+               "is cut from ref by MBANKTG: switching the bank's drains or sources instead moved\n"
+               "ref by 20 mV with the bank's channel charge", x0, y - 130)
+    x = x0 + 140 * BANK_UNITS + 100
+    sheet.mos("n", "MBANKTGN", x, y, "bank", "boost", "ref", "vss", "40u", "0.13u")
+    sheet.mos("p", "MBANKTGP", x + 200, y, "bank", "boost_n", "ref", "vdd", "40u", "0.13u")
+    sheet.mos("p", "MBANKTIE", x + 400, y, "bank", "boost", "vdd", "vdd", "0.5u", "0.13u")
+    sheet.text("MBANKTG is wide because ref charges through it. At 8 um it left ref\n"
+               "13 mV behind the bank at ss_cold", x, y - 100)
+
+    # hard pull during the first phase
+    sheet.mos("n", "MPULLREF", x + 600, y, "bank", "pull", "pull_source", "vss", "4u", "0.13u")
+    sheet.rppd("RPULLREF", x + 800, y, "pull_source", "vss", "1e-6", rppd_length(PULL_REF_OHMS, 1e-6))
+    sheet.text("MPULLREF, RPULLREF: about 0.4 mA while pull is high. The bank clamps\n"
+               "ref a little below its level, and the late phase brings it back", x + 600, y + 100)
+
+    # probe of the pin current and its copy
+    y = y0 + 2100
+    sheet.mos("p", "MPROBE", x0, y, "probe", "probe", "vdd", "vdd", "40u", "2u")
+    sheet.mos("p", "MCOPY", x0 + 200, y, "copy", "probe", "vdd", "vdd", "40u", "2u")
+    sheet.mos("p", "MPROBETIE", x0 + 400, y, "probe", "boost", "vdd", "vdd", "0.5u", "0.13u")
+    sheet.mos("n", "MPINPROBEN", x0 + 600, y, "iref", "boost", "probe", "vss", "8u", "0.13u")
+    sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "probe", "vdd", "8u", "0.13u")
+    sheet.mos("n", "MPRESETN", x0 + 1000, y, "probe", "pull", "bank", "vss", "4u", "0.13u")
+    sheet.mos("p", "MPRESETP", x0 + 1200, y, "probe", "pull_n", "bank", "vdd", "4u", "0.13u")
+    sheet.text("MPROBE, MCOPY: copies of MREF, so the pin sits at its normal level and nothing jumps\n"
+               "when it returns to MREF. MPRESET holds the probe on the bank during pull, since the\n"
+               "pin comes back from vss and a probe left alone took over 60 ns to recover", x0, y - 130)
+    sheet.mos("n", "MCOPYDIODE", x0 + 1400, y, "copy", "copy", "vss", "vss", "4u", "1u")
+    for index in range(BANK_UNITS + 1):
+        sheet.mos("n", f"MSINK{index + 1}", x0 + 1600 + 140 * index, y, "sink", "copy", "vss", "vss", "4u", "1u")
+    sheet.mos("n", "MSINKSW", x0 + 1600 + 140 * (BANK_UNITS + 2), y, "bank", "late", "sink", "vss", "10u", "0.13u")
+    sheet.text("MSINK: 13 copies of MCOPYDIODE pull 13 times the pin's current out of the bank and MREF.\n"
+               "The switch sits on the drains, because on the sources its drop cut the ratio by 40 %", x0 + 1600, y + 100)
+
+    # vb1 and vb2 during the first phase
+    y = y0 + 2500
+    sheet.mos("p", "MPULLVB1", x0, y, "vb1_pull", "pull_n", "vdd", "vdd", "4u", "0.13u")
+    sheet.rppd("RPULLVB1", x0 + 200, y, "vb1_pull", "vb1", "1e-6", rppd_length(PULL_VB1_OHMS, 1e-6))
+    sheet.mos("n", "MVB1BANK", x0 + 400, y, "vb1", "vb1", "vb1_bank", "vss", "70u", "0.13u", ng=7)
+    sheet.mos("n", "MVB1BANKSW", x0 + 600, y, "vb1_bank", "pull", "vss", "vss", "20u", "0.13u", ng=2)
+    sheet.text("vb1: about 0.35 mA into seven copies of MB1 while pull is high. This charges g1's\n"
+               "5.5 pC through MSTART in about 20 ns with vb1 held near its level, and MB1's diode\n"
+               "takes over when pull falls. The bank's switch is on its sources so it can be wide", x0, y + 100)
+    sheet.mos("p", "MPULLVB2", x0 + 900, y, "vb2_pull", "pull_n", "vdd", "vdd", "2u", "0.13u")
+    sheet.rppd("RPULLVB2", x0 + 1100, y, "vb2_pull", "vb2", "1e-6", rppd_length(1.5e3, 1e-6))
+    sheet.text("vb2: CB2's 4 pF otherwise charges from the replica's irep\n"
+               "only once ref is up, and M1 sits in triode until it does", x0 + 900, y + 100)
 
 
 core().write(OUT / "naikor_core.sch")

@@ -18,7 +18,7 @@ xws s1 ls_end vss naikor_wire r=0.35 c=13.5f
 * Ld tunes out the capacitance at d2 (M2's drain and the follower's coupling)
 xld vdd d2 naikor_inductor l=8n
 
-xcore vdd vss g1 s1 d2 vb1 vb2 naikor_core
+xcore vdd vss g1 s1 d2 vb1 vb2 start naikor_core
 xdac vdd vss ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
 xrep vdd vss vb1 irep vb2 naikor_cascode_bias
 xfollow vdd vss d2 vbf rf_out naikor_follower
@@ -26,5 +26,5 @@ xdetect vdd vss rf_out vbd test_on test_clear test_pin naikor_detector
 
 * power-down: the pin reaches the DAC's reference diode (ref) through a switch, and
 * test_en reaches the DAC and the detector as test_on, low whenever en is
-xenable vdd vss en test_en iref ref test_on vb1 vb2 vbf naikor_enable
+xenable vdd vss en test_en iref ref test_on vb1 vb2 vbf start naikor_enable
 .ends naikor

@@ -44,6 +44,15 @@ def test_band_point_is_kept_for_a_slow_tail():
     assert ENABLE + delay + tau * math.log(1 / (1 - wake.BAND)) == pytest.approx(last_low, abs=2e-9)
 
 
+def test_band_point_follows_an_overshoot():
+    # the start pulse lifts the gain 20 % above its level, then it falls back with 60 ns
+    t, ratio = envelope(20e-9, 30e-9)
+    ratio = ratio + 0.2 * np.exp(-np.clip(t - ENABLE - 100e-9, 0, None) / 60e-9) * (t > ENABLE + 100e-9)
+    delay, tau = wake.fit(t, ratio, ENABLE)
+    last_high = t[np.flatnonzero(ratio > 1 / wake.BAND)[-1]]
+    assert ENABLE + delay + tau * math.log(1 / (1 - wake.BAND)) == pytest.approx(last_high, abs=2e-9)
+
+
 def test_a_run_that_never_settles_fails():
     t, ratio = envelope(50e-9, 2e-6)
     with pytest.raises(MeasurementError):

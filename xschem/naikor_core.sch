@@ -13,6 +13,8 @@ T {M2: 10 cells of 6 x 10 um (600 um), one over each M1 cell so that
 every d1 strap is short. Best Eq. 16 intercept inside vb2's headroom (make sweep-w2)} -200 -420 0 0 0.2 0.2 {}
 T {RB1: 8 kohm rppd. At least 8 kohm for noise,
 and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns} -640 170 0 0 0.2 0.2 {}
+T {MSTART: bypasses RB1 for the start pulse after en rises, so the board's 10 pF
+charges from MB1's diode and not through 8 kohm. Off in use} -1000 20 0 0 0.2 0.2 {}
 T {RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)} -640 -270 0 0 0.2 0.2 {}
 T {CB2: 4 pF cmim, 52 x 52 um. AC ground on M2's gate,
 about seven times Cgs2} 1540 -230 0 0 0.2 0.2 {}
@@ -27,6 +29,7 @@ C {iopin.sym} -600 -530 0 0 {name=p4 lab=s1}
 C {iopin.sym} -600 -500 0 0 {name=p5 lab=d2}
 C {ipin.sym} -600 -470 0 0 {name=p6 lab=vb1}
 C {ipin.sym} -600 -440 0 0 {name=p7 lab=vb2}
+C {ipin.sym} -600 -410 0 0 {name=p8 lab=start}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -200 -200 0 0 {name=M2_1
 l=0.13u
 w=60u
@@ -438,6 +441,18 @@ m=1
 }
 C {lab_pin.sym} -460 70 0 0 {name=l81 lab=vb1}
 C {lab_pin.sym} -460 130 0 0 {name=l82 lab=g1}
+C {sg13g2_pr/sg13_lv_nmos.sym} -700 100 0 0 {name=MSTART
+l=0.13u
+w=10u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -680 70 0 1 {name=l83 lab=vb1}
+C {lab_pin.sym} -680 130 0 1 {name=l84 lab=g1}
+C {lab_pin.sym} -720 100 0 0 {name=l85 lab=start}
+C {lab_pin.sym} -680 100 0 1 {name=l86 lab=vss}
 C {sg13g2_pr/rppd.sym} -460 -200 0 0 {name=RB2
 w=0.5e-6
 l=3.6e-6
@@ -447,8 +462,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} -460 -230 0 0 {name=l83 lab=vb2}
-C {lab_pin.sym} -460 -170 0 0 {name=l84 lab=g2}
+C {lab_pin.sym} -460 -230 0 0 {name=l87 lab=vb2}
+C {lab_pin.sym} -460 -170 0 0 {name=l88 lab=g2}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=CB2
 model=cap_cmim
 w=52e-6
@@ -456,8 +471,8 @@ l=52e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 -230 0 0 {name=l85 lab=g2}
-C {lab_pin.sym} 1500 -170 0 0 {name=l86 lab=vss}
+C {lab_pin.sym} 1500 -230 0 0 {name=l89 lab=g2}
+C {lab_pin.sym} 1500 -170 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=CDD
 model=cap_cmim
 w=58e-6
@@ -465,5 +480,5 @@ l=58e-6
 m=1
 spiceprefix=X
 }
-C {lab_pin.sym} 1500 70 0 0 {name=l87 lab=vdd}
-C {lab_pin.sym} 1500 130 0 0 {name=l88 lab=vss}
+C {lab_pin.sym} 1500 70 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 1500 130 0 0 {name=l92 lab=vss}

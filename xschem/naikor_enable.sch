@@ -20,6 +20,32 @@ T {test_on = test_en and en, so test mode can't start while the IP is asleep. NA
 its NMOS stacked at twice the width, then an inverter sized for the detector's
 transmission gate and both local inverters behind it (about 30 fF)} -460 220 0 0 0.2 0.2 {}
 T {Estimated wire load: test_on to the DAC and the detector} 660 290 0 0 0.2 0.2 {}
+T {Wake-up assist. en's rising edge starts three RC delays, which give three phases:
+pull (about 35 ns at tt): ref, vb1 and vb2 are pulled hard toward their levels;
+late (until about 95 ns): ref settles on a bank of MREF copies fed with 13 times the
+pin's own current; start (until about 115 ns): MSTART holds g1 on vb1 while MB1 sets it.
+During pull and late the pin feeds MPROBE, not MREF, so the generator's current is
+copied without the gate line's 1760 um2 on it} 1400 -800 0 0 0.2 0.2 {}
+T {Each stage's cap is shorted while en is low, so even a short sleep
+gives a full pulse at the next wake} 1700 60 0 0 0.2 0.2 {}
+T {MBANK: 12 copies of MREF. With MREF they carry 13 times the pin's current, so ref
+settles at its own level with 13 times MREF's gm. The bank keeps its own node and
+is cut from ref by MBANKTG: switching the bank's drains or sources instead moved
+ref by 20 mV with the bank's channel charge} 1400 970 0 0 0.2 0.2 {}
+T {MBANKTG is wide because ref charges through it. At 8 um it left ref
+13 mV behind the bank at ss_cold} 3180 1000 0 0 0.2 0.2 {}
+T {MPULLREF, RPULLREF: about 0.4 mA while pull is high. The bank clamps
+ref a little below its level, and the late phase brings it back} 3780 1200 0 0 0.2 0.2 {}
+T {MPROBE, MCOPY: copies of MREF, so the pin sits at its normal level and nothing jumps
+when it returns to MREF. MPRESET holds the probe on the bank during pull, since the
+pin comes back from vss and a probe left alone took over 60 ns to recover} 1400 1470 0 0 0.2 0.2 {}
+T {MSINK: 13 copies of MCOPYDIODE pull 13 times the pin's current out of the bank and MREF.
+The switch sits on the drains, because on the sources its drop cut the ratio by 40 %} 3000 1700 0 0 0.2 0.2 {}
+T {vb1: about 0.35 mA into seven copies of MB1 while pull is high. This charges g1's
+5.5 pC through MSTART in about 20 ns with vb1 held near its level, and MB1's diode
+takes over when pull falls. The bank's switch is on its sources so it can be wide} 1400 2100 0 0 0.2 0.2 {}
+T {vb2: CB2's 4 pF otherwise charges from the replica's irep
+only once ref is up, and M1 sits in triode until it does} 2300 2100 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -720 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -690 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -660 0 0 {name=p3 lab=en}
@@ -30,6 +56,7 @@ C {opin.sym} -900 -540 0 0 {name=p7 lab=test_on}
 C {iopin.sym} -900 -510 0 0 {name=p8 lab=vb1}
 C {iopin.sym} -900 -480 0 0 {name=p9 lab=vb2}
 C {iopin.sym} -900 -450 0 0 {name=p10 lab=vbf}
+C {opin.sym} -900 -420 0 0 {name=p11 lab=start}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -500 0 0 {name=MINVENP
 l=0.13u
 w=1u
@@ -64,7 +91,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 20 -530 0 1 {name=l9 lab=iref}
 C {lab_pin.sym} 20 -470 0 1 {name=l10 lab=ref}
-C {lab_pin.sym} -20 -500 0 0 {name=l11 lab=en}
+C {lab_pin.sym} -20 -500 0 0 {name=l11 lab=pin_on}
 C {lab_pin.sym} 20 -500 0 1 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -500 0 0 {name=MREFP
 l=0.13u
@@ -76,7 +103,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 220 -530 0 1 {name=l13 lab=ref}
 C {lab_pin.sym} 220 -470 0 1 {name=l14 lab=iref}
-C {lab_pin.sym} 180 -500 0 0 {name=l15 lab=en_n}
+C {lab_pin.sym} 180 -500 0 0 {name=l15 lab=pin_on_n}
 C {lab_pin.sym} 220 -500 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 -500 0 0 {name=MREFOFF
 l=0.13u
@@ -205,3 +232,1068 @@ spiceprefix=X
 }
 C {lab_pin.sym} 600 270 0 0 {name=l57 lab=test_on}
 C {lab_pin.sym} 600 330 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MENBP
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -530 0 1 {name=l59 lab=vdd}
+C {lab_pin.sym} 1420 -470 0 1 {name=l60 lab=en_b}
+C {lab_pin.sym} 1380 -500 0 0 {name=l61 lab=en_n}
+C {lab_pin.sym} 1420 -500 0 1 {name=l62 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -300 0 0 {name=MENBN
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 -330 0 1 {name=l63 lab=en_b}
+C {lab_pin.sym} 1420 -270 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1380 -300 0 0 {name=l65 lab=en_n}
+C {lab_pin.sym} 1420 -300 0 1 {name=l66 lab=vss}
+C {sg13g2_pr/rppd.sym} 1700 -500 0 0 {name=RDELAY1
+w=0.5e-6
+l=2.5078e-04
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1700 -530 0 0 {name=l67 lab=en_b}
+C {lab_pin.sym} 1700 -470 0 0 {name=l68 lab=delay1}
+C {sg13g2_pr/cap_cmim.sym} 1800 -500 0 0 {name=CDELAY1
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 1800 -530 0 0 {name=l69 lab=delay1}
+C {lab_pin.sym} 1800 -470 0 0 {name=l70 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -500 0 0 {name=MDELAYRST1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1920 -530 0 1 {name=l71 lab=delay1}
+C {lab_pin.sym} 1920 -470 0 1 {name=l72 lab=vss}
+C {lab_pin.sym} 1880 -500 0 0 {name=l73 lab=en_n}
+C {lab_pin.sym} 1920 -500 0 1 {name=l74 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1700 -200 0 0 {name=MDELAYA1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -230 0 1 {name=l75 lab=vdd}
+C {lab_pin.sym} 1720 -170 0 1 {name=l76 lab=delay1_n}
+C {lab_pin.sym} 1680 -200 0 0 {name=l77 lab=delay1}
+C {lab_pin.sym} 1720 -200 0 1 {name=l78 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 0 0 0 {name=MDELAYA1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1720 -30 0 1 {name=l79 lab=delay1_n}
+C {lab_pin.sym} 1720 30 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 1680 0 0 0 {name=l81 lab=delay1}
+C {lab_pin.sym} 1720 0 0 1 {name=l82 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -200 0 0 {name=MDELAYB1P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1870 -230 0 1 {name=l83 lab=vdd}
+C {lab_pin.sym} 1870 -170 0 1 {name=l84 lab=delay1_b}
+C {lab_pin.sym} 1830 -200 0 0 {name=l85 lab=delay1_n}
+C {lab_pin.sym} 1870 -200 0 1 {name=l86 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1850 0 0 0 {name=MDELAYB1N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1870 -30 0 1 {name=l87 lab=delay1_b}
+C {lab_pin.sym} 1870 30 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 1830 0 0 0 {name=l89 lab=delay1_n}
+C {lab_pin.sym} 1870 0 0 1 {name=l90 lab=vss}
+C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RDELAY2
+w=0.5e-6
+l=3.0138e-04
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2000 -530 0 0 {name=l91 lab=delay1_b}
+C {lab_pin.sym} 2000 -470 0 0 {name=l92 lab=delay2}
+C {sg13g2_pr/cap_cmim.sym} 2100 -500 0 0 {name=CDELAY2
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2100 -530 0 0 {name=l93 lab=delay2}
+C {lab_pin.sym} 2100 -470 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -500 0 0 {name=MDELAYRST2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 -530 0 1 {name=l95 lab=delay2}
+C {lab_pin.sym} 2220 -470 0 1 {name=l96 lab=vss}
+C {lab_pin.sym} 2180 -500 0 0 {name=l97 lab=en_n}
+C {lab_pin.sym} 2220 -500 0 1 {name=l98 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -200 0 0 {name=MDELAYA2P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -230 0 1 {name=l99 lab=vdd}
+C {lab_pin.sym} 2020 -170 0 1 {name=l100 lab=delay2_n}
+C {lab_pin.sym} 1980 -200 0 0 {name=l101 lab=delay2}
+C {lab_pin.sym} 2020 -200 0 1 {name=l102 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=MDELAYA2N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 -30 0 1 {name=l103 lab=delay2_n}
+C {lab_pin.sym} 2020 30 0 1 {name=l104 lab=vss}
+C {lab_pin.sym} 1980 0 0 0 {name=l105 lab=delay2}
+C {lab_pin.sym} 2020 0 0 1 {name=l106 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MDELAYB2P
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2170 -230 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 2170 -170 0 1 {name=l108 lab=delay2_b}
+C {lab_pin.sym} 2130 -200 0 0 {name=l109 lab=delay2_n}
+C {lab_pin.sym} 2170 -200 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 0 0 0 {name=MDELAYB2N
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2170 -30 0 1 {name=l111 lab=delay2_b}
+C {lab_pin.sym} 2170 30 0 1 {name=l112 lab=vss}
+C {lab_pin.sym} 2130 0 0 0 {name=l113 lab=delay2_n}
+C {lab_pin.sym} 2170 0 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/rppd.sym} 2300 -500 0 0 {name=RDELAY3
+w=0.5e-6
+l=8.3412e-05
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2300 -530 0 0 {name=l115 lab=delay2_b}
+C {lab_pin.sym} 2300 -470 0 0 {name=l116 lab=delay3}
+C {sg13g2_pr/cap_cmim.sym} 2400 -500 0 0 {name=CDELAY3
+model=cap_cmim
+w=18e-6
+l=18e-6
+m=1
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 -530 0 0 {name=l117 lab=delay3}
+C {lab_pin.sym} 2400 -470 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 -500 0 0 {name=MDELAYRST3
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 -530 0 1 {name=l119 lab=delay3}
+C {lab_pin.sym} 2520 -470 0 1 {name=l120 lab=vss}
+C {lab_pin.sym} 2480 -500 0 0 {name=l121 lab=en_n}
+C {lab_pin.sym} 2520 -500 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPULLP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 270 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 1420 330 0 1 {name=l124 lab=pull_mid}
+C {lab_pin.sym} 1380 300 0 0 {name=l125 lab=en_n}
+C {lab_pin.sym} 1420 300 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPULLP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 470 0 1 {name=l127 lab=pull_mid}
+C {lab_pin.sym} 1420 530 0 1 {name=l128 lab=pull}
+C {lab_pin.sym} 1380 500 0 0 {name=l129 lab=delay1}
+C {lab_pin.sym} 1420 500 0 1 {name=l130 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MPULLN1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 670 0 1 {name=l131 lab=pull}
+C {lab_pin.sym} 1420 730 0 1 {name=l132 lab=vss}
+C {lab_pin.sym} 1380 700 0 0 {name=l133 lab=en_n}
+C {lab_pin.sym} 1420 700 0 1 {name=l134 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 700 0 0 {name=MPULLN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 670 0 1 {name=l135 lab=pull}
+C {lab_pin.sym} 1620 730 0 1 {name=l136 lab=vss}
+C {lab_pin.sym} 1580 700 0 0 {name=l137 lab=delay1}
+C {lab_pin.sym} 1620 700 0 1 {name=l138 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MPULLINVP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 270 0 1 {name=l139 lab=vdd}
+C {lab_pin.sym} 1820 330 0 1 {name=l140 lab=pull_n}
+C {lab_pin.sym} 1780 300 0 0 {name=l141 lab=pull}
+C {lab_pin.sym} 1820 300 0 1 {name=l142 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MPULLINVN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 470 0 1 {name=l143 lab=pull_n}
+C {lab_pin.sym} 1820 530 0 1 {name=l144 lab=vss}
+C {lab_pin.sym} 1780 500 0 0 {name=l145 lab=pull}
+C {lab_pin.sym} 1820 500 0 1 {name=l146 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MBOOSTP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 270 0 1 {name=l147 lab=vdd}
+C {lab_pin.sym} 2120 330 0 1 {name=l148 lab=boost_mid}
+C {lab_pin.sym} 2080 300 0 0 {name=l149 lab=en_n}
+C {lab_pin.sym} 2120 300 0 1 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MBOOSTP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 470 0 1 {name=l151 lab=boost_mid}
+C {lab_pin.sym} 2120 530 0 1 {name=l152 lab=boost}
+C {lab_pin.sym} 2080 500 0 0 {name=l153 lab=delay2}
+C {lab_pin.sym} 2120 500 0 1 {name=l154 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MBOOSTN1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 670 0 1 {name=l155 lab=boost}
+C {lab_pin.sym} 2120 730 0 1 {name=l156 lab=vss}
+C {lab_pin.sym} 2080 700 0 0 {name=l157 lab=en_n}
+C {lab_pin.sym} 2120 700 0 1 {name=l158 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=MBOOSTN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 670 0 1 {name=l159 lab=boost}
+C {lab_pin.sym} 2320 730 0 1 {name=l160 lab=vss}
+C {lab_pin.sym} 2280 700 0 0 {name=l161 lab=delay2}
+C {lab_pin.sym} 2320 700 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=MBOOSTINVP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 270 0 1 {name=l163 lab=vdd}
+C {lab_pin.sym} 2520 330 0 1 {name=l164 lab=boost_n}
+C {lab_pin.sym} 2480 300 0 0 {name=l165 lab=boost}
+C {lab_pin.sym} 2520 300 0 1 {name=l166 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 500 0 0 {name=MBOOSTINVN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2520 470 0 1 {name=l167 lab=boost_n}
+C {lab_pin.sym} 2520 530 0 1 {name=l168 lab=vss}
+C {lab_pin.sym} 2480 500 0 0 {name=l169 lab=boost}
+C {lab_pin.sym} 2520 500 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MLATEP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 270 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 2820 330 0 1 {name=l172 lab=late_mid}
+C {lab_pin.sym} 2780 300 0 0 {name=l173 lab=pull}
+C {lab_pin.sym} 2820 300 0 1 {name=l174 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 500 0 0 {name=MLATEP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 470 0 1 {name=l175 lab=late_mid}
+C {lab_pin.sym} 2820 530 0 1 {name=l176 lab=late}
+C {lab_pin.sym} 2780 500 0 0 {name=l177 lab=boost_n}
+C {lab_pin.sym} 2820 500 0 1 {name=l178 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 700 0 0 {name=MLATEN1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 670 0 1 {name=l179 lab=late}
+C {lab_pin.sym} 2820 730 0 1 {name=l180 lab=vss}
+C {lab_pin.sym} 2780 700 0 0 {name=l181 lab=pull}
+C {lab_pin.sym} 2820 700 0 1 {name=l182 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 700 0 0 {name=MLATEN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 670 0 1 {name=l183 lab=late}
+C {lab_pin.sym} 3020 730 0 1 {name=l184 lab=vss}
+C {lab_pin.sym} 2980 700 0 0 {name=l185 lab=boost_n}
+C {lab_pin.sym} 3020 700 0 1 {name=l186 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=MPINONP1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 270 0 1 {name=l187 lab=vdd}
+C {lab_pin.sym} 3220 330 0 1 {name=l188 lab=pin_on_mid}
+C {lab_pin.sym} 3180 300 0 0 {name=l189 lab=en_n}
+C {lab_pin.sym} 3220 300 0 1 {name=l190 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 500 0 0 {name=MPINONP2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 470 0 1 {name=l191 lab=pin_on_mid}
+C {lab_pin.sym} 3220 530 0 1 {name=l192 lab=pin_on}
+C {lab_pin.sym} 3180 500 0 0 {name=l193 lab=boost}
+C {lab_pin.sym} 3220 500 0 1 {name=l194 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 700 0 0 {name=MPINONN1
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3220 670 0 1 {name=l195 lab=pin_on}
+C {lab_pin.sym} 3220 730 0 1 {name=l196 lab=vss}
+C {lab_pin.sym} 3180 700 0 0 {name=l197 lab=en_n}
+C {lab_pin.sym} 3220 700 0 1 {name=l198 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 700 0 0 {name=MPINONN2
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3420 670 0 1 {name=l199 lab=pin_on}
+C {lab_pin.sym} 3420 730 0 1 {name=l200 lab=vss}
+C {lab_pin.sym} 3380 700 0 0 {name=l201 lab=boost}
+C {lab_pin.sym} 3420 700 0 1 {name=l202 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 300 0 0 {name=MPINONINVP
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 270 0 1 {name=l203 lab=vdd}
+C {lab_pin.sym} 3620 330 0 1 {name=l204 lab=pin_on_n}
+C {lab_pin.sym} 3580 300 0 0 {name=l205 lab=pin_on}
+C {lab_pin.sym} 3620 300 0 1 {name=l206 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=MPINONINVN
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3620 470 0 1 {name=l207 lab=pin_on_n}
+C {lab_pin.sym} 3620 530 0 1 {name=l208 lab=vss}
+C {lab_pin.sym} 3580 500 0 0 {name=l209 lab=pin_on}
+C {lab_pin.sym} 3620 500 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 300 0 0 {name=MSTARTGATEP1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 270 0 1 {name=l211 lab=vdd}
+C {lab_pin.sym} 3920 330 0 1 {name=l212 lab=start_mid}
+C {lab_pin.sym} 3880 300 0 0 {name=l213 lab=en_n}
+C {lab_pin.sym} 3920 300 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3900 500 0 0 {name=MSTARTGATEP2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 470 0 1 {name=l215 lab=start_mid}
+C {lab_pin.sym} 3920 530 0 1 {name=l216 lab=start}
+C {lab_pin.sym} 3880 500 0 0 {name=l217 lab=delay3}
+C {lab_pin.sym} 3920 500 0 1 {name=l218 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3900 700 0 0 {name=MSTARTGATEN1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3920 670 0 1 {name=l219 lab=start}
+C {lab_pin.sym} 3920 730 0 1 {name=l220 lab=vss}
+C {lab_pin.sym} 3880 700 0 0 {name=l221 lab=en_n}
+C {lab_pin.sym} 3920 700 0 1 {name=l222 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4100 700 0 0 {name=MSTARTGATEN2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4120 670 0 1 {name=l223 lab=start}
+C {lab_pin.sym} 4120 730 0 1 {name=l224 lab=vss}
+C {lab_pin.sym} 4080 700 0 0 {name=l225 lab=delay3}
+C {lab_pin.sym} 4120 700 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MBANK1
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1070 0 1 {name=l227 lab=vdd}
+C {lab_pin.sym} 1420 1130 0 1 {name=l228 lab=bank}
+C {lab_pin.sym} 1380 1100 0 0 {name=l229 lab=bank}
+C {lab_pin.sym} 1420 1100 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1100 0 0 {name=MBANK2
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1560 1070 0 1 {name=l231 lab=vdd}
+C {lab_pin.sym} 1560 1130 0 1 {name=l232 lab=bank}
+C {lab_pin.sym} 1520 1100 0 0 {name=l233 lab=bank}
+C {lab_pin.sym} 1560 1100 0 1 {name=l234 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=MBANK3
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1700 1070 0 1 {name=l235 lab=vdd}
+C {lab_pin.sym} 1700 1130 0 1 {name=l236 lab=bank}
+C {lab_pin.sym} 1660 1100 0 0 {name=l237 lab=bank}
+C {lab_pin.sym} 1700 1100 0 1 {name=l238 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1100 0 0 {name=MBANK4
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1840 1070 0 1 {name=l239 lab=vdd}
+C {lab_pin.sym} 1840 1130 0 1 {name=l240 lab=bank}
+C {lab_pin.sym} 1800 1100 0 0 {name=l241 lab=bank}
+C {lab_pin.sym} 1840 1100 0 1 {name=l242 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1100 0 0 {name=MBANK5
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1980 1070 0 1 {name=l243 lab=vdd}
+C {lab_pin.sym} 1980 1130 0 1 {name=l244 lab=bank}
+C {lab_pin.sym} 1940 1100 0 0 {name=l245 lab=bank}
+C {lab_pin.sym} 1980 1100 0 1 {name=l246 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MBANK6
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1070 0 1 {name=l247 lab=vdd}
+C {lab_pin.sym} 2120 1130 0 1 {name=l248 lab=bank}
+C {lab_pin.sym} 2080 1100 0 0 {name=l249 lab=bank}
+C {lab_pin.sym} 2120 1100 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=MBANK7
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2260 1070 0 1 {name=l251 lab=vdd}
+C {lab_pin.sym} 2260 1130 0 1 {name=l252 lab=bank}
+C {lab_pin.sym} 2220 1100 0 0 {name=l253 lab=bank}
+C {lab_pin.sym} 2260 1100 0 1 {name=l254 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 1100 0 0 {name=MBANK8
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2400 1070 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 2400 1130 0 1 {name=l256 lab=bank}
+C {lab_pin.sym} 2360 1100 0 0 {name=l257 lab=bank}
+C {lab_pin.sym} 2400 1100 0 1 {name=l258 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1100 0 0 {name=MBANK9
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2540 1070 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 2540 1130 0 1 {name=l260 lab=bank}
+C {lab_pin.sym} 2500 1100 0 0 {name=l261 lab=bank}
+C {lab_pin.sym} 2540 1100 0 1 {name=l262 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2660 1100 0 0 {name=MBANK10
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2680 1070 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 2680 1130 0 1 {name=l264 lab=bank}
+C {lab_pin.sym} 2640 1100 0 0 {name=l265 lab=bank}
+C {lab_pin.sym} 2680 1100 0 1 {name=l266 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MBANK11
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 1070 0 1 {name=l267 lab=vdd}
+C {lab_pin.sym} 2820 1130 0 1 {name=l268 lab=bank}
+C {lab_pin.sym} 2780 1100 0 0 {name=l269 lab=bank}
+C {lab_pin.sym} 2820 1100 0 1 {name=l270 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1100 0 0 {name=MBANK12
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2960 1070 0 1 {name=l271 lab=vdd}
+C {lab_pin.sym} 2960 1130 0 1 {name=l272 lab=bank}
+C {lab_pin.sym} 2920 1100 0 0 {name=l273 lab=bank}
+C {lab_pin.sym} 2960 1100 0 1 {name=l274 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 1100 0 0 {name=MBANKTGN
+l=0.13u
+w=40u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3200 1070 0 1 {name=l275 lab=bank}
+C {lab_pin.sym} 3200 1130 0 1 {name=l276 lab=ref}
+C {lab_pin.sym} 3160 1100 0 0 {name=l277 lab=boost}
+C {lab_pin.sym} 3200 1100 0 1 {name=l278 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3380 1100 0 0 {name=MBANKTGP
+l=0.13u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3400 1070 0 1 {name=l279 lab=ref}
+C {lab_pin.sym} 3400 1130 0 1 {name=l280 lab=bank}
+C {lab_pin.sym} 3360 1100 0 0 {name=l281 lab=boost_n}
+C {lab_pin.sym} 3400 1100 0 1 {name=l282 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1100 0 0 {name=MBANKTIE
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3600 1070 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 3600 1130 0 1 {name=l284 lab=bank}
+C {lab_pin.sym} 3560 1100 0 0 {name=l285 lab=boost}
+C {lab_pin.sym} 3600 1100 0 1 {name=l286 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1100 0 0 {name=MPULLREF
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3800 1070 0 1 {name=l287 lab=bank}
+C {lab_pin.sym} 3800 1130 0 1 {name=l288 lab=pull_source}
+C {lab_pin.sym} 3760 1100 0 0 {name=l289 lab=pull}
+C {lab_pin.sym} 3800 1100 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/rppd.sym} 3980 1100 0 0 {name=RPULLREF
+w=1e-6
+l=7.4676e-06
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 3980 1070 0 0 {name=l291 lab=pull_source}
+C {lab_pin.sym} 3980 1130 0 0 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1600 0 0 {name=MPROBE
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1570 0 1 {name=l293 lab=vdd}
+C {lab_pin.sym} 1420 1630 0 1 {name=l294 lab=probe}
+C {lab_pin.sym} 1380 1600 0 0 {name=l295 lab=probe}
+C {lab_pin.sym} 1420 1600 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MCOPY
+l=2u
+w=40u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1620 1570 0 1 {name=l297 lab=vdd}
+C {lab_pin.sym} 1620 1630 0 1 {name=l298 lab=copy}
+C {lab_pin.sym} 1580 1600 0 0 {name=l299 lab=probe}
+C {lab_pin.sym} 1620 1600 0 1 {name=l300 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPROBETIE
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1570 0 1 {name=l301 lab=vdd}
+C {lab_pin.sym} 1820 1630 0 1 {name=l302 lab=probe}
+C {lab_pin.sym} 1780 1600 0 0 {name=l303 lab=boost}
+C {lab_pin.sym} 1820 1600 0 1 {name=l304 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1570 0 1 {name=l305 lab=iref}
+C {lab_pin.sym} 2020 1630 0 1 {name=l306 lab=probe}
+C {lab_pin.sym} 1980 1600 0 0 {name=l307 lab=boost}
+C {lab_pin.sym} 2020 1600 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=MPINPROBEP
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2220 1570 0 1 {name=l309 lab=probe}
+C {lab_pin.sym} 2220 1630 0 1 {name=l310 lab=iref}
+C {lab_pin.sym} 2180 1600 0 0 {name=l311 lab=boost_n}
+C {lab_pin.sym} 2220 1600 0 1 {name=l312 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MPRESETN
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 1570 0 1 {name=l313 lab=probe}
+C {lab_pin.sym} 2420 1630 0 1 {name=l314 lab=bank}
+C {lab_pin.sym} 2380 1600 0 0 {name=l315 lab=pull}
+C {lab_pin.sym} 2420 1600 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=MPRESETP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2620 1570 0 1 {name=l317 lab=bank}
+C {lab_pin.sym} 2620 1630 0 1 {name=l318 lab=probe}
+C {lab_pin.sym} 2580 1600 0 0 {name=l319 lab=pull_n}
+C {lab_pin.sym} 2620 1600 0 1 {name=l320 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MCOPYDIODE
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2820 1570 0 1 {name=l321 lab=copy}
+C {lab_pin.sym} 2820 1630 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 2780 1600 0 0 {name=l323 lab=copy}
+C {lab_pin.sym} 2820 1600 0 1 {name=l324 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MSINK1
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3020 1570 0 1 {name=l325 lab=sink}
+C {lab_pin.sym} 3020 1630 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 2980 1600 0 0 {name=l327 lab=copy}
+C {lab_pin.sym} 3020 1600 0 1 {name=l328 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=MSINK2
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3160 1570 0 1 {name=l329 lab=sink}
+C {lab_pin.sym} 3160 1630 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 3120 1600 0 0 {name=l331 lab=copy}
+C {lab_pin.sym} 3160 1600 0 1 {name=l332 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1600 0 0 {name=MSINK3
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3300 1570 0 1 {name=l333 lab=sink}
+C {lab_pin.sym} 3300 1630 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 3260 1600 0 0 {name=l335 lab=copy}
+C {lab_pin.sym} 3300 1600 0 1 {name=l336 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1600 0 0 {name=MSINK4
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3440 1570 0 1 {name=l337 lab=sink}
+C {lab_pin.sym} 3440 1630 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 3400 1600 0 0 {name=l339 lab=copy}
+C {lab_pin.sym} 3440 1600 0 1 {name=l340 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1600 0 0 {name=MSINK5
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3580 1570 0 1 {name=l341 lab=sink}
+C {lab_pin.sym} 3580 1630 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 3540 1600 0 0 {name=l343 lab=copy}
+C {lab_pin.sym} 3580 1600 0 1 {name=l344 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=MSINK6
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3720 1570 0 1 {name=l345 lab=sink}
+C {lab_pin.sym} 3720 1630 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 3680 1600 0 0 {name=l347 lab=copy}
+C {lab_pin.sym} 3720 1600 0 1 {name=l348 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1600 0 0 {name=MSINK7
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 3860 1570 0 1 {name=l349 lab=sink}
+C {lab_pin.sym} 3860 1630 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 3820 1600 0 0 {name=l351 lab=copy}
+C {lab_pin.sym} 3860 1600 0 1 {name=l352 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1600 0 0 {name=MSINK8
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4000 1570 0 1 {name=l353 lab=sink}
+C {lab_pin.sym} 4000 1630 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 3960 1600 0 0 {name=l355 lab=copy}
+C {lab_pin.sym} 4000 1600 0 1 {name=l356 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1600 0 0 {name=MSINK9
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4140 1570 0 1 {name=l357 lab=sink}
+C {lab_pin.sym} 4140 1630 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 4100 1600 0 0 {name=l359 lab=copy}
+C {lab_pin.sym} 4140 1600 0 1 {name=l360 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4260 1600 0 0 {name=MSINK10
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4280 1570 0 1 {name=l361 lab=sink}
+C {lab_pin.sym} 4280 1630 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 4240 1600 0 0 {name=l363 lab=copy}
+C {lab_pin.sym} 4280 1600 0 1 {name=l364 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1600 0 0 {name=MSINK11
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4420 1570 0 1 {name=l365 lab=sink}
+C {lab_pin.sym} 4420 1630 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 4380 1600 0 0 {name=l367 lab=copy}
+C {lab_pin.sym} 4420 1600 0 1 {name=l368 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4540 1600 0 0 {name=MSINK12
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4560 1570 0 1 {name=l369 lab=sink}
+C {lab_pin.sym} 4560 1630 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 4520 1600 0 0 {name=l371 lab=copy}
+C {lab_pin.sym} 4560 1600 0 1 {name=l372 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4680 1600 0 0 {name=MSINK13
+l=1u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4700 1570 0 1 {name=l373 lab=sink}
+C {lab_pin.sym} 4700 1630 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 4660 1600 0 0 {name=l375 lab=copy}
+C {lab_pin.sym} 4700 1600 0 1 {name=l376 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1600 0 0 {name=MSINKSW
+l=0.13u
+w=10u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4980 1570 0 1 {name=l377 lab=bank}
+C {lab_pin.sym} 4980 1630 0 1 {name=l378 lab=sink}
+C {lab_pin.sym} 4940 1600 0 0 {name=l379 lab=late}
+C {lab_pin.sym} 4980 1600 0 1 {name=l380 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPULLVB1
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1420 1970 0 1 {name=l381 lab=vdd}
+C {lab_pin.sym} 1420 2030 0 1 {name=l382 lab=vb1_pull}
+C {lab_pin.sym} 1380 2000 0 0 {name=l383 lab=pull_n}
+C {lab_pin.sym} 1420 2000 0 1 {name=l384 lab=vdd}
+C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RPULLVB1
+w=1e-6
+l=7.8545e-06
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 1600 1970 0 0 {name=l385 lab=vb1_pull}
+C {lab_pin.sym} 1600 2030 0 0 {name=l386 lab=vb1}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MVB1BANK
+l=0.13u
+w=70u
+ng=7
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 1820 1970 0 1 {name=l387 lab=vb1}
+C {lab_pin.sym} 1820 2030 0 1 {name=l388 lab=vb1_bank}
+C {lab_pin.sym} 1780 2000 0 0 {name=l389 lab=vb1}
+C {lab_pin.sym} 1820 2000 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MVB1BANKSW
+l=0.13u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2020 1970 0 1 {name=l391 lab=vb1_bank}
+C {lab_pin.sym} 2020 2030 0 1 {name=l392 lab=vss}
+C {lab_pin.sym} 1980 2000 0 0 {name=l393 lab=pull}
+C {lab_pin.sym} 2020 2000 0 1 {name=l394 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=MPULLVB2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2320 1970 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 2320 2030 0 1 {name=l396 lab=vb2_pull}
+C {lab_pin.sym} 2280 2000 0 0 {name=l397 lab=pull_n}
+C {lab_pin.sym} 2320 2000 0 1 {name=l398 lab=vdd}
+C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RPULLVB2
+w=1e-6
+l=5.5330e-06
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {lab_pin.sym} 2500 1970 0 0 {name=l399 lab=vb2_pull}
+C {lab_pin.sym} 2500 2030 0 0 {name=l400 lab=vb2}
