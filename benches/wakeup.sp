@@ -4,11 +4,12 @@
 .include benches/lib/naikor_bench.spice
 
 * The wake-up run starts from the operating point with en low, which is where a long sleep
-* ends, and stops 0.9 us after en rises, at least 150 ns past the slowest corner's wake point.
+* ends, and stops 0.5 us after en rises, so a wake point up to 400 ns still has the post
+* step's 100 ns of hold behind it.
 * A second run from the operating point with en high gives the settled gain and bias levels
 * over its last 100 ns, 100 ns into the tone (2.5 of the follower's CC RG constant). The post
 * step reads en's edge and the tone from wakeup.txt and the settled tone from awake.txt.
-.param t_wake=0.1u t_stop=1u t_awake=0.2u
+.param t_wake=0.1u t_stop=0.6u t_awake=0.2u
 * -30 dBm available from 50 ohm is 20 mV of EMF; make wake-modes sets -25 dBm
 .param emf=20m
 * code 4; make wake-modes moves to code 7 and back while asleep
@@ -40,9 +41,10 @@ vctl1 ctl1 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 
 vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
 
 * KLU alone stopped at its first step (timestep too small) at ss_cold and ff_cold, right after
-* the operating point; with a gmin of 1 fS it starts. Every figure must agree with the default
-* solver's within 1 ns and 0.01 uA; at the four corners they agreed within 0.01 ns and 0.001 uA.
-.options method=gear reltol=1e-4 klu gmin=1e-15
+* the operating point. A gmin of 1 fS let it start until the enable cell took its wake-up
+* assist; since then it needs 1 pS at ss_cold. Every figure must agree with the default
+* solver's within 1 ns and 0.01 uA.
+.options method=gear reltol=1e-4 klu gmin=1e-12
 .control
 set num_threads=1
 save v(rf_out) v(en) v(xdut.ref) v(xdut.g1) v(xdut.vb1) i(vmeter)

@@ -1,0 +1,11 @@
+Wake-up deck stopped by KLU at ss_cold again
+============================================
+
+With the wake-up assist in the enable cell, ``signoff sim signoff/naikor.toml wakeup --corner
+ss_cold --schematic`` (2026-12-25) stopped at its first step after the operating point with
+"Timestep too small; time = 2e-13" on vmeter's branch, as the deck did before it had a gmin
+(failures/wakeup-klu-first-step.rst). A copy of that run's deck with ``gmin=1e-12`` in place of
+1e-15 ran past 0.28 us in its first minute.
+
+Fix: the deck runs with ``klu gmin=1e-12``. A gmin of 1 pS puts about 1 pA on each node at vdd,
+against the 60 nA that the asleep reading shows.
