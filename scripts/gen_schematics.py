@@ -344,12 +344,12 @@ PULL_VB1_OHMS = 2.1e3
 def wake_start(sheet):
     """The wake-up assist: a one-shot from en and the strong, short start currents it gates."""
     x0, y0 = 1400, -500
-    sheet.text("Wake-up assist. en's rising edge starts three RC delays, which give three phases:\n"
-               "pull (about 35 ns at tt): ref, vb1 and vb2 are pulled hard toward their levels;\n"
-               "late (until about 95 ns): ref settles on a bank of MREF copies fed with 13 times the\n"
-               "pin's own current; start (until about 115 ns): MSTART holds g1 on vb1 while MB1 sets it.\n"
-               "During pull and late the pin feeds MPROBE, not MREF, so the generator's current is\n"
-               "copied without the gate line's 1760 um2 on it", x0, y0 - 300)
+    sheet.text("Wake-up assist. en's rising edge starts three RC delays. For the first 35 ns or so (pull)\n"
+               "ref, vb1 and vb2 are pulled hard toward their levels. Until about 115 ns at tt (late) ref\n"
+               "settles on a bank of MREF copies fed with 13 times the pin's own current, and until\n"
+               "about 125 ns MSTART holds g1 on vb1 while MB1 sets it. Meanwhile the pin feeds MPROBE,\n"
+               "not MREF, so the generator's current is copied without the gate line's 1760 um2\n"
+               "on it", x0, y0 - 300)
 
     # delay line
     source = "en_b"

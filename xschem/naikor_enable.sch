@@ -20,12 +20,12 @@ T {test_on = test_en and en, so test mode can't start while the IP is asleep. NA
 its NMOS stacked at twice the width, then an inverter sized for the detector's
 transmission gate and both local inverters behind it (about 30 fF)} -460 220 0 0 0.2 0.2 {}
 T {Estimated wire load: test_on to the DAC and the detector} 660 290 0 0 0.2 0.2 {}
-T {Wake-up assist. en's rising edge starts three RC delays, which give three phases:
-pull (about 35 ns at tt): ref, vb1 and vb2 are pulled hard toward their levels;
-late (until about 95 ns): ref settles on a bank of MREF copies fed with 13 times the
-pin's own current; start (until about 115 ns): MSTART holds g1 on vb1 while MB1 sets it.
-During pull and late the pin feeds MPROBE, not MREF, so the generator's current is
-copied without the gate line's 1760 um2 on it} 1400 -800 0 0 0.2 0.2 {}
+T {Wake-up assist. en's rising edge starts three RC delays. For the first 35 ns or so (pull)
+ref, vb1 and vb2 are pulled hard toward their levels. Until about 115 ns at tt (late) ref
+settles on a bank of MREF copies fed with 13 times the pin's own current, and until
+about 125 ns MSTART holds g1 on vb1 while MB1 sets it. Meanwhile the pin feeds MPROBE,
+not MREF, so the generator's current is copied without the gate line's 1760 um2
+on it} 1400 -800 0 0 0.2 0.2 {}
 T {Each stage's cap is shorted while en is low, so even a short sleep
 gives a full pulse at the next wake} 1700 60 0 0 0.2 0.2 {}
 T {MBANK: 12 copies of MREF. With MREF they carry 13 times the pin's current, so ref

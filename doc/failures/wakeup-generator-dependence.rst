@@ -16,10 +16,10 @@ ss_cold and ff_cold (failures/wakeup-resistor-sink.rst), which is 20 to 30 % of 
 current.
 
 Fix: the enable cell carries a one-shot of three RC stages and a wake-up assist. For about
-35 ns ref, vb1 and vb2 are pulled hard. Until about 95 ns a bank of twelve MREF copies sits on
+35 ns ref, vb1 and vb2 are pulled hard. Until about 115 ns a bank of twelve MREF copies sits on
 ref and is fed with thirteen times the pin's own current, measured on a probe (a copy of MREF)
 that takes the pin for that time. ref then settles at its own level with thirteen times MREF's
-gm. Until about 115 ns MSTART ties g1 to vb1, so MB1's diode sets M1's gate instead of RB1 and
+gm. Until about 125 ns MSTART ties g1 to vb1, so MB1's diode sets M1's gate instead of RB1 and
 the board block. The ``wakeup`` bench gave 124.7 ns at tt (schematic core, the deck still
 stopping at 1 us, 2026-12-25). The assist is off while the IP sleeps and once its pulse ends.
 The same run read 0.061 uA asleep, against 0.058 uA before it.
