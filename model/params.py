@@ -161,7 +161,7 @@ vosense fout rf_out dc 0
 iout 0 fout dc 0 ac 0
 * its next stages: the mixer input and the detector in normal mode
 xload rf_out 0 mixer_load
-xdetect vdd 0 rf_out vbd test_en test_clear 0 naikor_detector
+xdetect vdd 0 rf_out vbd test_en test_clear 0 vdd naikor_detector
 vclear test_clear 0 0
 
 .control
@@ -229,7 +229,7 @@ vdd vdd 0 {vdd}
 {core_admittance}xld vdd d2 naikor_inductor l={ld}
 xfollow vdd 0 d2 vbf rf_out naikor_follower
 xload rf_out 0 mixer_load
-xdetect vdd 0 rf_out vbd test_en test_clear 0 naikor_detector
+xdetect vdd 0 rf_out vbd test_en test_clear 0 vdd naikor_detector
 vclear test_clear 0 0
 
 .options {options}
@@ -257,7 +257,7 @@ vamp amp 0 pwl({levels})
 bsource emf 0 v = {rest} + v(amp) * sin(2 * pi * {f0} * time)
 rsource emf rf_out {zout}
 xload rf_out 0 mixer_load
-xdetect vdd 0 rf_out vbd test_en test_clear test_pin naikor_detector
+xdetect vdd 0 rf_out vbd test_en test_clear test_pin vdd naikor_detector
 xtester test_pin 0 tester
 * another test left the shared pin at vdd
 .ic v(test_pin)={vdd}

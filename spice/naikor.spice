@@ -22,7 +22,8 @@ xcore vdd vss g1 s1 d2 vb1 vb2 naikor_core
 xdac vdd vss ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
 xrep vdd vss vb1 irep vb2 naikor_cascode_bias
 xfollow vdd vss d2 vbf rf_out naikor_follower
-xdetect vdd vss rf_out vbd test_on test_clear test_pin naikor_detector
+* en keeps the detector gate biased in normal mode as well as in test mode
+xdetect vdd vss rf_out vbd test_on test_clear test_pin en naikor_detector
 
 * power-down: the pin reaches the DAC's reference diode (ref) through a switch, and
 * test_en reaches the DAC and the detector as test_on, low whenever en is

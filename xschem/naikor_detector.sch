@@ -6,10 +6,13 @@ S {}
 E {}
 T {naikor_detector: test-mode peak detector and test mux} -620 -660 0 0 0.4 0.4 {}
 T {MPI, MNI: local inverter on test_en} -440 -380 0 0 0.2 0.2 {}
-T {Gate bias: MPS turns the stack off in normal mode. MR is MD at a quarter
-of its width and near its current density, and RT = RB split vdd less VGS in half,
-so the hold node sits near 0.4 V at tt and between 0.29 and 0.47 V over the corners,
-where the TG's NMOS is well on} -180 -480 0 0 0.2 0.2 {}
+T {Gate bias: MPS turns the stack on whenever en is high, in normal mode too,
+so that MD's gate rests near its test-mode bias and rf_out's swing through CCD
+never rides on a gate at vss under a drain at vdd. Asleep the stack is off.
+MR is MD at a quarter of its width and near its current density, and RT = RB
+split vdd less VGS in half, so the hold node sits near 0.4 V at tt and between
+0.29 and 0.47 V over the corners, where the TG's NMOS is well on} -180 -520 0 0 0.2 0.2 {}
+T {MPE, MNE: local inverter on en} -440 -20 0 0 0.2 0.2 {}
 T {RT, RB: 47 kohm rppd each, 8 uA at tt} -180 200 0 0 0.2 0.2 {}
 T {CCD: 0.5 pF cmim, 18.4 x 18.4 um. RBD: 48 kohm rppd, 24 ns} 160 -400 0 0 0.2 0.2 {}
 T {MD: 4 x 5 um at L = 0.13 um, weak inversion at 30 uA, so the DC shift
@@ -27,6 +30,7 @@ C {ipin.sym} -600 -510 0 0 {name=p4 lab=vbd}
 C {ipin.sym} -600 -480 0 0 {name=p5 lab=test_en}
 C {ipin.sym} -600 -450 0 0 {name=p6 lab=test_clear}
 C {iopin.sym} -600 -420 0 0 {name=p7 lab=test_pin}
+C {ipin.sym} -600 -390 0 0 {name=p8 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MPI
 l=0.13u
 w=2u
@@ -60,7 +64,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -330 0 1 {name=l9 lab=vdd}
-C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=test_en_b}
+C {lab_pin.sym} -20 -300 0 0 {name=l10 lab=en_b}
 C {lab_pin.sym} 20 -270 0 1 {name=l11 lab=bias_top}
 C {lab_pin.sym} 20 -300 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RT
@@ -193,3 +197,27 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1000 -30 0 0 {name=l47 lab=test_pin}
 C {lab_pin.sym} 1000 30 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 60 0 0 {name=MPE
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 30 0 1 {name=l49 lab=vdd}
+C {lab_pin.sym} -320 60 0 0 {name=l50 lab=en}
+C {lab_pin.sym} -280 90 0 1 {name=l51 lab=en_b}
+C {lab_pin.sym} -280 60 0 1 {name=l52 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 210 0 0 {name=MNE
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} -280 180 0 1 {name=l53 lab=en_b}
+C {lab_pin.sym} -320 210 0 0 {name=l54 lab=en}
+C {lab_pin.sym} -280 240 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} -280 210 0 1 {name=l56 lab=vss}

@@ -34,7 +34,7 @@ xclear test_clear clear_ctl vdd 0 register_bit
 vclear clear_ctl 0 pwl(0 {vdd} {t_clear} {vdd} {t_clear+100p} 0 {t_clear_end} 0 {t_clear_end+100p} {vdd})
 
 xfollow vdd 0 d2 vbf rf_out naikor_follower
-xdetect vdd_detect 0 rf_out vbd test_en test_clear test_pin naikor_detector
+xdetect vdd_detect 0 rf_out vbd test_en test_clear test_pin vdd_detect naikor_detector
 xmix rf_out 0 mixer_load
 xtest test_pin 0 tester
 
