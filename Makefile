@@ -209,29 +209,17 @@ build/cosim/naikor_sequence.vvp: benches/sequence_cosim.sv rtl/naikor_sequencer.
 sequence: netlist cosim
 	signoff sim signoff/naikor.toml sequence --corner tt --out build/sequence/tt
 
-# the largest input, extracted core (SCHEMATIC=1 for its schematic), outside CI: one run a level
-# and corner from the operating point, JOBS side by side with their CPU times, and a -30 dBm run
-# for the settled gain; the strongest levels go first because they take longest
+# the largest input in one mode at one corner, outside CI: the levels in one run from the
+# operating point, each held for five of the mode's slowest constant, then the -30 dBm recovery
+# (extracted core, SCHEMATIC=1 for its schematic; REFERENCE gives the settled gain asleep):
+# make strong MODE=powerdown CORNER=ff_cold_wcs LEVELS="-10 -5 -2.5 0 2.5 5"
 .PHONY: strong
-STRONG_CORNERS ?= ff_cold
-STRONG_LEVELS = 5 0 -2.5 -5 -10 -15 -20 -25 -30 -35
+MODE ?= normal
+LEVELS ?= -25 -22.5 -20 -15 -10 -5 -2.5 0 5
 strong: netlist $(if $(SCHEMATIC),,fold)
-	@mkdir -p build/strong
-	@rm -f build/strong/table.md
-	$(PYTHON) scripts/strong_input.py include build/strong/peaks.spice $(if $(SCHEMATIC),,--core build/folded/naikor_core.spice)
-	@printf '%s\n' $(foreach level,$(STRONG_LEVELS),$(foreach corner,$(STRONG_CORNERS),$(corner)/$(level))) | \
-	  xargs -n 1 -P $(JOBS) sh -c 'run=build/strong/$${1%/*}/level_$${1#*/}; rm -rf $$run; mkdir -p $$run; \
-	    /usr/bin/time -f "%U %S" -o $$run/time.txt $(PYTHON) scripts/blocksim.py benches/strong.sp $${1%/*} \
-	      $(CORE_NETLIST) -p level=$${1#*/} -o $$run > /dev/null 2>&1; echo "$$1 dBm done"' sh
-	@for corner in $(STRONG_CORNERS); do \
-	  echo "## $$corner" >> build/strong/table.md; \
-	  $(PYTHON) scripts/strong_input.py table build/strong/peaks.json build/strong/$$corner/level_-30 \
-	    $(foreach level,$(filter-out -30,$(STRONG_LEVELS)),build/strong/$$corner/level_$(level)) \
-	    >> build/strong/table.md; \
-	  echo >> build/strong/table.md; \
-	done
-	@cat build/strong/table.md
-	@! grep -q "not finished" build/strong/table.md || { echo "strong: a run did not finish"; exit 1; }
+	$(PYTHON) scripts/strong_input.py run $(MODE) $(CORNER) --out build/strong/$(MODE)_$(CORNER) \
+	  $(if $(SCHEMATIC),,--core build/folded/naikor_core.spice) $(if $(REFERENCE),--reference $(REFERENCE)) \
+	  -- $(LEVELS)
 
 # power-down mode changes, once outside CI: en dropped and raised in test mode (schematic core),
 # and the wakeup bench with a -25 dBm tone and with code changes while asleep; isolation_db is
