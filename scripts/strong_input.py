@@ -255,12 +255,14 @@ def include_text(entries, plan):
     vdd = "{vdd}"
     lines = [f"* {plan['mode']} mode, written by scripts/strong_input.py"]
 
-    points = []
-    for level, start, end in plan["levels"]:
-        amplitude = emf_amplitude(level)
-        points += [f"{start + (1e-12 if start else 0):.6e} {amplitude:.6e}", f"{end:.6e} {amplitude:.6e}"]
-    weak = emf_amplitude(WEAK_DBM)
-    points += [f"{plan['drop'] + 1e-12:.6e} {weak:.6e}", f"{plan['stop']:.6e} {weak:.6e}"]
+    # Each step ramps over one period. A step within 1 ps stopped the power-down run at the
+    # step to 0 dBm with a timestep too small at rf_in.
+    period = 1 / F0
+    amplitudes = [emf_amplitude(level) for level, _, _ in plan["levels"]] + [emf_amplitude(WEAK_DBM)]
+    points = [f"0 {amplitudes[0]:.6e}"]
+    for amplitude, (_, _, end) in zip(amplitudes[1:], plan["levels"]):
+        points += [f"{end:.6e} {points[-1].split()[1]}", f"{end + period:.6e} {amplitude:.6e}"]
+    points.append(f"{plan['stop']:.6e} {amplitudes[-1]:.6e}")
     lines.append("vamp amp 0 pwl(" + " ".join(points) + ")")
 
     bits = [(plan["code"] >> bit) & 1 for bit in range(3)]
@@ -323,9 +325,15 @@ def finished(values, plan):
 
 
 def level_peaks(values, entries, plan):
-    """Per level, {stress: (margin, peak, limit, device)} of the device nearest its limit, both ratings."""
+    """Per level, {stress: (margin, peak, limit, device)} of the device nearest its limit, both ratings.
+
+    Only the levels that the run completed are given.
+    """
     found = []
-    for number, (level, _, _) in enumerate(plan["levels"]):
+    last = values.get("last", 0.0)
+    for number, (level, _, end) in enumerate(plan["levels"]):
+        if last < end * (1 - 1e-6):
+            break
         result = {"level": level, "operating": {}, "breakdown": {}, "rise": 0.0}
         for stress in STRESSES:
             for rating in ("operating", "breakdown"):
@@ -400,9 +408,9 @@ def read_run(run):
         raise MeasurementError(f"{run}: no run.log")
     values = log_values(log.read_text())
     result = {"plan": plan, "points": values.get("points"), "cpu": cpu_seconds(run),
-              "finished": finished(values, plan)}
+              "finished": finished(values, plan), "last": values.get("last", 0.0)}
+    result["levels"] = level_peaks(values, entries, plan) if values.get("measured") == 1 else []
     if result["finished"]:
-        result["levels"] = level_peaks(values, entries, plan)
         result["settled"], result["recovery"] = gains(run / "strong.txt", plan)
     return result
 
@@ -418,8 +426,8 @@ def table(result, corner, reference=None):
     plan = result["plan"]
     lines = [f"## {plan['mode']} mode, code {plan['code']}, {corner}, each level held "
              f"{plan['hold_periods'] / F0 * 1e9:.0f} ns", ""]
-    if not result["finished"]:
-        lines.append(f"not finished ({result['points'] or 0:.0f} points)")
+    if not result["levels"]:
+        lines.append(f"no level completed ({result['points'] or 0:.0f} points)")
         return "\n".join(lines)
     lines += ["| level (dBm) | " + " | ".join(f"{HEADINGS[stress]} (V)" for stress in STRESSES)
               + " | late rise (mV) |",
@@ -437,11 +445,20 @@ def table(result, corner, reference=None):
     for rating, text in (("operating", "every device within its operating limits"),
                          ("breakdown", "no device at breakdown")):
         best = rated(result["levels"], rating)
+        stopped = len(result["levels"]) < len(plan["levels"]) and best == result["levels"][-1]["level"]
         lines.append(f"largest level with {text}: "
-                     + ("below the lowest level run" if best is None else f"{best:+g} dBm"))
+                     + ("below the lowest level run" if best is None else f"{best:+g} dBm")
+                     + (" or more, the run stopped before the next level" if stopped else ""))
+    missing = [level for level, _, _ in plan["levels"][len(result["levels"]):]]
+    if missing:
+        lines.append(f"not finished: the run stopped at {result['last'] * 1e9:.1f} ns, before "
+                     + ", ".join(f"{level:+g}" for level in missing) + " dBm was complete")
     unsettled = [item["level"] for item in result["levels"] if item["rise"] > SETTLED]
     if unsettled:
         lines.append("peaks still rising at the end of " + ", ".join(f"{level:+g}" for level in unsettled) + " dBm")
+    if not result["finished"]:
+        lines.append(f"no recovery figure; {result['points'] or 0:.0f} points")
+        return "\n".join(lines)
     settled = result["settled"] if reference is None else reference
     after = "en rising" if plan["asleep"] else "the drop"
     if settled is None:

@@ -192,3 +192,17 @@ def test_garbled_waveform_fails(tmp_path):
 def test_level_of_the_emf():
     assert strong_input.level_dbm(strong_input.emf_amplitude(-30)) == pytest.approx(-30)
     assert strong_input.emf_amplitude(0) == pytest.approx(2 * math.sqrt(0.1))
+
+
+def test_a_run_that_stopped_rates_only_the_levels_it_completed(tmp_path):
+    plan = strong_input.schedule("powerdown", [-10, 0], hold=30e-9)
+    write_run(tmp_path / "run", plan, 17.0, 17.0)
+    values = measured(plan, [[{"off": 1.0}]] * 3)
+    values["last"] = plan["levels"][1][2] + 1e-9
+    (tmp_path / "run" / "run.log").write_text("".join(f"{name} = {value:.6e}\n" for name, value in values.items()))
+    result = strong_input.read_run(tmp_path / "run")
+    assert not result["finished"]
+    assert [item["level"] for item in result["levels"]] == [-30.0, -10.0]
+    text = strong_input.table(result, "ff_cold")
+    assert "within its operating limits: -10 dBm or more" in text
+    assert "before +0 dBm was complete" in text and "no recovery figure" in text
