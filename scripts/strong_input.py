@@ -212,7 +212,7 @@ def schedule(mode, levels, hold=None):
     settled = (windows[0][2] - GAIN_PERIODS / F0, windows[0][2])
     return {"mode": mode, "code": settings["code"], "test_en": settings["test_en"],
             "asleep": settings["asleep"], "levels": windows, "drop": drop, "recovery": recovery,
-            "settled": settled, "stop": recovery[-1][1], "hold_periods": hold_periods}
+            "settled": settled, "stop": recovery[-1][1] + 1 / F0, "hold_periods": hold_periods}
 
 
 def emf_amplitude(dbm):
@@ -272,14 +272,16 @@ def include_text(entries, plan):
     if plan["asleep"]:
         lines.append(f"vctlpower ctlpower 0 pwl(0 {vdd} {plan['drop']:.6e} {vdd} {plan['drop'] + 0.1e-9:.6e} 0)")
         # KLU stops at its first step after the operating point asleep at the cold corners
-        # unless gmin is lowered to 1 fS, as in the wakeup bench
-        lines.append(".options gmin=1e-15")
+        # unless gmin is lowered to 1 fS, as in the wakeup bench. Asleep, reltol 1e-3 stops
+        # with a timestep too small 1.4 ns into a 0 dBm level at ff_cold_wcs, with or without
+        # KLU and gmin, so this mode keeps 1e-4.
+        lines.append(".options gmin=1e-15 reltol=1e-4")
     else:
         lines.append("vctlpower ctlpower 0 0")
 
     nodes = sorted({entry[key] for entry in entries for key in ("drain", "gate", "source", "bulk")} - {"0"})
     lines += [".save " + " ".join(f"v({name})" for name in sorted(set(nodes) | {"rf_out"})),
-              f".csparam stop={plan['stop']:.6e}",
+              f".csparam stop={plan['stop']:.9e}",
               ".control"]
     for stress in STRESSES:
         lines.append(f"let envelope_{stress} = -10 + 0 * time")
@@ -387,7 +389,12 @@ def gains(path, plan):
         near = (time >= start - 1e-9) & (time <= stop + 1e-9)
         t, y = time[near], rf_out[near]
         keep = [0] + [i for i in range(1, t.size) if t[i] > t[i - 1]]
-        return 20 * math.log10(tone_amplitude(t[keep], y[keep], F0, start, stop) / reference)
+        t, y = t[keep], y[keep]
+        # Runs that printed their stop time with six digits end up to 1 fs short of the last
+        # window, so the last sample is moved onto the window's end.
+        if 0 < stop - t[-1] < 1e-15:
+            t[-1] = stop
+        return 20 * math.log10(tone_amplitude(t, y, F0, start, stop) / reference)
 
     settled = None if plan["asleep"] else gain(*plan["settled"])
     return settled, [gain(start, stop) for start, stop in plan["recovery"]]

@@ -74,7 +74,7 @@ def test_schedule_is_whole_periods_from_the_weak_level_in_either_order():
         assert (end - start) * strong_input.F0 == pytest.approx(plan["hold_periods"])
     assert plan["drop"] == plan["levels"][-1][2]
     assert plan["recovery"][0][0] - plan["drop"] == pytest.approx(38 / strong_input.F0)
-    assert plan["stop"] == plan["recovery"][-1][1]
+    assert plan["stop"] == pytest.approx(plan["recovery"][-1][1] + 1 / strong_input.F0)
     asleep = strong_input.schedule("powerdown", [0])
     assert asleep["asleep"] == 1 and asleep["code"] == 4
     with pytest.raises(MeasurementError):
