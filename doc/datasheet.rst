@@ -154,57 +154,95 @@ drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its wakeup.txt
 Largest input
 ~~~~~~~~~~~~~
 
-A 1.9 GHz tone was held at each level for 33.7 ns from the operating point and then dropped to
--30 dBm, in normal mode at code 4 with the extracted core. The table is at ff_cold_wcs (ff
-transistors, wcs passives, 1.32 V, -40 C), the corner run that swings most, with the highest
-supply and 1.5 dB more gain than ff_cold. It gives the largest drain-source, gate-source and
-drain-gate voltage that any sg13_lv device of the IP reached in the run, with the device, and
-the gain of the -30 dBm tone 200 ns after the strong tone ends against its settled gain
-(18.533 dB, from a run at -30 dBm alone). "logic" is the bias DAC's code inverter, which holds
-the full supply at every level. The -35 dBm run stays at -35 dBm throughout, so it has no
-recovery figure.
+The largest input is rated on the voltages across each sg13_lv device of the IP, each against its
+own limit, in each mode. A 1.9 GHz tone is stepped upwards from -30 dBm in one run from the
+operating point, and each level is held for five of the slowest constant of the mode, which is
+M1's gate through RB1 in every mode (650 ns in normal mode, 500 ns in test mode at code 7, 550 ns
+asleep). The tone then drops to -30 dBm and the gain is read again. The runs are at ff_cold_wcs
+(ff transistors, wcs passives, 1.32 V, -40 C), the crossing with the highest supply and the
+highest gain, so the largest swing.
 
-========== ============== ============== ============== ==============
-level      peak vds (V)   peak vgs (V)   peak vdg (V)   gain change
-(dBm)                                                   (dB)
-========== ============== ============== ============== ==============
--35        1.320 logic    1.320 logic    1.320 logic
--30        1.320 logic    1.320 logic    1.332 MD       settled
--25        1.320 logic    1.320 logic    1.394 MD       +0.000
--20        1.342 M2       1.320 logic    1.502 MD       +0.000
--15        1.558 M2       1.320 logic    1.641 MD       +0.001
--10        1.785 M2       1.320 logic    1.685 MD       +0.001
--5         1.950 M2       1.320 logic    1.711 MD       +0.004
--2.5       2.016 M2       1.321 logic    1.771 M2       +0.006
-0          2.094 M2       1.321 logic    1.850 M2       +0.008
-+5         2.311 M2       1.644 M1       2.063 M2       +0.004
-========== ============== ============== ============== ==============
+The limits are from the SG13G2 process specification, section "Process Control Parameters",
+where it gives one:
 
-The largest input at which no device exceeds 1.32 V (the highest supply) and the largest at
-which none reaches 2.0 V (the least drain-source breakdown of sg13_lv in the SG13G2 process
-specification, table of MOS parameters) are, at each corner run:
+========================================== ============ ============ ==========================
+stress                                     operating    breakdown    from
+========================================== ============ ============ ==========================
+gate oxide, abs(vgs) and abs(vgd)          1.65 V       1.65 V       VGS bound of the MOS tables
+drain-source, conducting (drive > 0.3 V)   1.32 V       2.0 V        highest supply, BVDSS
+drain-source, off                          2.0 V        2.0 V        BVDSS at 10 x 0.13 um
+junction, reverse                          12 V         12 V         BVNPW, BVPNW
+junction, forward                          0.4 V                     no figure
+========================================== ============ ============ ==========================
 
-============================== ============= ============= =============
-rating                         ff_cold_wcs   ff_cold       ss_cold
-============================== ============= ============= =============
-no peak exceeds 1.32 V         -35 dBm       -30 dBm       -20 dBm
-no peak reaches 2.0 V          -5 dBm        -2.5 dBm      0 dBm
-============================== ============= ============= =============
+The drain-source figures are for NMOS; a PMOS is held to 2.2 V. The specification rates no
+conducting drain-source voltage and no forward bias, so we take the highest supply (against hot
+carriers) and 0.4 V. It gives no oxide breakdown either, so its 1.65 V stands in both columns.
 
-The IP is rated at the least of them: -35 dBm for the supply and -5 dBm for the breakdown.
-The detector's input device MD, which is idle in normal mode, is the first to exceed 1.32 V
-(1.332 V at -30 dBm), and M2's drain-source voltage is the first to reach 2.0 V (2.016 V at
--2.5 dBm, settling at 2.007 V). The gain returns within 0.01 dB of its settled value 200 ns
-after every level at every corner.
+The largest levels at which every device stays within its operating limits and at which none
+reaches breakdown are:
 
-The ff_cold and ss_cold figures are from ``make strong JOBS=5 STRONG_CORNERS="ff_cold
-ss_cold"`` at commit 8437768, the ff_cold_wcs figures from ``make strong JOBS=5
-STRONG_CORNERS=ff_cold_wcs`` at commit 28c6206, and the -35 dBm runs from the same target's
-command for one level at commit 8bd7863, all on 2026-12-25 (``benches/strong.sp``), on signoff's
-finger-by-finger extraction with Lg at 7.0 nH, before the fold and the re-trim. They were not
-rerun on the folded core. The method,
-the ff_cold and ss_cold tables and the CPU of each run are in the design notes, section
-"Strong input".
+=========== ================== ================== =============================================
+mode        operating limits   breakdown          first level over, device and stress
+=========== ================== ================== =============================================
+normal      -22.5 dBm          -7.5 dBm           -20 dBm, M2 conducting at 1.366 V; -5 dBm, M2
+                                                  oxide at 1.677 V (drain-source 2.053 V at 0 dBm)
+test        -22.5 dBm          -10 dBm            -20 dBm, M2 conducting at 1.392 V; -7.5 dBm,
+                                                  M2 oxide at 1.651 V
+power-down  -2.5 dBm           0 dBm or more      0 dBm, M2 conducting at 1.594 V (d1 below vss,
+                                                  so M2 conducts backwards); +2.5 and +5 dBm
+                                                  were not run asleep
+=========== ================== ================== =============================================
+
+The -30 dBm gain after the strongest level run in test mode (-5 dBm, code 7) is within
+0.001 dB of its settled value (20.560 dB) from 20 ns on. In normal mode, after -7.5 dBm (the
+breakdown rating) held in a run of its own, it is 0.005 dB under its settled value (19.222 dB) 20 ns after the drop and
+0.001 dB under it at 400 ns. After a 0 dBm tone with en low, en rising with the -30 dBm tone
+gives 0.61 dB under the settled normal-mode gain (19.222 dB) 600 ns later, 0.10 dB at 800 ns and
+0.02 dB at 1000 ns. Without a tone the wake-up to within 0.5 dB is 583 ns at ff_cold (table
+above); it was not run at ff_cold_wcs.
+The oxide figure at -7.5 dBm in test mode passes 1.65 V by 1 mV, within the 6 mV that the
+solver's tolerance moves a peak, so that rating has no margin either way.
+
+In normal mode (code 4) the cascode M2 sets both ratings. Its drain sits on vdd through Ld and
+its source near 0.2 V, so it conducts with 1.15 V across it before any signal. The detector's
+input device MD, which set the earlier rating, now rests with 0.53 V from drain to gate and
+reaches 0.89 V at 0 dBm. The worst device is M2 in every column below, and "logic" is the
+bias DAC's code inverter, which holds the supply on its oxide at every level:
+
+========== ============ ============ ============ ============
+level      vds on       abs(vgd)     vds off      forward
+(dBm)      (V)          (V)          (V)          (V)
+========== ============ ============ ============ ============
+-30        1.151        1.320 logic  1.320 logic  0.005 M1
+-25        1.228        1.320 logic  1.320 logic  0.012 M1
+-22.5      1.287        1.320 logic  1.320 logic  0.019 M1
+-20        1.366        1.320 logic  1.320 logic  0.027 M1
+-10        1.791        1.497        1.793        0.121 M1
+-7.5       1.839        1.595        1.863        0.169 M1
+-5         1.834        1.677        1.931        0.229 M1
+-2.5       1.531        1.738        1.991        0.300 M1
+0          2.051        1.788        2.053        0.377 M1
+========== ============ ============ ============ ============
+
+No abs(vgs) passes 1.321 V and no reverse junction voltage 2.6 V at any level. The run stopped
+35 ns into +5 dBm (failure note "Strong-input runs stopped by a timestep too small"), so normal
+mode has no figure above 0 dBm.
+
+With en low the IP is rated at -2.5 dBm, so a transmitter burst of 0 dBm on rf_in takes M2 past
+an operating limit. At 0 dBm asleep the input is unmatched and M1 is off, so g1 swings far enough to
+pull d1 below vss, and M2 conducts backwards with 1.59 V across it, while no device comes near
+breakdown (1.61 V off, 0.32 V forward at d1). A clamp at g1 costs little. In a bench copy with an
+antiparallel pair of diode-connected NMOS (10 x 0.13 um each) across RB1, from g1 to vb1, the
+noise figure at tt is 2.154 dB against 2.160 dB, S11 at 1.9 GHz -17.93 dB against -18.21 dB
+(worst in band -15.58 against -15.56 dB) and S21 14.42 against 14.45 dB (``noise`` and
+``sparam`` at tt). Whether that clamp lowers M2's stress asleep was not run.
+
+The runs are ``make strong MODE=... CORNER=ff_cold_wcs LEVELS=...`` (``scripts/strong_input.py
+run``) on the folded extracted core, on 2026-12-25, at commits b1f2724 (normal mode, and power-down up to -2.5 dBm),
+4ef1335 (power-down from -2.5 dBm) and 7aa8071 (test mode, power-down at 0 dBm), with the same
+circuit at all three. The method and the CPU of each
+run are in the design notes, section "Strong input".
 
 Production test
 ---------------

@@ -2765,157 +2765,84 @@ like that of the schematic core. The other 23 seeds were not run on the extracte
 Strong input
 ------------
 
-We rate the largest input from one run per level. Every run of benches/strong.sp starts from
-the operating point in normal mode at code 4, with the extracted core, and holds a 1.9 GHz tone
-at its level for 64 periods (33.7 ns). The tone then drops to -30 dBm for 200 ns and a 20-period
-gain window. The level comes in on the command line (``-p level=-10``), and both steps fall on
-zero crossings of the sine. A run at -30 dBm throughout gives the settled gain in the same
-window, so the gain after a strong level is compared with a run that differs only in the level.
+We rate the largest input on each device's own stresses. ``scripts/strong_input.py`` reads the
+schematic netlists and lists every sg13_lv device inside the IP with its kind and its four
+nodes (104 devices in 86 groups that share them), and checks that each finger of the extracted
+core sits on the nodes of a schematic device. For each group ngspice forms abs(vgs), abs(vgd),
+the drain-source voltage while the device conducts and while it is off, and the forward and
+reverse voltage of its source and drain junctions, and takes the largest of each in every level's
+window. A device counts as conducting when its gate is more than 0.3 V above the lower of drain
+and source (below it, for a PMOS), under the least short-channel threshold of the process
+specification, so moderate inversion is held to the tighter limit. The limits are in the
+datasheet, section "Largest input".
 
-The nodes whose DC level moves under a strong tone are g2 behind the vb2 filter (RB2 CB2, about
-8 ns), rf_out with the mixer input (2 kohm behind 5 pF, 10 ns) and the detector's hold node,
-which MD charges within a few periods. 33.7 ns is three to four of the longer constants. M1's
-gate constant (93 to 164 ns) does not act here, because the gate draws no DC current and its
-level does not move with the tone. To check the length, every peak is also measured over the
-last 10 periods of the strong tone and over the 10 periods before them. The largest rise from
-the first window to the second is the "late rise" column below. It stays under 8 mV at every
-level. The 5 mV at the middle levels is the hold node creeping up (about 0.2 V across MS, MC and
-MTN), and the 6 to 8 mV at +5 dBm is M1's drain-source peak (0.7 to 0.85 V), both far from a
-limit.
+One run covers a mode at a corner (``make strong MODE=normal CORNER=ff_cold_wcs LEVELS="-25
+-20"``). It starts from the operating point at -30 dBm and steps the tone upwards, each step
+ramped over one period, holding each level for five of the mode's slowest constant. That constant
+is M1's gate through RB1 in every mode: 93 to 129 ns awake at ff_cold (section "Settling and
+transient windows"), against 65 to 100 ns for the detector's hold node in test mode and 40 ns for
+the follower's coupling. Asleep, RB1 and the vb1 switch discharge the board block in about 100 ns
+(estimated, not measured). In normal and power-down modes MS is off, so the hold node is a peak
+detector that only leakage discharges. It charges within a few periods and has no discharge
+constant to wait for. We hold 130 ns x 5 in normal mode, 100 ns x 5 in test mode and 110 ns x 5
+asleep. To check the hold, the envelope of every stress is compared between the last fifth of a
+level and the fifth before it (the "late rise"), which stayed at or under 0.2 mV awake and 2.5 mV
+asleep. After the last level the tone drops to -30 dBm (and en rises in power-down mode) and the
+gain is read in 20-period windows after it.
 
-``scripts/strong_input.py include`` reads the schematic netlists and writes the bench's save
-list and measurements for every sg13_lv device inside the IP: 99 devices in 84 groups that share
-drain, gate and source, on 55 nodes. It checks that each of the extracted core's 130 fingers
-sits on the nodes of a schematic device, with drain and source either way round. ngspice then
-takes the max and min of each difference (1488 ``meas`` lines), and only rf_out is written to
-a file, for the gain. A +5 dBm run at ff_cold held 129 MB of memory at 16 min of CPU. A run stops after
-1,000,000 accepted points (``stop after``), a count rather than a time, so that the outcome does
-not depend on the machine's load. A run that stops short or dies is listed as not finished, and
-the rating ends below it. No run came near the limit. The bench has no random source, so no
-seed is set.
+The awake runs use reltol 1e-3. On 8 periods of 0 dBm in normal mode at ff_cold_wcs it took
+3,884 points against 21,787 at 1e-4 (8.9 against 38.5 CPU s), the largest peak moved from
+2.0657 to 2.0597 V and the gain after it by 0.001 dB. Asleep, 1e-3 stopped with a timestep too
+small 1.4 ns into a 0 dBm level, with or without KLU, gmin 1e-15 or itl4 = 100, so that mode keeps
+1e-4. A run that stops short is rated on the levels it completed, and its table says so.
 
-A peak exceeds the 1.32 V rating only when it is more than 1 mV above it, because at ff_cold the
-bias DAC's code inverters hold exactly the supply across them at every level (1.3201 V at
--30 dBm). A peak reaches the 2.0 V breakdown when it is 2.0 V or more. The rated level is the
-last level run below the first that fails.
+The runs at ff_cold_wcs, on the folded extracted core, 2026-12-25:
 
-We began at ff_cold, the locked corner with the highest supply, because the largest peaks sit
-on the supply. d2 is tied to vdd through Ld and swings around it, and MD's drain is vdd, so the
-DC part of both stresses grows with vdd. ff_cold has the lowest gain of the locked corners
-(17.13 dB in CI against 18.97 dB at ss_cold), but the ss_cold runs show that the supply wins:
-with 1.8 dB more gain at 1.08 V, every peak that sets a rating is lower at ss_cold, for example
-M2's drain-source 1.840 V against 2.004 V at 0 dBm. The crossing ff_cold_wcs has the same supply
-and 1.46 dB more gain than ff_cold (18.533 against 17.076 dB at -30 dBm), and its peaks are
-higher at every level, so it was run as well and sets the ratings. The other crossings that
-scripts/blocksim.py knows run at 1.08 V.
+============ ======== ================================ =========== =========== ==========
+mode         commit   levels (dBm, after -30)          points      CPU (s)     outcome
+============ ======== ================================ =========== =========== ==========
+normal       b1f2724  -25 -22.5 -20 -10 -7.5 -5 -2.5   1,284,410   2985        stopped at
+                      0 +5                                                     +5 dBm
+normal       7aa8071  -7.5                             239,340     542         finished  
+test         7aa8071  -25 -22.5 -20 -10 -7.5 -5        582,571     1324        finished
+power-down   b1f2724  -20 -10 -7.5 -5 -2.5 0 2.5 5     472,133     971         stopped at
+                                                                               0 dBm
+power-down   4ef1335  -2.5 0 2.5 5                     170,864     366         stopped at
+                                                                               0 dBm
+power-down   7aa8071  0                                1,064,270   2137        finished  
+============ ======== ================================ =========== =========== ==========
 
-The ff_cold and ss_cold runs were ``make strong JOBS=5 STRONG_CORNERS="ff_cold ss_cold"`` at
-commit 8437768, the ff_cold_wcs runs ``make strong JOBS=5 STRONG_CORNERS=ff_cold_wcs`` at
-commit 28c6206, and the -35 dBm runs the target's command line for one level (``python3
-scripts/blocksim.py benches/strong.sp CORNER -c build/extracted/naikor_core.spice -p level=-35
--o build/strong/CORNER/level_-35`` under /usr/bin/time) at commit 8bd7863, all on 2026-12-25.
-The deck acts the same at the three commits from -30 dBm up. The -35 dBm level was added when
-ff_cold_wcs failed the supply rating at -30 dBm, and below -30 dBm the deck now holds the level
-through the whole run, so that the -30 dBm tail does not set the peaks. Each run's CPU is user
-plus system time from /usr/bin/time. The first make took 31 min of wall time for its 18 runs,
-five at a time, on a machine that was also running other work (load average 7 to 9 on eight
-cores), so the CPU times carry some of that load.
+The ratings and the normal-mode table are in the datasheet, section "Largest input". The
+stepped runs cost far more than planned: the strong levels take 200 to 1000 points a nanosecond
+against 100 at -30 dBm, and the full normal-mode run alone took 50 CPU minutes. A level of
+2.5 dB was used only near the ratings, and test mode stopped at -5 dBm, past both of its ratings.
 
-The ff_cold_wcs table and the ratings are in the datasheet, section "Largest input". At
-ff_cold, with the device of each worst peak:
+M2 sets every rating awake. It conducts with 1.13 to 1.15 V across it at rest (d2 on vdd
+through Ld), so the 1.32 V limit for a conducting device leaves under 0.2 V of swing at d2, and
+its drain-gate voltage reaches the oxide's 1.65 V between -7.5 and -5 dBm. The conducting
+column falls from -5 to -2.5 dBm because there the highest d2 comes while M2's drive is under
+0.3 V, so the peak moves to the off column (1.991 V). The oxide of the logic (code and test_en inverters, the
+vb1 switch asleep) holds the supply at every level, 0.33 V inside the limit.
 
-========== ============== ============== ============== ========= ============
-level      peak vds (V)   peak vgs (V)   peak vdg (V)   late rise gain change
-(dBm)                                                   (mV)      (dB)
-========== ============== ============== ============== ========= ============
--35        1.320 logic    1.320 logic    1.320 logic    0.0
--30        1.320 logic    1.320 logic    1.320 logic    0.0       settled
--25        1.320 logic    1.320 logic    1.372 MD       0.0       +0.000
--20        1.320 logic    1.320 logic    1.464 MD       0.1       +0.000
--15        1.465 M2       1.320 logic    1.610 MD       2.4       +0.001
--10        1.678 M2       1.320 logic    1.697 MD       5.1       +0.001
--5         1.845 M2       1.321 logic    1.702 MD       5.1       +0.003
--2.5       1.926 M2       1.321 logic    1.729 MD       5.1       +0.003
-0          2.004 M2       1.321 logic    1.755 MD       5.0       +0.003
-+5         2.180 M2       1.631 M1       1.900 M2       7.7       -0.009
-========== ============== ============== ============== ========= ============
-
-At ss_cold:
-
-========== ============== ============== ============== ========= ============
-level      peak vds (V)   peak vgs (V)   peak vdg (V)   late rise gain change
-(dBm)                                                   (mV)      (dB)
-========== ============== ============== ============== ========= ============
--35        1.080 logic    1.080 logic    1.080 logic    0.0
--30        1.080 logic    1.080 logic    1.080 logic    0.0       settled
--25        1.080 logic    1.080 logic    1.116 MD       0.0       +0.000
--20        1.123 M2       1.080 logic    1.220 MD       0.1       +0.000
--15        1.339 M2       1.080 logic    1.305 MD       0.7       +0.001
--10        1.547 M2       1.080 logic    1.316 MD       0.7       +0.002
--5         1.660 M2       1.081 logic    1.358 MD       1.2       +0.005
--2.5       1.750 M2       1.081 logic    1.377 M2       1.5       +0.007
-0          1.840 M2       1.223 M1       1.471 M2       2.0       +0.009
-+5         2.033 M2       1.821 M1       1.815 M1       6.5       +0.002
-========== ============== ============== ============== ========= ============
-
-The settled gain at -30 dBm is 17.076 dB at ff_cold and 18.901 dB at ss_cold, 0.05 and 0.07 dB
-under the gain row of the CI run. The gain after a strong level stays within 0.01 dB of it at
-all three corners, so nothing in the signal path holds a charge for 200 ns. The -35 dBm runs
-read 0.004 to 0.015 dB above the settled gain, which compares the gain at -35 dBm with that at
--30 dBm and says nothing about recovery.
-
-MD sets the 1.32 V rating at ff_cold and ff_cold_wcs although it is idle in normal mode. Its
-gate rests near vss while its drain is on vdd, so the output's swing adds to 1.25 V of
-drain-gate voltage (1.296 V at -35 dBm and 1.332 V at -30 dBm at ff_cold_wcs). Without MD, M2's
-drain-source voltage would set the rating at -25 dBm there (1.215 V, and 1.342 V at -20 dBm).
-The cause and a fix are in the failure note "Detector input device over the supply rating in
-normal mode".
-
-The largest peaks come in the first periods of the tone, before g2 and rf_out have moved to
-their levels under the strong tone. At ff_cold and 0 dBm M2's drain-source voltage reaches
-2.004 V 1.07 ns after the tone starts and settles at 1.999 V, so 0 dBm fails the 2.0 V rating on
-the start alone there. At ff_cold_wcs, -2.5 dBm fails settled as well (2.016 V at the start,
-2.007 V settled). At ss_cold the start adds more: 1.840 against 1.722 V at 0 dBm and 2.033
-against 1.838 V at +5 dBm. We rate on the whole run, because a burst can start as abruptly as
-the bench's tone.
-
-CPU and accepted points of each run:
-
-========== =========== ========= =========== ========= =========== =========
-level      ff_cold_wcs           ff_cold               ss_cold
-(dBm)      CPU (min)   points    CPU (min)   points    CPU (min)   points
-========== =========== ========= =========== ========= =========== =========
--35        2.5         24,485    2.3         24,485    2.4         24,486
--30        2.2         24,484    2.3         24,484    2.4         24,486
--25        2.4         24,484    2.4         24,484    2.3         24,486
--20        2.3         24,485    2.5         24,484    2.5         24,531
--15        2.7         25,868    2.6         24,752    3.0         27,652
--10        3.3         32,306    3.1         29,905    4.1         35,488
--5         4.2         41,727    3.8         39,172    4.5         45,544
--2.5       4.7         47,660    4.5         45,288    6.9         71,890
-0          10.7        123,508   9.7         118,419   21.4        244,278
-+5         36.6        373,162   23.2        256,602   28.1        308,752
-========== =========== ========= =========== ========= =========== =========
-
-The strong stretch is what costs. Near the start of a +5 dBm tone the solver takes steps under
-1e-16 s, and the runs at 0 and +5 dBm need five to fifteen times the points of a -30 dBm run of
-the same length.
-
-Before this form, two runs of one 1.1 us deck that stepped every level in turn gave no figure.
-The first kept every node and was killed for memory after 50 min of CPU (failure note
-"Strong-input run killed for memory"). The second saved 20 nodes and ran at ff_cold and
-ss_cold, but had not finished after 126 min of CPU a corner and was stopped.
+With en low the input network is not matched and M1 is off, so g1 swings freely and d1 follows
+it through Cgd1. From 0 dBm, d1's trough is deep enough below vss that M2's gate, held at vss, is
+0.3 V above it, and M2 conducts backwards from d2 with 1.59 V across it. The first two
+power-down runs stopped at 0 dBm (failure note "Strong-input runs stopped by a timestep too
+small"). Levels up to -2.5 dBm come from the first run, at reltol 1e-3, and -2.5 dBm was run
+again in the second, within 9 mV of the first. 0 dBm comes from the third, at reltol 1e-4. The
+gain after it was read against the settled normal-mode gain at -30 dBm (19.222 dB, from the first
+normal-mode run's -30 dBm level).
 
 What was not run
 ----------------
 
 * The model's bench at the crossings outside the locked corners, and its block two-tone passes
   at codes other than 4.
-* The strong-input runs at tt, ss_hot and the crossings other than ff_cold_wcs, in test mode
-  (detector on) and with en low, above +5 dBm, with a tone that rises over some nanoseconds
-  rather than at once, and on the schematic core (section "Strong input"). The fix for MD in
-  the failure note "Detector input device over the supply rating in normal mode" was not made
-  or run.
+* The strong-input runs at corners other than ff_cold_wcs, awake above 0 dBm (the normal-mode
+  run stopped at +5 dBm), in test mode above -5 dBm, asleep above 0 dBm, and on the schematic
+  core. The recovery in normal mode comes from one run after -7.5 dBm alone. The power-down
+  constant (about 100 ns) is an estimate, not a measurement, and the clamp's effect on the stress
+  asleep was not run.
 * Since the core was folded and Lg re-trimmed to 7.5 nH, the runs of sections "Crossings outside
   the locked corners", "Mismatch", "Strong input", "Two-tone runs" and "Eq. 8 at the locked
   corners" and the sizing sweeps were not rerun. Their figures are from signoff's

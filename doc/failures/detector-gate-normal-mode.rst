@@ -10,9 +10,13 @@ of it. At ff_cold_wcs MD reaches 1.296 V at -35 dBm, 1.332 V at -30 dBm and 1.39
 -25 dBm, while the RF devices stay under 1.32 V up to -25 dBm (M2's drain-source peak is
 1.215 V there and 1.342 V at -20 dBm).
 
-Fix, not made here: keep MD's gate near its test-mode bias whenever en is high, for example by
-driving MPS from en rather than from test_on, so that the output's swing rides on a gate well
-above vss. MS stays off in normal mode, so MD carries no current once the hold node has charged,
-and the clear at test entry discharges the hold node as it does now. The cost is the replica
-branch's current in normal mode. The change needs its own ``detector``, ``power`` and
-strong-input runs before the rating can move to -25 dBm, where M2 would set it.
+Fix: MPS now takes its gate from a local inverter on en (MPE, MNE) rather than from test_on, so
+the detector's bias stack is on whenever the IP is awake. MD's gate rests near its test-mode
+bias, about 0.7 V, and its drain-gate voltage at rest falls from 1.25 V to about 0.6 V. MS stays
+off in normal mode, so MD carries only leakage once the hold node has charged, and the clear at
+test entry discharges the hold node as before. Asleep the stack is off, so the asleep current
+does not change. The cost is the stack's 8 uA at tt in normal mode. With the fix
+(``signoff sim`` at commit a78bf78, folded extracted core, 2026-12-25) the detector step is
+58.67 mV at tt and 58.86 mV at ss_hot, the gain at tt is 18.28 dB and the noise figure 2.16 dB,
+the same as before to the last digit printed. The strong-input runs of the new form are in the
+design notes, section "Strong input".
