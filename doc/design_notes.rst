@@ -2786,8 +2786,8 @@ the follower's coupling. Asleep, RB1 and the vb1 switch discharge the board bloc
 detector that only leakage discharges. It charges within a few periods and has no discharge
 constant to wait for. We hold 130 ns x 5 in normal mode, 100 ns x 5 in test mode and 110 ns x 5
 asleep. To check the hold, the envelope of every stress is compared between the last fifth of a
-level and the fifth before it (the "late rise"), which stayed at or under 0.2 mV awake and 2.5 mV
-asleep. After the last level the tone drops to -30 dBm (and en rises in power-down mode) and the
+level and the fifth before it (the "late rise"), which stayed at or under 1.7 mV in
+every run. After the last level the tone drops to -30 dBm (and en rises in power-down mode) and the
 gain is read in 20-period windows after it.
 
 The awake runs use reltol 1e-3. On 8 periods of 0 dBm in normal mode at ff_cold_wcs it took
