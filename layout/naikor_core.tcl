@@ -141,24 +141,29 @@ rect metal2 1.0 -14.18 4.295 -13.82
 rect metal1 10.0 -26.0 14.0 -14.73
 
 # start switch below RB1's vb1 end
-# Its two outer diffusions are vb1 on a Metal3 strap and the middle one is g1, brought out on
-# Metal4 to the gate loop's corner, so that the g1 side keeps one diffusion's capacitance.
-device mstart sg13_lv_nmos 1.5 -21.0 w 5 l 0.13 nf 2
-rect via2 0.89 -20.5 1.09 -19.0
-rect via2 1.91 -20.5 2.11 -19.0
-rect metal3 0.8 -20.6 2.2 -18.9
+# Eight fingers of 5 um. The even diffusions, the outer two among them, are vb1 on a Metal3
+# strap, and the four odd ones are g1, joined on Metal4 and brought to the gate loop's corner.
+device mstart sg13_lv_nmos 1.5 -21.0 w 5 l 0.13 nf 8
+foreach k {0 2 4 6 8} {
+    set x [expr {1.5 + ($k - 4) * $finger}]
+    rect via2 [expr {$x - 0.1}] -20.5 [expr {$x + 0.1}] -19.0
+}
+rect metal3 -0.74 -20.6 3.74 -18.9
 rect metal3 1.2 -18.9 1.8 -13.9
 stack 1.3 -14.2 1.7 -13.8 2 2
-rect via2 1.4 -23.0 1.6 -22.0
-rect metal3 1.3 -23.1 1.7 -21.9
-rect via3 1.4 -23.0 1.6 -22.0
-rect metal4 -1.0 -23.1 1.7 -21.9
+foreach k {1 3 5 7} {
+    set x [expr {1.5 + ($k - 4) * $finger}]
+    rect via2 [expr {$x - 0.1}] -23.0 [expr {$x + 0.1}] -22.0
+    rect metal3 [expr {$x - 0.2}] -23.1 [expr {$x + 0.2}] -21.9
+    rect via3 [expr {$x - 0.1}] -23.0 [expr {$x + 0.1}] -22.0
+}
+rect metal4 -1.0 -23.1 3.23 -21.9
 rect metal4 -1.0 -23.1 -0.4 -11.5
 stack -0.9 -11.9 -0.5 -11.5 2 3
-rect metal1 1.03 -23.825 1.97 -23.615
-rect metal1 1.03 -18.385 1.97 -18.175
-rect metal2 1.145 -18.425 1.855 -18.135
-rect metal2 1.145 -23.865 1.855 -23.575
+rect metal1 -0.5 -23.825 3.5 -23.615
+rect metal1 -0.5 -18.385 3.5 -18.175
+rect metal2 -0.385 -18.425 3.385 -18.135
+rect metal2 -0.385 -23.865 3.385 -23.575
 rect metal2 1.3 -25.0 1.7 -23.575
 
 # RB2 beside CB2

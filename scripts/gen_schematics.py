@@ -247,11 +247,12 @@ def core():
     sheet.rppd("RB1", -460, 100, "vb1", "g1", "0.5e-6", "15.3e-6")
     sheet.text("RB1: 8 kohm rppd. At least 8 kohm for noise,\n"
                "and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns", -640, 170)
-    sheet.mos("n", "MSTART", -460, 400, "vb1", "start", "g1", "vss", "10u", "0.13u", ng=2)
-    sheet.text("MSTART: start switch across RB1, 10 um in two fingers. It is on for a short time after\n"
+    sheet.mos("n", "MSTART", -460, 400, "vb1", "start", "g1", "vss", "40u", "0.13u", ng=8)
+    sheet.text("MSTART: start switch across RB1, 40 um in eight fingers. It is on for a short time after\n"
                "en rises, so that g1 and the board block charge from vb1 and not through RB1's 88 ns.\n"
-               "Off in use its gate is at vss about 0.5 V below both ends, so it adds only its 10 fF\n"
-               "of junction and overlap to g1 and no noise", -640, 470)
+               "At ss_cold its gate has only about 0.5 V of drive, and at 10 um g1 still lagged vb1 by\n"
+               "20 mV when the pulse ended. Off in use its gate is at vss about 0.5 V below both ends,\n"
+               "so it adds only about 40 fF of junction and overlap to g1 and no noise", -640, 470)
     sheet.rppd("RB2", -460, -200, "vb2", "g2", "0.5e-6", "3.6e-6")
     sheet.text("RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)", -640, -270)
     sheet.cmim("CB2", 1500, -200, "g2", "vss", "52e-6")
@@ -328,14 +329,14 @@ def rppd_length(ohms, width):
     return f"{(ohms - 70e-6 / width) * (width + 6e-9) / 260:.4e}"
 
 
-def inverter(sheet, name, x, y, out, inp, wp="1u", wn="0.5u"):
-    sheet.mos("p", f"{name}P", x, y, out, inp, "vdd", "vdd", wp, "0.13u")
+def inverter(sheet, name, x, y, out, inp, wp="1u", wn="0.5u", lp="0.13u"):
+    sheet.mos("p", f"{name}P", x, y, out, inp, "vdd", "vdd", wp, lp)
     sheet.mos("n", f"{name}N", x, y + 200, out, inp, "vss", "vss", wn, "0.13u")
 
 
-def nor(sheet, name, x, y, out, a, b, wp="2u", wn="0.5u"):
-    sheet.mos("p", f"{name}P1", x, y, f"{out}_mid", a, "vdd", "vdd", wp, "0.13u")
-    sheet.mos("p", f"{name}P2", x, y + 200, out, b, f"{out}_mid", "vdd", wp, "0.13u")
+def nor(sheet, name, x, y, out, a, b, wp="4u", wn="0.5u", lp="0.5u"):
+    sheet.mos("p", f"{name}P1", x, y, f"{out}_mid", a, "vdd", "vdd", wp, lp)
+    sheet.mos("p", f"{name}P2", x, y + 200, out, b, f"{out}_mid", "vdd", wp, lp)
     sheet.mos("n", f"{name}N1", x, y + 400, out, a, "vss", "vss", wn, "0.13u")
     sheet.mos("n", f"{name}N2", x + 200, y + 400, out, b, "vss", "vss", wn, "0.13u")
 
@@ -360,7 +361,7 @@ def wake_start(sheet):
 
     # delay line
     source = "en_b"
-    inverter(sheet, "MENB", x0, y0, "en_b", "en_n")
+    inverter(sheet, "MENB", x0, y0, "en_b", "en_n", lp="0.5u")
     for index, ohms in enumerate(WAKE_STAGES, start=1):
         x = x0 + 300 * index
         node = f"delay{index}"
@@ -369,21 +370,27 @@ def wake_start(sheet):
         sheet.mos("n", f"MDELAYRST{index}", x + 200, y0, node, "en_n", "vss", "vss", "0.5u", "0.13u")
         if index < len(WAKE_STAGES):
             inverter(sheet, f"MDELAYA{index}", x, y0 + 300, f"delay{index}_n", node)
-            inverter(sheet, f"MDELAYB{index}", x + 150, y0 + 300, f"delay{index}_b", f"delay{index}_n")
+            inverter(sheet, f"MDELAYB{index}", x + 150, y0 + 300, f"delay{index}_b", f"delay{index}_n", lp="0.5u")
             source = f"delay{index}_b"
     sheet.text("Each stage's cap is shorted while en is low, so even a short sleep\n"
                "gives a full pulse at the next wake", x0 + 300, y0 + 560)
 
     # phase gates
     y = y0 + 800
-    nor(sheet, "MPULL", x0, y, "pull", "en_n", "delay1")
-    inverter(sheet, "MPULLINV", x0 + 400, y, "pull_n", "pull", "2u", "1u")
-    nor(sheet, "MBOOST", x0 + 700, y, "boost", "en_n", "delay2")
-    inverter(sheet, "MBOOSTINV", x0 + 1100, y, "boost_n", "boost", "2u", "1u")
+    nor(sheet, "MPULL", x0, y, "pull", "en_n", "delay1_b")
+    inverter(sheet, "MPULLINV", x0 + 400, y, "pull_n", "pull", "2u", "0.5u")
+    nor(sheet, "MBOOST", x0 + 700, y, "boost", "en_n", "delay2_b")
+    inverter(sheet, "MBOOSTINV", x0 + 1100, y, "boost_n", "boost", "2u", "0.5u")
     nor(sheet, "MLATE", x0 + 1400, y, "late", "pull", "boost_n")
     nor(sheet, "MPINON", x0 + 1800, y, "pin_on", "en_n", "boost")
-    inverter(sheet, "MPINONINV", x0 + 2200, y, "pin_on_n", "pin_on", "2u", "1u")
-    nor(sheet, "MSTARTGATE", x0 + 2500, y, "start", "en_n", "delay3", "4u", "1u")
+    inverter(sheet, "MPINONINV", x0 + 2200, y, "pin_on_n", "pin_on", "2u", "0.5u")
+    nor(sheet, "MSTARTGATE", x0 + 2500, y, "start", "en_n", "delay3", "8u", "1u")
+    sheet.text("pull and boost read the squared taps of their stages. Fed from the RC node itself,\n"
+               "boost took 25 ns to fall at ss_cold, and meanwhile the pin fed neither the probe\n"
+               "nor MREF, so ref rose 9 mV just as the bank let go.\n"
+               "The gates' pull-ups are long (L = 0.5 um) and the switches that face a full supply\n"
+               "asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise\n"
+               "leaked 0.64 uA and took the IP over its 3 uA", x0 + 2900, y)
 
     # bank of MREF copies on its own node, joined to ref while boost is high
     y = y0 + 1600
@@ -401,8 +408,9 @@ def wake_start(sheet):
                "13 mV behind the bank at ss_cold", x, y - 100)
 
     # hard pull during the first phase
-    sheet.mos("n", "MPULLREF", x + 600, y, "bank", "pull", "pull_source", "vss", "4u", "0.13u")
-    sheet.rppd("RPULLREF", x + 800, y, "pull_source", "vss", "1e-6", rppd_length(PULL_REF_OHMS, 1e-6))
+    sheet.mos("n", "MPULLREF1", x + 600, y, "bank", "pull", "pull_stack", "vss", "8u", "0.13u")
+    sheet.mos("n", "MPULLREF2", x + 800, y, "pull_stack", "pull", "pull_source", "vss", "8u", "0.13u")
+    sheet.rppd("RPULLREF", x + 1000, y, "pull_source", "vss", "1e-6", rppd_length(PULL_REF_OHMS, 1e-6))
     sheet.text("MPULLREF, RPULLREF: about 0.4 mA while pull is high. The bank clamps\n"
                "ref a little below its level, and the late phase brings it back", x + 600, y + 100)
 
@@ -411,8 +419,8 @@ def wake_start(sheet):
     sheet.mos("p", "MPROBE", x0, y, "probe", "probe", "vdd", "vdd", "40u", "2u")
     sheet.mos("p", "MCOPY", x0 + 200, y, "copy", "probe", "vdd", "vdd", "40u", "2u")
     sheet.mos("p", "MPROBETIE", x0 + 400, y, "probe", "boost", "vdd", "vdd", "0.5u", "0.13u")
-    sheet.mos("n", "MPINPROBEN", x0 + 600, y, "iref", "boost", "probe", "vss", "8u", "0.13u")
-    sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "probe", "vdd", "8u", "0.13u")
+    sheet.mos("n", "MPINPROBEN", x0 + 600, y, "iref", "boost", "probe", "vss", "2u", "0.13u")
+    sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "probe", "vdd", "2u", "0.26u")
     sheet.mos("n", "MPRESETN", x0 + 1000, y, "probe", "pull", "bank", "vss", "4u", "0.13u")
     sheet.mos("p", "MPRESETP", x0 + 1200, y, "probe", "pull_n", "bank", "vdd", "4u", "0.13u")
     sheet.text("MPROBE, MCOPY: copies of MREF, so the pin sits at its normal level and nothing jumps\n"
@@ -421,20 +429,22 @@ def wake_start(sheet):
     sheet.mos("n", "MCOPYDIODE", x0 + 1400, y, "copy", "copy", "vss", "vss", "4u", "1u")
     for index in range(BANK_UNITS + 1):
         sheet.mos("n", f"MSINK{index + 1}", x0 + 1600 + 140 * index, y, "sink", "copy", "vss", "vss", "4u", "1u")
-    sheet.mos("n", "MSINKSW", x0 + 1600 + 140 * (BANK_UNITS + 2), y, "bank", "late", "sink", "vss", "10u", "0.13u")
+    x = x0 + 1600 + 140 * (BANK_UNITS + 2)
+    sheet.mos("n", "MSINKSW1", x, y, "bank", "late", "sink_mid", "vss", "8u", "0.13u")
+    sheet.mos("n", "MSINKSW2", x + 200, y, "sink_mid", "late", "sink", "vss", "8u", "0.13u")
     sheet.text("MSINK: 13 copies of MCOPYDIODE pull 13 times the pin's current out of the bank and MREF.\n"
                "The switch sits on the drains, because on the sources its drop cut the ratio by 40 %", x0 + 1600, y + 100)
 
     # vb1 and vb2 during the first phase
     y = y0 + 2500
-    sheet.mos("p", "MPULLVB1", x0, y, "vb1_pull", "pull_n", "vdd", "vdd", "4u", "0.13u")
+    sheet.mos("p", "MPULLVB1", x0, y, "vb1_pull", "pull_n", "vdd", "vdd", "8u", "0.26u")
     sheet.rppd("RPULLVB1", x0 + 200, y, "vb1_pull", "vb1", "1e-6", rppd_length(PULL_VB1_OHMS, 1e-6))
     sheet.mos("n", "MVB1BANK", x0 + 400, y, "vb1", "vb1", "vb1_bank", "vss", "70u", "0.13u", ng=7)
     sheet.mos("n", "MVB1BANKSW", x0 + 600, y, "vb1_bank", "pull", "vss", "vss", "20u", "0.13u", ng=2)
     sheet.text("vb1: about 0.35 mA into seven copies of MB1 while pull is high. This charges g1's\n"
                "5.5 pC through MSTART in about 20 ns with vb1 held near its level, and MB1's diode\n"
                "takes over when pull falls. The bank's switch is on its sources so it can be wide", x0, y + 100)
-    sheet.mos("p", "MPULLVB2", x0 + 900, y, "vb2_pull", "pull_n", "vdd", "vdd", "2u", "0.13u")
+    sheet.mos("p", "MPULLVB2", x0 + 900, y, "vb2_pull", "pull_n", "vdd", "vdd", "4u", "0.26u")
     sheet.rppd("RPULLVB2", x0 + 1100, y, "vb2_pull", "vb2", "1e-6", rppd_length(1.5e3, 1e-6))
     sheet.text("vb2: CB2's 4 pF otherwise charges from the replica's irep\n"
                "only once ref is up, and M1 sits in triode until it does", x0 + 900, y + 100)

@@ -13,10 +13,11 @@ T {M2: 10 cells of 6 x 10 um (600 um), one over each M1 cell so that
 every d1 strap is short. Best Eq. 16 intercept inside vb2's headroom (make sweep-w2)} -200 -420 0 0 0.2 0.2 {}
 T {RB1: 8 kohm rppd. At least 8 kohm for noise,
 and RB1 (10 pF + Cgs1) = about 88 ns stays under 90 ns} -640 170 0 0 0.2 0.2 {}
-T {MSTART: start switch across RB1, 10 um in two fingers. It is on for a short time after
+T {MSTART: start switch across RB1, 40 um in eight fingers. It is on for a short time after
 en rises, so that g1 and the board block charge from vb1 and not through RB1's 88 ns.
-Off in use its gate is at vss about 0.5 V below both ends, so it adds only its 10 fF
-of junction and overlap to g1 and no noise} -640 470 0 0 0.2 0.2 {}
+At ss_cold its gate has only about 0.5 V of drive, and at 10 um g1 still lagged vb1 by
+20 mV when the pulse ended. Off in use its gate is at vss about 0.5 V below both ends,
+so it adds only about 40 fF of junction and overlap to g1 and no noise} -640 470 0 0 0.2 0.2 {}
 T {RB2: 2 kohm rppd, with CB2 it filters vb2 (8 ns)} -640 -270 0 0 0.2 0.2 {}
 T {CB2: 4 pF cmim, 52 x 52 um. AC ground on M2's gate,
 about seven times Cgs2} 1540 -230 0 0 0.2 0.2 {}
@@ -445,8 +446,8 @@ C {lab_pin.sym} -460 70 0 0 {name=l81 lab=vb1}
 C {lab_pin.sym} -460 130 0 0 {name=l82 lab=g1}
 C {sg13g2_pr/sg13_lv_nmos.sym} -460 400 0 0 {name=MSTART
 l=0.13u
-w=10u
-ng=2
+w=40u
+ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -29,6 +29,12 @@ not MREF, so the generator's current is copied without the gate line's 1760 um2
 on it} 1400 -800 0 0 0.2 0.2 {}
 T {Each stage's cap is shorted while en is low, so even a short sleep
 gives a full pulse at the next wake} 1700 60 0 0 0.2 0.2 {}
+T {pull and boost read the squared taps of their stages. Fed from the RC node itself,
+boost took 25 ns to fall at ss_cold, and meanwhile the pin fed neither the probe
+nor MREF, so ref rose 9 mV just as the bank let go.
+The gates' pull-ups are long (L = 0.5 um) and the switches that face a full supply
+asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise
+leaked 0.64 uA and took the IP over its 3 uA} 4300 300 0 0 0.2 0.2 {}
 T {MBANK: 12 copies of MREF. With MREF they carry 13 times the pin's current, so ref
 settles at its own level with 13 times MREF's gm. The bank keeps its own node and
 is cut from ref by MBANKTG: switching the bank's drains or sources instead moved
@@ -242,7 +248,7 @@ spiceprefix=X
 C {lab_pin.sym} 600 420 0 0 {name=l59 lab=en_n}
 C {lab_pin.sym} 600 480 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MENBP
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -322,7 +328,7 @@ C {lab_pin.sym} 1720 30 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1680 0 0 0 {name=l83 lab=delay1}
 C {lab_pin.sym} 1720 0 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -200 0 0 {name=MDELAYB1P
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -402,7 +408,7 @@ C {lab_pin.sym} 2020 30 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l107 lab=delay2}
 C {lab_pin.sym} 2020 0 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MDELAYB2P
-l=0.13u
+l=0.5u
 w=1u
 ng=1
 m=1
@@ -458,8 +464,8 @@ C {lab_pin.sym} 2520 -470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2480 -500 0 0 {name=l123 lab=en_n}
 C {lab_pin.sym} 2520 -500 0 1 {name=l124 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPULLP1
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -470,8 +476,8 @@ C {lab_pin.sym} 1420 330 0 1 {name=l126 lab=pull_mid}
 C {lab_pin.sym} 1380 300 0 0 {name=l127 lab=en_n}
 C {lab_pin.sym} 1420 300 0 1 {name=l128 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 500 0 0 {name=MPULLP2
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -479,7 +485,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1420 470 0 1 {name=l129 lab=pull_mid}
 C {lab_pin.sym} 1420 530 0 1 {name=l130 lab=pull}
-C {lab_pin.sym} 1380 500 0 0 {name=l131 lab=delay1}
+C {lab_pin.sym} 1380 500 0 0 {name=l131 lab=delay1_b}
 C {lab_pin.sym} 1420 500 0 1 {name=l132 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 700 0 0 {name=MPULLN1
 l=0.13u
@@ -503,7 +509,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 670 0 1 {name=l137 lab=pull}
 C {lab_pin.sym} 1620 730 0 1 {name=l138 lab=vss}
-C {lab_pin.sym} 1580 700 0 0 {name=l139 lab=delay1}
+C {lab_pin.sym} 1580 700 0 0 {name=l139 lab=delay1_b}
 C {lab_pin.sym} 1620 700 0 1 {name=l140 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 300 0 0 {name=MPULLINVP
 l=0.13u
@@ -519,7 +525,7 @@ C {lab_pin.sym} 1780 300 0 0 {name=l143 lab=pull}
 C {lab_pin.sym} 1820 300 0 1 {name=l144 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 500 0 0 {name=MPULLINVN
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -530,8 +536,8 @@ C {lab_pin.sym} 1820 530 0 1 {name=l146 lab=vss}
 C {lab_pin.sym} 1780 500 0 0 {name=l147 lab=pull}
 C {lab_pin.sym} 1820 500 0 1 {name=l148 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 300 0 0 {name=MBOOSTP1
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -542,8 +548,8 @@ C {lab_pin.sym} 2120 330 0 1 {name=l150 lab=boost_mid}
 C {lab_pin.sym} 2080 300 0 0 {name=l151 lab=en_n}
 C {lab_pin.sym} 2120 300 0 1 {name=l152 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 500 0 0 {name=MBOOSTP2
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -551,7 +557,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2120 470 0 1 {name=l153 lab=boost_mid}
 C {lab_pin.sym} 2120 530 0 1 {name=l154 lab=boost}
-C {lab_pin.sym} 2080 500 0 0 {name=l155 lab=delay2}
+C {lab_pin.sym} 2080 500 0 0 {name=l155 lab=delay2_b}
 C {lab_pin.sym} 2120 500 0 1 {name=l156 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 700 0 0 {name=MBOOSTN1
 l=0.13u
@@ -575,7 +581,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 2320 670 0 1 {name=l161 lab=boost}
 C {lab_pin.sym} 2320 730 0 1 {name=l162 lab=vss}
-C {lab_pin.sym} 2280 700 0 0 {name=l163 lab=delay2}
+C {lab_pin.sym} 2280 700 0 0 {name=l163 lab=delay2_b}
 C {lab_pin.sym} 2320 700 0 1 {name=l164 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2500 300 0 0 {name=MBOOSTINVP
 l=0.13u
@@ -591,7 +597,7 @@ C {lab_pin.sym} 2480 300 0 0 {name=l167 lab=boost}
 C {lab_pin.sym} 2520 300 0 1 {name=l168 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2500 500 0 0 {name=MBOOSTINVN
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -602,8 +608,8 @@ C {lab_pin.sym} 2520 530 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 2480 500 0 0 {name=l171 lab=boost}
 C {lab_pin.sym} 2520 500 0 1 {name=l172 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MLATEP1
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -614,8 +620,8 @@ C {lab_pin.sym} 2820 330 0 1 {name=l174 lab=late_mid}
 C {lab_pin.sym} 2780 300 0 0 {name=l175 lab=pull}
 C {lab_pin.sym} 2820 300 0 1 {name=l176 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 500 0 0 {name=MLATEP2
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -650,8 +656,8 @@ C {lab_pin.sym} 3020 730 0 1 {name=l186 lab=vss}
 C {lab_pin.sym} 2980 700 0 0 {name=l187 lab=boost_n}
 C {lab_pin.sym} 3020 700 0 1 {name=l188 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 300 0 0 {name=MPINONP1
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -662,8 +668,8 @@ C {lab_pin.sym} 3220 330 0 1 {name=l190 lab=pin_on_mid}
 C {lab_pin.sym} 3180 300 0 0 {name=l191 lab=en_n}
 C {lab_pin.sym} 3220 300 0 1 {name=l192 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 500 0 0 {name=MPINONP2
-l=0.13u
-w=2u
+l=0.5u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -711,7 +717,7 @@ C {lab_pin.sym} 3580 300 0 0 {name=l207 lab=pin_on}
 C {lab_pin.sym} 3620 300 0 1 {name=l208 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3600 500 0 0 {name=MPINONINVN
 l=0.13u
-w=1u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -722,8 +728,8 @@ C {lab_pin.sym} 3620 530 0 1 {name=l210 lab=vss}
 C {lab_pin.sym} 3580 500 0 0 {name=l211 lab=pin_on}
 C {lab_pin.sym} 3620 500 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 300 0 0 {name=MSTARTGATEP1
-l=0.13u
-w=4u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -734,8 +740,8 @@ C {lab_pin.sym} 3920 330 0 1 {name=l214 lab=start_mid}
 C {lab_pin.sym} 3880 300 0 0 {name=l215 lab=en_n}
 C {lab_pin.sym} 3920 300 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 500 0 0 {name=MSTARTGATEP2
-l=0.13u
-w=4u
+l=0.5u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -949,19 +955,31 @@ C {lab_pin.sym} 3600 1070 0 1 {name=l285 lab=vdd}
 C {lab_pin.sym} 3600 1130 0 1 {name=l286 lab=bank}
 C {lab_pin.sym} 3560 1100 0 0 {name=l287 lab=boost}
 C {lab_pin.sym} 3600 1100 0 1 {name=l288 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1100 0 0 {name=MPULLREF
+C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1100 0 0 {name=MPULLREF1
 l=0.13u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 3800 1070 0 1 {name=l289 lab=bank}
-C {lab_pin.sym} 3800 1130 0 1 {name=l290 lab=pull_source}
+C {lab_pin.sym} 3800 1130 0 1 {name=l290 lab=pull_stack}
 C {lab_pin.sym} 3760 1100 0 0 {name=l291 lab=pull}
 C {lab_pin.sym} 3800 1100 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/rppd.sym} 3980 1100 0 0 {name=RPULLREF
+C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1100 0 0 {name=MPULLREF2
+l=0.13u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 4000 1070 0 1 {name=l293 lab=pull_stack}
+C {lab_pin.sym} 4000 1130 0 1 {name=l294 lab=pull_source}
+C {lab_pin.sym} 3960 1100 0 0 {name=l295 lab=pull}
+C {lab_pin.sym} 4000 1100 0 1 {name=l296 lab=vss}
+C {sg13g2_pr/rppd.sym} 4180 1100 0 0 {name=RPULLREF
 w=1e-6
 l=7.4676e-06
 model=rppd
@@ -970,8 +988,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 3980 1070 0 0 {name=l293 lab=pull_source}
-C {lab_pin.sym} 3980 1130 0 0 {name=l294 lab=vss}
+C {lab_pin.sym} 4180 1070 0 0 {name=l297 lab=pull_source}
+C {lab_pin.sym} 4180 1130 0 0 {name=l298 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1600 0 0 {name=MPROBE
 l=2u
 w=40u
@@ -980,10 +998,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1570 0 1 {name=l295 lab=vdd}
-C {lab_pin.sym} 1420 1630 0 1 {name=l296 lab=probe}
-C {lab_pin.sym} 1380 1600 0 0 {name=l297 lab=probe}
-C {lab_pin.sym} 1420 1600 0 1 {name=l298 lab=vdd}
+C {lab_pin.sym} 1420 1570 0 1 {name=l299 lab=vdd}
+C {lab_pin.sym} 1420 1630 0 1 {name=l300 lab=probe}
+C {lab_pin.sym} 1380 1600 0 0 {name=l301 lab=probe}
+C {lab_pin.sym} 1420 1600 0 1 {name=l302 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MCOPY
 l=2u
 w=40u
@@ -992,10 +1010,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1570 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 1620 1630 0 1 {name=l300 lab=copy}
-C {lab_pin.sym} 1580 1600 0 0 {name=l301 lab=probe}
-C {lab_pin.sym} 1620 1600 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 1620 1570 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 1620 1630 0 1 {name=l304 lab=copy}
+C {lab_pin.sym} 1580 1600 0 0 {name=l305 lab=probe}
+C {lab_pin.sym} 1620 1600 0 1 {name=l306 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPROBETIE
 l=0.13u
 w=0.5u
@@ -1004,34 +1022,34 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1570 0 1 {name=l303 lab=vdd}
-C {lab_pin.sym} 1820 1630 0 1 {name=l304 lab=probe}
-C {lab_pin.sym} 1780 1600 0 0 {name=l305 lab=boost}
-C {lab_pin.sym} 1820 1600 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 1820 1570 0 1 {name=l307 lab=vdd}
+C {lab_pin.sym} 1820 1630 0 1 {name=l308 lab=probe}
+C {lab_pin.sym} 1780 1600 0 0 {name=l309 lab=boost}
+C {lab_pin.sym} 1820 1600 0 1 {name=l310 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN
 l=0.13u
-w=8u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1570 0 1 {name=l307 lab=iref}
-C {lab_pin.sym} 2020 1630 0 1 {name=l308 lab=probe}
-C {lab_pin.sym} 1980 1600 0 0 {name=l309 lab=boost}
-C {lab_pin.sym} 2020 1600 0 1 {name=l310 lab=vss}
+C {lab_pin.sym} 2020 1570 0 1 {name=l311 lab=iref}
+C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=probe}
+C {lab_pin.sym} 1980 1600 0 0 {name=l313 lab=boost}
+C {lab_pin.sym} 2020 1600 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=MPINPROBEP
-l=0.13u
-w=8u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 1570 0 1 {name=l311 lab=probe}
-C {lab_pin.sym} 2220 1630 0 1 {name=l312 lab=iref}
-C {lab_pin.sym} 2180 1600 0 0 {name=l313 lab=boost_n}
-C {lab_pin.sym} 2220 1600 0 1 {name=l314 lab=vdd}
+C {lab_pin.sym} 2220 1570 0 1 {name=l315 lab=probe}
+C {lab_pin.sym} 2220 1630 0 1 {name=l316 lab=iref}
+C {lab_pin.sym} 2180 1600 0 0 {name=l317 lab=boost_n}
+C {lab_pin.sym} 2220 1600 0 1 {name=l318 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MPRESETN
 l=0.13u
 w=4u
@@ -1040,10 +1058,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1570 0 1 {name=l315 lab=probe}
-C {lab_pin.sym} 2420 1630 0 1 {name=l316 lab=bank}
-C {lab_pin.sym} 2380 1600 0 0 {name=l317 lab=pull}
-C {lab_pin.sym} 2420 1600 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 2420 1570 0 1 {name=l319 lab=probe}
+C {lab_pin.sym} 2420 1630 0 1 {name=l320 lab=bank}
+C {lab_pin.sym} 2380 1600 0 0 {name=l321 lab=pull}
+C {lab_pin.sym} 2420 1600 0 1 {name=l322 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=MPRESETP
 l=0.13u
 w=4u
@@ -1052,10 +1070,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1570 0 1 {name=l319 lab=bank}
-C {lab_pin.sym} 2620 1630 0 1 {name=l320 lab=probe}
-C {lab_pin.sym} 2580 1600 0 0 {name=l321 lab=pull_n}
-C {lab_pin.sym} 2620 1600 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 2620 1570 0 1 {name=l323 lab=bank}
+C {lab_pin.sym} 2620 1630 0 1 {name=l324 lab=probe}
+C {lab_pin.sym} 2580 1600 0 0 {name=l325 lab=pull_n}
+C {lab_pin.sym} 2620 1600 0 1 {name=l326 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MCOPYDIODE
 l=1u
 w=4u
@@ -1064,10 +1082,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1570 0 1 {name=l323 lab=copy}
-C {lab_pin.sym} 2820 1630 0 1 {name=l324 lab=vss}
-C {lab_pin.sym} 2780 1600 0 0 {name=l325 lab=copy}
-C {lab_pin.sym} 2820 1600 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 2820 1570 0 1 {name=l327 lab=copy}
+C {lab_pin.sym} 2820 1630 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 2780 1600 0 0 {name=l329 lab=copy}
+C {lab_pin.sym} 2820 1600 0 1 {name=l330 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MSINK1
 l=1u
 w=4u
@@ -1076,10 +1094,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 1570 0 1 {name=l327 lab=sink}
-C {lab_pin.sym} 3020 1630 0 1 {name=l328 lab=vss}
-C {lab_pin.sym} 2980 1600 0 0 {name=l329 lab=copy}
-C {lab_pin.sym} 3020 1600 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 3020 1570 0 1 {name=l331 lab=sink}
+C {lab_pin.sym} 3020 1630 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 2980 1600 0 0 {name=l333 lab=copy}
+C {lab_pin.sym} 3020 1600 0 1 {name=l334 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=MSINK2
 l=1u
 w=4u
@@ -1088,10 +1106,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3160 1570 0 1 {name=l331 lab=sink}
-C {lab_pin.sym} 3160 1630 0 1 {name=l332 lab=vss}
-C {lab_pin.sym} 3120 1600 0 0 {name=l333 lab=copy}
-C {lab_pin.sym} 3160 1600 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 3160 1570 0 1 {name=l335 lab=sink}
+C {lab_pin.sym} 3160 1630 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 3120 1600 0 0 {name=l337 lab=copy}
+C {lab_pin.sym} 3160 1600 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1600 0 0 {name=MSINK3
 l=1u
 w=4u
@@ -1100,10 +1118,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 1570 0 1 {name=l335 lab=sink}
-C {lab_pin.sym} 3300 1630 0 1 {name=l336 lab=vss}
-C {lab_pin.sym} 3260 1600 0 0 {name=l337 lab=copy}
-C {lab_pin.sym} 3300 1600 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 3300 1570 0 1 {name=l339 lab=sink}
+C {lab_pin.sym} 3300 1630 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 3260 1600 0 0 {name=l341 lab=copy}
+C {lab_pin.sym} 3300 1600 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1600 0 0 {name=MSINK4
 l=1u
 w=4u
@@ -1112,10 +1130,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3440 1570 0 1 {name=l339 lab=sink}
-C {lab_pin.sym} 3440 1630 0 1 {name=l340 lab=vss}
-C {lab_pin.sym} 3400 1600 0 0 {name=l341 lab=copy}
-C {lab_pin.sym} 3440 1600 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 3440 1570 0 1 {name=l343 lab=sink}
+C {lab_pin.sym} 3440 1630 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 3400 1600 0 0 {name=l345 lab=copy}
+C {lab_pin.sym} 3440 1600 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1600 0 0 {name=MSINK5
 l=1u
 w=4u
@@ -1124,10 +1142,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3580 1570 0 1 {name=l343 lab=sink}
-C {lab_pin.sym} 3580 1630 0 1 {name=l344 lab=vss}
-C {lab_pin.sym} 3540 1600 0 0 {name=l345 lab=copy}
-C {lab_pin.sym} 3580 1600 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 3580 1570 0 1 {name=l347 lab=sink}
+C {lab_pin.sym} 3580 1630 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 3540 1600 0 0 {name=l349 lab=copy}
+C {lab_pin.sym} 3580 1600 0 1 {name=l350 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=MSINK6
 l=1u
 w=4u
@@ -1136,10 +1154,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3720 1570 0 1 {name=l347 lab=sink}
-C {lab_pin.sym} 3720 1630 0 1 {name=l348 lab=vss}
-C {lab_pin.sym} 3680 1600 0 0 {name=l349 lab=copy}
-C {lab_pin.sym} 3720 1600 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 3720 1570 0 1 {name=l351 lab=sink}
+C {lab_pin.sym} 3720 1630 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 3680 1600 0 0 {name=l353 lab=copy}
+C {lab_pin.sym} 3720 1600 0 1 {name=l354 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1600 0 0 {name=MSINK7
 l=1u
 w=4u
@@ -1148,10 +1166,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3860 1570 0 1 {name=l351 lab=sink}
-C {lab_pin.sym} 3860 1630 0 1 {name=l352 lab=vss}
-C {lab_pin.sym} 3820 1600 0 0 {name=l353 lab=copy}
-C {lab_pin.sym} 3860 1600 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 3860 1570 0 1 {name=l355 lab=sink}
+C {lab_pin.sym} 3860 1630 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 3820 1600 0 0 {name=l357 lab=copy}
+C {lab_pin.sym} 3860 1600 0 1 {name=l358 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1600 0 0 {name=MSINK8
 l=1u
 w=4u
@@ -1160,10 +1178,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4000 1570 0 1 {name=l355 lab=sink}
-C {lab_pin.sym} 4000 1630 0 1 {name=l356 lab=vss}
-C {lab_pin.sym} 3960 1600 0 0 {name=l357 lab=copy}
-C {lab_pin.sym} 4000 1600 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 4000 1570 0 1 {name=l359 lab=sink}
+C {lab_pin.sym} 4000 1630 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 3960 1600 0 0 {name=l361 lab=copy}
+C {lab_pin.sym} 4000 1600 0 1 {name=l362 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1600 0 0 {name=MSINK9
 l=1u
 w=4u
@@ -1172,10 +1190,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4140 1570 0 1 {name=l359 lab=sink}
-C {lab_pin.sym} 4140 1630 0 1 {name=l360 lab=vss}
-C {lab_pin.sym} 4100 1600 0 0 {name=l361 lab=copy}
-C {lab_pin.sym} 4140 1600 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 4140 1570 0 1 {name=l363 lab=sink}
+C {lab_pin.sym} 4140 1630 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 4100 1600 0 0 {name=l365 lab=copy}
+C {lab_pin.sym} 4140 1600 0 1 {name=l366 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 1600 0 0 {name=MSINK10
 l=1u
 w=4u
@@ -1184,10 +1202,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4280 1570 0 1 {name=l363 lab=sink}
-C {lab_pin.sym} 4280 1630 0 1 {name=l364 lab=vss}
-C {lab_pin.sym} 4240 1600 0 0 {name=l365 lab=copy}
-C {lab_pin.sym} 4280 1600 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 4280 1570 0 1 {name=l367 lab=sink}
+C {lab_pin.sym} 4280 1630 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 4240 1600 0 0 {name=l369 lab=copy}
+C {lab_pin.sym} 4280 1600 0 1 {name=l370 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1600 0 0 {name=MSINK11
 l=1u
 w=4u
@@ -1196,10 +1214,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1570 0 1 {name=l367 lab=sink}
-C {lab_pin.sym} 4420 1630 0 1 {name=l368 lab=vss}
-C {lab_pin.sym} 4380 1600 0 0 {name=l369 lab=copy}
-C {lab_pin.sym} 4420 1600 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 4420 1570 0 1 {name=l371 lab=sink}
+C {lab_pin.sym} 4420 1630 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 4380 1600 0 0 {name=l373 lab=copy}
+C {lab_pin.sym} 4420 1600 0 1 {name=l374 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4540 1600 0 0 {name=MSINK12
 l=1u
 w=4u
@@ -1208,10 +1226,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4560 1570 0 1 {name=l371 lab=sink}
-C {lab_pin.sym} 4560 1630 0 1 {name=l372 lab=vss}
-C {lab_pin.sym} 4520 1600 0 0 {name=l373 lab=copy}
-C {lab_pin.sym} 4560 1600 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 4560 1570 0 1 {name=l375 lab=sink}
+C {lab_pin.sym} 4560 1630 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 4520 1600 0 0 {name=l377 lab=copy}
+C {lab_pin.sym} 4560 1600 0 1 {name=l378 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4680 1600 0 0 {name=MSINK13
 l=1u
 w=4u
@@ -1220,34 +1238,46 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4700 1570 0 1 {name=l375 lab=sink}
-C {lab_pin.sym} 4700 1630 0 1 {name=l376 lab=vss}
-C {lab_pin.sym} 4660 1600 0 0 {name=l377 lab=copy}
-C {lab_pin.sym} 4700 1600 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1600 0 0 {name=MSINKSW
+C {lab_pin.sym} 4700 1570 0 1 {name=l379 lab=sink}
+C {lab_pin.sym} 4700 1630 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 4660 1600 0 0 {name=l381 lab=copy}
+C {lab_pin.sym} 4700 1600 0 1 {name=l382 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1600 0 0 {name=MSINKSW1
 l=0.13u
-w=10u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4980 1570 0 1 {name=l379 lab=bank}
-C {lab_pin.sym} 4980 1630 0 1 {name=l380 lab=sink}
-C {lab_pin.sym} 4940 1600 0 0 {name=l381 lab=late}
-C {lab_pin.sym} 4980 1600 0 1 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPULLVB1
+C {lab_pin.sym} 4980 1570 0 1 {name=l383 lab=bank}
+C {lab_pin.sym} 4980 1630 0 1 {name=l384 lab=sink_mid}
+C {lab_pin.sym} 4940 1600 0 0 {name=l385 lab=late}
+C {lab_pin.sym} 4980 1600 0 1 {name=l386 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5160 1600 0 0 {name=MSINKSW2
 l=0.13u
-w=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 5180 1570 0 1 {name=l387 lab=sink_mid}
+C {lab_pin.sym} 5180 1630 0 1 {name=l388 lab=sink}
+C {lab_pin.sym} 5140 1600 0 0 {name=l389 lab=late}
+C {lab_pin.sym} 5180 1600 0 1 {name=l390 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPULLVB1
+l=0.26u
+w=8u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1970 0 1 {name=l383 lab=vdd}
-C {lab_pin.sym} 1420 2030 0 1 {name=l384 lab=vb1_pull}
-C {lab_pin.sym} 1380 2000 0 0 {name=l385 lab=pull_n}
-C {lab_pin.sym} 1420 2000 0 1 {name=l386 lab=vdd}
+C {lab_pin.sym} 1420 1970 0 1 {name=l391 lab=vdd}
+C {lab_pin.sym} 1420 2030 0 1 {name=l392 lab=vb1_pull}
+C {lab_pin.sym} 1380 2000 0 0 {name=l393 lab=pull_n}
+C {lab_pin.sym} 1420 2000 0 1 {name=l394 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RPULLVB1
 w=1e-6
 l=7.8545e-06
@@ -1257,8 +1287,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1600 1970 0 0 {name=l387 lab=vb1_pull}
-C {lab_pin.sym} 1600 2030 0 0 {name=l388 lab=vb1}
+C {lab_pin.sym} 1600 1970 0 0 {name=l395 lab=vb1_pull}
+C {lab_pin.sym} 1600 2030 0 0 {name=l396 lab=vb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MVB1BANK
 l=0.13u
 w=70u
@@ -1267,10 +1297,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1970 0 1 {name=l389 lab=vb1}
-C {lab_pin.sym} 1820 2030 0 1 {name=l390 lab=vb1_bank}
-C {lab_pin.sym} 1780 2000 0 0 {name=l391 lab=vb1}
-C {lab_pin.sym} 1820 2000 0 1 {name=l392 lab=vss}
+C {lab_pin.sym} 1820 1970 0 1 {name=l397 lab=vb1}
+C {lab_pin.sym} 1820 2030 0 1 {name=l398 lab=vb1_bank}
+C {lab_pin.sym} 1780 2000 0 0 {name=l399 lab=vb1}
+C {lab_pin.sym} 1820 2000 0 1 {name=l400 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MVB1BANKSW
 l=0.13u
 w=20u
@@ -1279,22 +1309,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1970 0 1 {name=l393 lab=vb1_bank}
-C {lab_pin.sym} 2020 2030 0 1 {name=l394 lab=vss}
-C {lab_pin.sym} 1980 2000 0 0 {name=l395 lab=pull}
-C {lab_pin.sym} 2020 2000 0 1 {name=l396 lab=vss}
+C {lab_pin.sym} 2020 1970 0 1 {name=l401 lab=vb1_bank}
+C {lab_pin.sym} 2020 2030 0 1 {name=l402 lab=vss}
+C {lab_pin.sym} 1980 2000 0 0 {name=l403 lab=pull}
+C {lab_pin.sym} 2020 2000 0 1 {name=l404 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=MPULLVB2
-l=0.13u
-w=2u
+l=0.26u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 1970 0 1 {name=l397 lab=vdd}
-C {lab_pin.sym} 2320 2030 0 1 {name=l398 lab=vb2_pull}
-C {lab_pin.sym} 2280 2000 0 0 {name=l399 lab=pull_n}
-C {lab_pin.sym} 2320 2000 0 1 {name=l400 lab=vdd}
+C {lab_pin.sym} 2320 1970 0 1 {name=l405 lab=vdd}
+C {lab_pin.sym} 2320 2030 0 1 {name=l406 lab=vb2_pull}
+C {lab_pin.sym} 2280 2000 0 0 {name=l407 lab=pull_n}
+C {lab_pin.sym} 2320 2000 0 1 {name=l408 lab=vdd}
 C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RPULLVB2
 w=1e-6
 l=5.5330e-06
@@ -1304,5 +1334,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2500 1970 0 0 {name=l401 lab=vb2_pull}
-C {lab_pin.sym} 2500 2030 0 0 {name=l402 lab=vb2}
+C {lab_pin.sym} 2500 1970 0 0 {name=l409 lab=vb2_pull}
+C {lab_pin.sym} 2500 2030 0 0 {name=l410 lab=vb2}

@@ -1,0 +1,14 @@
+Start switch too weak at ss_cold
+================================
+
+At ss_cold (1.08 V, -40 C) the wake-up took 254 ns against the 200 ns row. Probing the run
+showed two causes. First, MSTART (10 um) had only about 0.5 V of gate drive, so it was
+barely stronger than RB1. g1 lagged vb1 by 20 to 25 mV through the whole start pulse, and
+when the pulse ended g1 was still 20 mV low and relaxed through RB1's 88 ns. Second, boost
+came from a NOR fed straight from the second RC node and fell over 25 ns. While it fell, the
+pin fed neither the probe nor MREF, the sink lost its current and ref rose 9 mV just as the
+bank let go. ref then took 160 ns to return within 5 mV.
+
+Fix: MSTART is 40 um in eight fingers, and pull and boost read the squared taps of their
+stages (delay1_b, delay2_b). With both, g1 follows vb1 within 3 mV while start is high and
+ref settles in about 58 ns at ss_cold.
