@@ -361,7 +361,7 @@ def wake_start(sheet):
 
     # delay line
     source = "en_b"
-    inverter(sheet, "MENB", x0, y0, "en_b", "en_n", lp="0.5u")
+    inverter(sheet, "MENB", x0, y0, "en_b", "en_n", lp="0.26u")
     for index, ohms in enumerate(WAKE_STAGES, start=1):
         x = x0 + 300 * index
         node = f"delay{index}"
@@ -370,7 +370,8 @@ def wake_start(sheet):
         sheet.mos("n", f"MDELAYRST{index}", x + 200, y0, node, "en_n", "vss", "vss", "0.5u", "0.13u")
         if index < len(WAKE_STAGES):
             inverter(sheet, f"MDELAYA{index}", x, y0 + 300, f"delay{index}_n", node)
-            inverter(sheet, f"MDELAYB{index}", x + 150, y0 + 300, f"delay{index}_b", f"delay{index}_n", lp="0.5u")
+            width = "2u" if index == len(WAKE_STAGES) - 1 else "1u"
+            inverter(sheet, f"MDELAYB{index}", x + 150, y0 + 300, f"delay{index}_b", f"delay{index}_n", width, lp="0.26u")
             source = f"delay{index}_b"
     sheet.text("Each stage's cap is shorted while en is low, so even a short sleep\n"
                "gives a full pulse at the next wake", x0 + 300, y0 + 560)
@@ -384,13 +385,14 @@ def wake_start(sheet):
     nor(sheet, "MLATE", x0 + 1400, y, "late", "pull", "boost_n")
     nor(sheet, "MPINON", x0 + 1800, y, "pin_on", "en_n", "boost")
     inverter(sheet, "MPINONINV", x0 + 2200, y, "pin_on_n", "pin_on", "2u", "0.5u")
-    nor(sheet, "MSTARTGATE", x0 + 2500, y, "start", "en_n", "delay3", "8u", "1u")
+    nor(sheet, "MSTARTGATE", x0 + 2500, y, "start", "en_n", "delay3", "4u", "1u")
     sheet.text("pull and boost read the squared taps of their stages. Fed from the RC node itself,\n"
                "boost took 25 ns to fall at ss_cold, and meanwhile the pin fed neither the probe\n"
                "nor MREF, so ref rose 9 mV just as the bank let go.\n"
-               "The gates' pull-ups are long (L = 0.5 um) and the switches that face a full supply\n"
-               "asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise\n"
-               "leaked 0.64 uA and took the IP over its 3 uA", x0 + 2900, y)
+               "The gates' pull-ups are long (L = 0.26 to 0.5 um) and the switches that face a full\n"
+               "supply asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise\n"
+               "leaked 0.64 uA and took the IP over its 3 uA. MDELAYB2 drives the 43 kohm third stage,\n"
+               "so it keeps 2 um: at 1 um and L = 0.5 um it stretched start by 15 ns at ss_cold", x0 + 2900, y)
 
     # bank of MREF copies on its own node, joined to ref while boost is high
     y = y0 + 1600
@@ -419,7 +421,8 @@ def wake_start(sheet):
     sheet.mos("p", "MPROBE", x0, y, "probe", "probe", "vdd", "vdd", "40u", "2u")
     sheet.mos("p", "MCOPY", x0 + 200, y, "copy", "probe", "vdd", "vdd", "40u", "2u")
     sheet.mos("p", "MPROBETIE", x0 + 400, y, "probe", "boost", "vdd", "vdd", "0.5u", "0.13u")
-    sheet.mos("n", "MPINPROBEN", x0 + 600, y, "iref", "boost", "probe", "vss", "2u", "0.13u")
+    sheet.mos("n", "MPINPROBEN1", x0 + 600, y, "iref", "boost", "probe_stack", "vss", "4u", "0.13u")
+    sheet.mos("n", "MPINPROBEN2", x0 + 700, y, "probe_stack", "boost", "probe", "vss", "4u", "0.13u")
     sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "probe", "vdd", "2u", "0.26u")
     sheet.mos("n", "MPRESETN", x0 + 1000, y, "probe", "pull", "bank", "vss", "4u", "0.13u")
     sheet.mos("p", "MPRESETP", x0 + 1200, y, "probe", "pull_n", "bank", "vdd", "4u", "0.13u")

@@ -32,9 +32,10 @@ gives a full pulse at the next wake} 1700 60 0 0 0.2 0.2 {}
 T {pull and boost read the squared taps of their stages. Fed from the RC node itself,
 boost took 25 ns to fall at ss_cold, and meanwhile the pin fed neither the probe
 nor MREF, so ref rose 9 mV just as the bank let go.
-The gates' pull-ups are long (L = 0.5 um) and the switches that face a full supply
-asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise
-leaked 0.64 uA and took the IP over its 3 uA} 4300 300 0 0 0.2 0.2 {}
+The gates' pull-ups are long (L = 0.26 to 0.5 um) and the switches that face a full
+supply asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise
+leaked 0.64 uA and took the IP over its 3 uA. MDELAYB2 drives the 43 kohm third stage,
+so it keeps 2 um: at 1 um and L = 0.5 um it stretched start by 15 ns at ss_cold} 4300 300 0 0 0.2 0.2 {}
 T {MBANK: 12 copies of MREF. With MREF they carry 13 times the pin's current, so ref
 settles at its own level with 13 times MREF's gm. The bank keeps its own node and
 is cut from ref by MBANKTG: switching the bank's drains or sources instead moved
@@ -248,7 +249,7 @@ spiceprefix=X
 C {lab_pin.sym} 600 420 0 0 {name=l59 lab=en_n}
 C {lab_pin.sym} 600 480 0 0 {name=l60 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MENBP
-l=0.5u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -328,7 +329,7 @@ C {lab_pin.sym} 1720 30 0 1 {name=l82 lab=vss}
 C {lab_pin.sym} 1680 0 0 0 {name=l83 lab=delay1}
 C {lab_pin.sym} 1720 0 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -200 0 0 {name=MDELAYB1P
-l=0.5u
+l=0.26u
 w=1u
 ng=1
 m=1
@@ -408,8 +409,8 @@ C {lab_pin.sym} 2020 30 0 1 {name=l106 lab=vss}
 C {lab_pin.sym} 1980 0 0 0 {name=l107 lab=delay2}
 C {lab_pin.sym} 2020 0 0 1 {name=l108 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MDELAYB2P
-l=0.5u
-w=1u
+l=0.26u
+w=2u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -729,7 +730,7 @@ C {lab_pin.sym} 3580 500 0 0 {name=l211 lab=pin_on}
 C {lab_pin.sym} 3620 500 0 1 {name=l212 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 300 0 0 {name=MSTARTGATEP1
 l=0.5u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -741,7 +742,7 @@ C {lab_pin.sym} 3880 300 0 0 {name=l215 lab=en_n}
 C {lab_pin.sym} 3920 300 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3900 500 0 0 {name=MSTARTGATEP2
 l=0.5u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -1026,18 +1027,30 @@ C {lab_pin.sym} 1820 1570 0 1 {name=l307 lab=vdd}
 C {lab_pin.sym} 1820 1630 0 1 {name=l308 lab=probe}
 C {lab_pin.sym} 1780 1600 0 0 {name=l309 lab=boost}
 C {lab_pin.sym} 1820 1600 0 1 {name=l310 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN1
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 1570 0 1 {name=l311 lab=iref}
-C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=probe}
+C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=probe_stack}
 C {lab_pin.sym} 1980 1600 0 0 {name=l313 lab=boost}
 C {lab_pin.sym} 2020 1600 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MPINPROBEN2
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2120 1570 0 1 {name=l315 lab=probe_stack}
+C {lab_pin.sym} 2120 1630 0 1 {name=l316 lab=probe}
+C {lab_pin.sym} 2080 1600 0 0 {name=l317 lab=boost}
+C {lab_pin.sym} 2120 1600 0 1 {name=l318 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=MPINPROBEP
 l=0.26u
 w=2u
@@ -1046,10 +1059,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 1570 0 1 {name=l315 lab=probe}
-C {lab_pin.sym} 2220 1630 0 1 {name=l316 lab=iref}
-C {lab_pin.sym} 2180 1600 0 0 {name=l317 lab=boost_n}
-C {lab_pin.sym} 2220 1600 0 1 {name=l318 lab=vdd}
+C {lab_pin.sym} 2220 1570 0 1 {name=l319 lab=probe}
+C {lab_pin.sym} 2220 1630 0 1 {name=l320 lab=iref}
+C {lab_pin.sym} 2180 1600 0 0 {name=l321 lab=boost_n}
+C {lab_pin.sym} 2220 1600 0 1 {name=l322 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MPRESETN
 l=0.13u
 w=4u
@@ -1058,10 +1071,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1570 0 1 {name=l319 lab=probe}
-C {lab_pin.sym} 2420 1630 0 1 {name=l320 lab=bank}
-C {lab_pin.sym} 2380 1600 0 0 {name=l321 lab=pull}
-C {lab_pin.sym} 2420 1600 0 1 {name=l322 lab=vss}
+C {lab_pin.sym} 2420 1570 0 1 {name=l323 lab=probe}
+C {lab_pin.sym} 2420 1630 0 1 {name=l324 lab=bank}
+C {lab_pin.sym} 2380 1600 0 0 {name=l325 lab=pull}
+C {lab_pin.sym} 2420 1600 0 1 {name=l326 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=MPRESETP
 l=0.13u
 w=4u
@@ -1070,10 +1083,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1570 0 1 {name=l323 lab=bank}
-C {lab_pin.sym} 2620 1630 0 1 {name=l324 lab=probe}
-C {lab_pin.sym} 2580 1600 0 0 {name=l325 lab=pull_n}
-C {lab_pin.sym} 2620 1600 0 1 {name=l326 lab=vdd}
+C {lab_pin.sym} 2620 1570 0 1 {name=l327 lab=bank}
+C {lab_pin.sym} 2620 1630 0 1 {name=l328 lab=probe}
+C {lab_pin.sym} 2580 1600 0 0 {name=l329 lab=pull_n}
+C {lab_pin.sym} 2620 1600 0 1 {name=l330 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MCOPYDIODE
 l=1u
 w=4u
@@ -1082,10 +1095,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1570 0 1 {name=l327 lab=copy}
-C {lab_pin.sym} 2820 1630 0 1 {name=l328 lab=vss}
-C {lab_pin.sym} 2780 1600 0 0 {name=l329 lab=copy}
-C {lab_pin.sym} 2820 1600 0 1 {name=l330 lab=vss}
+C {lab_pin.sym} 2820 1570 0 1 {name=l331 lab=copy}
+C {lab_pin.sym} 2820 1630 0 1 {name=l332 lab=vss}
+C {lab_pin.sym} 2780 1600 0 0 {name=l333 lab=copy}
+C {lab_pin.sym} 2820 1600 0 1 {name=l334 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MSINK1
 l=1u
 w=4u
@@ -1094,10 +1107,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 1570 0 1 {name=l331 lab=sink}
-C {lab_pin.sym} 3020 1630 0 1 {name=l332 lab=vss}
-C {lab_pin.sym} 2980 1600 0 0 {name=l333 lab=copy}
-C {lab_pin.sym} 3020 1600 0 1 {name=l334 lab=vss}
+C {lab_pin.sym} 3020 1570 0 1 {name=l335 lab=sink}
+C {lab_pin.sym} 3020 1630 0 1 {name=l336 lab=vss}
+C {lab_pin.sym} 2980 1600 0 0 {name=l337 lab=copy}
+C {lab_pin.sym} 3020 1600 0 1 {name=l338 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=MSINK2
 l=1u
 w=4u
@@ -1106,10 +1119,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3160 1570 0 1 {name=l335 lab=sink}
-C {lab_pin.sym} 3160 1630 0 1 {name=l336 lab=vss}
-C {lab_pin.sym} 3120 1600 0 0 {name=l337 lab=copy}
-C {lab_pin.sym} 3160 1600 0 1 {name=l338 lab=vss}
+C {lab_pin.sym} 3160 1570 0 1 {name=l339 lab=sink}
+C {lab_pin.sym} 3160 1630 0 1 {name=l340 lab=vss}
+C {lab_pin.sym} 3120 1600 0 0 {name=l341 lab=copy}
+C {lab_pin.sym} 3160 1600 0 1 {name=l342 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1600 0 0 {name=MSINK3
 l=1u
 w=4u
@@ -1118,10 +1131,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3300 1570 0 1 {name=l339 lab=sink}
-C {lab_pin.sym} 3300 1630 0 1 {name=l340 lab=vss}
-C {lab_pin.sym} 3260 1600 0 0 {name=l341 lab=copy}
-C {lab_pin.sym} 3300 1600 0 1 {name=l342 lab=vss}
+C {lab_pin.sym} 3300 1570 0 1 {name=l343 lab=sink}
+C {lab_pin.sym} 3300 1630 0 1 {name=l344 lab=vss}
+C {lab_pin.sym} 3260 1600 0 0 {name=l345 lab=copy}
+C {lab_pin.sym} 3300 1600 0 1 {name=l346 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1600 0 0 {name=MSINK4
 l=1u
 w=4u
@@ -1130,10 +1143,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3440 1570 0 1 {name=l343 lab=sink}
-C {lab_pin.sym} 3440 1630 0 1 {name=l344 lab=vss}
-C {lab_pin.sym} 3400 1600 0 0 {name=l345 lab=copy}
-C {lab_pin.sym} 3440 1600 0 1 {name=l346 lab=vss}
+C {lab_pin.sym} 3440 1570 0 1 {name=l347 lab=sink}
+C {lab_pin.sym} 3440 1630 0 1 {name=l348 lab=vss}
+C {lab_pin.sym} 3400 1600 0 0 {name=l349 lab=copy}
+C {lab_pin.sym} 3440 1600 0 1 {name=l350 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1600 0 0 {name=MSINK5
 l=1u
 w=4u
@@ -1142,10 +1155,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3580 1570 0 1 {name=l347 lab=sink}
-C {lab_pin.sym} 3580 1630 0 1 {name=l348 lab=vss}
-C {lab_pin.sym} 3540 1600 0 0 {name=l349 lab=copy}
-C {lab_pin.sym} 3580 1600 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} 3580 1570 0 1 {name=l351 lab=sink}
+C {lab_pin.sym} 3580 1630 0 1 {name=l352 lab=vss}
+C {lab_pin.sym} 3540 1600 0 0 {name=l353 lab=copy}
+C {lab_pin.sym} 3580 1600 0 1 {name=l354 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=MSINK6
 l=1u
 w=4u
@@ -1154,10 +1167,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3720 1570 0 1 {name=l351 lab=sink}
-C {lab_pin.sym} 3720 1630 0 1 {name=l352 lab=vss}
-C {lab_pin.sym} 3680 1600 0 0 {name=l353 lab=copy}
-C {lab_pin.sym} 3720 1600 0 1 {name=l354 lab=vss}
+C {lab_pin.sym} 3720 1570 0 1 {name=l355 lab=sink}
+C {lab_pin.sym} 3720 1630 0 1 {name=l356 lab=vss}
+C {lab_pin.sym} 3680 1600 0 0 {name=l357 lab=copy}
+C {lab_pin.sym} 3720 1600 0 1 {name=l358 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1600 0 0 {name=MSINK7
 l=1u
 w=4u
@@ -1166,10 +1179,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3860 1570 0 1 {name=l355 lab=sink}
-C {lab_pin.sym} 3860 1630 0 1 {name=l356 lab=vss}
-C {lab_pin.sym} 3820 1600 0 0 {name=l357 lab=copy}
-C {lab_pin.sym} 3860 1600 0 1 {name=l358 lab=vss}
+C {lab_pin.sym} 3860 1570 0 1 {name=l359 lab=sink}
+C {lab_pin.sym} 3860 1630 0 1 {name=l360 lab=vss}
+C {lab_pin.sym} 3820 1600 0 0 {name=l361 lab=copy}
+C {lab_pin.sym} 3860 1600 0 1 {name=l362 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1600 0 0 {name=MSINK8
 l=1u
 w=4u
@@ -1178,10 +1191,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4000 1570 0 1 {name=l359 lab=sink}
-C {lab_pin.sym} 4000 1630 0 1 {name=l360 lab=vss}
-C {lab_pin.sym} 3960 1600 0 0 {name=l361 lab=copy}
-C {lab_pin.sym} 4000 1600 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} 4000 1570 0 1 {name=l363 lab=sink}
+C {lab_pin.sym} 4000 1630 0 1 {name=l364 lab=vss}
+C {lab_pin.sym} 3960 1600 0 0 {name=l365 lab=copy}
+C {lab_pin.sym} 4000 1600 0 1 {name=l366 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1600 0 0 {name=MSINK9
 l=1u
 w=4u
@@ -1190,10 +1203,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4140 1570 0 1 {name=l363 lab=sink}
-C {lab_pin.sym} 4140 1630 0 1 {name=l364 lab=vss}
-C {lab_pin.sym} 4100 1600 0 0 {name=l365 lab=copy}
-C {lab_pin.sym} 4140 1600 0 1 {name=l366 lab=vss}
+C {lab_pin.sym} 4140 1570 0 1 {name=l367 lab=sink}
+C {lab_pin.sym} 4140 1630 0 1 {name=l368 lab=vss}
+C {lab_pin.sym} 4100 1600 0 0 {name=l369 lab=copy}
+C {lab_pin.sym} 4140 1600 0 1 {name=l370 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4260 1600 0 0 {name=MSINK10
 l=1u
 w=4u
@@ -1202,10 +1215,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4280 1570 0 1 {name=l367 lab=sink}
-C {lab_pin.sym} 4280 1630 0 1 {name=l368 lab=vss}
-C {lab_pin.sym} 4240 1600 0 0 {name=l369 lab=copy}
-C {lab_pin.sym} 4280 1600 0 1 {name=l370 lab=vss}
+C {lab_pin.sym} 4280 1570 0 1 {name=l371 lab=sink}
+C {lab_pin.sym} 4280 1630 0 1 {name=l372 lab=vss}
+C {lab_pin.sym} 4240 1600 0 0 {name=l373 lab=copy}
+C {lab_pin.sym} 4280 1600 0 1 {name=l374 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1600 0 0 {name=MSINK11
 l=1u
 w=4u
@@ -1214,10 +1227,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4420 1570 0 1 {name=l371 lab=sink}
-C {lab_pin.sym} 4420 1630 0 1 {name=l372 lab=vss}
-C {lab_pin.sym} 4380 1600 0 0 {name=l373 lab=copy}
-C {lab_pin.sym} 4420 1600 0 1 {name=l374 lab=vss}
+C {lab_pin.sym} 4420 1570 0 1 {name=l375 lab=sink}
+C {lab_pin.sym} 4420 1630 0 1 {name=l376 lab=vss}
+C {lab_pin.sym} 4380 1600 0 0 {name=l377 lab=copy}
+C {lab_pin.sym} 4420 1600 0 1 {name=l378 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4540 1600 0 0 {name=MSINK12
 l=1u
 w=4u
@@ -1226,10 +1239,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4560 1570 0 1 {name=l375 lab=sink}
-C {lab_pin.sym} 4560 1630 0 1 {name=l376 lab=vss}
-C {lab_pin.sym} 4520 1600 0 0 {name=l377 lab=copy}
-C {lab_pin.sym} 4560 1600 0 1 {name=l378 lab=vss}
+C {lab_pin.sym} 4560 1570 0 1 {name=l379 lab=sink}
+C {lab_pin.sym} 4560 1630 0 1 {name=l380 lab=vss}
+C {lab_pin.sym} 4520 1600 0 0 {name=l381 lab=copy}
+C {lab_pin.sym} 4560 1600 0 1 {name=l382 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4680 1600 0 0 {name=MSINK13
 l=1u
 w=4u
@@ -1238,10 +1251,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4700 1570 0 1 {name=l379 lab=sink}
-C {lab_pin.sym} 4700 1630 0 1 {name=l380 lab=vss}
-C {lab_pin.sym} 4660 1600 0 0 {name=l381 lab=copy}
-C {lab_pin.sym} 4700 1600 0 1 {name=l382 lab=vss}
+C {lab_pin.sym} 4700 1570 0 1 {name=l383 lab=sink}
+C {lab_pin.sym} 4700 1630 0 1 {name=l384 lab=vss}
+C {lab_pin.sym} 4660 1600 0 0 {name=l385 lab=copy}
+C {lab_pin.sym} 4700 1600 0 1 {name=l386 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1600 0 0 {name=MSINKSW1
 l=0.13u
 w=8u
@@ -1250,10 +1263,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4980 1570 0 1 {name=l383 lab=bank}
-C {lab_pin.sym} 4980 1630 0 1 {name=l384 lab=sink_mid}
-C {lab_pin.sym} 4940 1600 0 0 {name=l385 lab=late}
-C {lab_pin.sym} 4980 1600 0 1 {name=l386 lab=vss}
+C {lab_pin.sym} 4980 1570 0 1 {name=l387 lab=bank}
+C {lab_pin.sym} 4980 1630 0 1 {name=l388 lab=sink_mid}
+C {lab_pin.sym} 4940 1600 0 0 {name=l389 lab=late}
+C {lab_pin.sym} 4980 1600 0 1 {name=l390 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5160 1600 0 0 {name=MSINKSW2
 l=0.13u
 w=8u
@@ -1262,10 +1275,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5180 1570 0 1 {name=l387 lab=sink_mid}
-C {lab_pin.sym} 5180 1630 0 1 {name=l388 lab=sink}
-C {lab_pin.sym} 5140 1600 0 0 {name=l389 lab=late}
-C {lab_pin.sym} 5180 1600 0 1 {name=l390 lab=vss}
+C {lab_pin.sym} 5180 1570 0 1 {name=l391 lab=sink_mid}
+C {lab_pin.sym} 5180 1630 0 1 {name=l392 lab=sink}
+C {lab_pin.sym} 5140 1600 0 0 {name=l393 lab=late}
+C {lab_pin.sym} 5180 1600 0 1 {name=l394 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPULLVB1
 l=0.26u
 w=8u
@@ -1274,10 +1287,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1970 0 1 {name=l391 lab=vdd}
-C {lab_pin.sym} 1420 2030 0 1 {name=l392 lab=vb1_pull}
-C {lab_pin.sym} 1380 2000 0 0 {name=l393 lab=pull_n}
-C {lab_pin.sym} 1420 2000 0 1 {name=l394 lab=vdd}
+C {lab_pin.sym} 1420 1970 0 1 {name=l395 lab=vdd}
+C {lab_pin.sym} 1420 2030 0 1 {name=l396 lab=vb1_pull}
+C {lab_pin.sym} 1380 2000 0 0 {name=l397 lab=pull_n}
+C {lab_pin.sym} 1420 2000 0 1 {name=l398 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RPULLVB1
 w=1e-6
 l=7.8545e-06
@@ -1287,8 +1300,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1600 1970 0 0 {name=l395 lab=vb1_pull}
-C {lab_pin.sym} 1600 2030 0 0 {name=l396 lab=vb1}
+C {lab_pin.sym} 1600 1970 0 0 {name=l399 lab=vb1_pull}
+C {lab_pin.sym} 1600 2030 0 0 {name=l400 lab=vb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MVB1BANK
 l=0.13u
 w=70u
@@ -1297,10 +1310,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1970 0 1 {name=l397 lab=vb1}
-C {lab_pin.sym} 1820 2030 0 1 {name=l398 lab=vb1_bank}
-C {lab_pin.sym} 1780 2000 0 0 {name=l399 lab=vb1}
-C {lab_pin.sym} 1820 2000 0 1 {name=l400 lab=vss}
+C {lab_pin.sym} 1820 1970 0 1 {name=l401 lab=vb1}
+C {lab_pin.sym} 1820 2030 0 1 {name=l402 lab=vb1_bank}
+C {lab_pin.sym} 1780 2000 0 0 {name=l403 lab=vb1}
+C {lab_pin.sym} 1820 2000 0 1 {name=l404 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MVB1BANKSW
 l=0.13u
 w=20u
@@ -1309,10 +1322,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1970 0 1 {name=l401 lab=vb1_bank}
-C {lab_pin.sym} 2020 2030 0 1 {name=l402 lab=vss}
-C {lab_pin.sym} 1980 2000 0 0 {name=l403 lab=pull}
-C {lab_pin.sym} 2020 2000 0 1 {name=l404 lab=vss}
+C {lab_pin.sym} 2020 1970 0 1 {name=l405 lab=vb1_bank}
+C {lab_pin.sym} 2020 2030 0 1 {name=l406 lab=vss}
+C {lab_pin.sym} 1980 2000 0 0 {name=l407 lab=pull}
+C {lab_pin.sym} 2020 2000 0 1 {name=l408 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=MPULLVB2
 l=0.26u
 w=4u
@@ -1321,10 +1334,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 1970 0 1 {name=l405 lab=vdd}
-C {lab_pin.sym} 2320 2030 0 1 {name=l406 lab=vb2_pull}
-C {lab_pin.sym} 2280 2000 0 0 {name=l407 lab=pull_n}
-C {lab_pin.sym} 2320 2000 0 1 {name=l408 lab=vdd}
+C {lab_pin.sym} 2320 1970 0 1 {name=l409 lab=vdd}
+C {lab_pin.sym} 2320 2030 0 1 {name=l410 lab=vb2_pull}
+C {lab_pin.sym} 2280 2000 0 0 {name=l411 lab=pull_n}
+C {lab_pin.sym} 2320 2000 0 1 {name=l412 lab=vdd}
 C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RPULLVB2
 w=1e-6
 l=5.5330e-06
@@ -1334,5 +1347,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2500 1970 0 0 {name=l409 lab=vb2_pull}
-C {lab_pin.sym} 2500 2030 0 0 {name=l410 lab=vb2}
+C {lab_pin.sym} 2500 1970 0 0 {name=l413 lab=vb2_pull}
+C {lab_pin.sym} 2500 2030 0 0 {name=l414 lab=vb2}

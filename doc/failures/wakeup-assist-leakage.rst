@@ -14,7 +14,9 @@ Note that a longer L does not help the NMOS here. A 1 um NMOS at VGS = 0 leaks 7
 L = 0.13 um and 46 nA at L = 0.5 um in this corner, while the PMOS falls from 15 nA to
 1.4 nA. Two NMOS in series leak about a fifth of one.
 
-Fix: the sink switch and MPULLREF are each two NMOS in series, the pin switch to the probe
-is 2 um like MREFN and MREFP, the vb1 and vb2 pull-ups use L = 0.26 um at twice the width,
-and the NOR gates' and delay buffers' PMOS use L = 0.5 um, at twice the width where they
-drive a switch. The IP now draws 2.85 uA asleep in that corner.
+Fix: the sink switch, MPULLREF and the NMOS of the pin switch to the probe are each two NMOS
+in series, and that pin switch is otherwise the size of MREFN and MREFP. The vb1 and vb2
+pull-ups use L = 0.26 um at twice the width, the NOR gates' PMOS use L = 0.5 um and the delay
+buffers' PMOS L = 0.26 um. MDELAYB2 keeps 2 um, because it drives the 43 kohm third stage
+and a weaker pull-up stretched the start pulse by 15 ns at ss_cold. The IP now draws
+2.84 uA asleep in that corner.

@@ -10,5 +10,9 @@ pin fed neither the probe nor MREF, the sink lost its current and ref rose 9 mV 
 bank let go. ref then took 160 ns to return within 5 mV.
 
 Fix: MSTART is 40 um in eight fingers, and pull and boost read the squared taps of their
-stages (delay1_b, delay2_b). With both, g1 follows vb1 within 3 mV while start is high and
-ref settles in about 58 ns at ss_cold.
+stages (delay1_b, delay2_b). g1 now follows vb1 within 3 mV while start is high, ref settles
+in 58 ns and the wake-up takes 180 ns at ss_cold.
+
+Note that the wide switch ties the RF input to vb1 firmly, so the gain stays about 1 dB low
+until start falls. A start pulse stretched by a weak delay buffer (MDELAYB2 at 1 um and
+L = 0.5 um) moved the wake-up at ss_hot from 160 to 174 ns.
