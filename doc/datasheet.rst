@@ -128,28 +128,53 @@ The whole circuit's own two-tone run at -40 dBm a tone gives -0.40 dBm there.
 Power-down
 ~~~~~~~~~~
 
-With en low the IP draws almost nothing from vdd, and with en high it wakes up within 1 us.
-The figures are from the same CI run, at the four locked corners with the extracted core.
-These rows go beyond the specification and are held by the project's own configuration.
+With en low the IP draws almost nothing from vdd, and with en high its gain is within 0.5 dB of
+its settled value within 200 ns. The figures are from the CI run named below, at the four
+locked corners and at ff, 1.32 V and 125 C (the ff_cold corner run at 125 C), with the extracted
+core. These rows go beyond the specification and are held by the project's own configuration.
 
-===================================== ======== ======== ======== ======== ===============
-figure                                tt       ss_hot   ss_cold  ff_cold  limit
-===================================== ======== ======== ======== ======== ===============
-supply current, en high (mA)          5.850    5.686    5.493    6.067
-supply current, en low (uA)           0.088    0.845    0.039    0.048    1 at tt
-en low as a share of en high (%)      0.0015   0.0149   0.0007   0.0008   at most 1
-wake-up, en to gain within 0.5 dB (ns) 658.4   719.5    741.1    582.6    at most 1000
-rf_out isolation, en low (dB)         45.2     46.1     46.9     44.0
-===================================== ======== ======== ======== ======== ===============
+PD_TABLE
 
-The wake-up is set by the reference mirror's gate line, which the 10 uA from iref must pull
-down by about 0.55 V, and then by M1's gate through RB1. A tester that drops and raises en in
-test mode should wait about 1 us before reading test_pin (design notes, section "Power-down").
+The worst asleep current over the crossings is at ff, 1.32 V and 125 C, where the wide RF
+devices leak near threshold. Over the other crossings that were run (``signoff sim`` with
+``--at``, commit 0bc21f5, before the wake-up assist, which adds about 0.14 uA there) it was
+2.55 uA at ff, 1.08 V, 125 C, 0.78 uA at tt, 1.32 V, 125 C and 0.20 uA at ss, 1.32 V, 125 C,
+and test_en high changes it by under 0.01 uA.
+
+At wake a one-shot in the IP pulls the reference mirror's gate line and the bias nodes to their
+levels and closes a start switch across M1's gate resistor for about 120 ns, so the wake-up no
+longer waits on the generator's 10 uA (design notes, section "Wake-up"). A tester that drops and
+raises en in test mode should wait LONG_WAIT before reading test_pin.
 
 .. image:: plots/wakeup_corners.png
 
-The curves are from the ``wakeup`` bench at the four locked corners in the CI run of 97435a0,
-drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its wakeup.txt files.
+PD_PLOT
+
+Reference generator
+~~~~~~~~~~~~~~~~~~~
+
+The IP draws 10 uA out of iref. With en low it opens the pin, and at wake it copies the
+generator's current into its mirror within the first 100 ns or so, so the generator must meet
+these conditions:
+
+=================== ============================================ =====================================
+requirement         value                                        why
+=================== ============================================ =====================================
+compliance          10 uA with the pin down to 0.35 V            the pin settles at 0.40 V at ss_cold,
+                                                                 0.47 V at ss_hot, 0.60 V at tt and
+                                                                 0.77 V at ff_cold, code 4
+pin capacitance     at most 2 pF, the generator's own included   2 pF gave the same wake-up at tt as
+                                                                 1 pF
+recovery            within 1 % of its final current 30 ns after  the IP copies the current from the
+                    en rises, from an open pin with its output   end of the pull phase (30 to 35 ns)
+                    at vss                                       onwards
+=================== ============================================ =====================================
+
+A generator that needs longer sets the wake-up itself: one whose current came back as
+1 - exp(-t / 1 us) from en's edge gave 2288 ns at tt. The compliance figures are operating
+points of the whole IP, and the capacitance and recovery runs are deck copies at tt with the
+10 um start switch (``scripts/blocksim.py``, 2026-12-25). The recovery figure follows from the
+assist's timing and was not swept.
 
 Largest input
 ~~~~~~~~~~~~~

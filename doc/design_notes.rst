@@ -397,8 +397,15 @@ node rests near 0.4 V at tt, where the transmission gate's NMOS is well on. The 
 is 1 pF, and with the tester's 50 pF the settling constant (C_hold + C_pin) n UT / I_det is
 about 60 ns at tt by hand. Measured with the tone, it is 73 ns at tt and 85 ns at ss_hot at
 code 0, and up to 100 ns at code 7 (section "Settling and transient windows"). A clear switch on the hold node discharges the test pin
-through the transmission gate at test entry. In normal mode vbd is held at vss and the gate
-bias stack is switched off, so the detector draws no current.
+through the transmission gate at test entry. In normal mode vbd is held at vss, so the
+detector carries no current, but its gate bias stack stays on whenever en is high. Without it
+MD's gate rested near vss under a drain at vdd, 1.25 V from drain to gate at ff_cold before any
+signal, with rf_out's swing coupled onto it (review R11, failure note "Detector input device
+over the supply rating in normal mode"). With the stack on, MD rests at 0.53 V from drain to
+gate. The stack draws about 8 uA in normal mode, 0.14 % of the IP's supply current, against
+the plan's budget of under 1 uA for the detector in normal mode. The detector's own local
+inverter on en (MPE, MNE) switches it, so test_on still turns only the tail and the
+transmission gate.
 
 The test pin is shared with other tests, which may leave it at vdd. The ``detector`` bench holds
 it there with a relay on the tester side of the bench until test entry (failures/
@@ -450,41 +457,54 @@ Power-down
 ----------
 
 Beyond the specification, the IP has an enable input, en, high in use. With en low no block
-carries bias current, rf_out is quiet and test_pin is left to the rest of the chip. All of the
-mode's devices sit in a sixth leaf cell, naikor_enable, placed in the top level between the
-iref pin and the DAC's reference diode. We kept them out of the five blocks so that their
-ports stay as they are, and with them the model's block runs and the core_noise bench's copies.
-Every device is sg13_lv MOS at L = 0.13 um:
+carries bias current, rf_out rests near vss and test_pin is left to the rest of the chip. Most
+of the mode's devices sit in a sixth leaf cell, naikor_enable, placed in the top level between
+the iref pin and the DAC's reference diode. The few that must sit inside another block are
+there: the follower's gate and tail switches, the start switch beside RB1 in the drawn core, and
+the detector's own inverter on en. Every device is sg13_lv MOS at L = 0.13 um unless the table
+says otherwise:
 
-=================== =============================== ============== ==================================
-device              connection                      size (um)      why that size
-=================== =============================== ============== ==================================
-MINVENP, MINVENN    inverter on en                  1 / 0.5        the DAC's local inverter, about
-                                                                   10 fF of switch gates behind it
-MREFN, MREFP        series switch, iref pin to ref  2 and 2        its drop comes off the
-                                                                   generator's headroom, never
-                                                                   off the mirror
-MREFOFF             ref to vdd while en is low      1              carries only the gates' leakage
-MOFFVB1, MOFFVB2,   vb1, vb2, vbf to vss while en   0.5 each       only drains nodes with no feed,
-MOFFVBF             is low                                         about 1 fF and pA when off
-NAND and inverter   test_on = test_en and en        1 / 1, 2 / 1   drives the detector's gate and
-                                                                   both local inverters (30 fF)
-=================== =============================== ============== ==================================
+=================== ================================ ============== ==================================
+device              connection                       size (um)      why that size
+=================== ================================ ============== ==================================
+MINVENP, MINVENN    inverter on en (enable cell)     1 / 0.5        the DAC's local inverter, about
+                                                                    20 fF of switch gates behind it
+MREFN, MREFP        series switch, iref pin to ref   2 and 2        its drop comes off the
+                                                                    generator's headroom, never
+                                                                    off the mirror
+MREFOFF             ref to vdd while en is low       1              carries only the gates' leakage
+MOFFVB1, MOFFVB2,   vb1, vb2, vbf to vss while en    0.5 each       only drains nodes with no feed,
+MOFFVBF             is low                                          about 1 fF and pA when off
+NAND and inverter   test_on = test_en and en         1 / 1, 2 / 1   drives the detector's gate and
+                                                                    both local inverters (30 fF)
+wake-up assist      one-shot, ref bank, probe, vb1   see "Wake-up"  about 120 ns of help after en
+                    and vb2 pulls (enable cell)                     rises, off otherwise
+MSTART              g1 to vb1 (core, beside RB1)     10, 2 fingers  charges g1 and the board block
+                                                                    from vb1 for about 120 ns
+MGATEOFF            follower gate to vss asleep      0.5            turns MF off, 1 fF beside MF's
+                                                                    220 fF
+MGATEFEED           vdd to RG's top, PMOS, on in use 1              opens RG's feed asleep, so the
+                                                                    pull-down draws nothing
+MTAILON             under the tail MT, on in use     100, 10        a third off device in MF's
+                                                     fingers        stack asleep, 13 to 15 mV at 2 mA
+MFOLON              under MFOL in the DAC, always on 1              a 1/100 copy of MTAILON, so the
+                                                                    tail mirror keeps its ratio
+MPE, MNE            inverter on en (detector)        2 / 1          turns the detector's gate bias on
+                                                                    whenever en is high
+=================== ================================ ============== ==================================
 
 The series switch drops 34 mV at tt, 47 mV at ss_cold and 48 mV at ss_hot at 10 uA, and
 18 mV at ff_cold (operating points of the whole circuit through ``scripts/blocksim.py`` with the
-extracted core, 2026-12-25), so the pin sits at 0.40 V at ss_cold against 0.44 V on the diode.
-The chip's generator must comply down to 0.40 V there. The bench's cascoded mirror gives
-9.99 uA at 0.40 V at ss_cold, 0.4 % under its 10.03 uA at 0.5 V. A wider switch would give some
-of that headroom back at the cost of more leakage from ref to the pin while asleep, and we have
-not tried one.
+extracted core, 2026-12-25), so the pin sits at about 0.40 V at ss_cold against 0.44 V on the
+diode. The generator's requirements that follow are in the datasheet (section "Power-down").
 
 ref is the DAC's old iref net: MREF's gate and drain and the gate line of all 22 PMOS units,
 so with the series switch open and MREFOFF on, every unit is off. The DAC and the detector get
 test_on in place of test_en, so with en low the detector's gate bias is off, its transmission
-gate is open and the DAC's own clamp holds vbd at vss. Every pull-down sits on a bias node,
-never on g1, d2 or rf_out. Off, the switches add about 1 fF to nodes that carry 20 fF of wire
-load already and are fed with 20 to 60 uA.
+gate is open and the DAC's own clamp holds vbd at vss through test_on. The pull-downs on vb1,
+vb2 and vbf sit on bias nodes. Three switches do not: MSTART sits on g1, MGATEOFF on the
+follower's gate and MTAILON in the tail's source. Each is off or fully on in use, and the
+noise, gain and match runs below show what they cost.
 
 The bench's iref generator had to change with the mode, since an ideal current source drives a
 cut pin far below vss. It is now a cascoded NMOS mirror from the ideal 10 uA reference (failure
@@ -518,27 +538,62 @@ Asleep current
 ~~~~~~~~~~~~~~
 
 The ``powerdown`` bench meters the IP's own vdd through a 0 V source, so the register bits, the
-mixer load and the tester are not counted. The supply ramps with en high, the normal-mode
-current is averaged from 1.5 to 2.5 us, en falls at 2.5 us, and the asleep current is averaged
-from 6.5 to 7.5 us. The wait is long because rf_out keeps creeping up on the mixer load's 5 pF
-through MF below threshold, a current that falls off as C n UT / t. The ``wakeup`` bench, which
-starts asleep from the operating point, reads 0.059 uA at tt against 0.088 uA here, so about
-30 nA of the figure below is that creep.
-From ``signoff sim signoff/naikor.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold`` on
-2026-12-25 (extracted core, 130 s of CPU for the four):
+mixer load and the tester are not counted. The awake current comes from a supply ramp with en
+high, averaged from 1.5 to 2.5 us. The asleep current comes from a second transient that starts
+at the operating point with en low, which is where a long sleep ends, and the run fails unless
+the two halves of its window agree within 2 %. We moved to that start because a transient
+through en's fall stalls below 1 ps steps at 25 C and below once MF's gate is pulled down (the
+RF model's charges in deep cut-off, failure note "Power-down bench stalled after en falls").
+On the commit before the change (1fb4a69) the settled start gave the same figure within 0.3 %
+at 125 C, and lower figures at the cold corners, where the old 4 us wait still carried rf_out's
+creep on the mixer load.
 
-========= ============== =============== ============= ==================
-corner    awake (mA)     asleep (uA)     share (%)     iref pin asleep
-========= ============== =============== ============= ==================
-tt        5.921          0.088           0.0015        7 uV
-ss_hot    5.771          0.845           0.0146        17 uV
-ss_cold   5.550          0.039           0.0007        2 uV
-ff_cold   6.126          0.048           0.0008        10 uV
-========= ============== =============== ============= ==================
+At ff, 1.32 V and 125 C the IP drew 11.3 uA asleep, 9.05 uA of it in the follower (review R10):
+MF's gate stayed at vdd through RG, rf_out floated up to 1.1 V and the 200 um tail MT put its
+whole off-state leakage on the supply. Pulling the gate to vss (MGATEOFF, with MGATEFEED opening
+RG's feed) brought that to 4.63 uA, and the rest was still leakage of stacked RF devices near
+threshold. MT alone leaks 9.7 uA with 1.32 V across it there, one M1 cell 0.94 uA, at about
+100 mV a decade. MTAILON, a 100 um switch under MT, makes the follower a three-device stack
+while asleep. The table splits the asleep current by block supply at that crossing
+(``scripts/asleep_split.py`` on the powerdown deck, 2026-12-25):
 
-The rows hold the asleep current to 1 uA at tt and to 1 % of the normal-mode current at every
-corner. At 125 C the leakage of the wide RF devices sets it, 0.85 uA, which is why the absolute
-row is held at typical only.
+=========================================== ================== ======================
+block                                       gate at vdd        gate pulled down,
+                                            (1fb4a69)          tail switch (0bc21f5)
+=========================================== ================== ======================
+core (M1 under M2, fed through Ld)          1.87 uA            1.87 uA
+follower (MF, MT, RSH's share of the core)  9.05 uA            0.46 uA
+bias DAC                                    0.18 uA            0.18 uA
+detector                                    0.12 uA            0.11 uA
+enable cell                                 0.08 uA            0.08 uA
+iref pin (out of the IP)                    -0.04 uA           -0.04 uA
+total                                       11.30 uA           2.69 uA
+=========================================== ================== ======================
+
+The first column was averaged 4 to 5 us after en falls, the second from the settled start. The
+core's 1.87 uA is M1 and M2 in series with both gates at vss, and only a switch in the RF path
+would cut it, so we left it. The DAC's 22 PMOS units, the detector's MD and the enable cell's
+pull-downs make up the rest, all subthreshold leakage at VGS = 0 with no node floating. In use
+MTAILON costs the tail 13 to 15 mV of headroom (287 mV of tail VDS at the trough at ss_cold,
+against 302 mV before) and the gain rises by 0.05 dB, because MFOLON keeps the mirror's ratio
+within 0.4 %. The plan put every power-down switch on a bias node; the tail switch is the
+exception, since no switch on a bias node reaches the follower's stack.
+
+The rows hold the asleep current to 1 uA at tt, to 3 uA at ff, 1.32 V and 125 C (the ff_cold
+corner run at 125 C, ``powerdown_current_hot``), and to 1 % of the normal-mode current at every
+corner. The figures of the CI run are in the datasheet. Over the crossings, from ``signoff sim
+signoff/naikor.toml powerdown`` with ``--at`` on 2026-12-25 (commit 0bc21f5, before the wake-up
+assist):
+
+=================================== ============= ============= ==============
+crossing                            asleep (uA)   awake (mA)    share (%)
+=================================== ============= ============= ==============
+ff, 1.32 V, 125 C                   2.688         6.170         0.044
+ff, 1.32 V, 125 C, test_en high     2.693         6.235         0.043
+ff, 1.08 V, 125 C                   2.551         5.940         0.043
+tt, 1.32 V, 125 C                   0.778         6.062         0.013
+ss, 1.32 V, 125 C                   0.201         5.949         0.0034
+=================================== ============= ============= ==============
 
 Wake-up
 ~~~~~~~
@@ -547,51 +602,111 @@ The ``wakeup`` bench starts from the operating point with en low, which is where
 ends, with a -30 dBm tone on from the start. en rises at 0.1 us through its register bit, and
 ``python3 -m naikor_rf.wake`` demodulates rf_out over windows of four whole periods that slide
 by one period. wake_ns runs from en's edge to the end of the last window whose gain is more than
-0.5 dB from the settled gain of the last 100 ns, and the run fails if the gain still drifts
-across those 100 ns. The deck also prints the bias chain's own constants, all from en's edge:
-the mirror gate line (ref) and vb1 within 5 mV of their final levels, and g1 at 63 % of its
-final level.
+0.5 dB from the settled gain, which a second run, awake from its operating point, gives over its
+last 100 ns. The deck also prints the bias chain's own constants from en's edge: the mirror gate
+line (ref) and vb1 within 5 mV of their final levels, and g1 at 63 % of its final level.
 
-The design review ("Design review of the Naikor plan", section "Review of the drawn core, the
-model and the sequencer", R6) expected the wake-up to be M1's gate charging through RB1, 95 to
-140 ns with MB1's 1/gm. The runs show a slower node ahead of it. The gate line of the 22 PMOS units
-(MREF, the DAC, the irep units and the fixed feeds, 1760 um^2 of gate) rests at vdd and must
-fall by about 0.55 V with only the generator's 10 uA to pull it. When the switch closes, the pin
-and the gate line share their charge. In a run of a draft of the deck at tt on the schematic
-core (``scripts/blocksim.py``, 2026-12-25) the line dropped at once from 1.2 to 0.92 V and took
-another 0.4 us to reach its level of 0.63 V. vb1 follows, slewing g1 and the board's 10 pF
-through RB1 with the DAC's 50 uA at code 4, and the gain comes last. From ``signoff sim
-signoff/naikor.toml wakeup --corner ss_cold,ss_hot,ff_cold,tt --samples 0`` on 2026-12-25,
-extracted core:
+Without help the wake-up rested on the chip's reference generator (review R13). Asleep the
+enable cell opens the iref pin and holds the gate line of the 22 PMOS units (MREF, the DAC, the
+irep units and the fixed feeds, 1760 um^2 of gate) at vdd, and at wake only the generator's
+10 uA pulled it down by about 0.55 V, with MREF alone setting its last approach. After that M1's
+gate still charged the board's 10 pF through RB1. The line was within 5 mV at 515 ns and the
+gain within 0.5 dB at 652 to 737 ns, and a slower generator or more pin capacitance moved both.
 
-========= ========== =============== =============== ============ =============== ==============
-corner    wake_ns    ref within 5 mV vb1 within 5 mV g1 at 63 %   isolation at    settled gain
-                     (ns)            (ns)            (ns)         -30 dBm (dB)    (dB)
-========= ========== =============== =============== ============ =============== ==============
-tt        650.5      514.9           609.0           301.2        44.9            17.77
-ss_hot    707.4      599.1           677.5           318.6        46.0            18.05
-ss_cold   734.7      498.5           634.3           363.9        46.5            18.95
-ff_cold   578.4      435.4           535.3           260.2        43.7            17.12
-========= ========== =============== =============== ============ =============== ==============
+The enable cell now drives a wake-up assist from a one-shot of three RC stages (rppd and
+cap_cmim, each capacitor shorted while en is low, so a short sleep still gives a full pulse).
+Squared taps of the delay line set three phases, given here at tt:
 
-The four corners took 3756 s of CPU one after another (16 to 21 min a corner) on a loaded
-machine. The isolation is the settled gain less the gain in the last 50 ns before en rises, and
-the settled gain here is the transient's, a little under the ``ac`` bench's.
+============ ============== ================================================================
+phase        from en, tt    what happens
+============ ============== ================================================================
+pull         0 to 35 ns     ref is pulled through RPULLREF into a bank of twelve copies of
+                            MREF, vb1 gets about 0.35 mA into seven copies of MB1, and vb2 a
+                            pull-up through 1.5 kohm
+late         to about       the bank stays on ref and 13 times the pin's own current is drawn
+             115 ns         out of it, so ref settles where every unit carries the
+                            generator's current, with 13 times MREF's gm
+start        to about       MSTART, beside RB1 in the core, holds g1 on vb1, so MB1's diode
+             125 ns         sets M1's gate rather than RB1 and the board block
+============ ============== ================================================================
 
-Every corner holds the 1 us row with the bare chain, so we did not add a start-up switch across
-RB1 (which would sit on g1, the RF input) or a kick on the gate line. The margin is the gate
-line's, and a faster wake-up would have to pull that line down harder for a fixed time.
+During pull and late the pin feeds MPROBE, a copy of MREF, in place of MREF itself. Its current
+is copied by MCOPY and scaled by thirteen NMOS copies, so the bank's level follows the
+generator and not a resistor, and the pin does not jump when it returns to MREF. We first fed
+the bank from rppd, and that left ref 13 to 18 mV off at three corners (failure note
+"Wake-up assist fed from a resistor"). The assist is off while the IP sleeps and after its pulse.
 
-The deck first ran with ``.options klu``. At tt (extracted core, en rising at 0.2 us) it gave
-651.6 ns, but at ss_cold and ff_cold
-(schematic core) it stopped at its first step after the operating point with "timestep too
-small" on the detector's bias node, and the same deck without KLU ran through at ss_cold
-(748.4 ns, schematic core). The deck therefore runs on the default solver.
+MSTART is 40 um in eight fingers. At ss_cold (1.08 V, -40 C) its gate has only about 0.5 V of
+drive, and at 10 um g1 still lagged vb1 by 20 mV when the pulse ended, which gave 254 ns there.
+A switch that wide loads the RF input while it is on, so the gain sits about 1 dB low until
+start falls, and the pulse must not outlast g1's settling. pull and boost come from the squared
+taps, because a NOR fed from the RC node gave boost a 25 ns edge during which the pin fed neither
+the probe nor MREF (failure note "Start switch too weak at ss_cold").
+
+The assist is sized for leakage. At ff, 1.32 V and 125 C a minimum-length NMOS leaks 7 nA per um
+at VGS = 0 and a longer one leaks more, while a PMOS leaks 15 nA per um at L = 0.13 um and
+1.4 nA at 0.5 um. So the NMOS switches that face a full supply asleep are stacked in pairs, and
+the logic pull-ups are long (failure note "Wake-up assist leaked past the
+asleep budget"). The assist then adds about
+0.14 uA asleep at that crossing. The CI figures of the wake-up and the asleep current at every
+locked corner are in the datasheet. The runs that closed it (``signoff sim signoff/naikor.toml
+wakeup --corner C -j 1``, folded core, commit 5099ab2, 2026-12-26):
+
+========= ========== =============== =============== =============
+corner    wake_ns    ref within 5 mV vb1 within 5 mV CPU (s)
+                     (ns)            (ns)
+========= ========== =============== =============== =============
+tt        128.4      31.0            130.6           171 to 187
+ss_hot    160.5      53.0            165.9
+ss_cold   180.0      58.0            168.4
+ff_cold   160.5      19.4            43.2
+========= ========== =============== =============== =============
+
+The wake-up now ends shortly after start falls at tt, ss_hot and ff_cold, and with g1's own
+settling at ss_cold. The deck stops 0.5 us after en rises, which gave the same wake_ns at tt and
+ss_hot as a 1 us run (234 against 157 s of CPU a corner). It runs on KLU with a gmin of 1 pS,
+without which KLU stopped at its first step at ss_cold. At tt that deck gave the default
+solver's figures (wake_ns equal, the asleep current within 0.0005 uA); the other corners were not
+compared.
+
+Off, MSTART's gate sits about 0.5 V below both its ends, so it adds no noise that the runs
+resolve (2.186 against 2.192 dB at tt with the 10 um switch, schematic core; 2.174 dB at tt with
+40 um on the folded core) and about 30 fF on g1, which lowered the settled gain by 0.05 dB at tt
+and 0.10 dB at ss_cold. At ff, 1.32 V and 125 C g1 sat 0.9 uV under vb1 with and without the
+switch, so its leakage onto g1 is nothing the run resolves.
+
+Two runs at tt checked what the wake-up asks of the generator (wake helper's deck copies through
+``scripts/blocksim.py``, 10 um MSTART, 2026-12-25). Another 1 pF on the pin (2 pF in all) gave the
+same 124.7 ns as the bench's 1 pF. A generator whose current came back as 1 - exp(-t / 1 us) from
+en's edge, after collapsing while the pin was open, gave 2288 ns: the IP copies the generator's
+current from the end of the pull phase to the end of the late phase, so a generator that
+recovers slowly sets the wake-up by itself. The datasheet states the requirements that follow.
+
+A start pulse fires on en's rising edge alone, not on a code step. The detector bench starts
+each code from its own operating point and its windows are set by the detector's own constant,
+so it would not shorten. The sequence bench's 13-clock holds include M1's gate constant after a
+step, and a pulse on code steps might bring them to about 10 clocks, about 19 % of that run's
+length (an estimate from the deck, not a run). The benches were not changed.
+
+The model follows en. With en low rf_out is 0, and test_pin is not driven: it decays on the
+tester's 10 Mohm and 50 pF as with test_en low. When en rises after time 0 the gain is scaled by
+1 - exp(-(t - wake_delay) / wake_tau), and a rise without those two entries in the parameter
+file stops the model. model/wake.py measures them at the corner from two block runs of the
+bias chain and core with the enable cell's assist (the core's gain and M1's current at the eight
+codes, then a wake-up at code 4 with no tone), taking the gain to follow M1's current along that
+table. It places the model's 50 % point and the last time the gain leaves the 0.5 dB band, from
+either side, on the block's, since the start pulse can carry the gain above its settled value.
+At tt (the ``logic`` bench, commit e0d2fcf, folded core, 2026-12-26) it gave wake_delay 0 ns and
+wake_tau 44.6 ns, so the model's gain is within 0.5 dB 128.5 ns after en, against the whole
+circuit's 128.4 ns in the wakeup bench. Before the assist it gave 358.9 and 111.2 ns, 679.6 ns
+against 650.5 ns.
 
 Mode changes
 ~~~~~~~~~~~~
 
-Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026-12-25:
+Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026-12-25, on the
+circuit before the follower's sleep switches and the wake-up assist, so its wake_ns is the old
+650.5 ns. The long sleep in test mode was run on the present circuit:
 
 .. list-table::
    :header-rows: 1
@@ -614,24 +729,17 @@ Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026
      - code 4 to 7 and back while asleep, en rising at 100 ns
      - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, the same as
        the run without code changes (0.058 uA and 650.5 ns)
+   * - long sleep in test mode (``benches/blocks/long_sleep_in_test.sp``, folded core)
+     - test mode from the operating point with a -25 dBm tone, en low for 10 us with test_en
+       held high and the tone gated off while asleep
+     - LONG_SLEEP
 
 So a tester that drops en in the middle of a screen finds test_pin where it left it, and must
-allow about 1 us after en rises before it reads again. The sleep-in-test run printed its held
+allow LONG_WAIT after en rises before it reads again. The sleep-in-test run printed its held
 level in volts under a name ending in _mv; the deck now prints millivolts.
 
 The isolation run's post step takes 20 mV of EMF for its gains, so its settled and asleep gains
 read 5.0 dB high; the isolation, a ratio, is right as printed.
-
-The model follows en. With en low rf_out is 0, and test_pin is not driven: it decays on the
-tester's 10 Mohm and 50 pF as with test_en low, so over a sleep of microseconds it stays where
-the tester left it, as the circuit's does. When en rises after time 0 the gain is scaled by
-1 - exp(-(t - wake_delay) / wake_tau), and a rise without those two entries in the parameter
-file stops the model. model/wake.py measures them at the corner from two block runs of the
-bias chain and core (the core's gain and M1's current at the eight codes, then a wake-up at
-code 4 with no tone), taking the gain to follow M1's current along that table, and places the
-model's 50 % and 0.5 dB points on the block's. At tt (``make logic`` on 2026-12-25, extracted
-core) it gave wake_delay 358.9 ns and wake_tau 111.2 ns, so the model's gain is within 0.5 dB
-679.6 ns after en, against the whole circuit's 650.5 ns.
 
 Settling and transient windows
 ------------------------------
@@ -672,8 +780,8 @@ The windows open after at least five of the slowest constant that acts on them:
   test mode at 50 ns with a 200 ns clear. With no code step, M1's gate has nothing to settle,
   and each window opens five of the detector's own constants at ss_hot after the clear lifts:
   430 ns at code 0 and 500 ns at code 7 (section "Windows cut to what they measure").
-* ``wakeup`` takes its settled gain from a 0.2 us run awake and stops 0.9 us after en rises,
-  at least 100 ns after the wake point at every corner.
+* ``wakeup`` takes its settled gain from a 0.2 us run awake and stops 0.5 us after en rises,
+  at least 300 ns after the wake point at every corner since the wake-up assist.
 * ``sequence`` holds each code for 13 clocks (260 ns), only 1.6 to 2.7 gate constants, so its
   levels are not settled values. Its row checks only that every code is present and above the
   one before, which a level short of its final value still shows, and ``detector`` reads the
@@ -1057,7 +1165,8 @@ than it measures. Every cut was qualified against the deck before it, both on th
   awake.txt, keeps the check that the reference does not drift by more than a fifth of the
   band, and fails when the run ends less than 100 ns after the wake point (``--hold-ns``), so
   that the gain is seen to stay within 0.5 dB. At the slowest corner (ss_cold, 740.5 ns) the
-  run goes on for 160 ns after the wake point.
+  run goes on for 160 ns after the wake point. With the wake-up assist the run stops 0.5 us
+  after en rises (section "Wake-up").
 * ``sequence`` sets ``xtrtol=3`` in its control section (section "trtol 3 in the sequence deck").
 * ``model``: its block runs take the folded core with the rest. In the runs of
   ``signoff sim signoff/naikor.toml model`` the params decks include the run folder's
@@ -1952,9 +2061,13 @@ whole circuit, -40 dBm a tone               +0.18   -4.41
 
 With d2 held, the core's IM3 current at tt is less than half of what it is with d2 swinging,
 and the second pass moves the intercept by 1.1 dB at tt and 0.4 dB at ss_cold. A third pass
-was run once at tt on 2026-12-25 (``python3 model/params.py --corner tt --passes 3``), but with
-the step left to the error control, whose scatter (next section) is as large as the change
-between passes, so it settles nothing. The bench stops after the second pass.
+was first run at tt with the step left to the error control, whose scatter (next section) was
+as large as the change between passes, so it settled nothing. With today's tone grid it was run
+once more at tt (``python3 model/params.py --corner tt --passes 3``, commit e5f5ba3, folded core,
+2026-12-25, 502 s of CPU). The three passes gave -2.12, -0.49 and -0.12 dBm at code 4, so the
+third moves the intercept by 0.37 dB against 1.63 dB from the first to the second. The bench
+stops after the second pass, which leaves the model's intercept about 0.4 dB under what a third
+would give, on the side of the specification's limit.
 
 The same passes with the tone grid and windows of today's bench (``make model``, commit
 2aa394b, 2026-12-25):

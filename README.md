@@ -50,9 +50,14 @@ test_clear, done out) and the model's are in the datasheet.
 
 With en low, the enable cell (naikor_enable) opens the iref pin from the reference diode, holds
 the mirror gates at vdd and pulls vb1, vb2 and vbf to vss, and test_en reaches neither the DAC
-nor the detector. The sequencer needs no change, since the tester holds en high through a
-screen. The wake-up and the asleep current are in the results below and in the design notes
-(section "Power-down").
+nor the detector. The follower's gate is pulled to vss and a switch under its tail opens, so
+rf_out rests near vss. When en rises, a one-shot in the enable cell pulls the mirror's gate line
+and the bias nodes to their levels and closes a start switch across RB1 in the core for about
+120 ns, so the gain is back within 200 ns whatever the reference generator did while the pin was
+open, as long as the generator meets the datasheet's requirements (section "Reference
+generator"). The sequencer needs no change, since the tester holds en high through a screen.
+The wake-up and the asleep current are in the results below and in the design notes (section
+"Power-down").
 
 ## Results
 
