@@ -557,20 +557,24 @@ threshold. MT alone leaks 9.7 uA with 1.32 V across it there, one M1 cell 0.94 u
 while asleep. The table splits the asleep current by block supply at that crossing
 (``scripts/asleep_split.py`` on the powerdown deck, 2026-12-25):
 
-=========================================== ================== ======================
-block                                       gate at vdd        gate pulled down,
-                                            (1fb4a69)          tail switch (0bc21f5)
-=========================================== ================== ======================
-core (M1 under M2, fed through Ld)          1.87 uA            1.87 uA
-follower (MF, MT, RSH's share of the core)  9.05 uA            0.46 uA
-bias DAC                                    0.18 uA            0.18 uA
-detector                                    0.12 uA            0.11 uA
-enable cell                                 0.08 uA            0.08 uA
-iref pin (out of the IP)                    -0.04 uA           -0.04 uA
-total                                       11.30 uA           2.69 uA
-=========================================== ================== ======================
+=========================================== ============ ============= =============
+block                                       gate at vdd  gate pulled   with the
+                                            (1fb4a69)    down, tail    wake-up
+                                                         switch        assist
+                                                         (0bc21f5)     (e0d2fcf)
+=========================================== ============ ============= =============
+core (M1 under M2, fed through Ld)          1.87 uA      1.87 uA       1.87 uA
+follower (MF, MT, RSH's share of the core)  9.05 uA      0.46 uA       0.46 uA
+bias DAC                                    0.18 uA      0.18 uA       0.18 uA
+detector                                    0.12 uA      0.11 uA       0.11 uA
+enable cell                                 0.08 uA      0.08 uA       0.23 uA
+total                                       11.30 uA     2.69 uA       2.85 uA
+of the total, out through the iref pin      0.04 uA      0.04 uA       0.06 uA
+=========================================== ============ ============= =============
 
-The first column was averaged 4 to 5 us after en falls, the second from the settled start. The
+The first column was averaged 4 to 5 us after en falls, the others from the settled start
+(``SPICE_USERINIT_DIR=... python3 scripts/asleep_split.py RUN.sp`` on the powerdown runs at
+ff_cold with 125 C, 2026-12-25 and 2026-12-26). The
 core's 1.87 uA is M1 and M2 in series with both gates at vss, and only a switch in the RF path
 would cut it, so we left it. The DAC's 22 PMOS units, the detector's MD and the enable cell's
 pull-downs make up the rest, all subthreshold leakage at VGS = 0 with no node floating. In use

@@ -10,20 +10,29 @@ BLOCKS = ["xcore", "xdac", "xrep", "xfollow", "xdetect", "xenable", "xld"]
 WINDOW = ("0.5u", "1u")
 
 
+def meters():
+    """(block name, meter, the block's own supply node) for every block supply and the iref pin."""
+    found = []
+    for block in BLOCKS:
+        name = block[1:]
+        found.append((name, f"vsup_{name}", "vdd"))
+        if block != "xld":
+            found.append((name, f"vgnd_{name}", "vss"))
+    return found
+
+
 def split_deck(text):
-    lines = text.splitlines()
     out = []
     inside = False
-    for line in lines:
+    placed = set()
+    for line in text.splitlines():
         words = line.split()
         if words[:2] == [".subckt", "naikor"]:
             inside = True
         elif inside and words[:1] == [".ends"]:
-            for block in BLOCKS:
-                name = block[1:]
-                out.append(f"vsup_{name} vdd vdd_{name} 0")
-                if block != "xld":
-                    out.append(f"vgnd_{name} vss_{name} vss 0")
+            for name, meter, supply in meters():
+                own = f"{supply}_{name}"
+                out.append(f"{meter} vdd {own} 0" if supply == "vdd" else f"{meter} {own} vss 0")
             out.append("vpin_iref iref iref_pin 0")
             inside = False
         elif inside and words and words[0] in BLOCKS:
@@ -31,17 +40,17 @@ def split_deck(text):
             nodes = [f"vdd_{name}" if n == "vdd" else f"vss_{name}" if n == "vss" else
                      "iref_pin" if n == "iref" else n for n in words[1:]]
             line = " ".join([words[0]] + nodes)
+            placed.add(words[0])
         out.append(line)
+    missing = sorted(set(BLOCKS) - placed)
+    if missing:
+        raise ValueError(f"the deck's naikor subcircuit has no {', '.join(missing)}")
+    if "save i(vmeter)" not in text or "let awake = $awake_value" not in text:
+        raise ValueError("not a powerdown deck: no supply meter or awake figure")
     text = "\n".join(out) + "\n"
 
     # per-block meters in the bench's own asleep window
-    probes = []
-    for block in BLOCKS:
-        name = block[1:]
-        probes.append(f"i(v.xdut.vsup_{name})")
-        if block != "xld":
-            probes.append(f"i(v.xdut.vgnd_{name})")
-    probes.append("i(v.xdut.vpin_iref)")
+    probes = [f"i(v.xdut.{meter})" for _, meter, _ in meters()] + ["i(v.xdut.vpin_iref)"]
     measures = []
     for index, probe in enumerate(probes):
         label = re.sub(r"[^a-z_]", "", probe.replace("i(v.xdut.", "").replace(")", ""))
@@ -61,7 +70,10 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     deck = args.out / "split.sp"
-    deck.write_text(split_deck(args.deck.read_text()))
+    try:
+        deck.write_text(split_deck(args.deck.read_text()))
+    except ValueError as error:
+        sys.exit(f"asleep_split: {error}")
     (args.out / "cells.spice").write_text((args.deck.parent / "cells.spice").read_text())
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=args.out, capture_output=True, text=True)
     (args.out / "split.log").write_text(result.stdout + result.stderr)
