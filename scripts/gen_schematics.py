@@ -417,15 +417,17 @@ def wake_start(sheet):
                "ref a little below its level, and the late phase brings it back", x + 600, y + 100)
 
     # probe of the pin current and its copy
+    # The probe's nets are sense and sense_stack, since ngspice will not save a node whose name
+    # begins with "probe" and the strong-input runs save every node.
     y = y0 + 2100
-    sheet.mos("p", "MPROBE", x0, y, "probe", "probe", "vdd", "vdd", "40u", "2u")
-    sheet.mos("p", "MCOPY", x0 + 200, y, "copy", "probe", "vdd", "vdd", "40u", "2u")
-    sheet.mos("p", "MPROBETIE", x0 + 400, y, "probe", "boost", "vdd", "vdd", "0.5u", "0.13u")
-    sheet.mos("n", "MPINPROBEN1", x0 + 600, y, "iref", "boost", "probe_stack", "vss", "4u", "0.13u")
-    sheet.mos("n", "MPINPROBEN2", x0 + 700, y, "probe_stack", "boost", "probe", "vss", "4u", "0.13u")
-    sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "probe", "vdd", "2u", "0.26u")
-    sheet.mos("n", "MPRESETN", x0 + 1000, y, "probe", "pull", "bank", "vss", "4u", "0.13u")
-    sheet.mos("p", "MPRESETP", x0 + 1200, y, "probe", "pull_n", "bank", "vdd", "4u", "0.13u")
+    sheet.mos("p", "MPROBE", x0, y, "sense", "sense", "vdd", "vdd", "40u", "2u")
+    sheet.mos("p", "MCOPY", x0 + 200, y, "copy", "sense", "vdd", "vdd", "40u", "2u")
+    sheet.mos("p", "MPROBETIE", x0 + 400, y, "sense", "boost", "vdd", "vdd", "0.5u", "0.13u")
+    sheet.mos("n", "MPINPROBEN1", x0 + 600, y, "iref", "boost", "sense_stack", "vss", "4u", "0.13u")
+    sheet.mos("n", "MPINPROBEN2", x0 + 700, y, "sense_stack", "boost", "sense", "vss", "4u", "0.13u")
+    sheet.mos("p", "MPINPROBEP", x0 + 800, y, "iref", "boost_n", "sense", "vdd", "2u", "0.26u")
+    sheet.mos("n", "MPRESETN", x0 + 1000, y, "sense", "pull", "bank", "vss", "4u", "0.13u")
+    sheet.mos("p", "MPRESETP", x0 + 1200, y, "sense", "pull_n", "bank", "vdd", "4u", "0.13u")
     sheet.text("MPROBE, MCOPY: copies of MREF, so the pin sits at its normal level and nothing jumps\n"
                "when it returns to MREF. MPRESET holds the probe on the bank during pull, since the\n"
                "pin comes back from vss and a probe left alone took over 60 ns to recover", x0, y - 130)

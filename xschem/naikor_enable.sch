@@ -1000,8 +1000,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1420 1570 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 1420 1630 0 1 {name=l300 lab=probe}
-C {lab_pin.sym} 1380 1600 0 0 {name=l301 lab=probe}
+C {lab_pin.sym} 1420 1630 0 1 {name=l300 lab=sense}
+C {lab_pin.sym} 1380 1600 0 0 {name=l301 lab=sense}
 C {lab_pin.sym} 1420 1600 0 1 {name=l302 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MCOPY
 l=2u
@@ -1013,7 +1013,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 1620 1570 0 1 {name=l303 lab=vdd}
 C {lab_pin.sym} 1620 1630 0 1 {name=l304 lab=copy}
-C {lab_pin.sym} 1580 1600 0 0 {name=l305 lab=probe}
+C {lab_pin.sym} 1580 1600 0 0 {name=l305 lab=sense}
 C {lab_pin.sym} 1620 1600 0 1 {name=l306 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPROBETIE
 l=0.13u
@@ -1024,7 +1024,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1820 1570 0 1 {name=l307 lab=vdd}
-C {lab_pin.sym} 1820 1630 0 1 {name=l308 lab=probe}
+C {lab_pin.sym} 1820 1630 0 1 {name=l308 lab=sense}
 C {lab_pin.sym} 1780 1600 0 0 {name=l309 lab=boost}
 C {lab_pin.sym} 1820 1600 0 1 {name=l310 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN1
@@ -1036,7 +1036,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2020 1570 0 1 {name=l311 lab=iref}
-C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=probe_stack}
+C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=sense_stack}
 C {lab_pin.sym} 1980 1600 0 0 {name=l313 lab=boost}
 C {lab_pin.sym} 2020 1600 0 1 {name=l314 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MPINPROBEN2
@@ -1047,8 +1047,8 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1570 0 1 {name=l315 lab=probe_stack}
-C {lab_pin.sym} 2120 1630 0 1 {name=l316 lab=probe}
+C {lab_pin.sym} 2120 1570 0 1 {name=l315 lab=sense_stack}
+C {lab_pin.sym} 2120 1630 0 1 {name=l316 lab=sense}
 C {lab_pin.sym} 2080 1600 0 0 {name=l317 lab=boost}
 C {lab_pin.sym} 2120 1600 0 1 {name=l318 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=MPINPROBEP
@@ -1059,7 +1059,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 1570 0 1 {name=l319 lab=probe}
+C {lab_pin.sym} 2220 1570 0 1 {name=l319 lab=sense}
 C {lab_pin.sym} 2220 1630 0 1 {name=l320 lab=iref}
 C {lab_pin.sym} 2180 1600 0 0 {name=l321 lab=boost_n}
 C {lab_pin.sym} 2220 1600 0 1 {name=l322 lab=vdd}
@@ -1071,7 +1071,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1570 0 1 {name=l323 lab=probe}
+C {lab_pin.sym} 2420 1570 0 1 {name=l323 lab=sense}
 C {lab_pin.sym} 2420 1630 0 1 {name=l324 lab=bank}
 C {lab_pin.sym} 2380 1600 0 0 {name=l325 lab=pull}
 C {lab_pin.sym} 2420 1600 0 1 {name=l326 lab=vss}
@@ -1084,7 +1084,7 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 2620 1570 0 1 {name=l327 lab=bank}
-C {lab_pin.sym} 2620 1630 0 1 {name=l328 lab=probe}
+C {lab_pin.sym} 2620 1630 0 1 {name=l328 lab=sense}
 C {lab_pin.sym} 2580 1600 0 0 {name=l329 lab=pull_n}
 C {lab_pin.sym} 2620 1600 0 1 {name=l330 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MCOPYDIODE
