@@ -93,8 +93,8 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit 97435a0 on a clean clone on
-eight cores on 2026-12-25. RF rows are at code 4 with the drawn core extracted, its RF fingers
+(``signoff run signoff/naikor.toml``) in the CI run of commit c2db849 on a clean clone on
+two cores on 2026-12-26. RF rows are at code 4 with the drawn core extracted, its RF fingers
 folded into the kit's ng-finger devices, and the other blocks as schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
 samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
 block runs at each corner, the sequence row from the whole circuit with the sequencer in
@@ -115,25 +115,38 @@ section "The schematic core as drawn").
 The two-tone spectrum is from ``make twotone`` at tt with signoff's finger-by-finger extraction
 (2026-12-24), -30 dBm a tone, and was not redrawn after the wires to g1 and s1, the fold and the
 re-trim of Lg came in. The curves above it are from ``python3 scripts/plots.py -j 6`` on
-2026-12-25 at commit 97435a0, at code 4 with the folded extracted core.
+2026-12-25 at commit 97435a0, at code 4 with the folded extracted core, before the start switch
+(about 30 fF on g1, 0.07 dB less gain at tt) and were not redrawn after it.
 
 Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. Both are met in the CI run of commit 97435a0 (2026-12-25): the noise figure is 2.16 dB
-against a stretch of 3 dB, and the model's intercept is -0.84 dBm against a stretch of -5 dBm.
-The whole circuit's own two-tone run at -40 dBm a tone gives -0.40 dBm there.
+nothing. Both are met in the CI run of commit c2db849 (2026-12-26): the noise figure is 2.17 dB
+against a stretch of 3 dB, and the model's intercept is -0.55 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone gives -0.43 dBm there.
 
 Power-down
 ~~~~~~~~~~
 
 With en low the IP draws almost nothing from vdd, and with en high its gain is within 0.5 dB of
-its settled value within 200 ns. The figures are from the CI run named below, at the four
+its settled value within 200 ns. The figures are from the CI run of commit c2db849 (2026-12-26), at the four
 locked corners and at ff, 1.32 V and 125 C (the ff_cold corner run at 125 C), with the extracted
 core. These rows go beyond the specification and are held by the project's own configuration.
 
-PD_TABLE
+===================================== ======== ======== ======== ======== ========== ===============
+figure                                tt       ss_hot   ss_cold  ff_cold  ff, 1.32 V limit
+                                                                          125 C
+===================================== ======== ======== ======== ======== ========== ===============
+supply current, en high (mA)          5.869    5.726    5.570    6.062    6.167
+supply current, en low (uA)           0.013    0.195    0.0003   0.009    2.849      1 at tt, 3 at
+                                                                                     ff, 1.32 V,
+                                                                                     125 C
+en low as a share of en high (%)      0.0002   0.0034   0.000005 0.0002   0.046      at most 1
+wake-up, en to gain within 0.5 dB     128.4    160.5    178.9    159.5               at most 200
+(ns)
+rf_out isolation, en low (dB)         46.0     47.2     47.9     45.0
+===================================== ======== ======== ======== ======== ========== ===============
 
 The worst asleep current over the crossings is at ff, 1.32 V and 125 C, where the wide RF
 devices leak near threshold. Over the other crossings that were run (``signoff sim`` with
@@ -144,11 +157,16 @@ and test_en high changes it by under 0.01 uA.
 At wake a one-shot in the IP pulls the reference mirror's gate line and the bias nodes to their
 levels and closes a start switch across M1's gate resistor for about 120 ns, so the wake-up no
 longer waits on the generator's 10 uA (design notes, section "Wake-up"). A tester that drops and
-raises en in test mode should wait LONG_WAIT before reading test_pin.
+raises en in test mode should wait about 1 us before reading test_pin. After a sleep long enough
+for the pin to drain on the tester, test_pin was within 1 mV of its level 650 ns after en rose
+(tt, design notes, section "Mode changes").
 
 .. image:: plots/wakeup_corners.png
 
-PD_PLOT
+The curves are from the ``wakeup`` bench at the four locked corners in the CI run of commit
+c2db849 (2026-12-26), drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its
+wakeup.txt files. The gain sits about 1 dB low while the start switch holds g1 on vb1, and
+steps to its settled value when the switch opens.
 
 Reference generator
 ~~~~~~~~~~~~~~~~~~~
@@ -218,6 +236,23 @@ power-down  -2.5 dBm           0 dBm or more      0 dBm, M2 conducting at 1.594 
                                                   so M2 conducts backwards); +2.5 and +5 dBm
                                                   were not run asleep
 =========== ================== ================== =============================================
+
+The table above is from the circuit before the follower's sleep switches. On the present
+circuit (commit c2db849) test mode at ff_cold, code 7, with 500 ns holds, is rated at -22.5 dBm
+for both columns (``python3 scripts/strong_input.py run test ff_cold``, 2026-12-26, 2016 s of
+CPU). The follower's gate pull-down MGATEOFF sits with its gate at vss under gate_ac, which
+rests at vdd and carries the d2 swing, so its drain-gate voltage is 1.43 V at -30 dBm, 1.68 V
+at -20 dBm and 2.24 V at -10 dBm, where its drain-source voltage off (2.24 V) also passes
+2.0 V. M2 reaches 1.32 V conducting at -20 dBm as before. The -30 dBm gain after -5 dBm is
+0.012 dB under its settled value (19.04 dB) 20 ns after the drop and 0.002 dB under it at
+200 ns. A stacked pull-down is the fix (failure note "Follower gate pull-down over its oxide
+rating in test mode"); it is not yet built. Power-down at ff_cold on the present circuit (550 ns holds, 3589 s
+of CPU, 2026-12-26) keeps every operating limit to -10 dBm and reaches no breakdown to
+-2.5 dBm. From -5 dBm g1 swings far enough below vss to forward-bias the start switch's g1
+diffusion (0.52 V), and at 0 dBm MOFFVB1 has 1.80 V from drain to gate. The -30 dBm gain after
+en rises reads 18.06 dB at 200 ns and 17.67 dB at 1000 ns, against a settled 17.50 dB at ff_cold
+in the ``wakeup`` bench. The normal-mode run at ff_cold and the power-down run at ff_cold_wcs on
+the present circuit did not finish in time for this revision.
 
 The -30 dBm gain after the strongest level run in test mode (-5 dBm, code 7) is within
 0.001 dB of its settled value (20.560 dB) from 20 ns on. In normal mode, after -7.5 dBm (the
@@ -289,8 +324,8 @@ and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
 #. After code 7, code returns to code_in, test_en falls and done rises.
 
 The part passes when the step, code 7 less code 0, is at least 15 mV. At tt the step is
-58.7 mV (``detector`` bench, folded extracted core, CI run of 97435a0), and its least over the
-four locked corners is 53.4 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
+58.1 mV (``detector`` bench, folded extracted core, CI run of c2db849), and its least over the
+four locked corners is 52.9 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
 circuit at tt and for the model.
 
 .. image:: plots/test_pin_levels_tt.png
@@ -320,9 +355,9 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
 step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
 screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.02 dB at codes 0, 4 and 7, and its intercept lies 0.17 to 0.44 dB under
+whole circuit within 0.05 dB at codes 0, 4 and 7, and its intercept lies 0.12 to 0.30 dB under
 the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
-97435a0), so it is slightly on the pessimistic side. Its third order at codes other than 4
+c2db849), so it is slightly on the pessimistic side. Its third order at codes other than 4
 keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
 each parameter is in model/README.rst.
@@ -332,9 +367,9 @@ Layout
 
 .. image:: plots/naikor_core_layout.png
 
-The drawn core (M1, M2, their bias feed resistors and the decoupling capacitors) is 64.3 x
-152.7 um. Ten M1 cells sit in the bottom row with their M2 cells above them, CB2 and CDD on
-top, and a ring of substrate ties round it. Its own sign-off (``signoff run
+The drawn core (M1, M2, their bias feed resistors, the start switch across RB1 and the
+decoupling capacitors) is 64.3 x 162.2 um. Ten M1 cells sit in the bottom row with their M2
+cells above them, MSTART below RB1, CB2 and CDD on top, and a ring of substrate ties round it. Its own sign-off (``signoff run
 signoff/naikor_core.toml``) checks DRC, LVS, the capacitance extraction and the noise figure of
 the extracted core alone. The other blocks are schematics.
 
@@ -347,7 +382,7 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every row of the specification is met at every corner in the CI run of 97435a0, both stretch
+Every row of the specification is met at every corner in the CI run of c2db849, both stretch
 rows are met, every planted fault is caught, and both configurations end in SIGNOFF PASS.
 
 Not covered by any run: wiring resistance in the core (the
@@ -358,4 +393,6 @@ a gate-level simulation of the routed sequencer, and KLayout DRC and LVS of the 
 Noise in transient is not simulated (ngspice's devices are silent there), so the model's noise
 is the .noise figure of the core block referred to its input, and it leaves out the follower's
 transistors and the mixer load. Only the core is drawn; the bias DAC, the replica, the follower,
-the detector and the enable cell are schematics.
+the detector and the enable cell are schematics. The follower's gate pull-down, added for the
+asleep current, takes the RF swing on top of the supply in use and now limits the rated input in
+test mode (section "Largest input"); its stacked form is not yet built.

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 97435a0 on eight cores, 2026-12-25; do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit c2db849 on two cores, 2026-12-26; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,90 +14,90 @@
    * - gain
      - at least 10
      - dB
-     - 17.8
-     - 18.28
-     - 19.66
-     - 17.8, ff_cold
+     - 17.72
+     - 18.21
+     - 19.61
+     - 17.72, ff_cold
      - transistors, folded extracted core
    * - gain_mismatch
      - at least 10
      - dB
-     - 17.91
+     - 17.73
      - 
      - 18.58
-     - 17.91, tt sample 17
+     - 17.73, tt sample 17
      - transistors, folded extracted core
    * - noise_figure
      - at most 4.5
      - dB
-     - 1.65
-     - 2.16
-     - 2.773
-     - 2.773, ss_hot
+     - 1.662
+     - 2.174
+     - 2.798
+     - 2.798, ss_hot
      - transistors, folded extracted core
    * - noise_figure_stretch (stretch)
      - at most 3
      - dB
-     - 2.16
-     - 2.16
-     - 2.16
-     - 2.16, tt
+     - 2.174
+     - 2.174
+     - 2.174
+     - 2.174, tt
      - transistors, folded extracted core
    * - s11
      - at most -7
      - dB
-     - -17.97
-     - -15.55
-     - -13.63
-     - -13.63, ss_hot
+     - -17.66
+     - -15.75
+     - -14.07
+     - -14.07, ss_hot
      - transistors, folded extracted core
    * - stability_k
      - at least 1
      - 
-     - 23.62
-     - 27.43
-     - 29.16
-     - 23.62, ss_cold
+     - 23.82
+     - 27.84
+     - 29.58
+     - 23.82, ss_cold
      - transistors, folded extracted core
    * - stability_delta
      - at most 1
      - 
-     - 0.5687
-     - 0.6002
-     - 0.6387
-     - 0.6387, ss_hot
+     - 0.5697
+     - 0.6003
+     - 0.6377
+     - 0.6377, ss_hot
      - transistors, folded extracted core
    * - iip3
      - at least -12
      - dBm
-     - -5.041
-     - -0.8448
-     - 0.3947
-     - -5.041, ss_cold
+     - -4.688
+     - -0.5539
+     - 0.6448
+     - -4.688, ss_cold
      - model, from block runs on the folded extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -0.8448
-     - -0.8448
-     - -0.8448
-     - -0.8448, tt
+     - -0.5539
+     - -0.5539
+     - -0.5539
+     - -0.5539, tt
      - model, from block runs on the folded extracted core
    * - model_gain_error
      - at least -0.5 and at most 0.5
      - dB
-     - -0.0101
-     - -0.0098
-     - 0.0106
-     - 0.0106, ss_cold
+     - 0.02
+     - 0.028
+     - 0.0462
+     - 0.0462, ss_cold
      - model, from block runs on the folded extracted core
    * - detector_step
      - at least 15
      - mV
-     - 53.37
-     - 58.67
-     - 74.5
-     - 53.37, ff_cold
+     - 52.89
+     - 58.11
+     - 74.29
+     - 52.89, ff_cold
      - transistors, folded extracted core
    * - code0_bias
      - at least 0.1
@@ -110,26 +110,26 @@
    * - power
      - at most 15
      - mW
-     - 7.02
-     - 7.02
-     - 7.02
-     - 7.02, tt
+     - 7.043
+     - 7.043
+     - 7.043
+     - 7.043, tt
      - transistors, folded extracted core
    * - function_typ
      - at least 10
      - dB
-     - 18.06
-     - 18.06
-     - 18.06
-     - 18.06, tt
+     - 17.99
+     - 17.99
+     - 17.99
+     - 17.99, tt
      - transistors, folded extracted core
    * - function_corners
      - at least 10
      - dB
-     - 17.57
-     - 18.06
-     - 19.41
-     - 17.57, ff_cold
+     - 17.49
+     - 17.99
+     - 19.37
+     - 17.49, ff_cold
      - transistors, folded extracted core
    * - sequence_typ
      - at most 0

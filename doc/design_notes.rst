@@ -710,7 +710,9 @@ Mode changes
 
 Each was run once, at tt, with the three commands of ``make wake-modes`` on 2026-12-25, on the
 circuit before the follower's sleep switches and the wake-up assist, so its wake_ns is the old
-650.5 ns. The long sleep in test mode was run on the present circuit:
+650.5 ns. The long sleep in test mode was run on the present circuit. A first form of it
+dropped en after 0.6 us for 10 us, and it stalled at en's fall at tt (failure note "Power-down
+bench stalled after en falls"), so the deck now starts asleep:
 
 .. list-table::
    :header-rows: 1
@@ -734,12 +736,15 @@ circuit before the follower's sleep switches and the wake-up assist, so its wake
      - 0.060 uA averaged over the 55 ns after the last change, and wake_ns 650.5, the same as
        the run without code changes (0.058 uA and 650.5 ns)
    * - long sleep in test mode (``benches/blocks/long_sleep_in_test.sp``, folded core)
-     - test mode from the operating point with a -25 dBm tone, en low for 10 us with test_en
-       held high and the tone gated off while asleep
-     - LONG_SLEEP
+     - test mode with a -25 dBm tone, from the operating point with en low and test_en high,
+       which is where a sleep much longer than the tester's 0.5 ms ends; en rises at 0.1 us
+     - test_pin had drained to 1.0 mV. After en rose the detector charged it, and it stayed
+       within 1 mV of its settled level (443.5 mV, from a second run awake) from 650 ns on
+       (the circuit of commit c2db849, ``scripts/blocksim.py``, 553 s of CPU, 2026-12-26)
 
 So a tester that drops en in the middle of a screen finds test_pin where it left it, and must
-allow LONG_WAIT after en rises before it reads again. The sleep-in-test run printed its held
+allow about 1 us after en rises before it reads again, whether the sleep was 1 us or long
+enough for the pin to drain. The sleep-in-test run printed its held
 level in volts under a name ending in _mv; the deck now prints millivolts.
 
 The isolation run's post step takes 20 mV of EMF for its gains, so its settled and asleep gains
@@ -1428,74 +1433,82 @@ new bench, row or fault comes with its measured cost and must keep CI inside tha
 a cut is made in how a bench runs (solver, start, windows, qualified against its figures),
 never in what it checks.
 
-Both runs below are clean clones of commit 97435a0 with a copy of the lock beside them, run as
-``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time -v`` on this eight-core machine with
-nothing else running, one after the other on 2026-12-25: first on all eight cores (``taskset -c
-0-7``), then on two (``taskset -c 0,1``). signoff takes its number of side-by-side runs from the
-cores it may use. The CPU of each run comes from ``scripts/cpu_watch.py``, which read every
-process's CPU time and working folder from /proc every 3 s and sums them by run folder. Runs
-shorter than that period are partly missed, so the ``ac``, ``noise``, ``sparam`` and
-``core_noise`` runs (2 to 7 s each) and ``power`` appear as under 0.1 min.
+The budget was last measured on a clean clone of commit c2db849 with a copy of the lock beside
+it, run as ``env -u HOME CI=true bash .ci/run`` under ``/usr/bin/time -v`` on two cores
+(``taskset -c 0,1``) on 2026-12-26, while six other simulations of ours ran on the machine's
+other six cores. signoff takes its number of side-by-side runs from the cores it may use. The
+CPU of each run comes from ``scripts/cpu_watch.py``, which read every process's CPU time and
+working folder from /proc every 3 s and sums them by run folder, so runs shorter than that
+(``ac``, ``noise``, ``sparam``, ``core_noise``) read as under 0.1 min. The earlier columns are
+the CI runs of commit 97435a0 on eight and on two cores with nothing else running (2026-12-25),
+before the sleep switches, the wake-up assist and the detector's normal-mode bias.
 
-================================== =========== ===========
-whole CI                           eight cores two cores
-================================== =========== ===========
-wall time                          25.8 min    49.3 min
-naikor spec check                  14.6 min    38.2 min
-naikor faults check                8.5 min     8.5 min
-everything else (set-up, tests,    2.7 min     2.6 min
-layouts, flow, naikor_core)
-CPU, user and system               93.0 min    90.1 min
-================================== =========== ===========
+================================== =========== =========== ===========
+whole CI                           97435a0,    97435a0,    c2db849,
+                                   eight cores two cores   two cores
+================================== =========== =========== ===========
+wall time                          25.8 min    49.3 min    63.9 min
+naikor spec check                  14.6 min    38.2 min    51.4 min
+naikor faults check                8.5 min     8.5 min     10.0 min
+CPU, user and system               93.0 min    90.1 min    118.5 min
+================================== =========== =========== ===========
 
-The CPU minutes of each run, at each corner (both CI runs) against the CI runs before the fold
-(commit b1d7db6 on six cores and badfec7 on two, section "CI's length before the fold", where
-each bench's wall time a corner stood for its CPU time, given as a range over the corners):
+The CPU minutes of each run at each corner:
 
-========= ======= =============== =========== =========
-bench     corner  before          eight cores two cores
-========= ======= =============== =========== =========
-model     tt      17 to 21        7.55        8.07
-model     ss_hot  17 to 21        7.68        8.10
-model     ss_cold 17 to 21        7.88        7.42
-model     ff_cold 17 to 21        7.61        7.15
-detector  tt      15 to 18        3.82        3.58
-detector  ss_hot  15 to 18        3.65        3.47
-detector  ss_cold 15 to 18        4.00        3.64
-detector  ff_cold 15 to 18        3.76        3.45
-wakeup    tt      12 to 14        2.79        2.81
-wakeup    ss_hot  12 to 14        2.77        2.89
-wakeup    ss_cold 12 to 14        2.92        2.89
-wakeup    ff_cold 12 to 14        2.80        2.73
-function  tt      6.5 to 7.9      1.44        1.42
-function  ss_hot  6.5 to 7.9      1.45        1.41
-function  ss_cold 6.5 to 7.9      1.48        1.42
-function  ff_cold 6.5 to 7.9      1.44        1.41
-sequence  tt      49.1            9.06        8.85
-logic     tt      4.0 to 4.2      1.87        1.78
-bias      each    0.4 to 0.5      0.08 to 0.11 0.04 to 0.07
-powerdown each    0.5 to 0.9      0.11 to 0.14 0.08 to 0.12
-========= ======= =============== =========== =========
+========= ======= =========== =========== ===========
+bench     corner  97435a0,    97435a0,    c2db849,
+                  eight cores two cores   two cores
+========= ======= =========== =========== ===========
+model     tt      7.55        8.07        9.3
+model     ss_hot  7.68        8.10        9.4
+model     ss_cold 7.88        7.42        9.0
+model     ff_cold 7.61        7.15        9.0
+detector  tt      3.82        3.58        6.1
+detector  ss_hot  3.65        3.47        5.9
+detector  ss_cold 4.00        3.64        6.4
+detector  ff_cold 3.76        3.45        6.0
+wakeup    tt      2.79        2.81        2.9
+wakeup    ss_hot  2.77        2.89        3.0
+wakeup    ss_cold 2.92        2.89        3.0
+wakeup    ff_cold 2.80        2.73        2.8
+function  tt      1.44        1.42        2.4
+function  ss_hot  1.45        1.41        2.3
+function  ss_cold 1.48        1.42        2.3
+function  ff_cold 1.44        1.41        2.3
+sequence  tt      9.06        8.85        14.0
+logic     tt      1.87        1.78        2.4
+bias      each    0.08 to 0.11 0.04 to 0.07 0.1 to 0.2
+powerdown each    0.11 to 0.14 0.08 to 0.12 0.1 (five runs with ff_cold at 125 C)
+========= ======= =========== =========== ===========
 
 The faults rerun their rows' benches in patched copies:
 
-========================== ================================ =========== =========
-fault                      row and its runs                 eight cores two cores
-========================== ================================ =========== =========
-follower_tail_slip         iip3_typ, model at tt            8.17        8.23
-sequencer_hold_off_by_one  logic_bench, logic               1.90        1.90
-enable_refoff_on_pin       powerdown_current, at tt         0.09        0.08
-ls_decade_slip             gain, ac at four corners         under 0.1   under 0.1
-dac_bit2_swap              noise_figure, four corners       under 0.1   under 0.1
-========================== ================================ =========== =========
+=========================== ================================ =========== =========== ===========
+fault                       row and its runs                 97435a0, 8  97435a0, 2  c2db849, 2
+=========================== ================================ =========== =========== ===========
+follower_tail_slip          iip3_typ, model at tt            8.17        8.23        9.7
+sequencer_hold_off_by_one   logic_bench, logic               1.90        1.90        2.2
+enable_refoff_on_pin        powerdown_current, at tt         0.09        0.08        0.1
+follower_tailswitch_tied_on powerdown_current_hot, ff_cold   (new)       (new)       0.1
+                            at 125 C
+enable_start_stuck          noise_figure_typ, noise at tt    (new)       (new)       under 0.1
+ls_decade_slip              gain, ac at four corners         under 0.1   under 0.1   under 0.1
+dac_bit2_swap               noise_figure, four corners       under 0.1   under 0.1   under 0.1
+=========================== ================================ =========== =========== ===========
 
-Before the fold the follower slip's model run took about 20 minutes and the faults check 24
-minutes. The model bench, with the follower slip's run, now takes 42 % of CI's CPU (39 of 93
-minutes on eight cores), and the faults check's length is that one model run, so on eight cores
-the fault sets a third of CI's wall time. Each transient bench's
-time-out in naikor.toml is about four times the wall times above (sequence and model 40 min,
-detector 20, wakeup 15, function 10), and since every run had a core of its own in both CI
-runs, a run's wall time is close to its CPU time.
+The new rows and faults cost little: the hot asleep row is one powerdown run of about 6 s, its
+fault another, and the start switch's fault one noise run at tt. The wakeup bench kept its cost
+a corner (its window fell from 0.9 to 0.5 us after en while the assist added devices). The rest
+of the rise, about 25 CPU minutes, is spread over every transient bench. Part of it is the
+assist's and the sleep switches' devices in every run, and part is the load: the detector and
+function runs took 1.6 to 1.7 times their CPU of the earlier two-core run, more than their
+added devices explain, with six simulations beside them sharing the machine's memory. We did not
+rerun CI on an idle machine to split the two. The run stays inside the budget: 118.5 of 150 CPU
+minutes and 63.9 of 100 minutes on two cores. The eight-core wall time was not measured for
+c2db849; on 97435a0 it was 25.8 minutes, and its critical path (the model bench with the
+follower slip's rerun) grew by about 1.5 minutes here. Each transient bench's time-out in
+naikor.toml is about four times its wall time (sequence and model 40 min, detector 20, wakeup
+15, function 10), and the slowest runs above used under half of theirs.
 
 The core layout
 ---------------
@@ -1520,7 +1533,11 @@ layout/naikor_core.tcl is one Magic Tcl script that places the kit's own generat
   CB2 (4 pF) and CDD (5 pF, vdd to vss) are cap_cmim plates above the rows, CB2 on the g2
   bus that it decouples.
 * A ring of substrate ties surrounds the core, and the generators' own guard rings tie each cell.
-* The ports vdd, vss, g1, s1, d2, vb1 and vb2 are labelled on metal in the top cell.
+* The ports vdd, vss, g1, s1, d2, vb1, vb2 and start are labelled on metal in the top cell.
+* MSTART, the start switch, sits below RB1's vb1 end: its outer diffusions are vb1 on a Metal3
+  strap and its inner ones g1, joined on Metal4 and run to the gate loop's corner. The ring's
+  bottom side moved down 9.5 um to make room, so the core is 64.3 x 162.2 um (10438 um^2 in
+  the CI run of c2db849); the figures below are from the layout before it.
 
 The drawn core is 64.3 x 152.7 um, 9827 um^2, with 811.3 fF of extracted wiring capacitance
 (``signoff run signoff/naikor_core.toml --only drc,lvs,pex`` on the layout of commit 8c1ec4a,
@@ -2950,6 +2967,23 @@ again in the second, within 9 mV of the first. 0 dBm comes from the third, at re
 gain after it was read against the settled normal-mode gain at -30 dBm (19.222 dB, from the first
 normal-mode run's -30 dBm level).
 
+These runs were made before the follower's sleep switches and the wake-up assist came in. On
+the present circuit (commit c2db849) the test-mode run at ff_cold with 500 ns holds gives
+-22.5 dBm for both ratings, set by the follower's new gate pull-down MGATEOFF, whose drain
+(gate_ac) rests at vdd through RG with the d2 swing on it while its gate sits at vss: 1.43 V from
+drain to gate at -30 dBm, 1.68 V at -20 dBm, and 2.24 V from drain to gate and from drain to
+source at -10 dBm (2016 s of CPU, 530,851 points, 2026-12-26). A pull-down of two devices in
+series, the upper one's gate at vdd, would leave the upper device only the swing and the lower
+one under 1 V, and is the next repair (failure note "Follower gate pull-down over its oxide
+rating in test mode"). The first attempt at these runs stopped on the enable cell's probe
+nets, since ngspice saves no node whose name begins with "probe"; the nets are now sense and
+sense_stack. The power-down run at ff_cold on the present circuit (levels
+-10, -5, -2.5 and 0 dBm, 550 ns holds, 997,012 points, 3589 s of CPU) gives -10 dBm for the
+operating limits and -2.5 dBm for breakdown: the start switch's diffusion on g1 is forward
+biased by 0.52 V at -5 dBm, and MOFFVB1 has 1.80 V from drain to gate at 0 dBm. The normal-mode
+run at ff_cold and the power-down run at ff_cold_wcs on the present circuit were started but
+had not finished when this revision was written.
+
 What was not run
 ----------------
 
@@ -2961,8 +2995,8 @@ What was not run
   constant (about 100 ns) is an estimate, not a measurement, and the clamp's effect on the stress
   asleep was not run.
 * Since the core was folded and Lg re-trimmed to 7.5 nH, the runs of sections "Crossings outside
-  the locked corners", "Mismatch", "Strong input", "Two-tone runs" and "Eq. 8 at the locked
-  corners" and the sizing sweeps were not rerun. Their figures are from signoff's
+  the locked corners", "Mismatch", "Two-tone runs" and "Eq. 8 at the locked corners" and the
+  sizing sweeps were not rerun. Their figures are from signoff's
   finger-by-finger extraction at Lg = 7.0 nH. The sizing sweeps (scripts/sweep_cells.py,
   sweep_m1.py) still write their resized devices with the kit's default pre_layout=1 and
   junctions, unlike the schematic core as drawn.
@@ -2977,3 +3011,10 @@ What was not run
 * Extraction of wiring resistance: the core's extraction is capacitance only, as its
   configuration asks, so the gate bus and d1 straps carry no series resistance in the runs.
 * Antenna and density rules on the core (sign-off does not run them on this cell).
+* The asleep current at the crossings other than ff, 1.32 V, 125 C was run before the wake-up
+  assist (commit 0bc21f5), which adds about 0.14 uA at that crossing. The generator runs (2 pF on
+  the pin, a slowly recovering generator) were run with the 10 um start switch, and the wake-up
+  deck's KLU was compared with the default solver at tt alone. ``make wake-modes`` was not rerun
+  on the present circuit; only the long sleep in test mode was.
+* The enable cell's wake-up assist, the follower's sleep switches and the detector's inverter are
+  schematic, as the rest of those blocks are; only MSTART is drawn, in the core.

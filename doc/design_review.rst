@@ -330,7 +330,10 @@ R10 to R15. Each is entered below with its repair and the run that covers it.
        2.0 V for NMOS and 2.2 V for PMOS, junctions 12 V), 1.32 V for a conducting device's
        drain-source and 0.4 V of forward bias, in normal, test and power-down modes. Each level
        is held for five of the mode's slowest constant (M1's gate through RB1) in one run from
-       the operating point, and the gain of a -30 dBm tone is read after it.
+       the operating point, and the gain of a -30 dBm tone is read after it. The rating of the
+       present circuit found the follower's new gate pull-down MGATEOFF over the oxide bound at
+       -20 dBm in test mode at ff_cold (failure note "Follower gate pull-down over its oxide
+       rating in test mode"). A stacked pull-down is the fix, and it is not yet made.
      - ``make strong MODE=normal|test|powerdown``; datasheet, section "Largest input"
    * - R13
      - The wake-up rested on the chip's reference generator. Asleep the iref pin is open and the
@@ -352,7 +355,8 @@ R10 to R15. Each is entered below with its repair and the run that covers it.
      - minor
      - A third pass was run once at tt (commit e5f5ba3): -2.12, -0.49 and -0.12 dBm at code 4, so
        the third moves the intercept 0.37 dB against 1.63 dB from the first to the second, and
-       the bench keeps two. The test-mode recovery was run after a
-       10 us sleep at tt: RECORD_SLEEP. vbd is held by the DAC's own clamp through test_on,
+       the bench keeps two. The test-mode recovery was run at tt from a sleep long enough for
+       test_pin to drain: the pin was within 1 mV of its settled level 650 ns after en rose, so
+       the advice of about 1 us stands. vbd is held by the DAC's own clamp through test_on,
        which is low whenever en is, and the plan now says so.
      - design notes, sections "The third-order term" and "Mode changes"

@@ -64,35 +64,36 @@ The wake-up and the asleep current are in the results below and in the design no
 The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
 extracted netlist, each RF cell's fingers folded back into one kit device (`make fold`), and the
 other blocks as schematics. The figures come from the sign-off in a CI run on a clean clone of
-commit 97435a0 on eight cores on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, with the lock
+commit c2db849 on two cores on 2026-12-26 (`env -u HOME CI=true bash .ci/run`, with the lock
 beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners. Every spec
-row was met (24 of 24), every planted fault was caught, and both configurations ended in
+row was met (the spec check passed 26 of 26 items), every planted fault was caught, and both configurations ended in
 SIGNOFF PASS.
 
 | figure | tt | worst corner | limit | status |
 |---|---|---|---|---|
-| gain at 1.9 GHz | 18.28 dB | 17.80 dB (ff_cold) | at least 10 dB | met |
-| gain over 30 mismatch samples at tt | | 17.91 dB (sample 17) | at least 10 dB | met |
-| noise figure at 1.9 GHz | 2.16 dB | 2.77 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
-| largest S11, 1.85 to 1.95 GHz | -15.6 dB | -13.6 dB (ss_hot) | at most -7 dB | met |
-| smallest Rollett K, 0.1 to 10 GHz | 27.4 | 23.6 (ss_cold) | at least 1 | met |
-| largest abs(Delta), 0.1 to 10 GHz | 0.600 | 0.639 (ss_hot) | at most 1 | met |
-| detector step, code 7 less code 0, -25 dBm | 58.7 mV | 53.4 mV (ff_cold) | at least 15 mV | met |
+| gain at 1.9 GHz | 18.21 dB | 17.72 dB (ff_cold) | at least 10 dB | met |
+| gain over 30 mismatch samples at tt | | 17.73 dB (sample 17) | at least 10 dB | met |
+| noise figure at 1.9 GHz | 2.17 dB | 2.80 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
+| noise figure at tt against the budget (beyond the specification) | 2.17 dB | (tt only) | at most 2.4 dB | met |
+| largest S11, 1.85 to 1.95 GHz | -15.7 dB | -14.1 dB (ss_hot) | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 27.8 | 23.8 (ss_cold) | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.600 | 0.638 (ss_hot) | at most 1 | met |
+| detector step, code 7 less code 0, -25 dBm | 58.1 mV | 52.9 mV (ff_cold) | at least 15 mV | met |
 | M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
-| supply power, normal mode, code 4 | 7.02 mW | (tt only) | at most 15 mW | met |
-| transient gain of the whole circuit | 18.06 dB | 17.57 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -0.84 dBm | -5.04 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
-| model gain less the circuit's, worst of codes 0, 4, 7 | -0.010 dB | 0.011 dB (ss_cold) | within 0.5 dB | met |
-| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.44 dB | -0.44 dB (tt) | within 1 dB | met |
+| supply power, normal mode, code 4 | 7.04 mW | (tt only) | at most 15 mW | met |
+| transient gain of the whole circuit | 17.99 dB | 17.49 dB (ff_cold) | at least 10 dB | met |
+| IIP3 of the real-number model | -0.55 dBm | -4.69 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| model gain less the circuit's, worst of codes 0, 4, 7 | 0.028 dB | 0.046 dB (ss_cold) | within 0.5 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.12 dB | -0.30 dB (ff_cold) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
-| supply current with en low (beyond the specification) | 0.088 uA | 0.845 uA (ss_hot, not held) | at most 1 uA at tt | met |
-| asleep current as a share of the normal-mode current (beyond the specification) | 0.0015 % | 0.0149 % (ss_hot) | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | 658.4 ns | 741.1 ns (ss_cold) | at most 1000 ns | met |
+| supply current with en low (beyond the specification) | 0.013 uA | 2.85 uA (ff, 1.32 V, 125 C) | at most 1 uA at tt, 3 uA at ff, 1.32 V, 125 C | met |
+| asleep current as a share of the normal-mode current (beyond the specification) | 0.0002 % | 0.0034 % (ss_hot) | at most 1 % | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 128.4 ns | 178.9 ns (ss_cold) | at most 200 ns | met |
 
 The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
 in order with the restore in the same CI run: level_errors 0, code 0 at 398.2 mV and code 7 at
-459.1 mV, a step of 61.0 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
+458.4 mV, a step of 60.3 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
 these levels are not settled values. The flow's route violations were 0.
 
 The model's intercept now comes from two-tone runs of the core block and the follower block at
@@ -101,11 +102,15 @@ same level (the design notes, section "The real-number model"). The rows marked 
 specification are rows of the project's own configuration, signoff/naikor.toml, which also
 repeats the locked intercept row at tt alone (iip3_typ) as the target of the planted follower
 slip. The
-largest input at which no sg13_lv device's peak exceeds 1.32 V is -35 dBm, and the largest at
-which none reaches 2.0 V is -5 dBm, both at ff_cold_wcs (`make strong`, 2026-12-25, datasheet
-section "Largest input"). That rating was run on signoff's finger-by-finger extraction with Lg
-at 7.0 nH, before the fold and the re-trim, and was not rerun. The 1.32 V rating is set by the detector's idle
-input device, whose gate rests near vss in normal mode while its drain sits on vdd.
+largest input is rated per stress on every sg13_lv device (gate oxide, drain-source conducting
+and off, junctions) against the SG13G2 process specification's limits, in normal, test and
+power-down modes (datasheet, section "Largest input", `make strong`). At ff_cold_wcs, before the
+follower's sleep switches, normal mode held every operating limit to -22.5 dBm and reached no
+breakdown to -7.5 dBm, test mode -22.5 and -10 dBm, and power-down -2.5 dBm and 0 dBm or more.
+On the present circuit the follower's gate pull-down, MGATEOFF, takes the RF swing on top of
+the supply in use and sets the test-mode rating at ff_cold to -22.5 dBm for both (failure note
+"Follower gate pull-down over its oxide rating in test mode"); a stacked pull-down is the fix
+and is not yet made.
 
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
@@ -116,7 +121,8 @@ two-tone spectrum and the sequencer's layout as well.
 
 ![The drawn core](doc/plots/naikor_core_layout.png)
 
-The drawn core, 64.3 x 152.7 um: ten M1 cells in the bottom row with their M2 cells above them,
+The drawn core, 64.3 x 162.2 um: ten M1 cells in the bottom row with their M2 cells above them,
+the start switch MSTART below RB1,
 CB2 and CDD on top, a ring of substrate ties round it (`make layout-png`). Its own sign-off,
 `signoff run signoff/naikor_core.toml`, checks DRC, LVS, the capacitance extraction and the
 noise figure of the extracted core alone, and ends in SIGNOFF PASS.
