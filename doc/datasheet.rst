@@ -259,8 +259,9 @@ The -30 dBm gain after the strongest level run in test mode (-5 dBm, code 7) is 
 breakdown rating) held in a run of its own, it is 0.005 dB under its settled value (19.222 dB) 20 ns after the drop and
 0.001 dB under it at 400 ns. After a 0 dBm tone with en low, en rising with the -30 dBm tone
 gives 0.61 dB under the settled normal-mode gain (19.222 dB) 600 ns later, 0.10 dB at 800 ns and
-0.02 dB at 1000 ns. Without a tone the wake-up to within 0.5 dB is 583 ns at ff_cold (table
-above); it was not run at ff_cold_wcs.
+0.02 dB at 1000 ns. That run was before the wake-up assist, when the wake-up to within 0.5 dB
+took 583 ns at ff_cold; with the assist it is 159.5 ns there (table above), and it was not run
+at ff_cold_wcs.
 The oxide figure at -7.5 dBm in test mode passes 1.65 V by 1 mV, within the 6 mV that the
 solver's tolerance moves a peak, so that rating has no margin either way.
 
