@@ -251,8 +251,11 @@ of CPU, 2026-12-26) keeps every operating limit to -10 dBm and reaches no breakd
 -2.5 dBm. From -5 dBm g1 swings far enough below vss to forward-bias the start switch's g1
 diffusion (0.52 V), and at 0 dBm MOFFVB1 has 1.80 V from drain to gate. The -30 dBm gain after
 en rises reads 18.06 dB at 200 ns and 17.67 dB at 1000 ns, against a settled 17.50 dB at ff_cold
-in the ``wakeup`` bench. The normal-mode run at ff_cold and the power-down run at ff_cold_wcs on
-the present circuit did not finish in time for this revision.
+in the ``wakeup`` bench. At ff_cold_wcs the present circuit gives the same ratings asleep
+(-10 and -2.5 dBm, 3745 s of CPU), with the gain of the -30 dBm tone at 19.42 dB 200 ns after en
+rises and 19.14 dB at 1000 ns, against 19.22 dB settled. So the start switch's junction on g1
+and MOFFVB1 now set the power-down rating, below the earlier 0 dBm. The normal-mode run at
+ff_cold on the present circuit did not finish in time for this revision.
 
 The -30 dBm gain after the strongest level run in test mode (-5 dBm, code 7) is within
 0.001 dB of its settled value (20.560 dB) from 20 ns on. In normal mode, after -7.5 dBm (the

@@ -2980,9 +2980,10 @@ nets, since ngspice saves no node whose name begins with "probe"; the nets are n
 sense_stack. The power-down run at ff_cold on the present circuit (levels
 -10, -5, -2.5 and 0 dBm, 550 ns holds, 997,012 points, 3589 s of CPU) gives -10 dBm for the
 operating limits and -2.5 dBm for breakdown: the start switch's diffusion on g1 is forward
-biased by 0.52 V at -5 dBm, and MOFFVB1 has 1.80 V from drain to gate at 0 dBm. The normal-mode
-run at ff_cold and the power-down run at ff_cold_wcs on the present circuit were started but
-had not finished when this revision was written.
+biased by 0.52 V at -5 dBm, and MOFFVB1 has 1.80 V from drain to gate at 0 dBm. The same run
+at ff_cold_wcs gives the same ratings (998,643 points, 3745 s of CPU). The normal-mode run at
+ff_cold on the present circuit was started but had not finished when this revision was
+written.
 
 What was not run
 ----------------
