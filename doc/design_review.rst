@@ -333,7 +333,8 @@ R10 to R15. Each is entered below with its repair and the run that covers it.
        the operating point, and the gain of a -30 dBm tone is read after it. The rating of the
        present circuit found the follower's new gate pull-down MGATEOFF over the oxide bound at
        -20 dBm in test mode at ff_cold (failure note "Follower gate pull-down over its oxide
-       rating in test mode"). A stacked pull-down is the fix, and it is not yet made.
+       rating in test mode"). A stacked pull-down is the fix, and it is not yet made. Asleep
+       the start switch's junction on g1 and MOFFVB1 now set -10 and -2.5 dBm.
      - ``make strong MODE=normal|test|powerdown``; datasheet, section "Largest input"
    * - R13
      - The wake-up rested on the chip's reference generator. Asleep the iref pin is open and the

@@ -110,7 +110,9 @@ breakdown to -7.5 dBm, test mode -22.5 and -10 dBm, and power-down -2.5 dBm and 
 On the present circuit the follower's gate pull-down, MGATEOFF, takes the RF swing on top of
 the supply in use and sets the test-mode rating at ff_cold to -22.5 dBm for both (failure note
 "Follower gate pull-down over its oxide rating in test mode"); a stacked pull-down is the fix
-and is not yet made.
+and is not yet made. Asleep, the present circuit is rated -10 dBm for the operating limits and
+-2.5 dBm for breakdown at ff_cold and ff_cold_wcs, set by the start switch's junction on g1 and
+MOFFVB1's oxide.
 
 ![Gain and noise figure at the locked corners](doc/plots/gain_nf_corners.png)
 ![S11 at the locked corners](doc/plots/s11_corners.png)
