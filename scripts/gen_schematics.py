@@ -12,8 +12,15 @@ REP_M2_W = "1.3u"
 # RDEG is 70 times the series loss of Ls (0.9 nH at Q = 10), in 10 um wide rppd
 LS = 0.9e-9
 RDEG_OHM = 70 * 2 * math.pi * 1.9e9 * LS / 10
-RDEG_L = f"{(RDEG_OHM - 70e-6 / 10e-6) * 10.006e-6 / 260:.3e}"
 GENERATED = "Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file"
+
+
+def rppd_length(ohms, width, digits=4):
+    """Length of an rppd bar of the given width, with the kit's 70 ohm um of end resistance."""
+    return f"{(ohms - 70e-6 / width) * (width + 6e-9) / 260:.{digits}e}"
+
+
+RDEG_L = rppd_length(RDEG_OHM, 10e-6, digits=3)
 
 UNIT = dict(w="40u", l="2u")
 
@@ -322,11 +329,6 @@ def enable():
 
     wake_start(sheet)
     return sheet
-
-
-def rppd_length(ohms, width):
-    """Length of an rppd bar of the given width, with the kit's 70 ohm um of end resistance."""
-    return f"{(ohms - 70e-6 / width) * (width + 6e-9) / 260:.4e}"
 
 
 def inverter(sheet, name, x, y, out, inp, wp="1u", wn="0.5u", lp="0.13u"):
