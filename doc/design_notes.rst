@@ -1507,8 +1507,9 @@ rerun CI on an idle machine to split the two. The run stays inside the budget: 1
 minutes and 63.9 of 100 minutes on two cores. The eight-core wall time was not measured for
 c2db849; on 97435a0 it was 25.8 minutes, and its critical path (the model bench with the
 follower slip's rerun) grew by about 1.5 minutes here. Each transient bench's time-out in
-naikor.toml is about four times its wall time (sequence and model 40 min, detector 20, wakeup
-15, function 10), and the slowest runs above used under half of theirs.
+naikor.toml is at least three times its run above (sequence 45 min against 14, model 40 against
+9.4, detector 20 against 6.4, wakeup 15 against 3.0, function 10 against 2.4). The sequence
+time-out was raised from 40 to 45 minutes after this run, which it had met with 2.9 times.
 
 The core layout
 ---------------

@@ -160,12 +160,14 @@ ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenRO
 OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
-CI is kept within 150 CPU minutes, 100 minutes on two cores and 40 on eight. Clean-clone
-runs of commit 97435a0 on 2026-12-25 (`env -u HOME CI=true bash .ci/run`, nothing else running)
-took 25.8 min on all eight cores and 49.3 min pinned to two (`taskset -c 0,1`), with 93.0 and
-90.1 CPU minutes. The longest runs are the `model` bench (7 to 8 min a corner, and once more at
-tt for its planted follower slip), the `sequence` bench (9 min at tt), the `detector` bench
-(3.5 to 4 min a corner) and the `wakeup` bench (3 min a corner). The design notes, section
+CI is kept within 150 CPU minutes, 100 minutes on two cores and 40 on eight. The clean-clone
+run of commit c2db849 on 2026-12-26 (`env -u HOME CI=true bash .ci/run`, pinned to two cores
+with `taskset -c 0,1`, six other simulations on the remaining cores) took 63.9 min and 118.5 CPU
+minutes. The eight-core time was not measured for this revision; clean-clone runs of commit
+97435a0 on 2026-12-25, before the power-down repairs, took 25.8 min on eight cores and 49.3 min
+on two. The longest runs are the `model` bench (9 min a corner, and once more at tt for its
+planted follower slip), the `sequence` bench (14 min at tt), the `detector` bench (6 min a
+corner) and the `wakeup` bench (3 min a corner). The design notes, section
 "Cost budget", give each run's CPU.
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
