@@ -114,17 +114,22 @@ plots: netlist fold
 	  --sequencer-layout build/flow/reports/ihp-sg13g2/naikor_sequencer/base/final_all.webp.png \
 	  --wakeup $(foreach corner,tt ss_hot ss_cold ff_cold,$(corner)=$(SIGNOFF_RUN)/wakeup/$(corner)/wakeup.txt)
 
-# the drawn core from the kit's Magic generators, and its picture in doc/plots
+# every drawn block from the kit's Magic generators (layout/CELL.tcl), and the pictures in doc/plots
 .PHONY: layout layout-png
+LAYOUT_CELLS = $(patsubst layout/%.tcl,%,$(wildcard layout/naikor_*.tcl))
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/naikor_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-	  layout/naikor_core.tcl < /dev/null > build/layout/magic.log 2>&1
-	@test -s build/layout/naikor_core.gds || { echo "layout: no GDS written, see build/layout/magic.log"; exit 1; }
+	@for cell in $(LAYOUT_CELLS); do \
+	  rm -f build/layout/$$cell.gds; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
+	    layout/$$cell.tcl < /dev/null > build/layout/$$cell.log 2>&1; \
+	  test -s build/layout/$$cell.gds || { echo "layout: no GDS for $$cell, see build/layout/$$cell.log"; exit 1; }; \
+	done
 
 layout-png: layout
-	$${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/naikor_core.gds doc/plots/naikor_core_layout.png
+	@for cell in $(LAYOUT_CELLS); do \
+	  $${PYTHON_EXE:-python3} scripts/layout_png.py build/layout/$$cell.gds doc/plots/$${cell}_layout.png || exit 1; \
+	done
 
 # Once outside CI, with the folded core: every block's shortest bench at each crossing,
 # the two-tone run at the locked corners and ff_cold_wcs, and mismatch at tt. Each script
@@ -155,10 +160,13 @@ mismatch-bias mismatch-detector: mismatch-%: netlist fold
 	  | tee build/mismatch/$*.md
 	@exit $$(cat build/mismatch/$*.status)
 
-# LU.b and the wide-metal spacing on the drawn core; any violation fails
+# LU.b and the wide-metal spacing on every drawn block; any violation fails
 .PHONY: rules
 rules: layout
-	$${PYTHON_EXE:-python3} scripts/rules.py --strict build/layout/naikor_core.gds
+	@for cell in $(LAYOUT_CELLS); do \
+	  echo "rules $$cell"; \
+	  $${PYTHON_EXE:-python3} scripts/rules.py --strict build/layout/$$cell.gds || exit 1; \
+	done
 
 # the detector entered with the test pin from 0 V as well as from vdd, at every locked
 # corner, to show that the clear sets the code 0 level; outside CI

@@ -1,49 +1,6 @@
 # naikor_core: cascode core of the 1.9 GHz LNA, drawn from the kit's generators
 
-# helpers
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc device {name gencell x y args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$gencell $name {*}$args
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    set height [expr {[lindex $bbox 3] - [lindex $bbox 1]}]
-    move to [expr {$x - $width / 2.0}]um [expr {$y - $height / 2.0}]um
-}
-
-proc turn {name} {
-    select cell $name
-    set bbox [box values]
-    set x [expr {([lindex $bbox 0] + [lindex $bbox 2]) / 2.0}]
-    set y [expr {([lindex $bbox 1] + [lindex $bbox 3]) / 2.0}]
-    rotate 90
-    set bbox [box values]
-    move to [expr {$x - ([lindex $bbox 2] - [lindex $bbox 0]) / 2.0}]um \
-        [expr {$y - ([lindex $bbox 3] - [lindex $bbox 1]) / 2.0}]um
-}
-
-# Each metal reaches 0.1 um past the cuts, for the vias' endcap rules.
-proc stack {x1 y1 x2 y2 first last} {
-    for {set n $first} {$n <= $last + 1} {incr n} {
-        rect metal$n [expr {$x1 - 0.1}] [expr {$y1 - 0.1}] [expr {$x2 + 0.1}] [expr {$y2 + 0.1}]
-    }
-    for {set n $first} {$n <= $last} {incr n} {
-        rect via$n $x1 $y1 $x2 $y2
-    }
-}
-
-proc pin {name layer x1 y1 x2 y2 {index 0}} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 cellname rename (UNNAMED) naikor_core
 load naikor_core
@@ -219,27 +176,4 @@ pin vb2 metal2 -1.88 27.5 -1.52 28.5 7
 pin start metal2 1.3 -25.0 1.7 -24.6 8
 pin g2 metal2 [expr {$middle - 1.0}] 18.8 [expr {$middle + 1.0}] 20.0
 
-select clear
-gds write build/layout/naikor_core.gds
-
-# EXTBlock over each rppd
-# Magic leaves EXTBlock (111/0) out of its GDS, and without it neither the kit's
-# deck nor a GDS read finds the resistors, so we add it here from the poly.
-set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
-set extblock {
-import sys
-import klayout.db as db
-layout = db.Layout()
-layout.read(sys.argv[1])
-top = layout.cell("naikor_core")
-body = db.Region(top.begin_shapes_rec(layout.layer(128, 0)))
-poly = db.Region(top.begin_shapes_rec(layout.layer(5, 0))) + body
-block = poly.merged().interacting(body).sized(round(0.2 / layout.dbu))
-top.shapes(layout.layer(111, 0)).insert(block)
-layout.write(sys.argv[1])
-}
-if {[catch {exec -ignorestderr $python - build/layout/naikor_core.gds << $extblock} message]} {
-    puts stderr "naikor_core: EXTBlock not added: $message"
-    exit 1
-}
-quit -noprompt
+finish naikor_core
