@@ -60,6 +60,11 @@ def fold(text):
         if len(words) < 6 or words[0][0] not in "Xx" or words[5] not in RF_MODELS:
             out.append(line)
             continue
+        # a dummy with every terminal on one net carries nothing, and its extracted
+        # junctions take in the whole tie ring's diffusion
+        if len(set(words[1:5])) == 1:
+            out.append(f"* shorted dummy dropped: {words[0]} on {words[1]}")
+            continue
         params = dict(word.split("=", 1) for word in words[6:])
         if params.get("rfmode") != "1":
             out.append(line)

@@ -77,3 +77,11 @@ def test_folded_netlist_fails():
     lines, _, _ = fold(CASE)
     with pytest.raises(FoldError, match="not a single finger"):
         fold("\n".join(lines))
+
+
+def test_shorted_dummy_dropped():
+    dummy = "X8 vss vss vss vss sg13_lv_nmos ad=3.4p pd=20.68u as=0.85n ps=3.6m w=10u l=0.13u pre_layout=0"
+    lines, count, fingers = fold(CASE.replace(".ends", dummy + "\n.ends"))
+    assert (count, fingers) == (2, 7)
+    assert not any(line.startswith("X8 ") for line in lines)
+    assert "* shorted dummy dropped: X8 on vss" in lines
