@@ -18,14 +18,10 @@ xws s1 ls_end 0 naikor_wire r=0.35 c=13.5f
 xld vdd d2 naikor_inductor l=8n
 xcore vdd 0 g1 s1 d2 vb1 vb2 0 naikor_core
 
-* vb1 from the cascoded diode at code 4 (3.5 mA / 70); MB2, MB1 and RDEG are
-* naikor_bias_dac's, RDEG 70 times the series loss of Ls
+* the DAC's code 4 current (3.5 mA / 70) into the core's own cascoded diode at vb1
 ivb1 vdd vb1 dc 50u
 rvb1 vdd vb1 10meg
 cvb1 vdd vb1 1p
-xmb2 vb1 vb2 mirror_mid 0 sg13_lv_nmos w=16u l=0.13u ng=1 m=1
-xmb1 mirror_mid vb1 mirror_source 0 sg13_lv_nmos w=10u l=0.13u ng=1 m=1
-xrdeg mirror_source 0 0 rppd w=10e-6 l=2.625e-06 m=1 b=0
 
 * vb2 from the replica at code 4: naikor_cascode_bias's MREP2, MREP1 and RDIODE
 irep vdd irep dc 60u

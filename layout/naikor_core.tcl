@@ -58,11 +58,93 @@ for {set k 0} {$k < 10} {incr k} {
     }
 }
 foreach y {-4.5 -2.25 0 2.25 4.5} {
-    rect metal1 -4.0 [expr {$y - 0.14}] -2.475 [expr {$y + 0.14}]
-    rect metal1 -4.0 [expr {$upper + $y - 0.14}] -2.22 [expr {$upper + $y + 0.14}]
     rect metal1 [expr {$last + 2.475}] [expr {$y - 0.14}] [expr {$last + 4.0}] [expr {$y + 0.14}]
     rect metal1 [expr {$last + 2.22}] [expr {$upper + $y - 0.14}] [expr {$last + 4.0}] [expr {$upper + $y + 0.14}]
 }
+
+# mirror reference column at the left end of the rows
+# MB1 is one finger of M1's cell and MB2 two fingers of M2's, at the rows' pitch and
+# orientation, with a dummy cell on each side. Every dummy terminal is on vss, so LVS drops them.
+set mirror [expr {-2 * $pitch}]
+foreach {name x} [list dummy1_left [expr {-3 * $pitch}] mb1 $mirror dummy1_right [expr {-$pitch}]] {
+    device $name sg13_lv_rfnmos $x 0 w 10 l 0.13 nf 1
+}
+foreach {name x} [list dummy2_left [expr {-3 * $pitch}] mb2 $mirror dummy2_right [expr {-$pitch}]] {
+    device $name sg13_lv_rfnmos $x $upper w 10 l 0.13 nf 2
+}
+
+# dummies: strips and gate bars shorted on Metal2, then down to a pad on the link beside them
+# Each pad sits midway between two rings, since a pad wider than 0.3 um needs 0.22 um (M1.e).
+foreach x [list [expr {-3 * $pitch}] [expr {-$pitch}]] {
+    rect metal2 [expr {$x - 0.355}] -5.365 [expr {$x + 0.355}] 5.365
+    rect metal2 [expr {$x - 0.61}] [expr {$upper - 5.365}] [expr {$x + 0.61}] [expr {$upper + 5.365}]
+}
+foreach {x y pad} [list [expr {-3 * $pitch}] 0 [expr {-2.5 * $pitch}] \
+                       [expr {-3 * $pitch}] $upper [expr {-2.5 * $pitch}] \
+                       [expr {-$pitch}] 0 -3.78 \
+                       [expr {-$pitch}] $upper -3.525] {
+    rect metal2 $x [expr {$y - 0.2}] [expr {$pad + 0.25}] [expr {$y + 0.2}]
+    rect metal1 [expr {$pad - 0.25}] [expr {$y - 0.25}] [expr {$pad + 0.25}] [expr {$y + 0.25}]
+    rect via1 [expr {$pad - 0.13}] [expr {$y - 0.13}] [expr {$pad + 0.13}] [expr {$y + 0.13}]
+}
+
+# ring links across the column, to the tie ring and to the first M1/M2 pair
+# Ring edges: 0.945 um from the centre for one finger, 1.2 for two, as the generator draws them.
+set edges1 [list [expr {-4 * $pitch - 0.1}] [expr {-3 * $pitch - 0.945}] \
+                [expr {-3 * $pitch + 0.945}] [expr {$mirror - 0.945}] \
+                [expr {$mirror + 0.945}] [expr {-$pitch - 0.945}] \
+                [expr {-$pitch + 0.945}] -2.475]
+set edges2 [list [expr {-4 * $pitch - 0.1}] [expr {-3 * $pitch - 1.2}] \
+                [expr {-3 * $pitch + 1.2}] [expr {$mirror - 1.2}] \
+                [expr {$mirror + 1.2}] [expr {-$pitch - 1.2}] \
+                [expr {-$pitch + 1.2}] -2.22]
+foreach y {-4.5 -2.25 0 2.25 4.5} {
+    foreach {x1 x2} $edges1 {
+        rect metal1 $x1 [expr {$y - 0.14}] $x2 [expr {$y + 0.14}]
+    }
+    foreach {x1 x2} $edges2 {
+        rect metal1 $x1 [expr {$upper + $y - 0.14}] $x2 [expr {$upper + $y + 0.14}]
+    }
+}
+foreach x [list [expr {-3 * $pitch}] $mirror [expr {-$pitch}]] {
+    rect metal1 [expr {$x - 0.14}] 5.51 [expr {$x + 0.14}] 6.59
+}
+
+# mirror_mid: MB1 drain (left strip) up to MB2 source (middle strip)
+rect metal3 [expr {$mirror - 0.5}] 0.4 [expr {$mirror + 0.2}] [expr {$upper - 0.4}]
+rect via2 [expr {$mirror - 0.355}] 0.5 [expr {$mirror - 0.155}] 4.5
+rect via2 [expr {$mirror - 0.1}] [expr {$upper - 4.5}] [expr {$mirror + 0.1}] [expr {$upper - 0.5}]
+
+# vb1: MB2 drains and MB1 gate, on Metal4 down to the RB1 and start switch end
+foreach offset {-0.51 0.51} {
+    set strip [expr {$mirror + $offset}]
+    rect via2 [expr {$strip - 0.1}] [expr {$upper + 0.5}] [expr {$strip + 0.1}] [expr {$upper + 4.5}]
+}
+rect metal3 [expr {$mirror - 0.71}] [expr {$upper + 0.4}] [expr {$mirror + 2.05}] [expr {$upper + 4.7}]
+stack [expr {$mirror + 1.45}] [expr {$upper + 2.0}] [expr {$mirror + 1.85}] [expr {$upper + 2.4}] 3 3
+rect metal4 [expr {$mirror + 1.35}] -14.3 [expr {$mirror + 1.95}] [expr {$upper + 2.5}]
+rect metal2 [expr {$mirror - 0.255}] -7.6 [expr {$mirror + 0.255}] -5.2
+# MB1's upper gate bar alone is under the Metal2 minimum area (M2.d), so it is lengthened
+rect metal2 [expr {$mirror - 0.255}] 5.075 [expr {$mirror + 0.255}] 5.55
+rect metal2 [expr {$mirror - 0.255}] -7.6 [expr {$mirror + 1.95}] -7.0
+stack [expr {$mirror + 1.45}] -7.5 [expr {$mirror + 1.85}] -7.1 2 3
+stack [expr {$mirror + 1.45}] -14.2 [expr {$mirror + 1.85}] -13.8 3 3
+rect metal3 [expr {$mirror + 1.35}] -14.3 1.8 -13.7
+
+# vb2 to MB2's gate, from RB2's vb2 end
+rect metal2 [expr {$mirror - 0.3}] [expr {$upper + 5.2}] [expr {$mirror + 0.3}] 28.3
+rect metal2 [expr {$mirror - 0.3}] 27.7 -1.52 28.3
+
+# RDEG under the column; its lower end and ring go to the tie ring
+set rdeg -19.5
+device rdeg rppd $mirror $rdeg w 10 l 2.625 bar 0
+rect metal1 [expr {$mirror - 4.98}] [expr {$rdeg - 2.385}] [expr {$mirror + 4.98}] [expr {$rdeg - 1.41}]
+rect metal1 [expr {$mirror - 1.0}] -26.0 [expr {$mirror + 1.0}] [expr {$rdeg - 2.2}]
+
+# mirror_source: MB1 source (right strip) down to RDEG's upper end
+rect via2 [expr {$mirror + 0.155}] -4.5 [expr {$mirror + 0.355}] -0.5
+rect metal3 [expr {$mirror + 0.05}] [expr {$rdeg + 1.35}] [expr {$mirror + 0.6}] -0.4
+stack [expr {$mirror + 0.15}] [expr {$rdeg + 1.45}] [expr {$mirror + 0.5}] [expr {$rdeg + 1.66}] 2 2
 
 # source bus, fed from the middle of the row
 foreach metal {metal3 metal4} {
@@ -127,7 +209,7 @@ rect metal2 1.3 -25.0 1.7 -23.575
 device rb2 rppd -1.7 23.5 w 0.5 l 3.6 bar 0
 rect metal2 -1.88 19.5 -1.52 21.6
 rect metal2 -1.88 25.4 -1.52 28.5
-rect metal1 -4.0 23.0 -2.43 25.0
+rect metal1 [expr {-4 * $pitch}] 23.0 -2.43 25.0
 
 # CB2 and CDD, bottom plates joined
 # CB2 sits on the g2 bus, which it decouples. CDD only needs vss and vdd on
@@ -142,13 +224,13 @@ stack 0.4 22.6 2.4 24.6 2 5
 rect metal6 0.3 22.5 6.0 24.7
 
 # bottom plates to the tie ring
-rect metal5 -5.0 100.0 -2.0 104.0
+rect metal5 [expr {-4 * $pitch - 1.0}] 100.0 -2.0 104.0
 rect metal5 [expr {$last + 2.5}] 45.0 [expr {$last + 5.0}] 49.0
-stack -4.8 100.2 -4.2 103.8 1 4
+stack [expr {-4 * $pitch - 0.8}] 100.2 [expr {-4 * $pitch - 0.2}] 103.8 1 4
 stack [expr {$last + 4.2}] 45.2 [expr {$last + 4.8}] 48.8 1 4
 
 # substrate tie ring
-set left -5.0
+set left [expr {-4 * $pitch - 1.0}]
 set right [expr {$last + 5.0}]
 set bottom -27.0
 set top 135.2

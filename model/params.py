@@ -86,7 +86,7 @@ vctl2 ctl2 0 0
 
 BIAS = """\
 xiref iref 0 iref_source
-xdac vdd 0 iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd 0 iref code0 code1 code2 test_en vb1 irep vbf vbd naikor_bias_dac
 xrep vdd 0 vb1 irep vb2 naikor_cascode_bias
 """
 

@@ -25,7 +25,7 @@ CIRCUIT = """\
 vdd vdd 0 {vdd}
 xiref iref 0 iref_source
 xenable vdd 0 en test_en iref ref test_on vb1 vb2 vbf en_n start naikor_enable
-xdac vdd 0 ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd 0 ref code0 code1 code2 test_on vb1 irep vbf vbd naikor_bias_dac
 xrep vdd 0 vb1 irep vb2 naikor_cascode_bias
 {registers}vctlen ctlen 0 {vdd}
 xbitpower en ctlpower vdd 0 register_bit

@@ -19,7 +19,7 @@ xws s1 ls_end vss naikor_wire r=0.35 c=13.5f
 xld vdd d2 naikor_inductor l=8n
 
 xcore vdd vss g1 s1 d2 vb1 vb2 start naikor_core
-xdac vdd vss ref code0 code1 code2 test_on vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd vss ref code0 code1 code2 test_on vb1 irep vbf vbd naikor_bias_dac
 xrep vdd vss vb1 irep vb2 naikor_cascode_bias
 xfollow vdd vss d2 vbf rf_out en_n en naikor_follower
 * en keeps the detector gate biased in normal mode as well as in test mode

@@ -41,9 +41,6 @@ def test_estimated_wires_are_the_amplifiers(name):
 
 
 @pytest.mark.parametrize("copy, block, name", [
-    ("xmb2", "naikor_bias_dac", "MB2"),
-    ("xmb1", "naikor_bias_dac", "MB1"),
-    ("xrdeg", "naikor_bias_dac", "RDEG"),
     ("xmfol", "naikor_bias_dac", "MFOL"),
     ("xmfolon", "naikor_bias_dac", "MFOLON"),
     ("xmrep2", "naikor_cascode_bias", "MREP2"),

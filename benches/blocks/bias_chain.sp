@@ -12,7 +12,7 @@ vbiasmeter vdd vdd_bias 0
 xcore vdd vss g1 s1 d2 vb1 vb2 vss naikor_core
 xld vdd d2 naikor_inductor l=10n
 xls s1 vss naikor_inductor l=0.55n
-xdac vdd_bias vss iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd_bias vss iref code0 code1 code2 test_en vb1 irep vbf vbd naikor_bias_dac
 xrep vdd_bias vss vb1 irep vb2 naikor_cascode_bias
 xiref iref vss iref_source
 
