@@ -50,7 +50,7 @@ def variant(splits, rfmode=1):
         for line in (NETLIST / f"{cell}.spice").read_text().splitlines():
             if re.match(r"XCW\d+ d1_\d+ ", line):
                 continue
-            if re.match(r"X(M1|M2|MF)_\d+ ", line):
+            if re.match(r"X(M1|M2|MF)(_\d+|\[\d+\]) ", line):
                 continue
             lines.append(re.sub(r"\bd1_\d+\b", "d1", line))
         at = next(index for index, line in enumerate(lines) if line.startswith(".subckt")) + 2
