@@ -5,7 +5,8 @@ V {}
 S {}
 E {}
 T {naikor_bias_dac: iref mirrors and the 3-bit steered DAC} -900 -1120 0 0 0.4 0.4 {}
-T {MREF: 40 x 2 um PMOS diode on the 10 uA drawn out of iref.
+T {MREF: 40 x 2 um PMOS diode on the 10 uA drawn out of iref, in two 20 um fingers
+as every unit is, so that all of its P+ lies within 20 um of a well tie.
 Every unit source is an exact copy, so each one carries 10 uA} -660 -830 0 0 0.2 0.2 {}
 T {DAC units: MDAC0 always into vb1, weights 1, 2 and 4 as separate instances
 so that each draws its own mismatch. L = 2 um holds each unit within 2 %
@@ -27,8 +28,6 @@ T {MDET: the same unit as MFOL, fed only in test mode through MDETSW.
 MDETCLAMP holds vbd at vss in normal mode, so the detector draws nothing} 2760 430 0 0 0.2 0.2 {}
 T {Local inverters, 0.5 um NMOS and 1 um PMOS at L = 0.13 um: under 3 fF on the register's
 inverter, and fast enough for the few tens of fF of switch gate behind each one} -360 470 0 0 0.2 0.2 {}
-T {Estimated wire loads: iref from its pin, vb1 and irep to the core
-and the replica, vbf and vbd to the follower and the detector} 1160 700 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -1000 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -970 0 0 {name=p2 lab=vss}
 C {iopin.sym} -900 -940 0 0 {name=p3 lab=iref}
@@ -43,7 +42,7 @@ C {opin.sym} -900 -700 0 0 {name=p11 lab=vbd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -700 0 0 {name=MREF
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -55,7 +54,7 @@ C {lab_pin.sym} -580 -700 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=MDAC0
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -67,7 +66,7 @@ C {lab_pin.sym} -280 -700 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=MDAC1
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -79,7 +78,7 @@ C {lab_pin.sym} -80 -700 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=MDAC2[1:2]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -91,7 +90,7 @@ C {lab_pin.sym} 120 -700 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MDAC4[1:4]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -103,7 +102,7 @@ C {lab_pin.sym} 320 -700 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MREP0[1:2]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -115,7 +114,7 @@ C {lab_pin.sym} 620 -700 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MREP1
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -127,7 +126,7 @@ C {lab_pin.sym} 820 -700 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MREP2[1:2]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -139,7 +138,7 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=MREP4[1:4]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -151,7 +150,7 @@ C {lab_pin.sym} 1220 -700 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=MFOLFEED[1:2]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -163,7 +162,7 @@ C {lab_pin.sym} 1420 -700 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MDETFEED[1:2]
 l=2u
 w=40u
-ng=1
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -472,38 +471,3 @@ C {lab_pin.sym} 620 520 0 1 {name=l141 lab=test_en_n}
 C {lab_pin.sym} 620 580 0 1 {name=l142 lab=vss}
 C {lab_pin.sym} 580 550 0 0 {name=l143 lab=test_en}
 C {lab_pin.sym} 620 550 0 1 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 600 0 0 {name=CW1
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {lab_pin.sym} 1200 570 0 0 {name=l145 lab=iref}
-C {lab_pin.sym} 1200 630 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 600 0 0 {name=CW2
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1300 570 0 0 {name=l147 lab=vb1}
-C {lab_pin.sym} 1300 630 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CW3
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 1400 570 0 0 {name=l149 lab=irep}
-C {lab_pin.sym} 1400 630 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 600 0 0 {name=CW4
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1500 570 0 0 {name=l151 lab=vbf}
-C {lab_pin.sym} 1500 630 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 600 0 0 {name=CW5
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 1600 570 0 0 {name=l153 lab=vbd}
-C {lab_pin.sym} 1600 630 0 0 {name=l154 lab=vss}
