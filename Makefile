@@ -48,6 +48,11 @@ extract: netlist layout
 	$(PYTHON) scripts/bench_set.py --own --config $(OWN_CONFIG) --copy-only
 	signoff extract $(OWN_CONFIG)/naikor_core.toml naikor_core
 
+# signoff's extraction of the drawn bias DAC, for the runs outside signoff
+.PHONY: extract-dac
+extract-dac: netlist layout
+	signoff extract signoff/naikor_bias_dac.toml naikor_bias_dac
+
 # signoff's extraction with each RF cell's fingers folded back into one kit device, the
 # netlist that both configurations simulate (design notes, section "The folded core"). It is
 # remade from a fresh extraction every time, as the extraction itself is, so that it never
@@ -134,7 +139,7 @@ layout-png: layout
 # Once outside CI, with the folded core: every block's shortest bench at each crossing,
 # the two-tone run at the locked corners and ff_cold_wcs, and mismatch at tt. Each script
 # runs JOBS ngspice jobs side by side (4 unless set), and its tables are kept beside its runs.
-.PHONY: crossings twotone-corners mismatch-bias mismatch-detector
+.PHONY: crossings twotone-corners mismatch-bias mismatch-dac_codes mismatch-detector
 TWOTONE_CORNERS = tt ss_hot ss_cold ff_cold ff_cold_wcs
 JOBS ?= 4
 
@@ -152,9 +157,9 @@ twotone-corners: netlist fold
 
 # The detector's 31 runs take about 13 min of CPU each on the extracted core, so its mismatch
 # runs on the core's schematic (4.5 min each in the run of 2026-12-24); the bias chain's runs on
-# the extracted core.
+# the extracted core. Every one of them has the extracted DAC.
 MISMATCH_CORE_detector = --schematic
-mismatch-bias mismatch-detector: mismatch-%: netlist fold
+mismatch-bias mismatch-dac_codes mismatch-detector: mismatch-%: netlist fold extract-dac
 	@mkdir -p build/mismatch
 	@{ $(PYTHON) scripts/mismatch.py -j $(JOBS) $(MISMATCH_CORE_$*) $*; echo $$? > build/mismatch/$*.status; } \
 	  | tee build/mismatch/$*.md

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch of the bias chain or the detector at tt over fixed seeds, with the extracted or the schematic core."""
+"""Mismatch of the bias chain, the bias DAC or the detector at tt over fixed seeds, with the extracted or the schematic core."""
 import argparse
 import math
 import statistics
@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from crossings import KNOWN, SPEC, blocksim, check_of, closing  # noqa: E402
 
 CORE = ROOT / "build" / "folded" / "naikor_core.spice"
+DAC = ROOT / "build" / "extracted" / "naikor_bias_dac.spice"
 OUT = ROOT / "build" / "mismatch"
 CORNER = "tt"
 
@@ -22,6 +23,10 @@ WORSE = {
     "pin_at_entry_mv": "nominal",
     "code0_level_mv": "nominal",
     "code7_level_mv": "nominal",
+    "dac_max_error_lsb": "high",
+    "irep_max_error_lsb": "high",
+    "dac_code0_ua": "nominal",
+    "dac_code7_ua": "nominal",
 }
 
 BIAS_SAMPLE = ["m1_code0_ma", "m1_code4_ma", "m1_code7_ma", "code0_vs_rule", "code7_vs_rule",
@@ -32,7 +37,8 @@ BIAS_SAMPLE = ["m1_code0_ma", "m1_code4_ma", "m1_code7_ma", "code0_vs_rule", "co
 def run(bench, seed, schematic):
     """Return (figures, failure, expected) of one sample; seed None is the nominal run."""
     folder = OUT / (bench + ("-schematic" if schematic else "")) / ("nominal" if seed is None else f"seed{seed}")
-    options = ([] if schematic else ["-c", str(CORE)]) + ([] if seed is None else ["--seed", str(seed)])
+    # the drawn DAC is always simulated extracted, the core as asked
+    options = ["-c", str(DAC)] + ([] if schematic else ["-c", str(CORE)]) + ([] if seed is None else ["--seed", str(seed)])
     found, failure, expected = blocksim(bench, CORNER, folder, options)
     if failure:
         return found, failure, expected
@@ -89,11 +95,14 @@ def summary(names, nominal, samples, out):
 
 
 def monotonic(found):
+    if "dac_min_step_lsb" in found:
+        return found["dac_min_step_lsb"] > 0
     return found["m1_code0_ma"] < found["m1_code4_ma"] < found["m1_code7_ma"]
 
 
 def per_sample(names, results, seeds, out, with_order):
-    print("| seed | " + " | ".join(names) + (" | i0 < i4 < i7" if with_order else "") + " |", file=out)
+    order = " | monotonic" if "dac_min_step_lsb" in names else " | i0 < i4 < i7"
+    print("| seed | " + " | ".join(names) + (order if with_order else "") + " |", file=out)
     print("|---|" + "---|" * (len(names) + with_order), file=out)
     for seed in seeds:
         found, failure, _ = results[seed]
@@ -109,13 +118,15 @@ def per_sample(names, results, seeds, out, with_order):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["bias", "detector"])
+    parser.add_argument("bench", choices=["bias", "dac_codes", "detector"])
     parser.add_argument("--samples", type=int, default=30, help="seeds 1 to N (default 30)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs side by side (default 4)")
     parser.add_argument("--schematic", action="store_true", help="the core's schematic netlist, not its extraction")
     args = parser.parse_args()
     if not args.schematic and not CORE.is_file():
         sys.exit(f"mismatch: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
+    if not DAC.is_file():
+        sys.exit(f"mismatch: no extracted DAC at {DAC.relative_to(ROOT)}, run make extract-dac")
 
     seeds = list(range(1, args.samples + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
@@ -129,17 +140,21 @@ def main():
         nominal = {}
 
     out = sys.stdout
-    what = "bias chain" if args.bench == "bias" else "detector"
+    what = {"bias": "bias chain", "dac_codes": "bias DAC", "detector": "detector"}[args.bench]
     print(f"# The {what} over mismatch at tt\n", file=out)
     core = "the schematic of naikor_core" if args.schematic else "the extracted naikor_core"
-    print(f"The {args.bench} bench was run at tt with {core}, once on the nominal models "
-          f"and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
+    print(f"The {args.bench} bench was run at tt with {core} and the extracted naikor_bias_dac, once on the "
+          f"nominal models and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
     if args.bench == "bias":
         print("M1's current is read from Ls's branch at codes 4, 0 and 7, and the rule is "
               "I(code) = I4 (1 + code) / 5.\n", file=out)
         print("Note that M1's VDSAT is read from xsense, a bench-side copy of one M1 cell at M1's bias. The "
               "copy gets its own mismatch draw, so the VDS less VDSAT figures carry the copy's spread, not "
               "that of the ten cells that make up M1.\n", file=out)
+    elif args.bench == "dac_codes":
+        print("The DAC's vb1 current is read at each code with vb1 held at 0.5 V, in units of the current "
+              "that MREF draws from iref. The error is the largest distance from 1 + code units over the "
+              "eight codes, and the step the smallest rise from one code to the next.\n", file=out)
     else:
         print("The step is the test pin's DC at code 7 less that at code 0, with a -25 dBm tone.\n", file=out)
 
@@ -151,12 +166,13 @@ def main():
               f"deviation.\n", file=out)
         for miss in summary(names, nominal, good, out):
             print(f"Limit missed: {miss}.\n", file=out)
-        if args.bench == "bias":
+        if args.bench in ("bias", "dac_codes"):
             broken = sum(not monotonic(found) for found in good)
-            print(f"Samples that break i0 < i4 < i7: {broken} of {len(good)}.\n", file=out)
+            rule = "i0 < i4 < i7" if args.bench == "bias" else "a rise at every code"
+            print(f"Samples that break {rule}: {broken} of {len(good)}.\n", file=out)
 
     print("## Samples\n", file=out)
-    per_sample(BIAS_SAMPLE if args.bench == "bias" else names, done, seeds, out, args.bench == "bias")
+    per_sample(BIAS_SAMPLE if args.bench == "bias" else names, done, seeds, out, args.bench in ("bias", "dac_codes"))
 
     closing(failures, out)
     out.flush()
