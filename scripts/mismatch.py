@@ -143,7 +143,8 @@ def main():
     what = {"bias": "bias chain", "dac_codes": "bias DAC", "detector": "detector"}[args.bench]
     print(f"# The {what} over mismatch at tt\n", file=out)
     core = "the schematic of naikor_core" if args.schematic else "the extracted naikor_core"
-    print(f"The {args.bench} bench was run at tt with {core} and the extracted naikor_bias_dac, once on the "
+    blocks = "the extracted naikor_bias_dac" if args.bench == "dac_codes" else f"{core} and the extracted naikor_bias_dac"
+    print(f"The {args.bench} bench was run at tt with {blocks}, once on the "
           f"nominal models and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
     if args.bench == "bias":
         print("M1's current is read from Ls's branch at codes 4, 0 and 7, and the rule is "
