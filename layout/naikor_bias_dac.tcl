@@ -6,19 +6,19 @@ cellname rename (UNNAMED) naikor_bias_dac
 load naikor_bias_dac
 
 # unit pitch, small-device pitch and the routing tracks (um)
-set pitch 5.8
+set pitch 3.6
+set column 2.6
 set small 2.0
 set track_half 0.25
 
-# Every net runs on its own Metal3 track across the block. The units' nets lie within
-# their 20 um fingers. The nets that only reach small devices' gates run outside the
-# well, clear of the tallest gate bar (MSTEERREP4, 16 um), because a gate drops straight
-# onto its track on Metal2.
+# Every net runs on its own Metal3 track across the block. The nets that reach a small
+# device's gate sit beyond 9 um from the centre line, clear of the tallest gate bar
+# (MSTEERREP4, 16 um), because a gate drops straight onto its track on Metal2.
 set tracks [dict create \
-    vss -0.75 follower_source -2.25 detector_feed -3.75 rep1 -5.25 rep2 -6.75 rep4 -8.25 vdd -9.5 \
-    vb1 0.75 irep 2.25 dac1 3.75 dac2 5.25 dac4 6.75 vbf 8.25 \
-    code0 -14.5 code1 -16.0 code2 -17.5 test_en -19.0 vbd -20.5 \
-    code0_n 14.5 code1_n 16.0 code2_n 17.5 test_en_n 19.0]
+    vss -0.75 follower_source -2.25 detector_feed -3.75 rep1 -5.25 rep2 -6.75 rep4 -8.25 \
+    code0 -9.75 code1 -11.25 code2 -12.75 test_en -14.25 vbd -15.75 vbf -17.25 vdd -18.75 \
+    vb1 0.75 irep 2.25 dac1 3.75 dac2 5.25 dac4 6.75 \
+    code0_n 9.75 code1_n 11.25 code2_n 12.75 test_en_n 14.25]
 
 proc track {net} {
     global tracks
@@ -48,41 +48,53 @@ set order {
     mrep4_3 rep4  mrep4_4 rep4  mrep2_2 rep2  mrep0_2 irep  mfolfeed_2 vbf  mdetfeed_2 detector_feed
     dummy_right -
 }
-# Each unit is two 20 um fingers with its drain in the middle, so that every part of its
-# P+ lies within 20 um of a well tie (LU.a), which a single 40 um finger can't.
+# Well-tie columns stand after slots 5, 11 and 17 and at both ends of the row, since the
+# middle of a 40 um finger is over 20 um from the well's upper and lower ties (LU.a). They
+# sit symmetrically, so the centroid holds.
+set breaks {5 11 17}
+proc slot_x {slot} {
+    global pitch column breaks
+    set x [expr {$slot * $pitch}]
+    foreach after $breaks {
+        if {$slot > $after} {
+            set x [expr {$x + $column}]
+        }
+    }
+    return $x
+}
+set columns [list -2.6]
+foreach after $breaks {
+    lappend columns [expr {([slot_x $after] + [slot_x [expr {$after + 1}]]) / 2.0}]
+}
+
 set slot 0
 foreach {name net} $order {
-    set x [expr {$slot * $pitch}]
-    device $name sg13_lv_pmos $x 0 w 20 l 2 nf 2
-    tap [expr {$x - 2.38}] vdd
-    tap [expr {$x + 2.38}] vdd
-    set bars [list [expr {$x - 1.19}] [expr {$x + 1.19}]]
+    set x [slot_x $slot]
+    device $name sg13_lv_pmos $x 0 w 40 l 2 nf 1
+    tap [expr {$x - 1.19}] vdd
     if {$net eq "-"} {
-        # dummy: drain and gates on vdd as well
-        tap $x vdd
-        foreach bar $bars {
-            rect via2 [expr {$bar - 0.3}] -10.32 [expr {$bar + 0.3}] -10.12
-        }
-        rect metal3 [expr {$x - 0.3}] -10.45 [expr {$x + 0.3}] [expr {[track vdd] + $track_half}]
+        # dummy: drain and gate on vdd as well
+        tap [expr {$x + 1.19}] vdd
+        rect via2 [expr {$x - 0.3}] -20.32 [expr {$x + 0.3}] -20.12
+        rect metal3 [expr {$x - 0.3}] -20.45 [expr {$x + 0.3}] [expr {[track vdd] + $track_half}]
     } else {
-        foreach bar $bars {
-            rect via2 [expr {$bar - 0.3}] 10.12 [expr {$bar + 0.3}] 10.32
-        }
+        rect via2 [expr {$x - 0.3}] 20.12 [expr {$x + 0.3}] 20.32
         if {$net eq "iref"} {
             # MREF is the diode: its drain joins the gate bus
-            rect via2 [expr {$x - 0.1}] 9.45 [expr {$x + 0.1}] 9.85
-            rect metal3 [expr {$x - 0.2}] 9.35 [expr {$x + 0.2}] 10.45
+            rect via2 [expr {$x + 1.09}] 19.4 [expr {$x + 1.29}] 19.8
+            rect metal3 [expr {$x + 0.99}] 19.3 [expr {$x + 1.39}] 20.45
         } else {
-            tap $x $net
+            tap [expr {$x + 1.19}] $net
         }
     }
     incr slot
 }
-set units_end [expr {($slot - 1) * $pitch}]
+set units_end [slot_x [expr {$slot - 1}]]
+lappend columns [expr {$units_end + 2.6}]
 
 # gate bus on the upper gate bars, and the dummies' vdd bus on the lower ones
-rect metal3 -2.2 10.0 [expr {$units_end + 2.2}] 10.45
-rect metal3 -2.2 -10.45 [expr {$units_end + 2.2}] -10.0
+rect metal3 -0.9 20.0 [expr {$units_end + 0.9}] 20.45
+rect metal3 -0.9 -20.45 [expr {$units_end + 0.9}] -20.0
 
 # small devices, one a column: name, type, w, l, drain, gate, source
 # Each strip reaches its track on Metal4 from a via pad on the centre line, and the gate
@@ -129,7 +141,7 @@ proc strip {x net} {
     rect via3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$y + 0.15}]
 }
 
-set x [expr {$units_end + 5.5}]
+set x [expr {$units_end + 5.0}]
 foreach {name type w l drain gate source} $devices {
     if {$name eq "-"} {
         # NMOS outside the well, with room for its tie ring
@@ -172,39 +184,41 @@ foreach {name type w l drain gate source} $devices {
 set nmos_end [expr {$x - $small}]
 
 # tracks
-set left -4.0
+set left -5.0
 set right [expr {$nmos_end + 3.0}]
 dict for {net y} $tracks {
     rect metal3 $left [expr {$y - $track_half}] $right [expr {$y + $track_half}]
 }
 
-# n-well over the units and the small PMOS, with a tie ring inside its edge on vdd
-set well_left -5.0
-set well_right [expr {$pmos_end + 3.0}]
-set well_bottom -13.2
-set well_top 13.2
+# n-well over the units and the small PMOS: a tie ring inside its edge and the columns, on vdd
+set well_left -4.6
+set well_right [expr {$pmos_end + 2.6}]
+set well_bottom -23.2
+set well_top 23.2
 rect nwell $well_left $well_bottom $well_right $well_top
-set inner [list [expr {$well_left + 0.5}] [expr {$well_bottom + 0.5}] [expr {$well_right - 0.5}] [expr {$well_bottom + 1.5}] \
-                [expr {$well_left + 0.5}] [expr {$well_top - 1.5}] [expr {$well_right - 0.5}] [expr {$well_top - 0.5}] \
-                [expr {$well_left + 0.5}] [expr {$well_bottom + 0.5}] [expr {$well_left + 1.5}] [expr {$well_top - 0.5}] \
-                [expr {$well_right - 1.5}] [expr {$well_bottom + 0.5}] [expr {$well_right - 0.5}] [expr {$well_top - 0.5}]]
-foreach {x1 y1 x2 y2} $inner {
+set ties [list [expr {$well_left + 0.5}] [expr {$well_bottom + 0.5}] [expr {$well_right - 0.5}] [expr {$well_bottom + 1.5}] \
+               [expr {$well_left + 0.5}] [expr {$well_top - 1.5}] [expr {$well_right - 0.5}] [expr {$well_top - 0.5}] \
+               [expr {$well_right - 1.5}] [expr {$well_bottom + 0.5}] [expr {$well_right - 0.5}] [expr {$well_top - 0.5}]]
+foreach x $columns {
+    lappend ties [expr {$x - 0.5}] [expr {$well_bottom + 0.5}] [expr {$x + 0.5}] [expr {$well_top - 0.5}]
+}
+foreach {x1 y1 x2 y2} $ties {
     rect nsubdiff $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
 }
-foreach {x1 y1 x2 y2} $inner {
+foreach {x1 y1 x2 y2} $ties {
     rect nsc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
-foreach x [list 0 $units_end [expr {$units_end / 2.0 + $pitch / 2.0}]] {
-    stack [expr {$x - 0.3}] -12.2 [expr {$x + 0.3}] -11.8 1 2
-    rect metal3 [expr {$x - 0.3}] -12.2 [expr {$x + 0.3}] -10.0
+foreach x $columns {
+    stack [expr {$x - 0.3}] -22.2 [expr {$x + 0.3}] -21.8 1 2
+    rect metal3 [expr {$x - 0.3}] -22.2 [expr {$x + 0.3}] -20.0
 }
 
 # substrate tie ring
 set ring_left [expr {$well_left - 3.0}]
 set ring_right [expr {$right + 1.0}]
-set bottom -23.5
-set top 22.0
+set bottom -27.0
+set top 26.5
 set sides [list $ring_left $bottom $ring_right [expr {$bottom + 1.0}] \
                $ring_left [expr {$top - 1.0}] $ring_right $top \
                $ring_left $bottom [expr {$ring_left + 1.0}] $top \
@@ -227,7 +241,7 @@ set index 0
 foreach net {vdd vss iref code0 code1 code2 test_en vb1 irep vbf vbd} {
     incr index
     if {$net eq "iref"} {
-        pin iref metal3 -2.2 10.0 -1.2 10.45 $index
+        pin iref metal3 -0.9 20.0 0.1 20.45 $index
     } else {
         set y [track $net]
         pin $net metal3 [expr {$right - 1.0}] [expr {$y - $track_half}] $right [expr {$y + $track_half}] $index

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {naikor_bias_dac: iref mirrors and the 3-bit steered DAC} -900 -1120 0 0 0.4 0.4 {}
-T {MREF: 40 x 2 um PMOS diode on the 10 uA drawn out of iref, in two 20 um fingers
-as every unit is, so that all of its P+ lies within 20 um of a well tie.
-Every unit source is an exact copy, so each one carries 10 uA} -660 -830 0 0 0.2 0.2 {}
+T {MREF: 40 x 2 um PMOS diode on the 10 uA drawn out of iref.
+Every unit source is an exact copy, so each one carries 10 uA.
+One 40 um finger each: two 20 um fingers leaked twice as much
+asleep and took the IP past 3 uA at ff, 1.32 V and 125 C} -660 -830 0 0 0.2 0.2 {}
 T {DAC units: MDAC0 always into vb1, weights 1, 2 and 4 as separate instances
 so that each draws its own mismatch. L = 2 um holds each unit within 2 %
 from 0.5 to 1 V of VDS, and 80 um2 a unit for matching} -360 -870 0 0 0.2 0.2 {}
@@ -42,7 +43,7 @@ C {opin.sym} -900 -700 0 0 {name=p11 lab=vbd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -600 -700 0 0 {name=MREF
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -54,7 +55,7 @@ C {lab_pin.sym} -580 -700 0 1 {name=l4 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -700 0 0 {name=MDAC0
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -66,7 +67,7 @@ C {lab_pin.sym} -280 -700 0 1 {name=l8 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -700 0 0 {name=MDAC1
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -78,7 +79,7 @@ C {lab_pin.sym} -80 -700 0 1 {name=l12 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -700 0 0 {name=MDAC2[1:2]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -90,7 +91,7 @@ C {lab_pin.sym} 120 -700 0 1 {name=l16 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -700 0 0 {name=MDAC4[1:4]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -102,7 +103,7 @@ C {lab_pin.sym} 320 -700 0 1 {name=l20 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=MREP0[1:2]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -114,7 +115,7 @@ C {lab_pin.sym} 620 -700 0 1 {name=l24 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=MREP1
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -126,7 +127,7 @@ C {lab_pin.sym} 820 -700 0 1 {name=l28 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -700 0 0 {name=MREP2[1:2]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -138,7 +139,7 @@ C {lab_pin.sym} 1020 -700 0 1 {name=l32 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -700 0 0 {name=MREP4[1:4]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -150,7 +151,7 @@ C {lab_pin.sym} 1220 -700 0 1 {name=l36 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -700 0 0 {name=MFOLFEED[1:2]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -162,7 +163,7 @@ C {lab_pin.sym} 1420 -700 0 1 {name=l40 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -700 0 0 {name=MDETFEED[1:2]
 l=2u
 w=40u
-ng=2
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
