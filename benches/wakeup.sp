@@ -40,12 +40,9 @@ vctl0 ctl0 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 
 vctl1 ctl1 0 pwl(0 {vdd} {t_code_out} {vdd} {t_code_out + 100p} 0 {t_code_back} 0 {t_code_back + 100p} {vdd})
 vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
 
-* KLU alone stopped at its first step (timestep too small) at ss_cold and ff_cold, right after
-* the operating point. A gmin of 1 fS let it start until the enable cell took its wake-up
-* assist; since then it needs 1 pS at ss_cold. Every figure must agree with the default
-* solver's within 1 ns and 0.01 uA; at tt on the folded core they agreed within 0.001 ns and
-* 0.0005 uA.
-.options method=gear reltol=1e-4 klu gmin=1e-12
+* The default solver. KLU stopped at its first step (timestep too small) again once MB1 and
+* MB2 were RF cells in the core, with a gmin of 1 pS and of 10 pS alike.
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
 save v(rf_out) v(en) v(xdut.ref) v(xdut.g1) v(xdut.vb1) i(vmeter)
