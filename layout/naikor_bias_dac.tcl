@@ -144,7 +144,7 @@ proc strip {x net} {
 set x [expr {$units_end + 5.0}]
 foreach {name type w l drain gate source} $devices {
     if {$name eq "-"} {
-        # NMOS outside the well, with room for its tie ring
+        # NMOS beyond the well and its tie ring
         set pmos_end [expr {$x - $small}]
         set x [expr {$x + 5.0}]
         continue
