@@ -8,6 +8,6 @@ the schematic alone no longer reaches any bench and the noise row would stay met
 
 The same slip is now drawn in the layout: MSTEER4's gate drops onto the code2 track and MDUMP4's
 onto code2_n, and the fault rebuilds with ``make layout``. On a patched copy, ``signoff sim
-signoff/naikor.toml noise --corner ss_hot`` gave 5.16 dB against the 4.5 dB limit (2.79 dB
+signoff/naikor.toml noise --corner ss_hot`` gave 5.19 dB against the 4.5 dB limit (2.80 dB
 without the patch), so the noise row still catches it. The whole faults phase of naikor.toml
 was not run.
