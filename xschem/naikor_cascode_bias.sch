@@ -5,14 +5,13 @@ V {}
 S {}
 E {}
 T {naikor_cascode_bias: replica that sets vb2} -600 -620 0 0 0.4 0.4 {}
-T {Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file} -600 -590 0 0 0.2 0.2 {}
-T {MREP2: M2 copy narrowed to 1.3u, diode-connected through RDIODE. At irep =
-10 uA (2 + code) it runs at 7 to 12 times M2's current density, and the extra
-VGS puts M1's drain about 100 mV above its VDSAT} -120 -280 0 0 0.2 0.2 {}
-T {MREP1: four M1 fingers at vb1, widened so that it sits in triode at 10 to 30 mV} -120 40 0 0 0.2 0.2 {}
-T {RDIODE: 1 kohm rppd. It closes the diode (no DC current), and lets irep
-and vb2 stay separate nets. vb2's 4 pF keeps the loop well damped} 260 -230 0 0 0.2 0.2 {}
-T {Estimated wire load: vb2 to the core and the DAC} 260 140 0 0 0.2 0.2 {}
+T {MREP2: copy of M2 narrowed to 1.3 um, diode-connected through RDIODE.
+On irep = 10 uA (2 + code) it runs at 7 to 12 times M2's current density,
+and its extra VGS puts M1's drain about 100 mV above VDSAT} -120 -280 0 0 0.2 0.2 {}
+T {MREP1: four 10 um M1 fingers with the gate on vb1. Wider than its share of
+irep needs, so it sits in triode at 10 to 30 mV at every code} -120 40 0 0 0.2 0.2 {}
+T {RDIODE: 1 kohm rppd closing the diode. It carries no DC current and keeps
+irep and vb2 apart as nets. CB2's 4 pF on vb2 keeps the loop well damped} 260 -230 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -500 0 0 {name=p3 lab=vb1}
@@ -53,10 +52,3 @@ m=1
 }
 C {lab_pin.sym} 200 -230 0 0 {name=l9 lab=irep}
 C {lab_pin.sym} 200 -170 0 0 {name=l10 lab=vb2}
-C {sg13g2_pr/cap_cpara.sym} 200 150 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 200 120 0 0 {name=l11 lab=vb2}
-C {lab_pin.sym} 200 180 0 0 {name=l12 lab=vss}
