@@ -39,6 +39,7 @@ rect via2 2.9 7.825 3.1 8.025
 rect metal2 -0.3 7.5 0.3 8.275
 rect metal2 -0.1 9.725 0.1 10.26
 rect metal2 -0.1 9.9 3.18 10.26
+rect metal1 3.75 8.8 5.1 9.2
 
 # vdd only passes through this block
 rect metal2 4.6 -2.0 5.4 -1.0

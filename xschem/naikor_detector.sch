@@ -22,7 +22,6 @@ T {CH: 1 pF cmim, 26 x 26 um. Small against the tester's 50 pF, so
 (CH + 50 pF) n UT / 30 uA stays near 60 ns (76 ns at 125 C)} 760 60 0 0 0.2 0.2 {}
 T {MC: 4 um clear switch} 560 60 0 0 0.2 0.2 {}
 T {MTN, MTP: 10 um and 20 um, a few hundred ohm into the 50 pF pin} 560 -400 0 0 0.2 0.2 {}
-T {Estimated wire load: test_pin runs to the pad} 960 60 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -600 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -570 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -540 0 0 {name=p3 lab=rf_out}
@@ -190,13 +189,6 @@ C {lab_pin.sym} 820 -330 0 1 {name=l43 lab=hold}
 C {lab_pin.sym} 780 -300 0 0 {name=l44 lab=test_en_b}
 C {lab_pin.sym} 820 -270 0 1 {name=l45 lab=test_pin}
 C {lab_pin.sym} 820 -300 0 1 {name=l46 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 1000 0 0 0 {name=CW1
-model=cparasitic
-C=150f
-spiceprefix=X
-}
-C {lab_pin.sym} 1000 -30 0 0 {name=l47 lab=test_pin}
-C {lab_pin.sym} 1000 30 0 0 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 60 0 0 {name=MPE
 l=0.13u
 w=2u
