@@ -150,15 +150,21 @@ twotone-corners: netlist fold
 	  | tee build/twotone/corners.md
 	@exit $$(cat build/twotone/status)
 
-# The detector's 31 runs take about 13 min of CPU each on the extracted core, so its mismatch
-# runs on the core's schematic (4.5 min each in the run of 2026-12-24); the bias chain's runs on
-# the extracted core.
-MISMATCH_CORE_detector = --schematic
-mismatch-bias mismatch-detector: mismatch-%: netlist fold
+# Both run on every drawn block: the folded core and the extracted replica and detector.
+# SAMPLES sets how many seeds (30 unless set).
+SAMPLES ?= 30
+DRAWN_BLOCKS = naikor_cascode_bias naikor_detector
+mismatch-bias mismatch-detector: mismatch-%: netlist fold extract-blocks
 	@mkdir -p build/mismatch
-	@{ $(PYTHON) scripts/mismatch.py -j $(JOBS) $(MISMATCH_CORE_$*) $*; echo $$? > build/mismatch/$*.status; } \
-	  | tee build/mismatch/$*.md
+	@{ $(PYTHON) scripts/mismatch.py -j $(JOBS) --samples $(SAMPLES) \
+	  $(foreach cell,$(DRAWN_BLOCKS),--block build/extracted/$(cell).spice) $*; \
+	  echo $$? > build/mismatch/$*.status; } | tee build/mismatch/$*.md
 	@exit $$(cat build/mismatch/$*.status)
+
+# signoff's extraction of each drawn block other than the core, from its own configuration
+.PHONY: extract-blocks
+extract-blocks: netlist layout
+	@for cell in $(DRAWN_BLOCKS); do signoff extract signoff/$$cell.toml $$cell || exit 1; done
 
 # LU.b and the wide-metal spacing on every drawn block; any violation fails
 .PHONY: rules

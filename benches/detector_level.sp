@@ -20,9 +20,9 @@ xbiten en ctlhigh vdd 0 register_bit
 vctlhigh ctlhigh 0 dc 0
 vctllow ctllow 0 dc {vdd}
 
-* The tone drives rf_out directly, so its amplitude is exactly the one the row names. The rest
-* level is the follower's output at tt. 50 and 250 mV are what codes 0 and 7 put on rf_out at
-* the -25 dBm test tone. The second source starts a whole number of periods late, in phase.
+* The tone drives rf_out directly, so its amplitude is exactly the one the row names, on a rest
+* level near the follower's. 50 and 250 mV are about what codes 0 and 7 put on rf_out with the
+* -25 dBm test tone. The second source starts a whole number of periods late, in phase.
 .param rest=0.5 t_step=500n
 .csparam t_step={t_step}
 vtone rf_out tone_mid dc {rest} sin(0 50m 1.9e9 0)
@@ -35,8 +35,9 @@ save v(test_pin)
 let t_stop = 2 * t_step
 tran 20p $&t_stop 0 20p
 
-* the no-tone level comes from the operating point, each tone level from the last 50 ns
-* of its step, five detector constants after it starts at the slowest corner
+* The no-tone level comes from the operating point and each tone level from the last 50 ns
+* of its step. The 250 mV step is the slower one to settle, and at ss_hot it still reads
+* about 1 mV under its final level, 1 % of the rise.
 let level0 = -1e9
 let level50 = -1e9
 let level250 = -1e9

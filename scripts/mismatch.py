@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Mismatch of the bias chain or the detector at tt over fixed seeds, with the extracted or the schematic core."""
+"""Mismatch of the bias chain or the detector at tt over fixed seeds, with the extracted or the schematic core,
+and the extracted netlists of other drawn blocks where given."""
 import argparse
 import math
 import statistics
@@ -29,10 +30,11 @@ BIAS_SAMPLE = ["m1_code0_ma", "m1_code4_ma", "m1_code7_ma", "code0_vs_rule", "co
                "vb2_below_vdd_code0_mv", "vb2_below_vdd_code4_mv", "vb2_below_vdd_code7_mv"]
 
 
-def run(bench, seed, schematic):
+def run(bench, seed, schematic, blocks):
     """Return (figures, failure, expected) of one sample; seed None is the nominal run."""
     folder = OUT / (bench + ("-schematic" if schematic else "")) / ("nominal" if seed is None else f"seed{seed}")
-    options = ([] if schematic else ["-c", str(CORE)]) + ([] if seed is None else ["--seed", str(seed)])
+    options = ([] if schematic else ["-c", str(CORE)]) + [word for block in blocks for word in ("-c", str(block))]
+    options += [] if seed is None else ["--seed", str(seed)]
     found, failure, expected = blocksim(bench, CORNER, folder, options)
     if failure:
         return found, failure, expected
@@ -113,13 +115,19 @@ def main():
     parser.add_argument("--samples", type=int, default=30, help="seeds 1 to N (default 30)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs side by side (default 4)")
     parser.add_argument("--schematic", action="store_true", help="the core's schematic netlist, not its extraction")
+    parser.add_argument("--block", action="append", default=[], type=Path,
+                        help="extracted netlist of another drawn block, in place of its schematic")
     args = parser.parse_args()
     if not args.schematic and not CORE.is_file():
         sys.exit(f"mismatch: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
+    blocks = [block.resolve() for block in args.block]
+    missing = [str(block) for block in blocks if not block.is_file()]
+    if missing:
+        sys.exit(f"mismatch: no netlist at {', '.join(missing)}")
 
     seeds = list(range(1, args.samples + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = dict(zip([None] + seeds, pool.map(lambda seed: run(args.bench, seed, args.schematic), [None] + seeds)))
+        done = dict(zip([None] + seeds, pool.map(lambda seed: run(args.bench, seed, args.schematic, blocks), [None] + seeds)))
     nominal, nominal_failure, _ = done.pop(None)
     names = list(dict.fromkeys(name for _, _, expected in done.values() for name in expected))
     good = [found for found, failure, _ in done.values() if not failure]
@@ -132,7 +140,8 @@ def main():
     what = "bias chain" if args.bench == "bias" else "detector"
     print(f"# The {what} over mismatch at tt\n", file=out)
     core = "the schematic of naikor_core" if args.schematic else "the extracted naikor_core"
-    print(f"The {args.bench} bench was run at tt with {core}, once on the nominal models "
+    extracted = "".join(f", the extracted {block.stem}" for block in blocks)
+    print(f"The {args.bench} bench was run at tt with {core}{extracted}, once on the nominal models "
           f"and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
     if args.bench == "bias":
         print("M1's current is read from Ls's branch at codes 4, 0 and 7, and the rule is "
