@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Mismatch of the bias chain, the bias DAC or the detector at tt over fixed seeds, with the extracted or the schematic core."""
+"""Mismatch of the bias chain, the bias DAC or the detector at tt over fixed seeds, with the extracted or the
+schematic core and the extracted netlists of the other drawn blocks."""
 import argparse
 import math
 import statistics
@@ -12,7 +13,6 @@ sys.path.insert(0, str(ROOT / "scripts"))
 from crossings import KNOWN, SPEC, blocksim, check_of, closing  # noqa: E402
 
 CORE = ROOT / "build" / "folded" / "naikor_core.spice"
-DAC = ROOT / "build" / "extracted" / "naikor_bias_dac.spice"
 OUT = ROOT / "build" / "mismatch"
 CORNER = "tt"
 
@@ -34,11 +34,11 @@ BIAS_SAMPLE = ["m1_code0_ma", "m1_code4_ma", "m1_code7_ma", "code0_vs_rule", "co
                "vb2_below_vdd_code0_mv", "vb2_below_vdd_code4_mv", "vb2_below_vdd_code7_mv"]
 
 
-def run(bench, seed, schematic):
+def run(bench, seed, schematic, blocks):
     """Return (figures, failure, expected) of one sample; seed None is the nominal run."""
     folder = OUT / (bench + ("-schematic" if schematic else "")) / ("nominal" if seed is None else f"seed{seed}")
-    # the drawn DAC is always simulated extracted, the core as asked
-    options = ["-c", str(DAC)] + ([] if schematic else ["-c", str(CORE)]) + ([] if seed is None else ["--seed", str(seed)])
+    options = ([] if schematic else ["-c", str(CORE)]) + [word for block in blocks for word in ("-c", str(block))]
+    options += [] if seed is None else ["--seed", str(seed)]
     found, failure, expected = blocksim(bench, CORNER, folder, options)
     if failure:
         return found, failure, expected
@@ -122,15 +122,19 @@ def main():
     parser.add_argument("--samples", type=int, default=30, help="seeds 1 to N (default 30)")
     parser.add_argument("-j", "--jobs", type=int, default=4, help="ngspice runs side by side (default 4)")
     parser.add_argument("--schematic", action="store_true", help="the core's schematic netlist, not its extraction")
+    parser.add_argument("--block", action="append", default=[], type=Path,
+                        help="extracted netlist of another drawn block, in place of its schematic")
     args = parser.parse_args()
     if not args.schematic and not CORE.is_file():
         sys.exit(f"mismatch: no extracted core at {CORE.relative_to(ROOT)}, run make fold")
-    if not DAC.is_file():
-        sys.exit(f"mismatch: no extracted DAC at {DAC.relative_to(ROOT)}, run make extract-dac")
+    blocks = [block.resolve() for block in args.block]
+    missing = [str(block) for block in blocks if not block.is_file()]
+    if missing:
+        sys.exit(f"mismatch: no netlist at {', '.join(missing)}")
 
     seeds = list(range(1, args.samples + 1))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        done = dict(zip([None] + seeds, pool.map(lambda seed: run(args.bench, seed, args.schematic), [None] + seeds)))
+        done = dict(zip([None] + seeds, pool.map(lambda seed: run(args.bench, seed, args.schematic, blocks), [None] + seeds)))
     nominal, nominal_failure, _ = done.pop(None)
     names = list(dict.fromkeys(name for _, _, expected in done.values() for name in expected))
     good = [found for found, failure, _ in done.values() if not failure]
@@ -143,9 +147,9 @@ def main():
     what = {"bias": "bias chain", "dac_codes": "bias DAC", "detector": "detector"}[args.bench]
     print(f"# The {what} over mismatch at tt\n", file=out)
     core = "the schematic of naikor_core" if args.schematic else "the extracted naikor_core"
-    blocks = "the extracted naikor_bias_dac" if args.bench == "dac_codes" else f"{core} and the extracted naikor_bias_dac"
-    print(f"The {args.bench} bench was run at tt with {blocks}, once on the "
-          f"nominal models and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
+    extracted = "".join(f", the extracted {block.stem}" for block in blocks)
+    print(f"The {args.bench} bench was run at tt with {core}{extracted}, once on the nominal models "
+          f"and once for each seed from 1 to {args.samples} on the kit's mismatch models.", file=out)
     if args.bench == "bias":
         print("M1's current is read from Ls's branch at codes 4, 0 and 7, and the rule is "
               "I(code) = I4 (1 + code) / 5.\n", file=out)
