@@ -26,7 +26,6 @@ T {MTAILON: 100 x 0.13 um NMOS under MT, on while en is high. Asleep it is a thi
 device in MF's stack, so the tail's source rises and its leakage falls from 2.3 uA to 0.34 uA
 at ff, 1.32 V, 125 C. In use it drops about 14 mV at 2 mA. MFOL's source sits on a 1 um copy
 in the DAC, so the mirror keeps its ratio and only the tail's headroom pays} 360 280 0 0 0.2 0.2 {}
-T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -500 0 0 {name=p3 lab=d2}
@@ -158,20 +157,6 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=rf_out}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vbf}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=tail_source}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 230 0 0 {name=l17 lab=d2}
-C {lab_pin.sym} 600 290 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=CW2
-model=cparasitic
-C=40f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 230 0 0 {name=l19 lab=rf_out}
-C {lab_pin.sym} 700 290 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 0 {name=MGATEFEED
 l=0.13u
 w=1u
