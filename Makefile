@@ -39,22 +39,25 @@ CORE_NETLIST = $(if $(SCHEMATIC),,-c build/folded/naikor_core.spice)
 block: netlist $(if $(SCHEMATIC),,fold)
 	$(PYTHON) scripts/blocksim.py $(BENCH) $(CORNER) $(CORE_NETLIST)
 
-# signoff's own finger-by-finger extraction of the core. It comes from a copy of naikor_core's
-# configuration without its extracted key, because that key names the folded netlist, which
-# is made from this one and does not exist in a clean build.
+# signoff's own finger-by-finger extraction of the core and the follower. Each comes from a copy
+# of the block's configuration without its extracted key, because that key names the folded
+# netlist, which is made from this one and does not exist in a clean build.
 .PHONY: extract
 OWN_CONFIG = build/own_extraction
+FOLDED_CELLS = naikor_core naikor_follower
 extract: netlist layout
 	$(PYTHON) scripts/bench_set.py --own --config $(OWN_CONFIG) --copy-only
-	signoff extract $(OWN_CONFIG)/naikor_core.toml naikor_core
+	for cell in $(FOLDED_CELLS); do signoff extract $(OWN_CONFIG)/$$cell.toml $$cell || exit 1; done
 
 # signoff's extraction with each RF cell's fingers folded back into one kit device, the
-# netlist that both configurations simulate (design notes, section "The folded core"). It is
+# netlist that the configurations simulate (design notes, section "The folded core"). It is
 # remade from a fresh extraction every time, as the extraction itself is, so that it never
 # trails the layout.
 .PHONY: fold
 fold: extract
-	$(PYTHON) scripts/fold_rf.py build/extracted/naikor_core.spice build/folded/naikor_core.spice
+	for cell in $(FOLDED_CELLS); do \
+	  $(PYTHON) scripts/fold_rf.py build/extracted/$$cell.spice build/folded/$$cell.spice || exit 1; \
+	done
 
 # ac, noise, sparam and core_noise at the locked corners, and model, detector and function at
 # tt, on signoff's own extraction in place of the folded core, JOBS side by side and without

@@ -47,11 +47,13 @@ rect metal1 25.21 -28.5 25.5 -5.0
 # rf_out stripes leave to the left and the tail_source stripes to the right,
 # so both combs stay on Metal3.
 set centre 11.24
-foreach row {0 1 2 3} {
+set tail_rows 4
+set tail_fingers 25
+for {set row 0} {$row < $tail_rows} {incr row} {
     set y [expr {-12.0 - 4.0 * $row}]
-    device mt_[expr {$row + 1}] sg13_lv_nmos $centre $y w 2 l 0.5 nf 25 viagate 0 botc 0
-    for {set j 0} {$j <= 25} {incr j} {
-        set strip [expr {$centre - 11.0 + 0.88 * $j}]
+    device mt_[expr {$row + 1}] sg13_lv_nmos $centre $y w 2 l 0.5 nf $tail_fingers viagate 0 botc 0
+    for {set j 0} {$j <= $tail_fingers} {incr j} {
+        set strip [expr {$centre - 0.44 * $tail_fingers + 0.88 * $j}]
         if {$j % 2} {
             rect via2 [expr {$strip - 0.1}] [expr {$y - 0.75}] [expr {$strip + 0.1}] [expr {$y - 0.35}]
         } else {
@@ -60,7 +62,7 @@ foreach row {0 1 2 3} {
     }
     rect metal3 -1.6 [expr {$y + 0.25}] 22.3 [expr {$y + 0.85}]
     rect metal3 0.2 [expr {$y - 0.85}] 24.2 [expr {$y - 0.25}]
-    rect metal1 -0.6 [expr {$y + 1.115}] [expr {$centre + 10.775}] [expr {$y + 1.325}]
+    rect metal1 -0.6 [expr {$y + 1.115}] [expr {$centre + 0.44 * $tail_fingers - 0.225}] [expr {$y + 1.325}]
 }
 rect metal3 -1.6 -24.85 -0.8 -0.4
 rect metal3 23.4 -35.6 24.2 -11.15

@@ -14,7 +14,7 @@ RUNS = [("naikor", "model", ["tt"]),
         ("naikor", "detector", ["tt"]),
         ("naikor", "function", ["tt"])] + \
        [("naikor", bench, CORNERS) for bench in ("ac", "noise", "sparam")] + \
-       [("naikor_core", "core_noise", CORNERS)]
+       [("naikor_core", "core_noise", CORNERS), ("naikor_follower", "follower", CORNERS)]
 
 FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
 
@@ -50,7 +50,7 @@ def run(config, bench, corner, out):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", type=Path, required=True, help="folder of naikor.toml and naikor_core.toml")
+    parser.add_argument("--config", type=Path, required=True, help="folder of naikor.toml and the drawn blocks' configurations")
     parser.add_argument("--out", type=Path)
     parser.add_argument("-j", "--jobs", type=int, default=2)
     parser.add_argument("--own", action="store_true", help="copy signoff/*.toml into --config without the extracted key first")
@@ -59,7 +59,7 @@ def main():
     args = parser.parse_args()
 
     if args.own:
-        for name in ("naikor", "naikor_core"):
+        for name in ("naikor", "naikor_core", "naikor_follower"):
             own_config(Path("signoff") / f"{name}.toml", args.config / f"{name}.toml")
     if args.copy_only:
         return

@@ -50,6 +50,81 @@ def kit_junctions(width, fingers):
     return outer, inner
 
 
+def sums(fingers):
+    area = defaultdict(float)
+    perimeter = defaultdict(float)
+    drains = defaultdict(int)
+    for name, drain, source, params in fingers:
+        area[drain] += value(params["ad"])
+        area[source] += value(params["as"])
+        perimeter[drain] += value(params["pd"])
+        perimeter[source] += value(params["ps"])
+        drains[drain] += 1
+    return area, perimeter, drains
+
+
+def matches_kit(fingers, cells):
+    """True if the fingers' junctions are those of `cells` equal kit devices side by side."""
+    width = sum(value(params["w"]) for *_, params in fingers) / cells
+    area, perimeter, _ = sums(fingers)
+    if len(area) != 2:
+        return False
+    expected = sorted(kit_junctions(width, len(fingers) // cells))
+    got = sorted((area[net] / cells, perimeter[net] / cells) for net in area)
+    return all(abs(have_area / want_area - 1) <= 0.01 and abs(have_perimeter / want_perimeter - 1) <= 0.01
+               for (want_area, want_perimeter), (have_area, have_perimeter) in zip(expected, got))
+
+
+def split_cells(fingers):
+    """Split fingers that share all their nets into the fewest equal cells whose junctions match the kit's.
+
+    A row of RF cells on the same nets (the follower's MF) extracts as one group, and the kit's
+    model adds its gate resistance once an instance, so each cell must stay a device of its own.
+    Magic does not say which finger belongs to which cell, so each cell gets an equal share of
+    the group's junctions.
+    """
+    count = len(fingers)
+    for cells in range(1, count + 1):
+        if count % cells == 0 and matches_kit(fingers, cells):
+            size = count // cells
+            return [fingers[k * size:(k + 1) * size] for k in range(cells)]
+    return [fingers]
+
+
+def fold_cell(fingers, group, cells, model, gate, bulk, length):
+    """One kit device from `fingers`, with a 1/cells share of the whole group's junctions."""
+    widths = [value(params["w"]) for *_, params in group]
+    if max(widths) > min(widths) * 1.001:
+        raise FoldError(f"fingers of {fingers[0][0]} differ in width, which an ng-finger device can't hold")
+    width = sum(widths) / cells
+    area, perimeter, drains = sums(group)
+    area = {net: total / cells for net, total in area.items()}
+    perimeter = {net: total / cells for net, total in perimeter.items()}
+    nets = sorted(area, key=lambda net: (-drains[net], net))
+    if len(nets) != 2:
+        raise FoldError(f"fingers of {fingers[0][0]} do not join two nets")
+    drain, source = nets
+
+    # Magic splits a shared diffusion between its two fingers, so the sums count it once;
+    # check them against the kit's own ng-finger areas
+    expected = sorted(kit_junctions(width, len(fingers)))
+    got = sorted([(area[drain], perimeter[drain]), (area[source], perimeter[source])])
+    for (want_area, want_perimeter), (have_area, have_perimeter) in zip(expected, got):
+        if abs(have_area / want_area - 1) > 0.01 or abs(have_perimeter / want_perimeter - 1) > 0.01:
+            raise FoldError(
+                f"{fingers[0][0]} and its {len(fingers) - 1} other fingers: junctions "
+                f"{have_area:.4g} m2, {have_perimeter:.4g} m against the kit's "
+                f"{want_area:.4g} m2, {want_perimeter:.4g} m")
+
+    names = " ".join(name for name, *_ in fingers)
+    return [f"* {len(fingers)} fingers folded: {names}",
+            f"{fingers[0][0]} {drain} {gate} {source} {bulk} {model} "
+            f"w={width * 1e6:.6g}u l={length} ng={len(fingers)} "
+            f"ad={area[drain] * 1e12:.6g}p pd={perimeter[drain] * 1e6:.6g}u "
+            f"as={area[source] * 1e12:.6g}p ps={perimeter[source] * 1e6:.6g}u "
+            f"pre_layout=0 rfmode=1"]
+
+
 def fold(text):
     out = []
     groups = defaultdict(list)
@@ -78,48 +153,16 @@ def fold(text):
         raise FoldError("the netlist has no single-finger RF device")
 
     folded = []
+    devices = 0
     for key in order:
         model, gate, bulk, length, _ = key
         fingers = groups[key]
-        area = defaultdict(float)
-        perimeter = defaultdict(float)
-        drains = defaultdict(int)
-        widths = [value(params["w"]) for *_, params in fingers]
-        if max(widths) > min(widths) * 1.001:
-            raise FoldError(f"fingers of {fingers[0][0]} differ in width, which an ng-finger device can't hold")
-        width = sum(widths)
-        for name, drain, source, params in fingers:
-            area[drain] += value(params["ad"])
-            area[source] += value(params["as"])
-            perimeter[drain] += value(params["pd"])
-            perimeter[source] += value(params["ps"])
-            drains[drain] += 1
-        nets = sorted(area, key=lambda net: (-drains[net], net))
-        if len(nets) != 2:
-            raise FoldError(f"fingers of {fingers[0][0]} do not join two nets")
-        drain, source = nets
-
-        # Magic splits a shared diffusion between its two fingers, so the sums count it once;
-        # check them against the kit's own ng-finger areas
-        expected = sorted(kit_junctions(width, len(fingers)))
-        got = sorted([(area[drain], perimeter[drain]), (area[source], perimeter[source])])
-        for (want_area, want_perimeter), (have_area, have_perimeter) in zip(expected, got):
-            if abs(have_area / want_area - 1) > 0.01 or abs(have_perimeter / want_perimeter - 1) > 0.01:
-                raise FoldError(
-                    f"{fingers[0][0]} and its {len(fingers) - 1} other fingers: junctions "
-                    f"{have_area:.4g} m2, {have_perimeter:.4g} m against the kit's "
-                    f"{want_area:.4g} m2, {want_perimeter:.4g} m")
-
-        names = " ".join(name for name, *_ in fingers)
-        folded.append(f"* {len(fingers)} fingers folded: {names}")
-        folded.append(
-            f"{fingers[0][0]} {drain} {gate} {source} {bulk} {model} "
-            f"w={width * 1e6:.6g}u l={length} ng={len(fingers)} "
-            f"ad={area[drain] * 1e12:.6g}p pd={perimeter[drain] * 1e6:.6g}u "
-            f"as={area[source] * 1e12:.6g}p ps={perimeter[source] * 1e6:.6g}u "
-            f"pre_layout=0 rfmode=1")
+        cells = split_cells(fingers)
+        for cell in cells:
+            folded.extend(fold_cell(cell, fingers, len(cells), model, gate, bulk, length))
+            devices += 1
     out[first_device:first_device + 1] = folded
-    return out, len(order), sum(len(f) for f in groups.values())
+    return out, devices, sum(len(f) for f in groups.values())
 
 
 def main():

@@ -77,3 +77,21 @@ def test_folded_netlist_fails():
     lines, _, _ = fold(CASE)
     with pytest.raises(FoldError, match="not a single finger"):
         fold("\n".join(lines))
+
+
+def test_row_of_equal_cells():
+    # two 3-finger cells of 2 um fingers on the same nets, as the follower's MF row extracts
+    (area, perimeter), _ = kit_junctions(6e-6, 3)
+    finger = (f"ad={area / 3 * 1e12:.6g}p pd={perimeter / 3 * 1e6:.6g}u "
+              f"as={area / 3 * 1e12:.6g}p ps={perimeter / 3 * 1e6:.6g}u w=2u l=0.13u pre_layout=0 rfmode=1")
+    text = "\n".join([".subckt row d g s b"]
+                     + [f"X{k} d g s b sg13_lv_nmos {finger}" for k in range(6)]
+                     + [".ends row"])
+    lines, count, fingers = fold(text)
+    assert (count, fingers) == (2, 6)
+    folded = devices(lines)
+    assert set(folded) == {"X0", "X3"}
+    for nets, sizes, junctions in folded.values():
+        assert sizes == {"w": "6u", "l": "0.13u", "ng": "3"}
+        assert junctions["d"] == pytest.approx((area, perimeter), rel=1e-5)
+        assert junctions["s"] == pytest.approx((area, perimeter), rel=1e-5)
