@@ -4,56 +4,23 @@ K {}
 V {}
 S {}
 E {}
-T {naikor_enable: power-down switches and the test_en gate} -900 -820 0 0 0.4 0.4 {}
-T {Typed out by scripts/gen_schematics.py (make schematics): edit the script, not this file} -900 -760 0 0 0.2 0.2 {}
-T {Inverter on en, the DAC's own local size: it drives about 10 fF of switch gates} -340 -580 0 0 0.2 0.2 {}
-T {MREFN, MREFP: transmission gate from the iref pin to MREF's diode, 2 um each. Its drop
-at 10 uA (34 mV at tt, 47 mV at ss_cold and ss_hot) comes off the generator's headroom,
-never off the mirror, and the small NMOS keeps the asleep leakage from ref to the pin low} -60 -630 0 0 0.2 0.2 {}
-T {MREFOFF: holds the mirror gates at vdd in power-down. Only
-the gate's leakage flows in it, so a small device will do} 460 -600 0 0 0.2 0.2 {}
-T {Pull-downs, 0.5 um at L = 0.13 um: they only drain bias nodes that no longer have a
-feed (vb1 through RB1 with the board block, 88 ns), and off they add about 1 fF and
-pA of leakage to nodes fed with 20 to 50 uA. vbd is held by the DAC's own clamp,
-since test_on is low whenever en is} -460 -150 0 0 0.2 0.2 {}
-T {test_on = test_en and en, so test mode can't start while the IP is asleep. NAND with
-its NMOS stacked at twice the width, then an inverter sized for the detector's
-transmission gate and both local inverters behind it (about 30 fF)} -460 220 0 0 0.2 0.2 {}
-T {Estimated wire load: test_on to the DAC and the detector} 660 290 0 0 0.2 0.2 {}
-T {Estimated wire load: en_n to the follower's gate switches} 660 440 0 0 0.2 0.2 {}
-T {Wake-up assist. en's rising edge starts three RC delays. For the first 35 ns or so (pull)
-ref, vb1 and vb2 are pulled hard toward their levels. Until about 115 ns at tt (late) ref
-settles on a bank of MREF copies fed with 13 times the pin's own current, and until
-about 125 ns MSTART holds g1 on vb1 while MB1 sets it. Meanwhile the pin feeds MPROBE,
-not MREF, so the generator's current is copied without the gate line's 1760 um2
-on it} 1400 -800 0 0 0.2 0.2 {}
-T {Each stage's cap is shorted while en is low, so even a short sleep
-gives a full pulse at the next wake} 1700 60 0 0 0.2 0.2 {}
-T {pull and boost read the squared taps of their stages. Fed from the RC node itself,
-boost took 25 ns to fall at ss_cold, and meanwhile the pin fed neither the probe
-nor MREF, so ref rose 9 mV just as the bank let go.
-The gates' pull-ups are long (L = 0.26 to 0.5 um) and the switches that face a full
-supply asleep are stacked or small, since at ff, 1.32 V and 125 C the assist otherwise
-leaked 0.64 uA and took the IP over its 3 uA. MDELAYB2 drives the 43 kohm third stage,
-so it keeps 2 um: at 1 um and L = 0.5 um it stretched start by 15 ns at ss_cold} 4300 300 0 0 0.2 0.2 {}
-T {MBANK: 12 copies of MREF. With MREF they carry 13 times the pin's current, so ref
-settles at its own level with 13 times MREF's gm. The bank keeps its own node and
-is cut from ref by MBANKTG: switching the bank's drains or sources instead moved
-ref by 20 mV with the bank's channel charge} 1400 970 0 0 0.2 0.2 {}
-T {MBANKTG is wide because ref charges through it. At 8 um it left ref
-13 mV behind the bank at ss_cold} 3180 1000 0 0 0.2 0.2 {}
-T {MPULLREF, RPULLREF: about 0.4 mA while pull is high. The bank clamps
-ref a little below its level, and the late phase brings it back} 3780 1200 0 0 0.2 0.2 {}
-T {MPROBE, MCOPY: copies of MREF, so the pin sits at its normal level and nothing jumps
-when it returns to MREF. MPRESET holds the probe on the bank during pull, since the
-pin comes back from vss and a probe left alone took over 60 ns to recover} 1400 1470 0 0 0.2 0.2 {}
-T {MSINK: 13 copies of MCOPYDIODE pull 13 times the pin's current out of the bank and MREF.
-The switch sits on the drains, because on the sources its drop cut the ratio by 40 %} 3000 1700 0 0 0.2 0.2 {}
-T {vb1: about 0.35 mA into seven copies of MB1 while pull is high. This charges g1's
-5.5 pC through MSTART in about 20 ns with vb1 held near its level, and MB1's diode
-takes over when pull falls. The bank's switch is on its sources so it can be wide} 1400 2100 0 0 0.2 0.2 {}
-T {vb2: CB2's 4 pF otherwise charges from the replica's irep
-only once ref is up, and M1 sits in triode until it does} 2300 2100 0 0 0.2 0.2 {}
+T {naikor_enable: power-down switches, the test_en gate and the wake-up assist} -900 -820 0 0 0.4 0.4 {}
+T {MINVENP, MINVENN: local inverter on en at the DAC's own size, about 10 fF of switch gates behind it} -460 -600 0 0 0.2 0.2 {}
+T {MREFN, MREFP: 2 um transmission gate from the iref pin to MREF's diode. Its 34 mV at 10 uA
+(47 mV at ss_cold and ss_hot) comes off the generator's headroom, not the mirror's, and the
+small NMOS keeps the asleep leakage from ref to the pin low} -60 -650 0 0 0.2 0.2 {}
+T {MREFOFF: holds the mirror gates at vdd asleep.
+It only carries gate leakage, so it can be small} 440 -600 0 0 0.2 0.2 {}
+T {MOFFVB1, MOFFVB2, MOFFVBF: 0.5 um pull-downs on en_n. They only drain bias nodes that have
+lost their feed (vb1 through RB1 and the board's block takes 88 ns), and off they add about
+1 fF and pA of leakage to nodes fed with 20 to 50 uA. vbd needs none, because the DAC's clamp
+holds it while test_on is low, and test_on is low whenever en is} -460 -150 0 0 0.2 0.2 {}
+T {MNAND*: test_on_n = not (test_en and en), so test mode can't start while the IP is asleep.
+The NMOS stack is twice the PMOS width} -460 220 0 0 0.2 0.2 {}
+T {MTESTONP, MTESTONN: drives the detector's transmission
+gate and both local inverters, about 30 fF} 40 220 0 0 0.2 0.2 {}
+T {CW1, CW2: estimated wire loads, test_on to the DAC and the
+detector, en_n to the follower's gate switches} 560 220 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -720 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -690 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -660 0 0 {name=p3 lab=en}
@@ -234,20 +201,33 @@ C {lab_pin.sym} 120 520 0 1 {name=l53 lab=test_on}
 C {lab_pin.sym} 120 580 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 80 550 0 0 {name=l55 lab=test_on_n}
 C {lab_pin.sym} 120 550 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 300 0 0 {name=CW1
+C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=CW1
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 600 270 0 0 {name=l57 lab=test_on}
-C {lab_pin.sym} 600 330 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 450 0 0 {name=CW2
+C {lab_pin.sym} 600 320 0 0 {name=l57 lab=test_on}
+C {lab_pin.sym} 600 380 0 0 {name=l58 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 350 0 0 {name=CW2
 model=cparasitic
 C=10f
 spiceprefix=X
 }
-C {lab_pin.sym} 600 420 0 0 {name=l59 lab=en_n}
-C {lab_pin.sym} 600 480 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 700 320 0 0 {name=l59 lab=en_n}
+C {lab_pin.sym} 700 380 0 0 {name=l60 lab=vss}
+T {Wake-up assist. When en rises, three RC stages start. For roughly the first 35 ns (pull) we
+pull ref, vb1 and vb2 hard toward their levels. Until about 115 ns at tt (late) ref settles on
+a bank of MREF copies fed with 13 times the pin's current, and until about 125 ns MSTART holds
+g1 on vb1 while MB1 sets it. Meanwhile the pin feeds MPROBE instead of MREF, so the generator's
+current is copied without the 1760 um2 of the gate line on it} 1400 -860 0 0 0.2 0.2 {}
+T {MENBP, MENBN: en_b, the delay line's source. L = 0.26 um on the PMOS keeps its leakage
+down at ff, 1.32 V and 125 C} 1340 -620 0 0 0.2 0.2 {}
+T {RDELAY1..3: 129, 155 and 43 kohm rppd, 0.5 um wide. CDELAY1..3: 18 x 18 um cmim.
+MDELAYRST1..3 short each cap while en is low, so even a short sleep gives a full pulse
+at the next wake} 1700 -660 0 0 0.2 0.2 {}
+T {MDELAYA*, MDELAYB*: each tap squared up by two inverters. MDELAYB2 drives the
+43 kohm third stage and keeps 2 um: at 1 um and L = 0.5 um it stretched start by
+15 ns at ss_cold} 1700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MENBP
 l=0.26u
 w=1u
@@ -464,6 +444,13 @@ C {lab_pin.sym} 2520 -530 0 1 {name=l121 lab=delay3}
 C {lab_pin.sym} 2520 -470 0 1 {name=l122 lab=vss}
 C {lab_pin.sym} 2480 -500 0 0 {name=l123 lab=en_n}
 C {lab_pin.sym} 2520 -500 0 1 {name=l124 lab=vss}
+T {Phase gates, each a NOR with en_n: pull = not (en_n or delay1_b), boost = not (en_n or delay2_b),
+late = not (pull or boost_n), pin_on = not (en_n or boost), start = not (en_n or delay3).
+pull and boost read the squared taps. Fed from the RC node itself, boost took 25 ns to fall at
+ss_cold, and in that time the pin fed neither the probe nor MREF, so ref rose 9 mV just as the
+bank let go. The pull-ups are long (L = 0.5 um) and the switches that face a full supply asleep
+are stacked or small, because at ff, 1.32 V and 125 C the assist otherwise leaked 0.64 uA and
+took the IP over its 3 uA} 1340 860 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 300 0 0 {name=MPULLP1
 l=0.5u
 w=4u
@@ -776,7 +763,17 @@ C {lab_pin.sym} 4120 670 0 1 {name=l225 lab=start}
 C {lab_pin.sym} 4120 730 0 1 {name=l226 lab=vss}
 C {lab_pin.sym} 4080 700 0 0 {name=l227 lab=delay3}
 C {lab_pin.sym} 4120 700 0 1 {name=l228 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MBANK1
+T {MBANK[1:12]: twelve copies of MREF on their own node. With MREF they carry 13 times the pin's
+current, so ref settles at its own level with 13 times MREF's gm. The bank is cut from ref by
+MBANKTG, because switching the bank's drains or sources instead moved ref by 20 mV with the
+bank's channel charge} 1340 1250 0 0 0.2 0.2 {}
+T {MBANKTGN, MBANKTGP: 40 um each, since ref charges
+through them. At 8 um ref lagged the bank by 13 mV at
+ss_cold. MBANKTIE parks the bank at vdd outside boost} 1660 940 0 0 0.2 0.2 {}
+T {MPULLREF1, MPULLREF2, RPULLREF (2 kohm): about 0.4 mA
+while pull is high. The bank clamps ref slightly below
+its level, and the late phase brings it back} 2260 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1100 0 0 {name=MBANK[1:12]
 l=2u
 w=40u
 ng=1
@@ -788,139 +785,7 @@ C {lab_pin.sym} 1420 1070 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 1420 1130 0 1 {name=l230 lab=bank}
 C {lab_pin.sym} 1380 1100 0 0 {name=l231 lab=bank}
 C {lab_pin.sym} 1420 1100 0 1 {name=l232 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1540 1100 0 0 {name=MBANK2
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1560 1070 0 1 {name=l233 lab=vdd}
-C {lab_pin.sym} 1560 1130 0 1 {name=l234 lab=bank}
-C {lab_pin.sym} 1520 1100 0 0 {name=l235 lab=bank}
-C {lab_pin.sym} 1560 1100 0 1 {name=l236 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1100 0 0 {name=MBANK3
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1700 1070 0 1 {name=l237 lab=vdd}
-C {lab_pin.sym} 1700 1130 0 1 {name=l238 lab=bank}
-C {lab_pin.sym} 1660 1100 0 0 {name=l239 lab=bank}
-C {lab_pin.sym} 1700 1100 0 1 {name=l240 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 1100 0 0 {name=MBANK4
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1840 1070 0 1 {name=l241 lab=vdd}
-C {lab_pin.sym} 1840 1130 0 1 {name=l242 lab=bank}
-C {lab_pin.sym} 1800 1100 0 0 {name=l243 lab=bank}
-C {lab_pin.sym} 1840 1100 0 1 {name=l244 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1960 1100 0 0 {name=MBANK5
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 1980 1070 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1980 1130 0 1 {name=l246 lab=bank}
-C {lab_pin.sym} 1940 1100 0 0 {name=l247 lab=bank}
-C {lab_pin.sym} 1980 1100 0 1 {name=l248 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MBANK6
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2120 1070 0 1 {name=l249 lab=vdd}
-C {lab_pin.sym} 2120 1130 0 1 {name=l250 lab=bank}
-C {lab_pin.sym} 2080 1100 0 0 {name=l251 lab=bank}
-C {lab_pin.sym} 2120 1100 0 1 {name=l252 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1100 0 0 {name=MBANK7
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2260 1070 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 2260 1130 0 1 {name=l254 lab=bank}
-C {lab_pin.sym} 2220 1100 0 0 {name=l255 lab=bank}
-C {lab_pin.sym} 2260 1100 0 1 {name=l256 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 1100 0 0 {name=MBANK8
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2400 1070 0 1 {name=l257 lab=vdd}
-C {lab_pin.sym} 2400 1130 0 1 {name=l258 lab=bank}
-C {lab_pin.sym} 2360 1100 0 0 {name=l259 lab=bank}
-C {lab_pin.sym} 2400 1100 0 1 {name=l260 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1100 0 0 {name=MBANK9
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2540 1070 0 1 {name=l261 lab=vdd}
-C {lab_pin.sym} 2540 1130 0 1 {name=l262 lab=bank}
-C {lab_pin.sym} 2500 1100 0 0 {name=l263 lab=bank}
-C {lab_pin.sym} 2540 1100 0 1 {name=l264 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2660 1100 0 0 {name=MBANK10
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2680 1070 0 1 {name=l265 lab=vdd}
-C {lab_pin.sym} 2680 1130 0 1 {name=l266 lab=bank}
-C {lab_pin.sym} 2640 1100 0 0 {name=l267 lab=bank}
-C {lab_pin.sym} 2680 1100 0 1 {name=l268 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1100 0 0 {name=MBANK11
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2820 1070 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} 2820 1130 0 1 {name=l270 lab=bank}
-C {lab_pin.sym} 2780 1100 0 0 {name=l271 lab=bank}
-C {lab_pin.sym} 2820 1100 0 1 {name=l272 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 1100 0 0 {name=MBANK12
-l=2u
-w=40u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2960 1070 0 1 {name=l273 lab=vdd}
-C {lab_pin.sym} 2960 1130 0 1 {name=l274 lab=bank}
-C {lab_pin.sym} 2920 1100 0 0 {name=l275 lab=bank}
-C {lab_pin.sym} 2960 1100 0 1 {name=l276 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3180 1100 0 0 {name=MBANKTGN
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 1100 0 0 {name=MBANKTGN
 l=0.13u
 w=40u
 ng=1
@@ -928,11 +793,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3200 1070 0 1 {name=l277 lab=bank}
-C {lab_pin.sym} 3200 1130 0 1 {name=l278 lab=ref}
-C {lab_pin.sym} 3160 1100 0 0 {name=l279 lab=boost}
-C {lab_pin.sym} 3200 1100 0 1 {name=l280 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3380 1100 0 0 {name=MBANKTGP
+C {lab_pin.sym} 1720 1070 0 1 {name=l233 lab=bank}
+C {lab_pin.sym} 1720 1130 0 1 {name=l234 lab=ref}
+C {lab_pin.sym} 1680 1100 0 0 {name=l235 lab=boost}
+C {lab_pin.sym} 1720 1100 0 1 {name=l236 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 1100 0 0 {name=MBANKTGP
 l=0.13u
 w=40u
 ng=1
@@ -940,11 +805,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3400 1070 0 1 {name=l281 lab=ref}
-C {lab_pin.sym} 3400 1130 0 1 {name=l282 lab=bank}
-C {lab_pin.sym} 3360 1100 0 0 {name=l283 lab=boost_n}
-C {lab_pin.sym} 3400 1100 0 1 {name=l284 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3580 1100 0 0 {name=MBANKTIE
+C {lab_pin.sym} 1920 1070 0 1 {name=l237 lab=ref}
+C {lab_pin.sym} 1920 1130 0 1 {name=l238 lab=bank}
+C {lab_pin.sym} 1880 1100 0 0 {name=l239 lab=boost_n}
+C {lab_pin.sym} 1920 1100 0 1 {name=l240 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1100 0 0 {name=MBANKTIE
 l=0.13u
 w=0.5u
 ng=1
@@ -952,11 +817,11 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3600 1070 0 1 {name=l285 lab=vdd}
-C {lab_pin.sym} 3600 1130 0 1 {name=l286 lab=bank}
-C {lab_pin.sym} 3560 1100 0 0 {name=l287 lab=boost}
-C {lab_pin.sym} 3600 1100 0 1 {name=l288 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3780 1100 0 0 {name=MPULLREF1
+C {lab_pin.sym} 2120 1070 0 1 {name=l241 lab=vdd}
+C {lab_pin.sym} 2120 1130 0 1 {name=l242 lab=bank}
+C {lab_pin.sym} 2080 1100 0 0 {name=l243 lab=boost}
+C {lab_pin.sym} 2120 1100 0 1 {name=l244 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1100 0 0 {name=MPULLREF1
 l=0.13u
 w=8u
 ng=1
@@ -964,11 +829,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3800 1070 0 1 {name=l289 lab=bank}
-C {lab_pin.sym} 3800 1130 0 1 {name=l290 lab=pull_stack}
-C {lab_pin.sym} 3760 1100 0 0 {name=l291 lab=pull}
-C {lab_pin.sym} 3800 1100 0 1 {name=l292 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1100 0 0 {name=MPULLREF2
+C {lab_pin.sym} 2320 1070 0 1 {name=l245 lab=bank}
+C {lab_pin.sym} 2320 1130 0 1 {name=l246 lab=pull_stack}
+C {lab_pin.sym} 2280 1100 0 0 {name=l247 lab=pull}
+C {lab_pin.sym} 2320 1100 0 1 {name=l248 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 1100 0 0 {name=MPULLREF2
 l=0.13u
 w=8u
 ng=1
@@ -976,11 +841,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4000 1070 0 1 {name=l293 lab=pull_stack}
-C {lab_pin.sym} 4000 1130 0 1 {name=l294 lab=pull_source}
-C {lab_pin.sym} 3960 1100 0 0 {name=l295 lab=pull}
-C {lab_pin.sym} 4000 1100 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/rppd.sym} 4180 1100 0 0 {name=RPULLREF
+C {lab_pin.sym} 2520 1070 0 1 {name=l249 lab=pull_stack}
+C {lab_pin.sym} 2520 1130 0 1 {name=l250 lab=pull_source}
+C {lab_pin.sym} 2480 1100 0 0 {name=l251 lab=pull}
+C {lab_pin.sym} 2520 1100 0 1 {name=l252 lab=vss}
+C {sg13g2_pr/rppd.sym} 2700 1100 0 0 {name=RPULLREF
 w=1e-6
 l=7.4676e-06
 model=rppd
@@ -989,8 +854,17 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 4180 1070 0 0 {name=l297 lab=pull_source}
-C {lab_pin.sym} 4180 1130 0 0 {name=l298 lab=vss}
+C {lab_pin.sym} 2700 1070 0 0 {name=l253 lab=pull_source}
+C {lab_pin.sym} 2700 1130 0 0 {name=l254 lab=vss}
+T {MPROBE, MCOPY: copies of MREF, so the pin stays at its normal level and nothing jumps when it
+returns to MREF. The nets are sense and sense_stack because ngspice won't save a node whose name
+starts with "probe", and the strong-input runs save every node} 1340 1440 0 0 0.2 0.2 {}
+T {MPINPROBE*: the pin to MPROBE while boost is high. MPROBETIE parks it at vdd otherwise.
+MPRESETN, MPRESETP hold the probe on the bank during pull, because the pin comes back
+from vss and a probe left alone took over 60 ns to recover} 1740 1750 0 0 0.2 0.2 {}
+T {MCOPYDIODE, MSINK[1:13]: thirteen copies pull 13 times the pin's current out of the bank and
+MREF. MSINKSW1, MSINKSW2 sit on the drains, because on the sources their drop cut the ratio
+by 40 %} 2740 1750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 1600 0 0 {name=MPROBE
 l=2u
 w=40u
@@ -999,10 +873,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1570 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 1420 1630 0 1 {name=l300 lab=sense}
-C {lab_pin.sym} 1380 1600 0 0 {name=l301 lab=sense}
-C {lab_pin.sym} 1420 1600 0 1 {name=l302 lab=vdd}
+C {lab_pin.sym} 1420 1570 0 1 {name=l255 lab=vdd}
+C {lab_pin.sym} 1420 1630 0 1 {name=l256 lab=sense}
+C {lab_pin.sym} 1380 1600 0 0 {name=l257 lab=sense}
+C {lab_pin.sym} 1420 1600 0 1 {name=l258 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=MCOPY
 l=2u
 w=40u
@@ -1011,10 +885,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1620 1570 0 1 {name=l303 lab=vdd}
-C {lab_pin.sym} 1620 1630 0 1 {name=l304 lab=copy}
-C {lab_pin.sym} 1580 1600 0 0 {name=l305 lab=sense}
-C {lab_pin.sym} 1620 1600 0 1 {name=l306 lab=vdd}
+C {lab_pin.sym} 1620 1570 0 1 {name=l259 lab=vdd}
+C {lab_pin.sym} 1620 1630 0 1 {name=l260 lab=copy}
+C {lab_pin.sym} 1580 1600 0 0 {name=l261 lab=sense}
+C {lab_pin.sym} 1620 1600 0 1 {name=l262 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPROBETIE
 l=0.13u
 w=0.5u
@@ -1023,10 +897,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1570 0 1 {name=l307 lab=vdd}
-C {lab_pin.sym} 1820 1630 0 1 {name=l308 lab=sense}
-C {lab_pin.sym} 1780 1600 0 0 {name=l309 lab=boost}
-C {lab_pin.sym} 1820 1600 0 1 {name=l310 lab=vdd}
+C {lab_pin.sym} 1820 1570 0 1 {name=l263 lab=vdd}
+C {lab_pin.sym} 1820 1630 0 1 {name=l264 lab=sense}
+C {lab_pin.sym} 1780 1600 0 0 {name=l265 lab=boost}
+C {lab_pin.sym} 1820 1600 0 1 {name=l266 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1600 0 0 {name=MPINPROBEN1
 l=0.13u
 w=4u
@@ -1035,10 +909,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1570 0 1 {name=l311 lab=iref}
-C {lab_pin.sym} 2020 1630 0 1 {name=l312 lab=sense_stack}
-C {lab_pin.sym} 1980 1600 0 0 {name=l313 lab=boost}
-C {lab_pin.sym} 2020 1600 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 2020 1570 0 1 {name=l267 lab=iref}
+C {lab_pin.sym} 2020 1630 0 1 {name=l268 lab=sense_stack}
+C {lab_pin.sym} 1980 1600 0 0 {name=l269 lab=boost}
+C {lab_pin.sym} 2020 1600 0 1 {name=l270 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 1600 0 0 {name=MPINPROBEN2
 l=0.13u
 w=4u
@@ -1047,10 +921,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2120 1570 0 1 {name=l315 lab=sense_stack}
-C {lab_pin.sym} 2120 1630 0 1 {name=l316 lab=sense}
-C {lab_pin.sym} 2080 1600 0 0 {name=l317 lab=boost}
-C {lab_pin.sym} 2120 1600 0 1 {name=l318 lab=vss}
+C {lab_pin.sym} 2120 1570 0 1 {name=l271 lab=sense_stack}
+C {lab_pin.sym} 2120 1630 0 1 {name=l272 lab=sense}
+C {lab_pin.sym} 2080 1600 0 0 {name=l273 lab=boost}
+C {lab_pin.sym} 2120 1600 0 1 {name=l274 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 1600 0 0 {name=MPINPROBEP
 l=0.26u
 w=2u
@@ -1059,10 +933,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2220 1570 0 1 {name=l319 lab=sense}
-C {lab_pin.sym} 2220 1630 0 1 {name=l320 lab=iref}
-C {lab_pin.sym} 2180 1600 0 0 {name=l321 lab=boost_n}
-C {lab_pin.sym} 2220 1600 0 1 {name=l322 lab=vdd}
+C {lab_pin.sym} 2220 1570 0 1 {name=l275 lab=sense}
+C {lab_pin.sym} 2220 1630 0 1 {name=l276 lab=iref}
+C {lab_pin.sym} 2180 1600 0 0 {name=l277 lab=boost_n}
+C {lab_pin.sym} 2220 1600 0 1 {name=l278 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MPRESETN
 l=0.13u
 w=4u
@@ -1071,10 +945,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2420 1570 0 1 {name=l323 lab=sense}
-C {lab_pin.sym} 2420 1630 0 1 {name=l324 lab=bank}
-C {lab_pin.sym} 2380 1600 0 0 {name=l325 lab=pull}
-C {lab_pin.sym} 2420 1600 0 1 {name=l326 lab=vss}
+C {lab_pin.sym} 2420 1570 0 1 {name=l279 lab=sense}
+C {lab_pin.sym} 2420 1630 0 1 {name=l280 lab=bank}
+C {lab_pin.sym} 2380 1600 0 0 {name=l281 lab=pull}
+C {lab_pin.sym} 2420 1600 0 1 {name=l282 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 1600 0 0 {name=MPRESETP
 l=0.13u
 w=4u
@@ -1083,10 +957,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2620 1570 0 1 {name=l327 lab=bank}
-C {lab_pin.sym} 2620 1630 0 1 {name=l328 lab=sense}
-C {lab_pin.sym} 2580 1600 0 0 {name=l329 lab=pull_n}
-C {lab_pin.sym} 2620 1600 0 1 {name=l330 lab=vdd}
+C {lab_pin.sym} 2620 1570 0 1 {name=l283 lab=bank}
+C {lab_pin.sym} 2620 1630 0 1 {name=l284 lab=sense}
+C {lab_pin.sym} 2580 1600 0 0 {name=l285 lab=pull_n}
+C {lab_pin.sym} 2620 1600 0 1 {name=l286 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1600 0 0 {name=MCOPYDIODE
 l=1u
 w=4u
@@ -1095,11 +969,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2820 1570 0 1 {name=l331 lab=copy}
-C {lab_pin.sym} 2820 1630 0 1 {name=l332 lab=vss}
-C {lab_pin.sym} 2780 1600 0 0 {name=l333 lab=copy}
-C {lab_pin.sym} 2820 1600 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MSINK1
+C {lab_pin.sym} 2820 1570 0 1 {name=l287 lab=copy}
+C {lab_pin.sym} 2820 1630 0 1 {name=l288 lab=vss}
+C {lab_pin.sym} 2780 1600 0 0 {name=l289 lab=copy}
+C {lab_pin.sym} 2820 1600 0 1 {name=l290 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3000 1600 0 0 {name=MSINK[1:13]
 l=1u
 w=4u
 ng=1
@@ -1107,155 +981,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 3020 1570 0 1 {name=l335 lab=sink}
-C {lab_pin.sym} 3020 1630 0 1 {name=l336 lab=vss}
-C {lab_pin.sym} 2980 1600 0 0 {name=l337 lab=copy}
-C {lab_pin.sym} 3020 1600 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3140 1600 0 0 {name=MSINK2
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3160 1570 0 1 {name=l339 lab=sink}
-C {lab_pin.sym} 3160 1630 0 1 {name=l340 lab=vss}
-C {lab_pin.sym} 3120 1600 0 0 {name=l341 lab=copy}
-C {lab_pin.sym} 3160 1600 0 1 {name=l342 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3280 1600 0 0 {name=MSINK3
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3300 1570 0 1 {name=l343 lab=sink}
-C {lab_pin.sym} 3300 1630 0 1 {name=l344 lab=vss}
-C {lab_pin.sym} 3260 1600 0 0 {name=l345 lab=copy}
-C {lab_pin.sym} 3300 1600 0 1 {name=l346 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3420 1600 0 0 {name=MSINK4
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3440 1570 0 1 {name=l347 lab=sink}
-C {lab_pin.sym} 3440 1630 0 1 {name=l348 lab=vss}
-C {lab_pin.sym} 3400 1600 0 0 {name=l349 lab=copy}
-C {lab_pin.sym} 3440 1600 0 1 {name=l350 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3560 1600 0 0 {name=MSINK5
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3580 1570 0 1 {name=l351 lab=sink}
-C {lab_pin.sym} 3580 1630 0 1 {name=l352 lab=vss}
-C {lab_pin.sym} 3540 1600 0 0 {name=l353 lab=copy}
-C {lab_pin.sym} 3580 1600 0 1 {name=l354 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3700 1600 0 0 {name=MSINK6
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3720 1570 0 1 {name=l355 lab=sink}
-C {lab_pin.sym} 3720 1630 0 1 {name=l356 lab=vss}
-C {lab_pin.sym} 3680 1600 0 0 {name=l357 lab=copy}
-C {lab_pin.sym} 3720 1600 0 1 {name=l358 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3840 1600 0 0 {name=MSINK7
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 3860 1570 0 1 {name=l359 lab=sink}
-C {lab_pin.sym} 3860 1630 0 1 {name=l360 lab=vss}
-C {lab_pin.sym} 3820 1600 0 0 {name=l361 lab=copy}
-C {lab_pin.sym} 3860 1600 0 1 {name=l362 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3980 1600 0 0 {name=MSINK8
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4000 1570 0 1 {name=l363 lab=sink}
-C {lab_pin.sym} 4000 1630 0 1 {name=l364 lab=vss}
-C {lab_pin.sym} 3960 1600 0 0 {name=l365 lab=copy}
-C {lab_pin.sym} 4000 1600 0 1 {name=l366 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4120 1600 0 0 {name=MSINK9
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4140 1570 0 1 {name=l367 lab=sink}
-C {lab_pin.sym} 4140 1630 0 1 {name=l368 lab=vss}
-C {lab_pin.sym} 4100 1600 0 0 {name=l369 lab=copy}
-C {lab_pin.sym} 4140 1600 0 1 {name=l370 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4260 1600 0 0 {name=MSINK10
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4280 1570 0 1 {name=l371 lab=sink}
-C {lab_pin.sym} 4280 1630 0 1 {name=l372 lab=vss}
-C {lab_pin.sym} 4240 1600 0 0 {name=l373 lab=copy}
-C {lab_pin.sym} 4280 1600 0 1 {name=l374 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4400 1600 0 0 {name=MSINK11
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4420 1570 0 1 {name=l375 lab=sink}
-C {lab_pin.sym} 4420 1630 0 1 {name=l376 lab=vss}
-C {lab_pin.sym} 4380 1600 0 0 {name=l377 lab=copy}
-C {lab_pin.sym} 4420 1600 0 1 {name=l378 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4540 1600 0 0 {name=MSINK12
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4560 1570 0 1 {name=l379 lab=sink}
-C {lab_pin.sym} 4560 1630 0 1 {name=l380 lab=vss}
-C {lab_pin.sym} 4520 1600 0 0 {name=l381 lab=copy}
-C {lab_pin.sym} 4560 1600 0 1 {name=l382 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4680 1600 0 0 {name=MSINK13
-l=1u
-w=4u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {lab_pin.sym} 4700 1570 0 1 {name=l383 lab=sink}
-C {lab_pin.sym} 4700 1630 0 1 {name=l384 lab=vss}
-C {lab_pin.sym} 4660 1600 0 0 {name=l385 lab=copy}
-C {lab_pin.sym} 4700 1600 0 1 {name=l386 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4960 1600 0 0 {name=MSINKSW1
+C {lab_pin.sym} 3020 1570 0 1 {name=l291 lab=sink}
+C {lab_pin.sym} 3020 1630 0 1 {name=l292 lab=vss}
+C {lab_pin.sym} 2980 1600 0 0 {name=l293 lab=copy}
+C {lab_pin.sym} 3020 1600 0 1 {name=l294 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 1600 0 0 {name=MSINKSW1
 l=0.13u
 w=8u
 ng=1
@@ -1263,11 +993,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 4980 1570 0 1 {name=l387 lab=bank}
-C {lab_pin.sym} 4980 1630 0 1 {name=l388 lab=sink_mid}
-C {lab_pin.sym} 4940 1600 0 0 {name=l389 lab=late}
-C {lab_pin.sym} 4980 1600 0 1 {name=l390 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5160 1600 0 0 {name=MSINKSW2
+C {lab_pin.sym} 3220 1570 0 1 {name=l295 lab=bank}
+C {lab_pin.sym} 3220 1630 0 1 {name=l296 lab=sink_mid}
+C {lab_pin.sym} 3180 1600 0 0 {name=l297 lab=late}
+C {lab_pin.sym} 3220 1600 0 1 {name=l298 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1600 0 0 {name=MSINKSW2
 l=0.13u
 w=8u
 ng=1
@@ -1275,10 +1005,17 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 5180 1570 0 1 {name=l391 lab=sink_mid}
-C {lab_pin.sym} 5180 1630 0 1 {name=l392 lab=sink}
-C {lab_pin.sym} 5140 1600 0 0 {name=l393 lab=late}
-C {lab_pin.sym} 5180 1600 0 1 {name=l394 lab=vss}
+C {lab_pin.sym} 3420 1570 0 1 {name=l299 lab=sink_mid}
+C {lab_pin.sym} 3420 1630 0 1 {name=l300 lab=sink}
+C {lab_pin.sym} 3380 1600 0 0 {name=l301 lab=late}
+C {lab_pin.sym} 3420 1600 0 1 {name=l302 lab=vss}
+T {MPULLVB1, RPULLVB1 (2.1 kohm), MVB1BANK, MVB1BANKSW: about 0.35 mA into seven copies of MB1
+while pull is high. That charges g1's 5.5 pC through MSTART in about 20 ns with vb1 held near
+its level, and MB1's diode takes over when pull falls. The bank's switch sits on its sources,
+so it can be wide} 1340 2150 0 0 0.2 0.2 {}
+T {MPULLVB2, RPULLVB2 (1.5 kohm): without them CB2's 4 pF
+charges from the replica's irep only once ref is up,
+and M1 sits in triode until it does} 2240 2150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 2000 0 0 {name=MPULLVB1
 l=0.26u
 w=8u
@@ -1287,10 +1024,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1420 1970 0 1 {name=l395 lab=vdd}
-C {lab_pin.sym} 1420 2030 0 1 {name=l396 lab=vb1_pull}
-C {lab_pin.sym} 1380 2000 0 0 {name=l397 lab=pull_n}
-C {lab_pin.sym} 1420 2000 0 1 {name=l398 lab=vdd}
+C {lab_pin.sym} 1420 1970 0 1 {name=l303 lab=vdd}
+C {lab_pin.sym} 1420 2030 0 1 {name=l304 lab=vb1_pull}
+C {lab_pin.sym} 1380 2000 0 0 {name=l305 lab=pull_n}
+C {lab_pin.sym} 1420 2000 0 1 {name=l306 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1600 2000 0 0 {name=RPULLVB1
 w=1e-6
 l=7.8545e-06
@@ -1300,8 +1037,8 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 1600 1970 0 0 {name=l399 lab=vb1_pull}
-C {lab_pin.sym} 1600 2030 0 0 {name=l400 lab=vb1}
+C {lab_pin.sym} 1600 1970 0 0 {name=l307 lab=vb1_pull}
+C {lab_pin.sym} 1600 2030 0 0 {name=l308 lab=vb1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 2000 0 0 {name=MVB1BANK
 l=0.13u
 w=70u
@@ -1310,10 +1047,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1820 1970 0 1 {name=l401 lab=vb1}
-C {lab_pin.sym} 1820 2030 0 1 {name=l402 lab=vb1_bank}
-C {lab_pin.sym} 1780 2000 0 0 {name=l403 lab=vb1}
-C {lab_pin.sym} 1820 2000 0 1 {name=l404 lab=vss}
+C {lab_pin.sym} 1820 1970 0 1 {name=l309 lab=vb1}
+C {lab_pin.sym} 1820 2030 0 1 {name=l310 lab=vb1_bank}
+C {lab_pin.sym} 1780 2000 0 0 {name=l311 lab=vb1}
+C {lab_pin.sym} 1820 2000 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2000 0 0 {name=MVB1BANKSW
 l=0.13u
 w=20u
@@ -1322,10 +1059,10 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2020 1970 0 1 {name=l405 lab=vb1_bank}
-C {lab_pin.sym} 2020 2030 0 1 {name=l406 lab=vss}
-C {lab_pin.sym} 1980 2000 0 0 {name=l407 lab=pull}
-C {lab_pin.sym} 2020 2000 0 1 {name=l408 lab=vss}
+C {lab_pin.sym} 2020 1970 0 1 {name=l313 lab=vb1_bank}
+C {lab_pin.sym} 2020 2030 0 1 {name=l314 lab=vss}
+C {lab_pin.sym} 1980 2000 0 0 {name=l315 lab=pull}
+C {lab_pin.sym} 2020 2000 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 2000 0 0 {name=MPULLVB2
 l=0.26u
 w=4u
@@ -1334,10 +1071,10 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2320 1970 0 1 {name=l409 lab=vdd}
-C {lab_pin.sym} 2320 2030 0 1 {name=l410 lab=vb2_pull}
-C {lab_pin.sym} 2280 2000 0 0 {name=l411 lab=pull_n}
-C {lab_pin.sym} 2320 2000 0 1 {name=l412 lab=vdd}
+C {lab_pin.sym} 2320 1970 0 1 {name=l317 lab=vdd}
+C {lab_pin.sym} 2320 2030 0 1 {name=l318 lab=vb2_pull}
+C {lab_pin.sym} 2280 2000 0 0 {name=l319 lab=pull_n}
+C {lab_pin.sym} 2320 2000 0 1 {name=l320 lab=vdd}
 C {sg13g2_pr/rppd.sym} 2500 2000 0 0 {name=RPULLVB2
 w=1e-6
 l=5.5330e-06
@@ -1347,5 +1084,5 @@ spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2500 1970 0 0 {name=l413 lab=vb2_pull}
-C {lab_pin.sym} 2500 2030 0 0 {name=l414 lab=vb2}
+C {lab_pin.sym} 2500 1970 0 0 {name=l321 lab=vb2_pull}
+C {lab_pin.sym} 2500 2030 0 0 {name=l322 lab=vb2}
