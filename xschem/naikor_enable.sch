@@ -19,8 +19,6 @@ T {MNAND*: test_on_n = not (test_en and en), so test mode can't start while the 
 The NMOS stack is twice the PMOS width} -460 220 0 0 0.2 0.2 {}
 T {MTESTONP, MTESTONN: drives the detector's transmission
 gate and both local inverters, about 30 fF} 40 220 0 0 0.2 0.2 {}
-T {CW1, CW2: estimated wire loads, test_on to the DAC and the
-detector, en_n to the follower's gate switches} 560 220 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -720 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -900 -690 0 0 {name=p2 lab=vss}
 C {ipin.sym} -900 -660 0 0 {name=p3 lab=en}
@@ -201,20 +199,6 @@ C {lab_pin.sym} 120 520 0 1 {name=l53 lab=test_on}
 C {lab_pin.sym} 120 580 0 1 {name=l54 lab=vss}
 C {lab_pin.sym} 80 550 0 0 {name=l55 lab=test_on_n}
 C {lab_pin.sym} 120 550 0 1 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 350 0 0 {name=CW1
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 320 0 0 {name=l57 lab=test_on}
-C {lab_pin.sym} 600 380 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 350 0 0 {name=CW2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 320 0 0 {name=l59 lab=en_n}
-C {lab_pin.sym} 700 380 0 0 {name=l60 lab=vss}
 T {Wake-up assist. When en rises, three RC stages start. For roughly the first 35 ns (pull) we
 pull ref, vb1 and vb2 hard toward their levels. Until about 115 ns at tt (late) ref settles on
 a bank of MREF copies fed with 13 times the pin's current, and until about 125 ns MSTART holds
