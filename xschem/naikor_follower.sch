@@ -75,7 +75,7 @@ m=1
 }
 C {lab_pin.sym} 100 -130 0 0 {name=l7 lab=gate_ac}
 C {lab_pin.sym} 100 -70 0 0 {name=l8 lab=gate}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=MF_1
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=MF[1:5]
 l=0.13u
 w=80u
 ng=8
@@ -89,62 +89,6 @@ C {lab_pin.sym} 320 -130 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 280 -100 0 0 {name=l201 lab=gate}
 C {lab_pin.sym} 320 -70 0 1 {name=l202 lab=rf_out}
 C {lab_pin.sym} 320 -100 0 1 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 410 -100 0 0 {name=MF_2
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 430 -130 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} 390 -100 0 0 {name=l205 lab=gate}
-C {lab_pin.sym} 430 -70 0 1 {name=l206 lab=rf_out}
-C {lab_pin.sym} 430 -100 0 1 {name=l207 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 -100 0 0 {name=MF_3
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -130 0 1 {name=l208 lab=vdd}
-C {lab_pin.sym} 500 -100 0 0 {name=l209 lab=gate}
-C {lab_pin.sym} 540 -70 0 1 {name=l210 lab=rf_out}
-C {lab_pin.sym} 540 -100 0 1 {name=l211 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 630 -100 0 0 {name=MF_4
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 650 -130 0 1 {name=l212 lab=vdd}
-C {lab_pin.sym} 610 -100 0 0 {name=l213 lab=gate}
-C {lab_pin.sym} 650 -70 0 1 {name=l214 lab=rf_out}
-C {lab_pin.sym} 650 -100 0 1 {name=l215 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 740 -100 0 0 {name=MF_5
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -130 0 1 {name=l216 lab=vdd}
-C {lab_pin.sym} 720 -100 0 0 {name=l217 lab=gate}
-C {lab_pin.sym} 760 -70 0 1 {name=l218 lab=rf_out}
-C {lab_pin.sym} 760 -100 0 1 {name=l219 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT
 l=0.5u
 w=200u
