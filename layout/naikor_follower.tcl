@@ -33,7 +33,7 @@ for {set k 0} {$k < 5} {incr k} {
 set rowend [expr {4 * $pitch}]
 
 # vdd and rf_out straps over the row
-rect metal3 -18.0 0.4 [expr {$rowend + 2.2}] 4.6
+rect metal3 -19.5 0.4 [expr {$rowend + 2.2}] 4.6
 rect metal3 -2.2 -4.6 [expr {$rowend + 2.2}] -0.4
 
 # MF gate bus
@@ -104,11 +104,20 @@ stack -20.5 21.0 -19.5 22.0 2 4
 rect metal5 -19.6 20.9 -18.3 22.1
 
 # MGATEOFF, gate_ac to vss while asleep
-# Both small switches are drawn on Metal1 alone, because the generator's own
+# MGATEOFF under MGATECASCODE, gate_ac to vss while asleep
+# The small switches are drawn on Metal1 alone, because the generator's own
 # Metal2 pads on a single finger break the Metal2 area and spacing rules.
 device mgateoff sg13_lv_nmos -17.0 -13.0 w 0.5 l 0.13 nf 1 viagate 0 viasrc 0 viadrn 0
-rect metal1 -20.6 -13.1 -17.105 -12.9
+device mgatecascode sg13_lv_nmos -19.0 -13.0 w 0.5 l 0.13 nf 1 viagate 0 viasrc 0 viadrn 0
+rect metal1 -20.6 -13.1 -19.3 -12.9
+rect metal1 -18.7 -13.1 -17.3 -12.9
 stack -20.5 -13.2 -20.3 -12.8 1 1
+rect metal1 -19.215 -13.8 -18.785 -13.365
+
+# cascode gate up to the vdd strap on Metal3
+rect metal1 -19.13 -12.61 -18.87 -11.7
+stack -19.1 -11.8 -18.9 -11.6 1 2
+rect metal3 -19.1 -11.8 -18.9 0.5
 rect metal1 -17.215 -13.8 -16.785 -13.365
 rect metal1 -16.895 -13.1 -15.3 -12.9
 rect metal1 -15.5 -15.5 -15.3 -12.9
@@ -177,5 +186,6 @@ pin gate metal2 3.0 -8.6 4.0 -7.4
 pin gate_ac metal2 -20.6 10.0 -20.2 11.0
 pin tail_source metal3 23.4 -20.0 24.2 -19.0
 pin rg_top metal2 -18.8 5.0 -18.4 5.5
+pin gate_stack metal1 -18.4 -13.1 -17.6 -12.9
 
 finish naikor_follower

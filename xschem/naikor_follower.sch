@@ -14,9 +14,12 @@ its rest level at ss_cold} 140 -360 0 0 0.2 0.2 {}
 T {MGATEFEED: 1 x 0.13 um PMOS between vdd and RG, on while en is high. Asleep it
 opens RG's feed, so the pull-down below draws no vdd/RG. In use it carries only MF's
 gate leakage, and its few kohm in series with RG shunt the gate less, never more} 140 -520 0 0 0.2 0.2 {}
-T {MGATEOFF: 0.5 x 0.13 um NMOS, gate_ac to vss while en is low. MF is then off and
-rf_out rests near vss, since a gate left at vdd put the tail's whole leakage on the
-supply at 125 C. Off it adds about 1 fF beside MF's 220 fF} 300 -310 0 0 0.2 0.2 {}
+T {MGATEOFF under MGATECASCODE: 0.5 x 0.13 um NMOS each, gate_ac to vss while en is low.
+MF is then off and rf_out rests near vss, since a gate left at vdd put the tail's whole leakage
+on the supply at 125 C. Off they add about 1 fF beside MF's 220 fF. The cascode's gate is on
+vdd, so in use gate_stack rests a threshold under vdd, the cascode sees only the d2 swing from
+drain to gate and MGATEOFF stays under 1 V. A single switch took vdd plus that swing across its
+oxide in test mode at ff_cold} 300 -420 0 0 0.2 0.2 {}
 T {RS: 50 ohm rppd in series with the gate, damps Ld and the gate wiring} 140 -60 0 0 0.2 0.2 {}
 T {MF: 5 RF cells of 8 x 10 um at L = 0.13 um (400 um). gm/ID = 15.2 at tt and 16.9 at ss_cold
 at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
@@ -121,10 +124,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_ac}
+C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_stack}
 C {lab_pin.sym} 230 -240 0 0 {name=l26 lab=en_n}
 C {lab_pin.sym} 270 -210 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 -240 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -340 0 0 {name=MGATECASCODE
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 270 -370 0 1 {name=l33 lab=gate_ac}
+C {lab_pin.sym} 230 -340 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 270 -310 0 1 {name=l35 lab=gate_stack}
+C {lab_pin.sym} 270 -340 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MTAILON
 l=0.13u
 w=100u

@@ -13,8 +13,13 @@ M2 as the first device over.
 Cause: a single switch from an RF node that rests at the supply to vss takes the whole supply
 plus the swing across its oxide and its channel.
 
-Fix, not made in this revision: stack the pull-down, with the upper device's gate tied to vdd
-and the lower one's on en_n. In use the middle node sits near vdd less a threshold, so the upper
-device sees only the swing from drain to gate and the lower one under 1 V. Asleep both are on
-and pull the gate to vss as now. The asleep current, the wake-up and the ratings must be run
-again with it.
+Fix: the pull-down is stacked. MGATECASCODE (0.5 x 0.13 um, gate on vdd) sits between gate_ac
+and MGATEOFF, whose gate stays on en_n. In use the middle node (gate_stack) rests near vdd less a
+threshold, so the cascode sees only the swing from drain to gate and MGATEOFF under 1 V. Asleep
+both are on and pull the gate to vss as before. The same strong run on the stacked schematic
+(``python3 scripts/strong_input.py run test ff_cold --core build/folded/naikor_core.spice -- -20
+-10``, 2026-12-26, 832 CPU s) puts neither device among the worst: the largest drain-gate
+voltage is MGATEFEED's 1.37 V at -20 dBm and 1.45 V at -10 dBm, the largest off drain-source
+voltage is 1.32 V, and test mode is again rated at -10 dBm for breakdown. M2's on-state
+drain-source voltage (1.320 V at -20 dBm) still limits the operating rating to -30 dBm, as it
+did before the pull-down. The drawn follower's loss row is unchanged to four digits.
