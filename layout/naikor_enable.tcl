@@ -109,9 +109,18 @@ proc standing {name x top w l upper lower} {
     rise $cx [expr {$cy + $l / 2.0 + 0.24}] $upper
     set ybottom [expr {$cy - $l / 2.0 - 0.24}]
     set xside [expr {$cx + $w / 2.0 + 1.3}]
+    rect metal1 [expr {$cx - 0.1}] -41.5 [expr {$cx + 0.1}] [expr {$cy - $l / 2.0 - 0.95}]
     rect metal2 [expr {$cx - 0.2}] [expr {$ybottom - 0.15}] [expr {$xside + 0.1}] [expr {$ybottom + 0.15}]
     rise $xside $ybottom $lower
     return [expr {$xside + 1.4}]
+}
+
+# p-tap column beside the 40 um fingers, which the strips above and below don't reach (LU.b)
+proc ptap {x} {
+    rect psubdiff $x -41.4 [expr {$x + 1.0}] 2.0
+    rect metal1 $x -41.4 [expr {$x + 1.0}] 2.0
+    rect psc [expr {$x + 0.15}] -41.25 [expr {$x + 0.85}] 0.15
+    return [expr {$x + 2.2}]
 }
 
 # NMOS row, tops at y = 0
@@ -146,7 +155,9 @@ foreach {name w l nf drain gate source} {
     MPINONINVN 0.5 0.13 1 pin_on_n pin_on vss
     MSTARTGATEN1 1 0.13 1 start en_n vss
     MSTARTGATEN2 1 0.13 1 start delay3 vss
-    MBANKTGN 10 0.13 4 bank boost ref
+    PTAP - - - - - -
+    MBANKTGN 40 0.13 1 bank boost ref
+    PTAP - - - - - -
     MPULLREF1 8 0.13 1 bank pull pull_stack
     MPULLREF2 8 0.13 1 pull_stack pull pull_source
     MPINPROBEN1 4 0.13 1 iref boost sense_stack
@@ -158,7 +169,11 @@ foreach {name w l nf drain gate source} {
     MVB1BANK 10 0.13 7 vb1 vb1 vb1_bank
     MVB1BANKSW 10 0.13 2 vb1_bank pull vss
 } {
-    set x [mos [string tolower $name] n $x 0.0 $w $l $nf $drain $gate $source]
+    if {$name eq "PTAP"} {
+        set x [ptap $x]
+    } else {
+        set x [mos [string tolower $name] n $x 0.0 $w $l $nf $drain $gate $source]
+    }
 }
 for {set k 1} {$k <= 13} {incr k} {
     set x [mos msink_$k n $x 0.0 4 1 1 sink copy vss]
@@ -168,8 +183,19 @@ set x [standing rpullvb1 $x 0.0 1 7.8545 vb1_pull vb1]
 set x [standing rpullvb2 $x 0.0 1 5.5330 vb2_pull vb2]
 set nmos_end $x
 
-# PMOS row, bottoms above the channel, in one NWell with an n-tap strip on top
-set bottom [expr {$ceiling + 1.0}]
+# n-tap column beside the 40 um fingers, which the strips above and below don't reach (LU.a)
+proc ntap {x bottom} {
+    rect ntapdiff $x [expr {$bottom - 1.0}] [expr {$x + 1.0}] [expr {$bottom + 41.5}]
+    rect metal1 $x [expr {$bottom - 1.0}] [expr {$x + 1.0}] [expr {$bottom + 41.5}]
+    rect nsc [expr {$x + 0.15}] [expr {$bottom - 0.85}] [expr {$x + 0.85}] [expr {$bottom + 41.35}]
+    return [expr {$x + 2.2}]
+}
+
+# PMOS row, bottoms above the channel, in one NWell between two n-tap strips
+# MPROBE, MCOPY and the bank are single 40 um fingers, as MREF is. The kit's model gives
+# four 10 um fingers about 0.12 V less VSG at the same current density, which left
+# ref 90 mV high through the whole wake-up assist.
+set bottom [expr {$ceiling + 2.5}]
 set x 8.0
 foreach {name w l nf drain gate source} {
     MINVENP 1 0.13 1 en_n en vdd
@@ -196,28 +222,40 @@ foreach {name w l nf drain gate source} {
     MPINONINVP 2 0.13 1 pin_on_n pin_on vdd
     MSTARTGATEP1 4 0.5 1 start_mid en_n vdd
     MSTARTGATEP2 4 0.5 1 start delay3 start_mid
-    MBANKTGP 10 0.13 4 bank boost_n ref
+    MBANKTGP 40 0.13 1 bank boost_n ref
     MBANKTIE 0.5 0.13 1 bank boost vdd
-    MPROBE 10 2 4 sense sense vdd
-    MCOPY 10 2 4 copy sense vdd
+    NTAP - - - - - -
+    MPROBE 40 2 1 sense sense vdd
+    MCOPY 40 2 1 copy sense vdd
+    NTAP - - - - - -
     MPROBETIE 0.5 0.13 1 sense boost vdd
     MPINPROBEP 2 0.26 1 iref boost_n sense
     MPRESETP 4 0.13 1 sense pull_n bank
     MPULLVB1 8 0.26 1 vb1_pull pull_n vdd
     MPULLVB2 4 0.26 1 vb2_pull pull_n vdd
 } {
-    set x [mos [string tolower $name] p $x $bottom $w $l $nf $drain $gate $source]
+    if {$name eq "NTAP"} {
+        set x [ntap $x $bottom]
+    } else {
+        set x [mos [string tolower $name] p $x $bottom $w $l $nf $drain $gate $source]
+    }
 }
 for {set k 1} {$k <= 12} {incr k} {
-    set x [mos mbank_$k p $x $bottom 10 2 4 bank bank vdd]
+    set x [mos mbank_$k p $x $bottom 40 2 1 bank bank vdd]
+    if {$k % 3 == 0} {
+        set x [ntap $x $bottom]
+    }
 }
 set pmos_end $x
-set ntap [expr {$bottom + 10.74 + 1.0}]
-rect nwell 6.5 [expr {$bottom - 0.4}] [expr {$pmos_end + 0.5}] [expr {$ntap + 1.5}]
-rect ntapdiff 7.0 $ntap [expr {$pmos_end}] [expr {$ntap + 1.0}]
-rect metal1 7.0 $ntap [expr {$pmos_end}] [expr {$ntap + 1.0}]
-rect nsc 7.15 [expr {$ntap + 0.15}] [expr {$pmos_end - 0.15}] [expr {$ntap + 0.85}]
-stack 7.1 [expr {$ntap + 0.3}] 7.5 [expr {$ntap + 0.7}] 1 3
+set ntap [expr {$bottom + 40.74 + 1.0}]
+set ntap_low [expr {$bottom - 1.5}]
+rect nwell 6.5 [expr {$ntap_low - 0.5}] [expr {$pmos_end + 0.5}] [expr {$ntap + 1.5}]
+foreach y [list $ntap_low $ntap] {
+    rect ntapdiff 7.0 $y [expr {$pmos_end}] [expr {$y + 1.0}]
+    rect metal1 7.0 $y [expr {$pmos_end}] [expr {$y + 1.0}]
+    rect nsc 7.15 [expr {$y + 0.15}] [expr {$pmos_end - 0.15}] [expr {$y + 0.85}]
+    stack 7.1 [expr {$y + 0.3}] 7.5 [expr {$y + 0.7}] 1 3
+}
 fall 7.3 [expr {$ntap + 0.5}] vdd
 
 # the one-shot's long resistors, lying under the NMOS row, their ends left and right of it
@@ -228,9 +266,9 @@ proc lying {name x y l upper lower} {
     rise $x $y $upper
     rise [expr {$x + $l + 0.48}] $y $lower
 }
-lying rdelay2 3.0 -17.0 301.38 delay1_b delay2
-lying rdelay1 4.5 -20.5 250.78 en_b delay1
-lying rdelay3 258.0 -24.0 83.412 delay2_b delay3
+lying rdelay2 3.0 -46.0 301.38 delay1_b delay2
+lying rdelay1 4.5 -49.5 250.78 en_b delay1
+lying rdelay3 258.0 -53.0 83.412 delay2_b delay3
 
 # the one-shot's capacitors right of the PMOS row: top plates up from below, bottom plates to vss
 set cy [expr {$bottom + 12.0}]
@@ -244,16 +282,20 @@ foreach {name cx net} {cdelay1 290.0 delay1 cdelay2 313.0 delay2 cdelay3 336.0 d
     rise [expr {$cx + 10.9}] [expr {$cy - 0.9}] vss
 }
 
+# resistor guard rings down to the floor
+rect metal1 149.9 -55.5 150.1 -46.75
+rect metal1 299.9 -55.5 300.1 -53.75
+
 # substrate ties: strips over and under the NMOS row, and the ring
 proc tie {x1 y1 x2 y2} {
     rect psubdiff $x1 $y1 $x2 $y2
     rect metal1 $x1 $y1 $x2 $y2
     rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
 }
-set floor -27.0
-set roof [expr {$cy + 12.0}]
+set floor -56.0
+set roof [expr {$ntap + 4.0}]
 tie 6.0 1.0 [expr {$nmos_end + 1.0}] 2.0
-tie 6.0 -13.0 [expr {$nmos_end + 1.0}] -12.2
+tie 6.0 -42.2 [expr {$nmos_end + 1.0}] -41.4
 foreach {x1 y1 x2 y2} [list $left $floor $right [expr {$floor + 1.0}] \
                            $left [expr {$roof - 1.0}] $right $roof \
                            $left $floor [expr {$left + 1.0}] $roof \
@@ -261,7 +303,7 @@ foreach {x1 y1 x2 y2} [list $left $floor $right [expr {$floor + 1.0}] \
     tie $x1 $y1 $x2 $y2
 }
 rect metal1 [expr {$left + 1.0}] 1.0 6.0 2.0
-rect metal1 [expr {$left + 1.0}] -13.0 6.0 -12.2
+rect metal1 [expr {$left + 1.0}] -42.2 6.0 -41.4
 stack 6.6 1.3 7.0 1.7 1 1
 rise 6.8 1.5 vss
 
