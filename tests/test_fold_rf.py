@@ -85,3 +85,21 @@ def test_shorted_dummy_dropped():
     assert (count, fingers) == (2, 7)
     assert not any(line.startswith("X8 ") for line in lines)
     assert "* shorted dummy dropped: X8 on vss" in lines
+
+
+def test_row_of_equal_cells():
+    # two 3-finger cells of 2 um fingers on the same nets, as the follower's MF row extracts
+    (area, perimeter), _ = kit_junctions(6e-6, 3)
+    finger = (f"ad={area / 3 * 1e12:.6g}p pd={perimeter / 3 * 1e6:.6g}u "
+              f"as={area / 3 * 1e12:.6g}p ps={perimeter / 3 * 1e6:.6g}u w=2u l=0.13u pre_layout=0 rfmode=1")
+    text = "\n".join([".subckt row d g s b"]
+                     + [f"X{k} d g s b sg13_lv_nmos {finger}" for k in range(6)]
+                     + [".ends row"])
+    lines, count, fingers = fold(text)
+    assert (count, fingers) == (2, 6)
+    folded = devices(lines)
+    assert set(folded) == {"X0", "X3"}
+    for nets, sizes, junctions in folded.values():
+        assert sizes == {"w": "6u", "l": "0.13u", "ng": "3"}
+        assert junctions["d"] == pytest.approx((area, perimeter), rel=1e-5)
+        assert junctions["s"] == pytest.approx((area, perimeter), rel=1e-5)

@@ -14,9 +14,12 @@ its rest level at ss_cold} 140 -360 0 0 0.2 0.2 {}
 T {MGATEFEED: 1 x 0.13 um PMOS between vdd and RG, on while en is high. Asleep it
 opens RG's feed, so the pull-down below draws no vdd/RG. In use it carries only MF's
 gate leakage, and its few kohm in series with RG shunt the gate less, never more} 140 -520 0 0 0.2 0.2 {}
-T {MGATEOFF: 0.5 x 0.13 um NMOS, gate_ac to vss while en is low. MF is then off and
-rf_out rests near vss, since a gate left at vdd put the tail's whole leakage on the
-supply at 125 C. Off it adds about 1 fF beside MF's 220 fF} 300 -310 0 0 0.2 0.2 {}
+T {MGATEOFF under MGATECASCODE: 0.5 x 0.13 um NMOS each, gate_ac to vss while en is low.
+MF is then off and rf_out rests near vss, since a gate left at vdd put the tail's whole leakage
+on the supply at 125 C. Off they add about 1 fF beside MF's 220 fF. The cascode's gate is on
+vdd, so in use gate_stack rests a threshold under vdd, the cascode sees only the d2 swing from
+drain to gate and MGATEOFF stays under 1 V. A single switch took vdd plus that swing across its
+oxide in test mode at ff_cold} 300 -420 0 0 0.2 0.2 {}
 T {RS: 50 ohm rppd in series with the gate, damps Ld and the gate wiring} 140 -60 0 0 0.2 0.2 {}
 T {MF: 5 RF cells of 8 x 10 um at L = 0.13 um (400 um). gm/ID = 15.2 at tt and 16.9 at ss_cold
 at 2 mA. The width lifts rf_out to 0.46 V at ss_cold, so the tail keeps its VDSAT plus 0.15 V
@@ -26,7 +29,6 @@ T {MTAILON: 100 x 0.13 um NMOS under MT, on while en is high. Asleep it is a thi
 device in MF's stack, so the tail's source rises and its leakage falls from 2.3 uA to 0.34 uA
 at ff, 1.32 V, 125 C. In use it drops about 14 mV at 2 mA. MFOL's source sits on a 1 um copy
 in the DAC, so the mirror keeps its ratio and only the tail's headroom pays} 360 280 0 0 0.2 0.2 {}
-T {Estimated wire loads: d2 runs to Ld and the core, rf_out to the mixer} 580 170 0 0 0.2 0.2 {}
 C {iopin.sym} -600 -560 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -530 0 0 {name=p2 lab=vss}
 C {iopin.sym} -600 -500 0 0 {name=p3 lab=d2}
@@ -76,7 +78,7 @@ m=1
 }
 C {lab_pin.sym} 100 -130 0 0 {name=l7 lab=gate_ac}
 C {lab_pin.sym} 100 -70 0 0 {name=l8 lab=gate}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=MF_1
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 300 -100 0 0 {name=MF[1:5]
 l=0.13u
 w=80u
 ng=8
@@ -90,62 +92,6 @@ C {lab_pin.sym} 320 -130 0 1 {name=l200 lab=vdd}
 C {lab_pin.sym} 280 -100 0 0 {name=l201 lab=gate}
 C {lab_pin.sym} 320 -70 0 1 {name=l202 lab=rf_out}
 C {lab_pin.sym} 320 -100 0 1 {name=l203 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 410 -100 0 0 {name=MF_2
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 430 -130 0 1 {name=l204 lab=vdd}
-C {lab_pin.sym} 390 -100 0 0 {name=l205 lab=gate}
-C {lab_pin.sym} 430 -70 0 1 {name=l206 lab=rf_out}
-C {lab_pin.sym} 430 -100 0 1 {name=l207 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 520 -100 0 0 {name=MF_3
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 540 -130 0 1 {name=l208 lab=vdd}
-C {lab_pin.sym} 500 -100 0 0 {name=l209 lab=gate}
-C {lab_pin.sym} 540 -70 0 1 {name=l210 lab=rf_out}
-C {lab_pin.sym} 540 -100 0 1 {name=l211 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 630 -100 0 0 {name=MF_4
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 650 -130 0 1 {name=l212 lab=vdd}
-C {lab_pin.sym} 610 -100 0 0 {name=l213 lab=gate}
-C {lab_pin.sym} 650 -70 0 1 {name=l214 lab=rf_out}
-C {lab_pin.sym} 650 -100 0 1 {name=l215 lab=vss}
-C {sg13g2_pr/sg13_lv_rf_nmos.sym} 740 -100 0 0 {name=MF_5
-l=0.13u
-w=80u
-ng=8
-m=1
-rfmode=1
-model=sg13_lv_nmos
-lvs_model=rfnmos
-spiceprefix=X
-}
-C {lab_pin.sym} 760 -130 0 1 {name=l216 lab=vdd}
-C {lab_pin.sym} 720 -100 0 0 {name=l217 lab=gate}
-C {lab_pin.sym} 760 -70 0 1 {name=l218 lab=rf_out}
-C {lab_pin.sym} 760 -100 0 1 {name=l219 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=MT
 l=0.5u
 w=200u
@@ -158,20 +104,6 @@ C {lab_pin.sym} 320 70 0 1 {name=l13 lab=rf_out}
 C {lab_pin.sym} 280 100 0 0 {name=l14 lab=vbf}
 C {lab_pin.sym} 320 130 0 1 {name=l15 lab=tail_source}
 C {lab_pin.sym} 320 100 0 1 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 260 0 0 {name=CW1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {lab_pin.sym} 600 230 0 0 {name=l17 lab=d2}
-C {lab_pin.sym} 600 290 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 260 0 0 {name=CW2
-model=cparasitic
-C=40f
-spiceprefix=X
-}
-C {lab_pin.sym} 700 230 0 0 {name=l19 lab=rf_out}
-C {lab_pin.sym} 700 290 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -420 0 0 {name=MGATEFEED
 l=0.13u
 w=1u
@@ -192,10 +124,22 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_ac}
+C {lab_pin.sym} 270 -270 0 1 {name=l25 lab=gate_stack}
 C {lab_pin.sym} 230 -240 0 0 {name=l26 lab=en_n}
 C {lab_pin.sym} 270 -210 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 270 -240 0 1 {name=l28 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -340 0 0 {name=MGATECASCODE
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 270 -370 0 1 {name=l33 lab=gate_ac}
+C {lab_pin.sym} 230 -340 0 0 {name=l34 lab=vdd}
+C {lab_pin.sym} 270 -310 0 1 {name=l35 lab=gate_stack}
+C {lab_pin.sym} 270 -340 0 1 {name=l36 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MTAILON
 l=0.13u
 w=100u
