@@ -102,11 +102,6 @@ twotone: netlist $(if $(SCHEMATIC),,fold)
 	$(PYTHON) -m naikor_rf.iip3 build/blocks/twotone-$(CORNER)/twotone.txt \
 	  --f1 1.895e9 --f2 1.905e9 --pin-dbm -30 --start 1.1e-6 --stop 1.3e-6
 
-# the bias DAC and replica schematics are typed out by a script
-.PHONY: schematics
-schematics:
-	$(PYTHON) scripts/gen_schematics.py
-
 # datasheet curves at the locked corners, the two-tone spectrum of make twotone at tt, the
 # test_pin levels and wake-up of the last signoff run and the flow's picture of the sequencer, to doc/plots
 .PHONY: plots

@@ -30,4 +30,19 @@ xdetect vdd vss rf_out vbd test_on test_clear test_pin en naikor_detector
 * opens the follower's gate feed and pulls its gate to vss, and start closes the
 * core's start switch for a short time after en rises
 xenable vdd vss en test_en iref ref test_on vb1 vb2 vbf en_n start naikor_enable
+
+* estimated wires between the blocks, until the top level is drawn; each drawn block's
+* own wiring is in its extraction
+xwref ref vss cparasitic c=30f
+xwvb1 vb1 vss cparasitic c=20f
+xwirep irep vss cparasitic c=10f
+xwvbf vbf vss cparasitic c=20f
+xwvbd vbd vss cparasitic c=20f
+xwvb2 vb2 vss cparasitic c=20f
+xwd2 d2 vss cparasitic c=20f
+xwrfout rf_out vss cparasitic c=40f
+xwteston test_on vss cparasitic c=10f
+xwenn en_n vss cparasitic c=10f
+* test_pin runs to the pad
+xwtestpin test_pin vss cparasitic c=150f
 .ends naikor

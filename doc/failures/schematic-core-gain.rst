@@ -71,7 +71,7 @@ drawn junctions put the end diffusions of every six-finger M2 on d2, where the k
 puts them on d1. The wiring's shares at d2, d1 and g1 nearly cancel at 1.9 GHz.
 
 The RF devices in the schematic now carry the drawn junctions and pre_layout=0, as the
-extraction does (scripts/gen_schematics.py). The wiring stays out of the schematic, because
+extraction does. The wiring stays out of the schematic, because
 sign-off's LVS refuses cparasitic in a drawn cell as an ideal element and the hand-written top
 level is shared with the extracted runs. At commit 0e182ff (2026-12-25):
 
