@@ -5,7 +5,7 @@
 
 vdd vdd 0 dc {vdd}
 xiref iref 0 iref_source
-xdac vdd 0 iref code0 code1 code2 test_en vb2 vb1 irep vbf vbd naikor_bias_dac
+xdac vdd 0 iref code0 code1 code2 test_en vb1 irep vbf vbd naikor_bias_dac
 xrep vdd 0 vb1 irep vb2 naikor_cascode_bias
 xdetect vdd 0 rf_out vbd test_en test_clear test_pin en naikor_detector
 xtester test_pin 0 tester
