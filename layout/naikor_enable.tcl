@@ -266,9 +266,9 @@ proc lying {name x y l upper lower} {
     rise $x $y $upper
     rise [expr {$x + $l + 0.48}] $y $lower
 }
-lying rdelay2 3.0 -46.0 301.38 delay1_b delay2
-lying rdelay1 4.5 -49.5 250.78 en_b delay1
-lying rdelay3 258.0 -53.0 83.412 delay2_b delay3
+lying rdelay2 3.0 -46.0 275.30 delay1_b delay2
+lying rdelay1 4.5 -49.5 230.70 en_b delay1
+lying rdelay3 258.0 -53.0 74.82 delay2_b delay3
 
 # the one-shot's capacitors right of the PMOS row: top plates up from below, bottom plates to vss
 set cy [expr {$bottom + 12.0}]

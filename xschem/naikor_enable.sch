@@ -206,11 +206,13 @@ g1 on vb1 while MB1 sets it. Meanwhile the pin feeds MPROBE instead of MREF, so 
 current is copied without the 1760 um2 of the gate line on it} 1400 -860 0 0 0.2 0.2 {}
 T {MENBP, MENBN: en_b, the delay line's source. L = 0.26 um on the PMOS keeps its leakage
 down at ff, 1.32 V and 125 C} 1340 -620 0 0 0.2 0.2 {}
-T {RDELAY1..3: 129, 155 and 43 kohm rppd, 0.5 um wide. CDELAY1..3: 18 x 18 um cmim.
+T {RDELAY1..3: 119, 142 and 39 kohm rppd, 0.5 um wide. CDELAY1..3: 18 x 18 um cmim.
+The R values allow for the 42 to 56 fF of wiring that the layout adds on each delay node,
+about 9 % of its cap.
 MDELAYRST1..3 short each cap while en is low, so even a short sleep gives a full pulse
 at the next wake} 1700 -660 0 0 0.2 0.2 {}
 T {MDELAYA*, MDELAYB*: each tap squared up by two inverters. MDELAYB2 drives the
-43 kohm third stage and keeps 2 um: at 1 um and L = 0.5 um it stretched start by
+39 kohm third stage and keeps 2 um: at 1 um and L = 0.5 um it stretched start by
 15 ns at ss_cold} 1700 60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -500 0 0 {name=MENBP
 l=0.26u
@@ -238,7 +240,7 @@ C {lab_pin.sym} 1380 -300 0 0 {name=l67 lab=en_n}
 C {lab_pin.sym} 1420 -300 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/rppd.sym} 1700 -500 0 0 {name=RDELAY1
 w=0.5e-6
-l=2.5078e-04
+l=2.3070e-04
 model=rppd
 body=vss
 spiceprefix=X
@@ -318,7 +320,7 @@ C {lab_pin.sym} 1830 0 0 0 {name=l91 lab=delay1_n}
 C {lab_pin.sym} 1870 0 0 1 {name=l92 lab=vss}
 C {sg13g2_pr/rppd.sym} 2000 -500 0 0 {name=RDELAY2
 w=0.5e-6
-l=3.0138e-04
+l=2.7530e-04
 model=rppd
 body=vss
 spiceprefix=X
@@ -398,7 +400,7 @@ C {lab_pin.sym} 2130 0 0 0 {name=l115 lab=delay2_n}
 C {lab_pin.sym} 2170 0 0 1 {name=l116 lab=vss}
 C {sg13g2_pr/rppd.sym} 2300 -500 0 0 {name=RDELAY3
 w=0.5e-6
-l=8.3412e-05
+l=7.4820e-05
 model=rppd
 body=vss
 spiceprefix=X
