@@ -19,3 +19,8 @@ things must be settled before its layout key goes into signoff/naikor.toml: a so
 that starts the deck at every corner within its time, and the 14 to 18 ns that the drawn cell
 adds to the wake-up. The delay nodes' wiring (41 to 54 fF beside each 0.5 pF MIM) is the first
 suspect for the latter, but it was not confirmed.
+
+Both were settled later. KLU stopped on a near-zero pivot at MB2's source node (failure
+"Wake-up deck stopped by KLU on a small pivot"), and the wiring on the delay nodes did stretch
+the start pulse (failure "Start pulse stretched by the enable cell's wiring"). The enable cell's
+layout key is back in signoff/naikor.toml.
