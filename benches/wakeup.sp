@@ -43,8 +43,9 @@ vctlpower ctlpower 0 pwl(0 {vdd} {t_wake} {vdd} {t_wake + 100p} 0)
 * KLU with a pivot threshold of 0.1. At its default of 1e-3 it kept a near-zero pivot on MB2's
 * source node, which floats between two off devices asleep, and the first step after the
 * operating point failed on vmeter's branch. reltol is 1e-3 rather than the project's 1e-4,
-* so the 20 ps step limit sets most steps. At 1e-4 and 3e-4 ss_cold took 15 to 25 minutes.
-* The asleep current then reads about 0.8 nA off, which the powerdown rows do not see.
+* so the 20 ps step limit sets most steps. ss_cold took 15 CPU minutes at 3e-4 and ran past 25
+* on the default solver at 1e-4. The asleep reading is about 0.8 nA off at 1e-3, which is fine
+* here because the asleep rows come from the powerdown bench.
 .options method=gear reltol=1e-3 klu pivrel=0.1
 .control
 set num_threads=1
