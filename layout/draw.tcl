@@ -45,6 +45,25 @@ proc pin {name layer x1 y1 x2 y2 {index 0}} {
     }
 }
 
+# the four sides of a 1 um substrate tie ring
+proc tie_ring {left bottom right top} {
+    return [list $left $bottom $right [expr {$bottom + 1.0}] \
+                $left [expr {$top - 1.0}] $right $top \
+                $left $bottom [expr {$left + 1.0}] $top \
+                [expr {$right - 1.0}] $bottom $right $top]
+}
+
+# substrate ties on Metal1 over each rectangle of the list
+proc ties {sides} {
+    foreach {x1 y1 x2 y2} $sides {
+        rect psubdiff $x1 $y1 $x2 $y2
+        rect metal1 $x1 $y1 $x2 $y2
+    }
+    foreach {x1 y1 x2 y2} $sides {
+        rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
+    }
+}
+
 # Write build/layout/CELL.gds, then add EXTBlock over each rppd.
 # Magic leaves EXTBlock (111/0) out of its GDS, and without it neither the kit's
 # deck nor a GDS read finds the resistors, so we add it here from the poly.

@@ -219,17 +219,7 @@ set ring_left [expr {$well_left - 3.0}]
 set ring_right [expr {$right + 1.0}]
 set bottom -27.0
 set top 26.5
-set sides [list $ring_left $bottom $ring_right [expr {$bottom + 1.0}] \
-               $ring_left [expr {$top - 1.0}] $ring_right $top \
-               $ring_left $bottom [expr {$ring_left + 1.0}] $top \
-               [expr {$ring_right - 1.0}] $bottom $ring_right $top]
-foreach {x1 y1 x2 y2} $sides {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} $sides {
-    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
+ties [tie_ring $ring_left $bottom $ring_right $top]
 
 # vss track onto the ring
 set y [track vss]

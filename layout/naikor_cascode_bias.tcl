@@ -49,17 +49,7 @@ set left -5.0
 set right 6.0
 set bottom -9.0
 set top 13.0
-set sides [list $left $bottom $right [expr {$bottom + 1.0}] \
-               $left [expr {$top - 1.0}] $right $top \
-               $left $bottom [expr {$left + 1.0}] $top \
-               [expr {$right - 1.0}] $bottom $right $top]
-foreach {x1 y1 x2 y2} $sides {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} $sides {
-    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
+ties [tie_ring $left $bottom $right $top]
 stack -4.7 -4.4 -4.3 -2.6 1 2
 
 # ports in the schematic's order

@@ -234,17 +234,7 @@ set left [expr {-4 * $pitch - 1.0}]
 set right [expr {$last + 5.0}]
 set bottom -27.0
 set top 135.2
-set sides [list $left $bottom $right [expr {$bottom + 1.0}] \
-               $left [expr {$top - 1.0}] $right $top \
-               $left $bottom [expr {$left + 1.0}] $top \
-               [expr {$right - 1.0}] $bottom $right $top]
-foreach {x1 y1 x2 y2} $sides {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} $sides {
-    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
+ties [tie_ring $left $bottom $right $top]
 
 # ports in the schematic's order, then probe labels
 rect metal6 [expr {$middle - 1.0}] 102.3 [expr {$middle + 1.0}] 104.3

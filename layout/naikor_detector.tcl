@@ -172,18 +172,7 @@ set left -3.5
 set right [expr {$east + 1.0}]
 set bottom -50.5
 set top 50.5
-set sides [list $left $bottom $right [expr {$bottom + 1.0}] \
-               $left [expr {$top - 1.0}] $right $top \
-               $left $bottom [expr {$left + 1.0}] $top \
-               [expr {$right - 1.0}] $bottom $right $top \
-               7.5 13.2 $right 14.0]
-foreach {x1 y1 x2 y2} $sides {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-}
-foreach {x1 y1 x2 y2} $sides {
-    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
+ties [concat [tie_ring $left $bottom $right $top] [list 7.5 13.2 $right 14.0]]
 
 # ports in the schematic's order
 rect metal6 16.5 24.0 18.5 26.0

@@ -287,21 +287,10 @@ rect metal1 149.9 -55.5 150.1 -46.75
 rect metal1 299.9 -55.5 300.1 -53.75
 
 # substrate ties: strips over and under the NMOS row, and the ring
-proc tie {x1 y1 x2 y2} {
-    rect psubdiff $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect psc [expr {$x1 + 0.15}] [expr {$y1 + 0.15}] [expr {$x2 - 0.15}] [expr {$y2 - 0.15}]
-}
 set floor -56.0
 set roof [expr {$ntap + 4.0}]
-tie 6.0 1.0 [expr {$nmos_end + 1.0}] 2.0
-tie 6.0 -42.2 [expr {$nmos_end + 1.0}] -41.4
-foreach {x1 y1 x2 y2} [list $left $floor $right [expr {$floor + 1.0}] \
-                           $left [expr {$roof - 1.0}] $right $roof \
-                           $left $floor [expr {$left + 1.0}] $roof \
-                           [expr {$right - 1.0}] $floor $right $roof] {
-    tie $x1 $y1 $x2 $y2
-}
+ties [concat [list 6.0 1.0 [expr {$nmos_end + 1.0}] 2.0 6.0 -42.2 [expr {$nmos_end + 1.0}] -41.4] \
+          [tie_ring $left $floor $right $roof]]
 rect metal1 [expr {$left + 1.0}] 1.0 6.0 2.0
 rect metal1 [expr {$left + 1.0}] -42.2 6.0 -41.4
 stack 6.6 1.3 7.0 1.7 1 1
