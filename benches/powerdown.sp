@@ -23,7 +23,11 @@ xbitpower en ctlpower vdd 0 register_bit
 vctlpower ctlpower 0 0
 .csparam supply={vdd}
 
-.options method=gear reltol=1e-4
+* KLU with a pivot threshold of 0.1. With every block extracted the default solver found no
+* asleep operating point at ss_cold (gmin and source stepping failed on MB2's source, which floats
+* between two off devices asleep) and ran past the time-out. At tt, ss_hot, ff_cold and ff_cold at
+* 125 C this gives the default solver's figures to the printed digits.
+.options method=gear reltol=1e-4 klu pivrel=0.1
 .control
 set num_threads=1
 save i(vmeter) v(iref) v(rf_out) v(en)
