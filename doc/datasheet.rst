@@ -93,16 +93,20 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit c2db849 on a clean clone on
-two cores on 2026-12-26. RF rows are at code 4 with the drawn core extracted, its RF fingers
-folded into the kit's ng-finger devices, and the other blocks as schematics. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
+(``signoff run signoff/naikor.toml``) in the CI run of commit 1cee6e1 on a clean clone on
+eight cores on 2026-12-26. RF rows are at code 4 with every block drawn and extracted, the
+core's and the follower's RF fingers folded into the kit's ng-finger devices; the kit inverters
+that stand for the chip's register outputs in the benches are simulated from their SPICE
+netlist. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
 samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
 block runs at each corner, the sequence row from the whole circuit with the sequencer in
 d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. Every spec row
-of that run was met (24 of 24). With the schematic core the gain is within 0.16 dB of these
-figures and the noise figure within 0.06 dB, while S11 reads 5 to 7 dB worse (-8.0 dB at
-ss_hot), because the layout's wiring capacitance is not in the schematic (design notes,
-section "The schematic core as drawn").
+of that run was met. With every block as its schematic (``--schematic``) the gain at tt is
+18.27 dB and the noise figure 2.19 dB, against 18.06 and 2.16 dB with the core and the
+follower extracted and the other blocks still schematics (``signoff sim`` at tt on 2026-12-26);
+the ``--schematic`` runs were not repeated with every block extracted. Earlier, the schematic core's S11 read 5 to 7 dB
+worse than the drawn core's, because the layout's wiring capacitance is not in the schematic
+(design notes, section "The schematic core as drawn").
 
 .. include:: datasheet_characteristics.rst
 
@@ -122,30 +126,31 @@ Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. Both are met in the CI run of commit c2db849 (2026-12-26): the noise figure is 2.17 dB
-against a stretch of 3 dB, and the model's intercept is -0.55 dBm against a stretch of -5 dBm.
-The whole circuit's own two-tone run at -40 dBm a tone gives -0.43 dBm there.
+nothing. Both are met in the CI run of commit 1cee6e1 (2026-12-26): the noise figure is 2.15 dB
+against a stretch of 3 dB, and the model's intercept is -3.33 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone lies 0.52 dB under the model there.
 
 Power-down
 ~~~~~~~~~~
 
 With en low the IP draws almost nothing from vdd, and with en high its gain is within 0.5 dB of
-its settled value within 200 ns. The figures are from the CI run of commit c2db849 (2026-12-26), at the four
-locked corners and at ff, 1.32 V and 125 C (the ff_cold corner run at 125 C), with the extracted
-core. These rows go beyond the specification and are held by the project's own configuration.
+its settled value within 200 ns. The figures are from the CI run of commit 1cee6e1 on eight cores
+(2026-12-26), at the four locked corners and at ff, 1.32 V and 125 C (the ff_cold corner run at
+125 C), with every block extracted. These rows go beyond the specification and are held by the
+project's own configuration.
 
 ===================================== ======== ======== ======== ======== ========== ===============
 figure                                tt       ss_hot   ss_cold  ff_cold  ff, 1.32 V limit
                                                                           125 C
 ===================================== ======== ======== ======== ======== ========== ===============
-supply current, en high (mA)          5.869    5.726    5.570    6.062    6.167
-supply current, en low (uA)           0.013    0.195    0.0003   0.009    2.849      1 at tt, 3 at
+supply current, en high (mA)          5.869    5.724    5.575    6.062    6.159
+supply current, en low (uA)           0.012    0.194    0.0002   0.008    2.843      1 at tt, 3 at
                                                                                      ff, 1.32 V,
                                                                                      125 C
-en low as a share of en high (%)      0.0002   0.0034   0.000005 0.0002   0.046      at most 1
-wake-up, en to gain within 0.5 dB     128.4    160.5    178.9    159.5               at most 200
+en low as a share of en high (%)      0.0002   0.0034   0.000004 0.0001   0.046      at most 1
+wake-up, en to gain within 0.5 dB     131.1    165.3    164.2    156.3               at most 200
 (ns)
-rf_out isolation, en low (dB)         46.0     47.2     47.9     45.0
+rf_out isolation, en low (dB)         50.1     50.6     50.7     48.1
 ===================================== ======== ======== ======== ======== ========== ===============
 
 The worst asleep current over the crossings is at ff, 1.32 V and 125 C, where the wide RF
@@ -164,7 +169,7 @@ for the pin to drain on the tester, test_pin was within 1 mV of its level 650 ns
 .. image:: plots/wakeup_corners.png
 
 The curves are from the ``wakeup`` bench at the four locked corners in the CI run of commit
-c2db849 (2026-12-26), drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its
+1cee6e1 on eight cores (2026-12-26), drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its
 wakeup.txt files. The gain sits about 1 dB low while the start switch holds g1 on vb1, and
 steps to its settled value when the switch opens.
 
@@ -245,8 +250,13 @@ rests at vdd and carries the d2 swing, so its drain-gate voltage is 1.43 V at -3
 at -20 dBm and 2.24 V at -10 dBm, where its drain-source voltage off (2.24 V) also passes
 2.0 V. M2 reaches 1.32 V conducting at -20 dBm as before. The -30 dBm gain after -5 dBm is
 0.012 dB under its settled value (19.04 dB) 20 ns after the drop and 0.002 dB under it at
-200 ns. A stacked pull-down is the fix (failure note "Follower gate pull-down over its oxide
-rating in test mode"); it is not yet built. Power-down at ff_cold on the present circuit (550 ns holds, 3589 s
+200 ns (failure note "Follower gate pull-down over its oxide rating in test mode"). The
+pull-down is now a stack, MGATECASCODE with its gate on vdd over MGATEOFF. Run again in test mode
+at ff_cold at -30, -20 and -10 dBm (``python3 scripts/strong_input.py run test ff_cold -- -20
+-10``, follower schematic with the stack, folded extracted core, 2026-12-26, 832 s of CPU), the
+largest drain-gate voltage is 1.45 V (MGATEFEED at -10 dBm) and no device is off with more than
+1.33 V, so test mode reaches no breakdown to -10 dBm again. M2 still passes 1.32 V conducting at
+-20 dBm, so the operating rating stays -22.5 dBm from the earlier run. Power-down at ff_cold on the present circuit (550 ns holds, 3589 s
 of CPU, 2026-12-26) keeps every operating limit to -10 dBm and reaches no breakdown to
 -2.5 dBm. From -5 dBm g1 swings far enough below vss to forward-bias the start switch's g1
 diffusion (0.52 V), and at 0 dBm MOFFVB1 has 1.80 V from drain to gate. The -30 dBm gain after
@@ -328,8 +338,8 @@ and 10 Mohm) on test_pin. The sequencer runs the screen as follows:
 #. After code 7, code returns to code_in, test_en falls and done rises.
 
 The part passes when the step, code 7 less code 0, is at least 15 mV. At tt the step is
-58.1 mV (``detector`` bench, folded extracted core, CI run of c2db849), and its least over the
-four locked corners is 52.9 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
+51.6 mV (``detector`` bench, every block extracted, CI run of 1cee6e1), and its least over the
+four locked corners is 47.4 mV at ff_cold. The levels rise with every code, as the plot below shows for the whole
 circuit at tt and for the model.
 
 .. image:: plots/test_pin_levels_tt.png
@@ -359,9 +369,10 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
 step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
 screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.05 dB at codes 0, 4 and 7, and its intercept lies 0.12 to 0.30 dB under
+whole circuit within 0.05 dB at codes 0, 4 and 7, and its intercept lies 0.38 to 0.64 dB above
 the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
-c2db849), so it is slightly on the pessimistic side. Its third order at codes other than 4
+1cee6e1, every block extracted), so it is on the optimistic side by that much; with only the
+core drawn (c2db849) it lay 0.12 to 0.30 dB under. Its third order at codes other than 4
 keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
 each parameter is in model/README.rst.
@@ -371,11 +382,57 @@ Layout
 
 .. image:: plots/naikor_core_layout.png
 
-The drawn core (M1, M2, their bias feed resistors, the start switch across RB1 and the
-decoupling capacitors) is 64.3 x 162.2 um. Ten M1 cells sit in the bottom row with their M2
-cells above them, MSTART below RB1, CB2 and CDD on top, and a ring of substrate ties round it. Its own sign-off (``signoff run
+The drawn core (M1, M2, the mirror's reference MB1 and MB2 with RDEG, their bias feed
+resistors, the start switch across RB1 and the decoupling capacitors) is 84.5 x 162.3 um. Ten M1
+cells sit in the bottom row with their M2 cells above them, MB1 under MB2 at the left end between
+dummy cells, MSTART below RB1, CB2 and CDD on top, and a ring of substrate ties round it. Its own sign-off (``signoff run
 signoff/naikor_core.toml``) checks DRC, LVS, the capacitance extraction and the noise figure of
-the extracted core alone. The other blocks are schematics.
+the extracted core alone.
+
+Every other leaf block is drawn as well, each with its own sign-off (``signoff run
+signoff/CELL.toml``: DRC, LVS, the capacitance extraction, one row of the block alone and a
+planted layout fault), and every row above is judged with all six extracted. The top level, with
+Lg, Ls and Ld lumped and the wires between the blocks estimated, stays hand-written SPICE.
+
+Areas and extracted wiring capacitance from the sign-off of each block in the CI run of commit
+d1221e8 on two cores (2026-12-26):
+
+============================ ========== ========== ========================================
+block                        area       wiring     contents
+                             (um^2)     (fF)
+============================ ========== ========== ========================================
+naikor_core                      13,703        875 M1, M2, MB1, MB2, RB1, RB2, MSTART, CB2, CDD
+naikor_bias_dac                   8,584        748 unit sources, steering, feeds
+naikor_cascode_bias                 244         18 MREP1, MREP2, RDIODE
+naikor_follower                   8,487        418 MF, MT, CC, RSH, RG, RS, sleep switches
+naikor_detector                   6,681        218 MD, MS, MC, CH, transmission gate, bias
+naikor_enable                    54,804       1366 switches, gates, wake-up one-shot, assist
+total                            92,503       3643
+============================ ========== ========== ========================================
+
+.. image:: plots/naikor_bias_dac_layout.png
+
+The bias DAC: 22 unit sources and two end dummies in one common-centroid row, the steering
+switches, code inverters and the follower and detector feeds beside it.
+
+.. image:: plots/naikor_cascode_bias_layout.png
+
+The replica: MREP2 above MREP1, RDIODE beside them.
+
+.. image:: plots/naikor_follower_layout.png
+
+The follower: MF's five RF cells in a row, the tail MT in four rows, CC, RSH, RG, RS and the
+sleep switches.
+
+.. image:: plots/naikor_detector_layout.png
+
+The detector: one row of devices between its net tracks, the three long rppd beside it, CCD above
+and CH below.
+
+.. image:: plots/naikor_enable_layout.png
+
+The enable cell: NMOS and PMOS rows about a channel of net tracks, the one-shot's long rppd below
+and its three MIM capacitors to the right.
 
 .. image:: plots/naikor_sequencer_layout.png
 
@@ -386,8 +443,9 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every row of the specification is met at every corner in the CI run of c2db849, both stretch
-rows are met, every planted fault is caught, and both configurations end in SIGNOFF PASS.
+Every row of the specification is met at every corner with every block extracted in the CI run
+of 1cee6e1, both stretch rows are met, every planted fault is caught, and all seven
+configurations end in SIGNOFF PASS. CI itself is over its budget's CPU line (signoff/pending).
 
 Not covered by any run: wiring resistance in the core (the
 extraction is capacitance only; the gate loop's resistance is a hand estimate), antenna and
@@ -396,7 +454,7 @@ corners and its third order at codes other than 4, the sequence run at corners o
 a gate-level simulation of the routed sequencer, and KLayout DRC and LVS of the sequencer's GDS.
 Noise in transient is not simulated (ngspice's devices are silent there), so the model's noise
 is the .noise figure of the core block referred to its input, and it leaves out the follower's
-transistors and the mixer load. Only the core is drawn; the bias DAC, the replica, the follower,
-the detector and the enable cell are schematics. The follower's gate pull-down, added for the
-asleep current, takes the RF swing on top of the supply in use and now limits the rated input in
-test mode (section "Largest input"); its stacked form is not yet built.
+transistors and the mixer load. The strong-input runs were not repeated with the blocks drawn,
+and power-down is rated at -2.5 dBm for breakdown and -10 dBm for the operating limits (section
+"Largest input"), set by the start switch's junction on g1 and MOFFVB1, which are not yet
+repaired.

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit c2db849 on two cores, 2026-12-26; do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 1cee6e1 on eight cores, 2026-12-26; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -14,122 +14,122 @@
    * - gain
      - at least 10
      - dB
-     - 17.72
-     - 18.21
-     - 19.61
-     - 17.72, ff_cold
+     - 17.64
+     - 18.11
+     - 19.5
+     - 17.64, ff_cold
      - transistors, folded extracted core
    * - gain_mismatch
      - at least 10
      - dB
-     - 17.73
+     - 17.65
      - 
-     - 18.58
-     - 17.73, tt sample 17
+     - 18.5
+     - 17.65, tt sample 24
      - transistors, folded extracted core
    * - noise_figure
      - at most 4.5
      - dB
-     - 1.662
-     - 2.174
-     - 2.798
-     - 2.798, ss_hot
+     - 1.637
+     - 2.147
+     - 2.763
+     - 2.763, ss_hot
      - transistors, folded extracted core
    * - noise_figure_stretch (stretch)
      - at most 3
      - dB
-     - 2.174
-     - 2.174
-     - 2.174
-     - 2.174, tt
+     - 2.147
+     - 2.147
+     - 2.147
+     - 2.147, tt
      - transistors, folded extracted core
    * - s11
      - at most -7
      - dB
-     - -17.66
-     - -15.75
-     - -14.07
-     - -14.07, ss_hot
+     - -17.94
+     - -16.09
+     - -14.42
+     - -14.42, ss_hot
      - transistors, folded extracted core
    * - stability_k
      - at least 1
      - 
-     - 23.82
-     - 27.84
-     - 29.58
-     - 23.82, ss_cold
+     - 34.11
+     - 39.47
+     - 42.1
+     - 34.11, ss_cold
      - transistors, folded extracted core
    * - stability_delta
      - at most 1
      - 
-     - 0.5697
-     - 0.6003
-     - 0.6377
-     - 0.6377, ss_hot
+     - 0.6525
+     - 0.6799
+     - 0.713
+     - 0.713, ss_hot
      - transistors, folded extracted core
    * - iip3
      - at least -12
      - dBm
-     - -4.688
-     - -0.5539
-     - 0.6448
-     - -4.688, ss_cold
+     - -7.067
+     - -3.327
+     - -1.73
+     - -7.067, ss_cold
      - model, from block runs on the folded extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -0.5539
-     - -0.5539
-     - -0.5539
-     - -0.5539, tt
+     - -3.327
+     - -3.327
+     - -3.327
+     - -3.327, tt
      - model, from block runs on the folded extracted core
    * - model_gain_error
      - at least -0.5 and at most 0.5
      - dB
-     - 0.02
-     - 0.028
-     - 0.0462
-     - 0.0462, ss_cold
+     - -0.0396
+     - -0.0388
+     - -0.0262
+     - -0.0396, ff_cold
      - model, from block runs on the folded extracted core
    * - detector_step
      - at least 15
      - mV
-     - 52.89
-     - 58.11
-     - 74.29
-     - 52.89, ff_cold
+     - 47.4
+     - 51.64
+     - 66.01
+     - 47.4, ff_cold
      - transistors, folded extracted core
    * - code0_bias
      - at least 0.1
      - mA
-     - 0.69
-     - 0.7216
-     - 0.7305
-     - 0.69, ss_cold
+     - 0.6944
+     - 0.7243
+     - 0.7335
+     - 0.6944, ss_cold
      - transistors, folded extracted core
    * - power
      - at most 15
      - mW
-     - 7.043
-     - 7.043
-     - 7.043
-     - 7.043, tt
+     - 7.042
+     - 7.042
+     - 7.042
+     - 7.042, tt
      - transistors, folded extracted core
    * - function_typ
      - at least 10
      - dB
-     - 17.99
-     - 17.99
-     - 17.99
-     - 17.99, tt
+     - 17.84
+     - 17.84
+     - 17.84
+     - 17.84, tt
      - transistors, folded extracted core
    * - function_corners
      - at least 10
      - dB
-     - 17.49
-     - 17.99
-     - 19.37
-     - 17.49, ff_cold
+     - 17.38
+     - 17.84
+     - 19.2
+     - 17.38, ff_cold
      - transistors, folded extracted core
    * - sequence_typ
      - at most 0

@@ -374,11 +374,17 @@ failures/output-follower-coupling.rst.
 Bias chain
 ----------
 
-iref (10 uA) sets a PMOS diode of 40 x 2 um. Every unit of the DAC is an exact copy of it, each
-its own instance. A base unit and units of weight 1, 2 and 4 are steered by the code into the
-diode MB1 (one 10 um finger of M1) under MB2 (16 um at vb2), so M1 carries 70 times the DAC
-current, I(code) = I4 (1 + code) / 5. An rppd of 75 ohm under MB1 stands for the series loss
-of Ls times 70. A second set of units feeds irep = 10 uA (2 + code) into the replica, and two
+iref (10 uA) sets a PMOS diode MREF of 40 x 2 um. Every unit of the DAC is an exact copy of it,
+each its own instance and each one 40 um finger. A base unit and units of weight 1, 2 and 4 are
+steered by the code into vb1, where the core's own cascoded diode takes them: MB1 is one 10 um
+finger of M1's RF cell and MB2 two 10 um fingers of M2's cell at vb2, so M1 carries 70 times the
+DAC current, I(code) = I4 (1 + code) / 5. An rppd of 75 ohm under MB1 (RDEG) stands for the
+series loss of Ls times 70. With two fingers MB2 runs at under half of M2's current density,
+which makes up for its 0.3 V of VDS against M2's 0.9 V: MB1's drain is within 1 mV of M1's at
+code 4 and within 12 mV at codes 0 and 7 at tt, where a single finger left it 29 mV low and M1's
+current 4 % high. MB1 and MB2 are drawn at the left end of the M1 and M2 rows, at the rows' pitch
+and orientation, with a shorted dummy cell on each side, so the mirror's ratio rests on a drawn
+match (section "The other blocks drawn"). A second set of units feeds irep = 10 uA (2 + code) into the replica, and two
 fixed 20 uA copies feed vbf and vbd from iref alone. The detector's copy runs only in test mode.
 
 The replica is a 1.3 um copy of M2 as a diode through 1 kohm, on four M1 fingers at vb1 that sit
@@ -685,6 +691,21 @@ same 124.7 ns as the bench's 1 pF. A generator whose current came back as 1 - ex
 en's edge, after collapsing while the pin was open, gave 2288 ns: the IP copies the generator's
 current from the end of the pull phase to the end of the late phase, so a generator that
 recovers slowly sets the wake-up by itself. The datasheet states the requirements that follow.
+
+With every block drawn and extracted, the extraction adds 42 to 56 fF to each of the one-shot's
+delay nodes beside their 489 fF capacitors, so each RC stage ran 9 to 11 % long and start fell
+11 ns late. RDELAY1, RDELAY2 and RDELAY3 are now 230.7, 275.3 and 74.82 um long (from 250.8,
+301.4 and 83.4 um), in schematic and layout alike, so a ``--schematic`` run sees a start pulse
+about 9 % short (failures/wakeup-enable-delay-wiring.rst). The wake-up deck runs on KLU with a pivot
+threshold of 0.1: at KLU's default of 1e-3 it kept a near-zero pivot on MB2's source node, which
+floats between two off devices asleep, and the first step after the operating point failed
+(failures/wakeup-klu-pivot.rst). It runs at reltol 1e-3, where the 20 ps step limit sets most
+steps. Against the default solver at reltol 1e-4 at tt on the same netlists it gave the same
+wake_ns (131.05 ns) and bias constants within 0.002 ns, the settled gain 0.048 dB lower, the
+isolation 0.13 dB lower and the asleep current 0.0123 against 0.0115 uA, at 227 against 372 CPU
+s. The asleep rows come from the ``powerdown`` bench, which keeps reltol 1e-4. At ss_cold ref
+now settles in 152.8 ns against 58 ns before the enable cell was drawn; it does not set wake_ns
+there, and the cause was not looked into.
 
 A start pulse fires on en's rising edge alone, not on a code step. The detector bench starts
 each code from its own operating point and its windows are set by the detector's own constant,
@@ -1422,8 +1443,8 @@ power                tt      7.02 mW          4.65 mW       at most 15
 
 The fault therefore stays on the project's ``iip3_typ`` row, the locked intercept row at tt
 alone, where it fails by 9 dB. On the folded core that rerun is one model run at tt (about 9
-CPU minutes), inside the budget below. It moves to the follower's own row when the follower is
-drawn.
+CPU minutes). With the follower drawn it moved to the follower's own loss row, which it fails at
+every corner, and the iip3_typ row went (section "The follower").
 
 Cost budget
 -----------
@@ -1510,6 +1531,47 @@ follower slip's rerun) grew by about 1.5 minutes here. Each transient bench's ti
 naikor.toml is at least three times its run above (sequence 45 min against 14, model 40 against
 9.4, detector 20 against 6.4, wakeup 15 against 3.0, function 10 against 2.4). The sequence
 time-out was raised from 40 to 45 minutes after this run, which it had met with 2.9 times.
+
+With every block drawn
+~~~~~~~~~~~~~~~~~~~~~~
+
+With every block drawn and extracted, CI no longer meets the budget's CPU line. The clean-clone
+run of commit 1cee6e1 on all eight cores (``taskset -c 0-7``, nothing else of ours running,
+2026-12-26) took 49.4 min of wall time and 190.4 CPU minutes, and ended in SIGNOFF PASS for all
+seven configurations. The run of commit d1221e8 on six cores (``taskset -c 2-7``) beside a
+two-core run of the same commit took 51.4 min and 183.9 CPU minutes, and failed only on the
+``powerdown`` bench at ss_cold (failures/powerdown-asleep-op-ss-cold.rst), which ran to its
+time-out. The two-core run was stopped 47 min into the whole amplifier's sign-off, when that
+failure was seen, so the two-core length of this revision was not measured. At half the CPU it
+would be at least 95 min, against 100.
+
+The CPU minutes of each bench, summed over its corners:
+
+========================= =========== ================ ================
+bench                     c2db849,    d1221e8,         1cee6e1,
+                          two cores   six cores        eight cores
+========================= =========== ================ ================
+model                     36.7        61.6             65.2
+detector                  24.4        41.7             43.0
+sequence                  14.0        22.7             25.4
+function                  9.3         15.2             18.0
+wakeup                    11.7        13.8             14.6
+logic                     2.4         2.7              2.8
+powerdown                 0.5         5.8, time-out    0.9
+bias                      0.5         1.0              1.0
+block configurations      (core 0.3)  about 5          about 5
+faults                    12.1        3.2              3.8
+whole CI, CPU             118.5       183.9            190.4
+whole CI, wall            63.9 min    51.4 min         49.4 min
+========================= =========== ================ ================
+
+The transient benches grew by half or more, and the cause is the follower's extraction. Magic
+gives the tail MT and its switch MTAILON as 110 single fingers, which the fold leaves as they
+are, since it folds the RF cells alone, so the whole amplifier carries 122 follower devices
+against 14 in the schematic. In the model bench's block runs at tt each follower two-tone run took
+about 3.3 min (a run of 2026-12-26 at commit d1221e8). Folding the tail's and the switch's fingers back into their ng-finger
+devices, as the RF cells are, is the next cut. It is not built, and the CPU line stays open in
+signoff/pending.
 
 The core layout
 ---------------
@@ -1641,6 +1703,257 @@ device-wT form and 0.3 to 0.4 dB below the effective-wT form, and all three foll
 over the corners (ss_hot worst, ss_cold best). The device form leaves out the gate loading and
 the induced gate noise, and the effective form charges the whole loss of wT to M1's drain noise,
 so it is the safe estimate. Both stay far under the 4.5 dB limit.
+
+The other blocks drawn
+----------------------
+
+Every leaf block is now drawn, each by its own short Magic Tcl script (layout/CELL.tcl) that
+places the kit's generators and draws its straps and ties, with the drawing procs shared in
+layout/draw.tcl. ``make layout`` draws all six into build/layout and ``make rules`` checks LU.b
+and the wide-metal spacing on each. Each block has its own configuration of kind analog,
+signoff/CELL.toml, which takes the locked corners from signoff/naikor_corners.toml and holds DRC,
+LVS, the capacitance extraction, one row that the block alone sets and one planted layout fault.
+The whole amplifier's configuration gives every block its layout key, so every locked row is
+judged with all six extracted: the core and the follower folded (``make fold``), the others as
+signoff extracts them. The top level stays hand-written SPICE.
+
+The schematics are drawn by hand in xschem, repeated cells as instance arrays (M1[1:10] and
+M2[1:10] over the bus label ``d1_[1..10]``, the DAC's units, MF[1:5], the enable cell's bank and
+sinks). The label ``d1_[1:10]`` gave nets named ``d1_[1]``, so the range is written with two
+dots (failures/schematic-array-net-names.rst). A drawn block's schematic carries no wire-estimate
+capacitor, since its extraction holds its own wiring and LVS refuses the kit's cparasitic as an
+ideal element. The wires between the blocks keep their estimates on the top level
+(spice/naikor.spice) until the top level is drawn.
+
+.. list-table:: Drawn blocks (``signoff run signoff/CELL.toml``, CI run of commit d1221e8 on two cores, 2026-12-26)
+   :header-rows: 1
+
+   * - block
+     - area (um^2)
+     - extracted wiring (fF)
+     - own row
+     - worst corner
+     - limit
+   * - naikor_core
+     - 13,703
+     - 875
+     - core_noise_figure (noise figure of the core alone)
+     - 2.47 dB, ss_hot
+     - at most 4.5 dB
+   * - naikor_bias_dac
+     - 8,584
+     - 748
+     - dac_code_error (largest error from (1 + code) units)
+     - 0.128 LSB, ss_cold
+     - at most 0.25 LSB
+   * - naikor_cascode_bias
+     - 244
+     - 18
+     - irep_source_margin (rep4 unit's VDS less VDSAT, code 7)
+     - 79.2 mV, ss_hot
+     - at least 0
+   * - naikor_follower
+     - 8,487
+     - 418
+     - follower_loss (d2 to rf_out, 1.9 GHz, mixer load)
+     - 2.77 dB, ss_hot
+     - at most 3.2 dB
+   * - naikor_detector
+     - 6,681
+     - 218
+     - detector_rise (test_pin, 250 mV less 50 mV at rf_out)
+     - 103.0 mV, ss_hot
+     - at least 15 mV
+   * - naikor_enable
+     - 54,804
+     - 1366
+     - enable_bias_leak (share of a bias node's feed, awake)
+     - 0.234 %, ff 1.32 V 125 C
+     - at most 1 %
+
+The six blocks take 92,503 um^2 in all. The enable cell is the largest, because its one-shot's
+rppd resistors (250.8, 301.4 and 83.4 um) are drawn straight under the NMOS row and its 40 um
+devices are single fingers. Bending the resistors with the generator's own snake would shrink it
+and has not been tried.
+
+The mirror's reference in the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+MB1, MB2 and RDEG moved from the DAC into naikor_core (review R8). The column stands at the left
+end of the rows at their pitch: a dummy, MB1 under MB2, a dummy, then the first M1/M2 pair. Every
+terminal of a dummy is on vss, so LVS drops them as shorted dummies and scripts/fold_rf.py drops
+them too. mirror_mid is a Metal3 strap like each d1 strap, RDEG lies under the column, and the
+tie ring moved 20.1 um left. The DAC lost its vb2 port. M1's current against I(code) before the
+move (653ab29, DAC schematic) and after it with the DAC drawn (6a5d33b), from the ``bias`` bench:
+
+.. list-table:: M1's current (mA) at codes 0, 4 and 7
+   :header-rows: 1
+
+   * - corner
+     - before
+     - after
+     - code 0 / rule, after
+   * - tt
+     - 0.722 / 3.444 / 5.427
+     - 0.724 / 3.444 / 5.422
+     - 1.052
+   * - ss_hot
+     - 0.717 / 3.411 / 5.377
+     - 0.719 / 3.409 / 5.369
+     - 1.055
+   * - ss_cold
+     - 0.690 / 3.337 / 5.296
+     - 0.694 / 3.341 / 5.297
+     - 1.039
+   * - ff_cold
+     - 0.731 / 3.486 / 5.490
+     - 0.734 / 3.486 / 5.486
+     - 1.052
+
+The move changes M1's current by under 0.7 % at every code and corner, and code 0 stays 4 to
+5.5 % above I4/5 as before. Over 30 fixed seeds at tt (``make mismatch-bias``) the sigma of M1's
+current at code 4 went from 0.206 to 0.211 mA, the worst code 0 from 0.590 to 0.592 mA, and no
+sample breaks i0 < i4 < i7 before or after. MB1 now draws the RF model's mismatch, and these
+runs do not split the MB1 to M1 ratio from the DAC's own spread. core_noise is unchanged
+(1.9014 dB at tt on the extracted core, 1.9238 dB on the hand-drawn schematic against 1.9237 on
+the typed-out one).
+
+The bias DAC
+~~~~~~~~~~~~
+
+The DAC is one row of 22 units and two end dummies in a common-centroid order (slot 0 to 23):
+``D det fol r0 r2 r4 r4 a4 a4 a2 a0 a1 ref r1 a2 a4 a4 r4 r4 r2 r0 fol det D``. Every weight of two
+or four sits in mirror pairs about the middle, so a linear gradient moves each weight alike and
+the step from code 3 to 4 keeps its full unit. Each unit is one 40 um finger, as MREF is, with
+well-tie columns placed symmetrically in the row for LU.a. Two 20 um fingers a unit met LU.a more
+simply, but doubled the DAC's leakage asleep and broke the asleep row at ff and 125 C (3.03 uA
+against 3 uA), and the kit's model does not simulate a split finger as the single one
+(failures/layout-dac-well-tie-reach.rst, dac-unit-fingers-leakage.rst). Every net has its own
+Metal3 track across the block.
+
+The ``dac_codes`` bench holds vb1 at 0.5 V and reads the extracted DAC's vb1 current at each code
+in units of MREF's current. Its row holds the largest error from (1 + code) units to 0.25 LSB,
+which keeps every step above 0.5 LSB. Over 30 fixed seeds at tt (``make mismatch-dac_codes``,
+6a5d33b) the largest error is 0.048 LSB and the smallest step 0.978 LSB, so every sample rises at
+every code.
+
+The replica
+~~~~~~~~~~~
+
+The replica is 11 x 22 um: MREP2 directly above MREP1, so replica_mid is a few microns of Metal3,
+and RDIODE beside MREP2. Its row holds the DAC's irep source in saturation at code 7: the rep4
+unit's VDS less its own VDSAT, with vb2 from the extracted replica and the core's diode on vb1.
+The margin is smallest at ss_hot, not at ss_cold, because the unit's VDSAT rises to 183 mV at
+125 C while vb2 sits 277 mV under vdd there. The units are an instance array, whose bracketed
+names ngspice's device probes can't reach, so the deck reads VDSAT from a copy of one unit held at
+that unit's voltages.
+
+The follower
+~~~~~~~~~~~~
+
+MF's five RF cells (eight 10 um fingers each) stand in a row, each guard ring laid exactly over
+its neighbour's, with Metal3 straps for vdd and rf_out over the cells and the gate bus under them.
+The tail MT is four rows of 25 fingers whose rf_out and tail_source combs leave on Metal3 to
+opposite sides, and MTAILON sits under it. CC takes most of the area, with d2 on its top plate.
+Magic gives all 40 MF fingers the same nets, so the fold splits such a group into the fewest
+equal cells that match the kit's junctions, which gives back the five devices and their five gate
+resistances (failures/fold-follower-row.rst). The follower's row is its loss from d2 to rf_out
+into the mixer load at 1.9 GHz, at most 3.2 dB (0.4 dB over the drawn follower's worst corner).
+The extraction adds about 0.22 dB to the schematic's loss. The planted tail slip (MT a tenth of
+its width, in schematic and layout alike) fails this row at every corner (4.37 to 6.02 dB), so it
+no longer needs the model bench's rerun at tt, and the project's iip3_typ row, kept only as its
+target, is gone.
+
+The gate pull-down is now a stack, MGATECASCODE with its gate on vdd over MGATEOFF on en_n, so that
+in test mode no device takes vdd plus the d2 swing across its oxide. The test-mode strong run at
+ff_cold (832 CPU s) no longer shows either device over 1.65 V.
+
+The detector
+~~~~~~~~~~~~
+
+The detector's devices stand in one row between two sets of Metal4 tracks, one track a net, and
+each terminal reaches its track by one column and one via. The three 92 to 94 um rppd are drawn
+straight beside the row, so LVS compares them as the schematic has them. CCD sits above the
+tracks and CH below. The row drives rf_out with 50 mV and 250 mV (about what codes 0 and 7 put
+there with the -25 dBm tone) and takes the difference of the test_pin levels with the tester on
+the pin, at least the locked step's 15 mV. At ss_hot the 250 mV level still approaches with
+about 120 ns at the end of its 500 ns window and reads about 1 mV short, 1 % of the rise.
+
+With the folded core and the replica and detector extracted (the DAC, the follower and the enable
+cell then still schematics, commit 62d9a53), the ``detector`` bench's step at tt is 53.87 mV,
+against 58.11 mV from the same files with every block but the core as a schematic, so the
+extraction itself takes 4.2 mV. The likely cause is the extracted capacitance on detector_gate,
+which joins CCD's divider, and no run has split it. Over 30 fixed seeds at tt on the same
+netlists (``make mismatch-detector``, 209.7 CPU min with two jobs) the step stays between 52.8
+and 55.3 mV (nominal 53.9 mV, sigma 0.64 mV), against the locked 15 mV.
+
+The enable cell
+~~~~~~~~~~~~~~~
+
+The enable cell is drawn round a channel of Metal3 tracks, one a net, with the NMOS row under it
+and the PMOS row over it. Each terminal reaches its track on a stub, Metal2 from below and Metal4
+from above. The bank, MPROBE, MCOPY and the bank's transmission gate are single 40 um fingers: the
+kit's model gives four 10 um fingers about 0.12 V less VSG at the same current density and ten
+times the off leakage, which in a first cut held ref 90 mV high through the wake-up assist and
+leaked 262 nA into ref at ff and 125 C (failures/layout-wide-finger-model.rst). LVS can't see
+this, since it merges the fingers. The row holds what the awake cell takes from or adds to each
+bias node's feed at ff, 1.32 V and 125 C to 1 %.
+
+Planted layout faults
+~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - configuration
+     - patch
+     - slip
+     - caught by
+   * - naikor_core
+     - core_gate_strap_swap
+     - M2's gate straps land on g1
+     - lvs
+   * - naikor_bias_dac
+     - dac_unit_track_slip
+     - one MDAC4 unit tapped onto the dac2 track
+     - lvs
+   * - naikor_cascode_bias
+     - replica_drain_vias_on_sources
+     - MREP1's drain vias drawn over its sources
+     - lvs
+   * - naikor_follower
+     - follower_gate_bus_sign
+     - MF's gate bus drawn from the wrong end
+     - lvs
+   * - naikor_follower
+     - follower_tail_slip (circuit, in schematic and layout)
+     - MT a tenth of its width
+     - follower_loss
+   * - naikor_detector
+     - detector_tg_gate_swap
+     - MTP's gate on test_en instead of test_en_b
+     - lvs
+   * - naikor_enable
+     - enable_pulldown_track_slip
+     - MOFFVB1's drain on the vbf track
+     - lvs
+
+A circuit fault in a schematic alone no longer reaches any row once its block is simulated
+extracted, so each circuit fault of a drawn block makes its slip in the layout script as well
+(failures/fault-schematic-extracted.rst): the DAC's bit-2 swap, the follower's tail switch tied
+on, and the enable cell's two.
+
+The whole amplifier with every block extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Against the last CI run with only the core drawn (c2db849), the CI run of commit 1cee6e1 with
+every block extracted gives at tt 18.11 dB of gain (18.21), a noise figure of 2.15 dB (2.17),
+S11 of -16.1 dB (-15.7), a detector step of 51.6 mV (58.1), a transient gain of 17.84 dB (17.99),
+0.012 uA asleep (0.013) and a wake-up of 131.1 ns (128.4). The model's intercept at tt is
+-3.33 dBm (-0.55) and lies 0.52 dB above the whole circuit's two-tone run (0.12 dB under it
+before), 0.38 to 0.64 dB over the corners, inside the 1 dB row. Most of the gain and step
+changes come with the follower's extraction (0.22 dB more loss) and the detector's (4.2 mV, the
+wiring on detector_gate in CCD's divider). Every locked row is still met at every corner.
 
 The folded core
 ---------------
@@ -2245,8 +2558,9 @@ model bench on a patched copy (``make model CORNER=tt``, 2026-12-25, with the to
 circuit's -20.29 dBm. A planted fault reruns its row's bench at each of the row's corners in
 turn. In the CI run of 4ad6a1e here the four model runs of this fault ran one after another,
 about 30 min each, and the landing CI of that work ran past its limit in its faults phase, so
-the fault names iip3_typ, the locked iip3 row repeated at tt alone in the project's
-configuration, and the locked row still holds every corner.
+the fault named iip3_typ, the locked iip3 row repeated at tt alone in the project's
+configuration, and the locked row still holds every corner. It now names the drawn follower's
+own loss row.
 
 The sequencer
 -------------
@@ -3018,5 +3332,17 @@ What was not run
   the pin, a slowly recovering generator) were run with the 10 um start switch, and the wake-up
   deck's KLU was compared with the default solver at tt alone. ``make wake-modes`` was not rerun
   on the present circuit; only the long sleep in test mode was.
-* The enable cell's wake-up assist, the follower's sleep switches and the detector's inverter are
-  schematic, as the rest of those blocks are; only MSTART is drawn, in the core.
+* With every block drawn: the strong-input runs (only test mode at ff_cold ran, on the follower
+  schematic with the stacked pull-down), the crossings, the two-tone corners, ``make
+  signoff-netlist``, ``make core-gap``, ``make wake-modes``, the generator runs and the sizing
+  sweeps were not rerun. scripts/crossings.py and ``make block`` still simulate the DAC, replica,
+  detector and enable schematics, and benches/blocks/bias_chain.sp probes core nets that the core
+  no longer has. ``make mismatch-detector`` ran with the replica and detector extracted and the DAC,
+  follower and enable cell as schematics, before the delay resistors were shortened.
+* The wires between the blocks are estimates on the top level, and the top level is not drawn.
+  The replica's MREP1 and MREP2 are plain MOS in their own cell, away from M1's and M2's RF
+  cells, so vb2's margin rests on the plain and RF models agreeing (as review R8 said of MB1 and
+  MB2). The enable cell's vb1 bank (MVB1BANK, seven 10 um plain MOS) is no longer a copy of MB1,
+  which is now an RF cell with MB2 and RDEG.
+* No block has a bent resistor: the long rppd of the detector and the enable cell are straight,
+  which sets most of their area.

@@ -212,7 +212,8 @@ two serious findings are in how the design is checked.
        at -40 dBm a tone, the core seeing d2 swing as the follower run gives it (two passes),
        so the model is still composed from block runs. The ``model`` bench also runs the whole
        circuit's two-tone and prints the model's intercept less the circuit's. The planted DAC
-       bit fault is now caught by the noise figure, and a follower tail slip by the intercept.
+       bit fault is now caught by the noise figure, and a follower tail slip by the intercept
+       (since the follower is drawn, by the follower's own loss row).
      - ``iip3`` row and the project's ``iip3_error`` row (within 1 dB) at every locked corner
    * - R5
      - The ``sequence`` bench cost 66 CPU minutes at tt and set CI's length (85 to 100 minutes
@@ -252,9 +253,13 @@ two serious findings are in how the design is checked.
      - MB1 and MB2, the reference of M1's 1:70 mirror, are plain MOS in the DAC and drawn nowhere
        near M1 and M2.
      - minor
-     - Not yet fixed: the reference cells are drawn beside the M1 and M2 rows when the bias
-       blocks are drawn.
-     - open
+     - MB1 (one 10 um finger of M1's RF cell), MB2 (two 10 um fingers of M2's cell) and RDEG
+       moved into the core, drawn at the left end of the M1 and M2 rows at their pitch with a
+       shorted dummy cell on each side. M1's current moved by under 0.7 % at every code and
+       corner, and no sample of 30 breaks i0 < i4 < i7 (design notes, section "The mirror's
+       reference in the core").
+     - ``naikor_core`` sign-off (DRC, LVS, core_noise); ``bias`` at the four corners;
+       ``make mismatch-bias``
    * - R9
      - The top level had no wire load on g1 and s1 between the core and the lumped Lg and Ls.
      - minor
@@ -333,8 +338,9 @@ R10 to R15. Each is entered below with its repair and the run that covers it.
        the operating point, and the gain of a -30 dBm tone is read after it. The rating of the
        present circuit found the follower's new gate pull-down MGATEOFF over the oxide bound at
        -20 dBm in test mode at ff_cold (failure note "Follower gate pull-down over its oxide
-       rating in test mode"). A stacked pull-down is the fix, and it is not yet made. Asleep
-       the start switch's junction on g1 and MOFFVB1 now set -10 and -2.5 dBm.
+       rating in test mode"). It is now a stack under MGATECASCODE, gate on vdd, and the
+       test-mode run at ff_cold shows neither device over 1.65 V. Asleep the start switch's
+       junction on g1 and MOFFVB1 set -10 and -2.5 dBm, not yet repaired.
      - ``make strong MODE=normal|test|powerdown``; datasheet, section "Largest input"
    * - R13
      - The wake-up rested on the chip's reference generator. Asleep the iref pin is open and the

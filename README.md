@@ -61,56 +61,53 @@ The wake-up and the asleep current are in the results below and in the design no
 
 ## Results
 
-The core (M1, M2 and their bias feeds) is drawn, and every locked row is judged with its
-extracted netlist, each RF cell's fingers folded back into one kit device (`make fold`), and the
-other blocks as schematics. The figures come from the sign-off in a CI run on a clean clone of
-commit c2db849 on two cores on 2026-12-26 (`env -u HOME CI=true bash .ci/run`, with the lock
-beside it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners. Every spec
-row was met (the spec check passed 26 of 26 items), every planted fault was caught, and both configurations ended in
-SIGNOFF PASS.
+Every leaf block is drawn, and every locked row is judged with all six extracted: the core and
+the follower with each RF cell's fingers folded back into one kit device (`make fold`), the bias
+DAC, the replica, the detector and the enable cell as the sign-off extracts them. The figures
+come from the sign-off in a CI run on a clean clone of commit 1cee6e1 on eight cores on
+2026-12-26 (`env -u HOME CI=true bash .ci/run`, with the lock beside it), at tt (1.2 V, 25 C,
+code 4) and at the worst of the four locked corners. Every spec row was met, every planted fault
+was caught, and all seven configurations ended in SIGNOFF PASS.
 
 | figure | tt | worst corner | limit | status |
 |---|---|---|---|---|
-| gain at 1.9 GHz | 18.21 dB | 17.72 dB (ff_cold) | at least 10 dB | met |
-| gain over 30 mismatch samples at tt | | 17.73 dB (sample 17) | at least 10 dB | met |
-| noise figure at 1.9 GHz | 2.17 dB | 2.80 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
-| noise figure at tt against the budget (beyond the specification) | 2.17 dB | (tt only) | at most 2.4 dB | met |
-| largest S11, 1.85 to 1.95 GHz | -15.7 dB | -14.1 dB (ss_hot) | at most -7 dB | met |
-| smallest Rollett K, 0.1 to 10 GHz | 27.8 | 23.8 (ss_cold) | at least 1 | met |
-| largest abs(Delta), 0.1 to 10 GHz | 0.600 | 0.638 (ss_hot) | at most 1 | met |
-| detector step, code 7 less code 0, -25 dBm | 58.1 mV | 52.9 mV (ff_cold) | at least 15 mV | met |
-| M1 current at code 0 | 0.722 mA | 0.690 mA (ss_cold) | at least 0.1 mA | met |
+| gain at 1.9 GHz | 18.11 dB | 17.64 dB (ff_cold) | at least 10 dB | met |
+| gain over 30 mismatch samples at tt | | 17.65 dB | at least 10 dB | met |
+| noise figure at 1.9 GHz | 2.15 dB | 2.76 dB (ss_hot) | at most 4.5 dB (stretch 3 dB at tt) | met, stretch met |
+| noise figure at tt against the budget (beyond the specification) | 2.15 dB | (tt only) | at most 2.4 dB | met |
+| largest S11, 1.85 to 1.95 GHz | -16.1 dB | -14.4 dB (ss_hot) | at most -7 dB | met |
+| smallest Rollett K, 0.1 to 10 GHz | 39.5 | 34.1 (ss_cold) | at least 1 | met |
+| largest abs(Delta), 0.1 to 10 GHz | 0.680 | 0.713 (ss_hot) | at most 1 | met |
+| detector step, code 7 less code 0, -25 dBm | 51.6 mV | 47.4 mV (ff_cold) | at least 15 mV | met |
+| M1 current at code 0 | 0.724 mA | 0.694 mA (ss_cold) | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.04 mW | (tt only) | at most 15 mW | met |
-| transient gain of the whole circuit | 17.99 dB | 17.49 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -0.55 dBm | -4.69 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
-| model gain less the circuit's, worst of codes 0, 4, 7 | 0.028 dB | 0.046 dB (ss_cold) | within 0.5 dB | met |
-| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | -0.12 dB | -0.30 dB (ff_cold) | within 1 dB | met |
+| transient gain of the whole circuit | 17.84 dB | 17.38 dB (ff_cold) | at least 10 dB | met |
+| IIP3 of the real-number model | -3.33 dBm | -7.07 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| model gain less the circuit's, worst of codes 0, 4, 7 | -0.039 dB | -0.040 dB (ff_cold) | within 0.5 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | 0.52 dB | 0.64 dB (ss_cold) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
-| supply current with en low (beyond the specification) | 0.013 uA | 2.85 uA (ff, 1.32 V, 125 C) | at most 1 uA at tt, 3 uA at ff, 1.32 V, 125 C | met |
+| supply current with en low (beyond the specification) | 0.012 uA | 2.84 uA (ff, 1.32 V, 125 C) | at most 1 uA at tt, 3 uA at ff, 1.32 V, 125 C | met |
 | asleep current as a share of the normal-mode current (beyond the specification) | 0.0002 % | 0.0034 % (ss_hot) | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | 128.4 ns | 178.9 ns (ss_cold) | at most 200 ns | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 131.1 ns | 165.3 ns (ss_hot) | at most 200 ns | met |
 
 The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
-in order with the restore in the same CI run: level_errors 0, code 0 at 398.2 mV and code 7 at
-458.4 mV, a step of 60.3 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
+in order with the restore in the same CI run: level_errors 0, code 0 at 397.3 mV and code 7 at
+451.1 mV, a step of 53.8 mV. Its 13-clock holds are 1.6 to 2.7 of M1's bias constants, so
 these levels are not settled values. The flow's route violations were 0.
 
 The model's intercept now comes from two-tone runs of the core block and the follower block at
 -40 dBm a tone, and the model bench checks it against the whole circuit's two-tone run at the
 same level (the design notes, section "The real-number model"). The rows marked beyond the
-specification are rows of the project's own configuration, signoff/naikor.toml, which also
-repeats the locked intercept row at tt alone (iip3_typ) as the target of the planted follower
-slip. The
+specification are rows of the project's own configuration, signoff/naikor.toml. The
 largest input is rated per stress on every sg13_lv device (gate oxide, drain-source conducting
 and off, junctions) against the SG13G2 process specification's limits, in normal, test and
 power-down modes (datasheet, section "Largest input", `make strong`). At ff_cold_wcs, before the
 follower's sleep switches, normal mode held every operating limit to -22.5 dBm and reached no
 breakdown to -7.5 dBm, test mode -22.5 and -10 dBm, and power-down -2.5 dBm and 0 dBm or more.
-On the present circuit the follower's gate pull-down, MGATEOFF, takes the RF swing on top of
-the supply in use and sets the test-mode rating at ff_cold to -22.5 dBm for both (failure note
-"Follower gate pull-down over its oxide rating in test mode"); a stacked pull-down is the fix
-and is not yet made. Asleep, the present circuit is rated -10 dBm for the operating limits and
+The follower's gate pull-down, which took the RF swing on top of the supply in test mode, is now
+a stack under a device with its gate on vdd, and test mode at ff_cold again reaches no breakdown
+to -10 dBm (failure note "Follower gate pull-down over its oxide rating in test mode"). Asleep, the present circuit is rated -10 dBm for the operating limits and
 -2.5 dBm for breakdown at ff_cold and ff_cold_wcs, set by the start switch's junction on g1 and
 MOFFVB1's oxide.
 
@@ -121,13 +118,37 @@ The curves are from `python3 scripts/plots.py -j 6` (the `ac`, `noise` and `spar
 with their sweeps widened, folded extracted core) at commit 97435a0 on 2026-12-25. The datasheet has the test_pin levels, the
 two-tone spectrum and the sequencer's layout as well.
 
+Every leaf block is drawn by its own Magic Tcl script from the kit's generators (`make layout`),
+and each has its own sign-off configuration, `signoff run signoff/CELL.toml`, which checks DRC,
+LVS, the capacitance extraction, one row that the block alone sets and a planted layout fault.
+In the CI run of commit d1221e8 on two cores (2026-12-26) all six ended in SIGNOFF PASS:
+
+| block | area | extracted wiring | own row, worst corner |
+|---|---|---|---|
+| naikor_core | 13,703 um^2 | 875 fF | noise figure of the core alone 2.47 dB at ss_hot (at most 4.5 dB) |
+| naikor_bias_dac | 8,584 um^2 | 748 fF | largest code error 0.128 LSB at ss_cold (at most 0.25 LSB) |
+| naikor_cascode_bias | 244 um^2 | 18 fF | irep source margin at code 7, 79.2 mV at ss_hot (at least 0) |
+| naikor_follower | 8,487 um^2 | 418 fF | loss d2 to rf_out 2.77 dB at ss_hot (at most 3.2 dB) |
+| naikor_detector | 6,681 um^2 | 218 fF | test_pin rise, 50 to 250 mV at rf_out, 103.0 mV at ss_hot (at least 15 mV) |
+| naikor_enable | 54,804 um^2 | 1,366 fF | bias-node leakage awake 0.234 % at ff, 1.32 V, 125 C (at most 1 %) |
+| total | 92,503 um^2 | 3,643 fF | |
+
 ![The drawn core](doc/plots/naikor_core_layout.png)
 
-The drawn core, 64.3 x 162.2 um: ten M1 cells in the bottom row with their M2 cells above them,
-the start switch MSTART below RB1,
-CB2 and CDD on top, a ring of substrate ties round it (`make layout-png`). Its own sign-off,
-`signoff run signoff/naikor_core.toml`, checks DRC, LVS, the capacitance extraction and the
-noise figure of the extracted core alone, and ends in SIGNOFF PASS.
+The core, 84.5 x 162.3 um: ten M1 cells in the bottom row with their M2 cells above them, the
+mirror's reference MB1 under MB2 at the left end between dummy cells, the start switch MSTART
+below RB1, CB2 and CDD on top, and a ring of substrate ties round it. The other blocks
+(`make layout-png`):
+
+![The bias DAC](doc/plots/naikor_bias_dac_layout.png)
+![The replica](doc/plots/naikor_cascode_bias_layout.png)
+![The follower](doc/plots/naikor_follower_layout.png)
+![The detector](doc/plots/naikor_detector_layout.png)
+![The enable cell](doc/plots/naikor_enable_layout.png)
+
+The enable cell is the largest because its one-shot's long rppd resistors are drawn straight.
+The top level, with Lg, Ls and Ld lumped and the wires between the blocks estimated, stays
+hand-written SPICE.
 
 signoff's own extraction gives each RF finger a device of its own, and the kit's RF model adds
 its 40 ohm gate resistance and its substrate network once an instance and more gate charge to
@@ -152,53 +173,54 @@ note in doc/failures/.
 
 Two commands, from the project's root on a fresh machine:
 
-    bash .ci/run     # installs what it uses, runs the tests, builds every netlist, the core layout and its folded extraction, the flow and the d_cosim image, signs off
+    bash .ci/run     # installs what it uses, runs the tests, builds every netlist, every layout and the folded extractions, the flow and the d_cosim image, signs off every configuration
     make test        # installs the Python packages and runs the calculator, model and flow-script tests
 
 The sign-off needs `signoff`, the project's sign-off command, on PATH, with ngspice (with its
 ivlng library for d_cosim), xschem, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with the
 OpenROAD flow scripts under FLOW_HOME, KLayout's Python module under `$PYTHON_EXE` and the IHP
 SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-CI runs two configurations, naikor_core and naikor, and prints signoff/pending after the run.
-CI is kept within 150 CPU minutes, 100 minutes on two cores and 40 on eight. The clean-clone
-run of commit c2db849 on 2026-12-26 (`env -u HOME CI=true bash .ci/run`, pinned to two cores
-with `taskset -c 0,1`, six other simulations on the remaining cores) took 63.9 min and 118.5 CPU
-minutes. The eight-core time was not measured for this revision; clean-clone runs of commit
-97435a0 on 2026-12-25, before the power-down repairs, took 25.8 min on eight cores and 49.3 min
-on two. The longest runs are the `model` bench (9 min a corner, and once more at tt for its
-planted follower slip), the `sequence` bench (14 min at tt), the `detector` bench (6 min a
-corner) and the `wakeup` bench (3 min a corner). The design notes, section
-"Cost budget", give each run's CPU.
+CI runs seven configurations, one for each drawn block and naikor for the whole amplifier, and
+prints signoff/pending after the run.
+CI's budget is 150 CPU minutes, 100 minutes on two cores and 40 on eight, and with every block
+extracted CI is over its CPU line: the clean-clone run of commit 1cee6e1 on eight cores
+(`env -u HOME CI=true bash .ci/run` under `taskset -c 0-7`, 2026-12-26) took 49.4 min and
+190.4 CPU minutes, and the two-core length was not measured for this revision. The cause is
+the follower's tail, whose 110 extracted fingers are not yet folded (design notes, section
+"Cost budget"), and the open lines are in signoff/pending. The longest runs are the `model`
+bench (about 15 min a corner), the `sequence` bench (about 25 min at tt), the `detector` bench
+(about 10 min a corner) and the `wakeup` bench (about 4 min a corner).
 
 While working, one bench runs at one locked corner with `make sim BENCH=ac CORNER=tt`, which
 calls `signoff sim`. A deck that sign-off doesn't list, or a crossing such as ff_cold_wcs, runs
 with `make block BENCH=benches/ac.sp CORNER=ff_cold_wcs` (add SCHEMATIC=1 for the schematic
-core). `make layout` draws the core into build/layout, `make extract` writes signoff's
-extraction of it, `make fold` folds that into the netlist that the sign-off simulates, and
-`make rules` measures LU.b and the wide-metal spacing on it. `make signoff-netlist` runs the RF
+core). `make layout` draws every block into build/layout, `make extract` writes signoff's
+extraction of the core and the follower, `make fold` folds those into the netlists that the
+sign-off simulates, `make extract-blocks` extracts the other drawn blocks, and `make rules`
+measures LU.b and the wide-metal spacing on every block. `make signoff-netlist` runs the RF
 and tone benches on signoff's own extraction, and `make core-gap` splits the gain between the
 schematic and the folded core by part. `make model
 CORNER=ss_cold` runs the model's bench at one corner, `make logic` the sequencer's testbench
 and reset test, `make flow` the stock OpenROAD flow on the sequencer into build/flow, and `make
 sequence` the whole circuit with the sequencer in d_cosim (after `make cosim`). `make
 sweep-cells`, `make sweep-m1`, `make sweep-w2`, `make eq8-corners`, `make noise-parts`, `make
-twotone-corners`, `make crossings`, `make mismatch-bias`, `make mismatch-detector` and `make
-detector-start` repeat the runs of the design notes, outside CI. The last five take from ten
+twotone-corners`, `make crossings`, `make mismatch-bias`, `make mismatch-dac_codes`, `make
+mismatch-detector` and `make detector-start` repeat the runs of the design notes, outside CI. The last six take from ten
 minutes to three hours of CPU and run JOBS ngspice jobs side by side (4 unless set). `make
 plots` redraws the datasheet's curves after a sign-off run, and `make wake-modes` runs the
 power-down mode changes of the design notes (about 45 min of CPU).
 
 | folder | contents |
 |---|---|
-| xschem | the six leaf cells, netlisted by `make netlist` |
-| layout | the Magic Tcl script that draws naikor_core |
+| xschem | the six leaf cells, drawn by hand, netlisted by `make netlist` |
+| layout | one Magic Tcl script a block, and the drawing procs that they share |
 | spice | the top level `naikor` and the lossy inductor |
 | rtl | the test sequencer naikor_sequencer |
 | model | the real-number model naikor_model, its parameter script, its bench and its testbench |
 | flow | the stock OpenROAD flow's configuration and SDC for the sequencer, and its run script |
 | benches | ngspice decks, one per group of rows, the d_cosim wrapper and the bench-side models |
 | naikor_rf | noise figure, IIP3, S-parameter and cascade calculators (numpy, scikit-rf) |
-| scripts | block runs, sweeps, crossings, mismatch, plots, the datasheet's table, the layout rules and picture, the fold of the extracted core, the bench set on signoff's own extraction, the schematic-to-layout gain split, the CI cost watch, and the generator of the core and bias schematics |
-| signoff | the two sign-off configurations, the project's copy of the limits and the pending list |
+| scripts | block runs, sweeps, crossings, mismatch, plots, the datasheet's table, the layout rules and picture, the fold of the extracted core, the bench set on signoff's own extraction, the schematic-to-layout gain split and the CI cost watch |
+| signoff | the sign-off configurations (the whole amplifier and each drawn block), the locked corners for the blocks, the project's copy of the limits and the pending list |
 | tests | calculator, model, rules and flow-script tests, the sequencer's testbench and reset test (tests/logic), their cases and the planted faults |
 | doc | the datasheet, design notes, design review, failure notes and plots |
