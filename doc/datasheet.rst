@@ -395,7 +395,7 @@ planted layout fault), and every row above is judged with all six extracted. The
 Lg, Ls and Ld lumped and the wires between the blocks estimated, stays hand-written SPICE.
 
 Areas and extracted wiring capacitance from the sign-off of each block in the CI run of commit
-d1221e8 on two cores (2026-12-26):
+1cee6e1 on eight cores (2026-12-26):
 
 ============================ ========== ========== ========================================
 block                        area       wiring     contents

@@ -1725,7 +1725,7 @@ capacitor, since its extraction holds its own wiring and LVS refuses the kit's c
 ideal element. The wires between the blocks keep their estimates on the top level
 (spice/naikor.spice) until the top level is drawn.
 
-.. list-table:: Drawn blocks (``signoff run signoff/CELL.toml``, CI run of commit d1221e8 on two cores, 2026-12-26)
+.. list-table:: Drawn blocks (``signoff run signoff/CELL.toml``, CI run of commit 1cee6e1 on eight cores, 2026-12-26)
    :header-rows: 1
 
    * - block

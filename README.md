@@ -121,7 +121,7 @@ two-tone spectrum and the sequencer's layout as well.
 Every leaf block is drawn by its own Magic Tcl script from the kit's generators (`make layout`),
 and each has its own sign-off configuration, `signoff run signoff/CELL.toml`, which checks DRC,
 LVS, the capacitance extraction, one row that the block alone sets and a planted layout fault.
-In the CI run of commit d1221e8 on two cores (2026-12-26) all six ended in SIGNOFF PASS:
+In the CI run of commit 1cee6e1 on eight cores (2026-12-26) all six ended in SIGNOFF PASS:
 
 | block | area | extracted wiring | own row, worst corner |
 |---|---|---|---|
