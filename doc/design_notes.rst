@@ -685,7 +685,7 @@ resolve (2.186 against 2.192 dB at tt with the 10 um switch, schematic core; 2.1
 and 0.10 dB at ss_cold. At ff, 1.32 V and 125 C g1 sat 0.9 uV under vb1 with and without the
 switch, so its leakage onto g1 is nothing the run resolves.
 
-Two runs at tt checked what the wake-up asks of the generator (wake helper's deck copies through
+Two runs at tt checked what the wake-up asks of the generator (deck copies run through
 ``scripts/blocksim.py``, 10 um MSTART, 2026-12-25). Another 1 pF on the pin (2 pF in all) gave the
 same 124.7 ns as the bench's 1 pF. A generator whose current came back as 1 - exp(-t / 1 us) from
 en's edge, after collapsing while the pin was open, gave 2288 ns: the IP copies the generator's
