@@ -1571,7 +1571,9 @@ are, since it folds the RF cells alone, so the whole amplifier carries 122 follo
 against 14 in the schematic. In the model bench's block runs at tt each follower two-tone run took
 about 3.3 min (a run of 2026-12-26 at commit d1221e8). Folding the tail's and the switch's fingers back into their ng-finger
 devices, as the RF cells are, is the next cut. It is not built, and the CPU line stays open in
-signoff/pending.
+signoff/pending. After that run the transient benches' time-outs in naikor.toml were raised to at least three
+times their CPU a corner in it: sequence 80 min against 25.4, model 50 against 16.5, detector 36
+against 11.7, function 15 against 4.6 (wakeup 15 against 3.7 stays). CI was not rerun on them.
 
 The core layout
 ---------------
