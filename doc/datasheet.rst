@@ -366,9 +366,10 @@ The parameters for one corner come from a text file, given as ``+naikor_params=P
 ``model`` bench of the sign-off writes one for each locked corner
 (build/signoff/naikor/spec/model/CORNER/naikor_params.txt), and ``python3 model/params.py
 --corner CORNER --out FILE`` writes one outside it. ``+naikor_seed=N`` sets the noise seed.
-Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. Drive rf_in at a
-step of 10 ps, the step for which the noise is sized, and apply the test tone to rf_in during a
-screen, because the detector's level follows the tone amplitude. The model's gain agrees with the
+Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. rf_out takes a
+fresh noise sample every 10 ps while en is high, whatever rf_in does, and the noise is sized for
+that step, so read rf_out at it. Apply the test tone to rf_in during a screen, because the
+detector's level follows the tone amplitude. The model's gain agrees with the
 whole circuit within 0.05 dB at codes 0, 4 and 7, and its intercept lies 0.38 to 0.64 dB above
 the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
 1cee6e1, every block extracted), so it is on the optimistic side by that much; with only the

@@ -367,3 +367,21 @@ R10 to R15. Each is entered below with its repair and the run that covers it.
        the advice of about 1 us stands. vbd is held by the DAC's own clamp through test_on,
        which is low whenever en is, and the plan now says so.
      - design notes, sections "The third-order term" and "Mode changes"
+
+Cases run on the landed model and wake-up
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R16
+     - With rf_in held constant the model's noise froze at one sample.
+     - serious
+     - A clock of the model's own draws a fresh sample every step while en is high.
+     - noise check in tests/test_naikor_model.py

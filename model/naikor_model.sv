@@ -159,8 +159,6 @@ module naikor_model #(
   // input-referred noise
   int  seed = 1;
   real noise = 0.0;
-  real noise_sigma;
-  realtime last_draw = -1.0e9;
 
   initial begin
     void'($value$plusargs("naikor_seed=%d", seed));
@@ -193,17 +191,31 @@ module naikor_model #(
     return gain[index] * x + c2[index] * x * x + c3[index] * x * x * x;
   endfunction
 
-  always @(rf_in or code or loaded or awake) begin
-    if (loaded && awake && !$isunknown(code)) begin
-      if ($realtime - last_draw >= SAMPLE_STEP_NS) begin
-        noise = sigma_for(nf_db[code]) * unit_normal();
-        last_draw = $realtime;
-      end
+  task automatic drive_out();
+    if (loaded && awake && !$isunknown(code))
       rf_out = wake_factor() * amplify(rf_in + noise, code);
-    end else begin
+    else
       rf_out = 0.0;
+  endtask
+
+  // A fresh noise sample every SAMPLE_STEP_NS while awake with a known code, on a clock of its
+  // own: a real written with the value that it already holds raises no event, so a silent
+  // rf_in cannot pace the draws.
+  initial begin : noise_clock
+    real sigma [0:7];
+    wait (loaded);
+    foreach (sigma[i]) sigma[i] = sigma_for(nf_db[i]);
+    forever begin
+      if (awake && !$isunknown(code)) begin
+        noise = sigma[code] * unit_normal();
+        drive_out();
+        #(SAMPLE_STEP_NS);
+      end else
+        @(awake or code);
     end
   end
+
+  always @(rf_in or code or loaded or awake) drive_out();
 
   // tone amplitude, the largest |rf_in| over each window
   real window_peak = 0.0;

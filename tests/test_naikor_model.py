@@ -60,6 +60,33 @@ def test_two_tone_intercept_of_the_known_cubic(tmp_path):
     assert figure == pytest.approx(exact, abs=0.02)
 
 
+def noise_parameters(tmp_path):
+    # code 4 with gain 8, c3 -400 and a 3 dB noise figure
+    changed = {"gain_4": "8.0", "c3_4": "-400.0", "nf_db_4": "3"}
+    lines = []
+    for line in KNOWN.read_text().splitlines():
+        name = line.split(" ")[0]
+        lines.append(f"{name} {changed[name]}" if name in changed else line)
+    path = tmp_path / "noise_params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("amplitude", [0.0, 1e-7], ids=["silent", "moving"])
+def test_output_noise_with_a_silent_or_moving_input(tmp_path, amplitude):
+    # rf_in is written every 10 ps, as 0.0 throughout or as a 0.1 uV tone whose own power at
+    # rf_out is under 1e-6 of the noise. A fresh sample each step also makes the mean square of
+    # the step-to-step change twice the power.
+    result, out = tone_run(tmp_path, noise_parameters(tmp_path), 4, amplitude, stop_ns=210)
+    assert result.returncode == 0, result.stdout
+    data = np.loadtxt(out)
+    output = data[(data[:, 0] >= 5e-9) & (data[:, 0] < 205e-9), 1]
+    power = np.mean(output ** 2)
+    sized = 8.0 ** 2 * (10 ** 0.3 - 1) * 1.380649e-23 * 290 * 50 / (2 * 10e-12)
+    assert power / sized == pytest.approx(1.0, abs=0.2)
+    assert np.mean(np.diff(output) ** 2) / power == pytest.approx(2.0, abs=0.4)
+
+
 def pin_levels(tmp_path, amplitude):
     binary = build(tmp_path, CASES / "naikor_model_pin_tb.sv")
     result = subprocess.run(["vvp", "-n", str(binary), f"+naikor_params={KNOWN}", f"+amplitude={amplitude}"],
