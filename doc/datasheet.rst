@@ -134,24 +134,31 @@ Power-down
 ~~~~~~~~~~
 
 With en low the IP draws almost nothing from vdd, and with en high its gain is within 0.5 dB of
-its settled value within 200 ns. The figures are from the CI run of commit 1cee6e1 on eight cores
-(2026-12-26), at the four locked corners and at ff, 1.32 V and 125 C (the ff_cold corner run at
-125 C), with every block extracted. These rows go beyond the specification and are held by the
-project's own configuration.
+its settled value within 200 ns at tt, ss_hot and ff_cold. At ss_cold the wake-up depends on the
+reference generator and fails 200 ns with an ideal 10 uA generator. The figures are from the CI
+run of commit 1cee6e1 on eight cores (2026-12-26), at the four locked corners and at ff, 1.32 V
+and 125 C (the ff_cold corner run at 125 C), with every block extracted. These rows go beyond
+the specification and are held by the project's own configuration.
 
-===================================== ======== ======== ======== ======== ========== ===============
-figure                                tt       ss_hot   ss_cold  ff_cold  ff, 1.32 V limit
-                                                                          125 C
-===================================== ======== ======== ======== ======== ========== ===============
-supply current, en high (mA)          5.869    5.724    5.575    6.062    6.159
-supply current, en low (uA)           0.012    0.194    0.0002   0.008    2.843      1 at tt, 3 at
-                                                                                     ff, 1.32 V,
-                                                                                     125 C
-en low as a share of en high (%)      0.0002   0.0034   0.000004 0.0001   0.046      at most 1
-wake-up, en to gain within 0.5 dB     131.1    165.3    164.2    156.3               at most 200
-(ns)
-rf_out isolation, en low (dB)         50.1     50.6     50.7     48.1
-===================================== ======== ======== ======== ======== ========== ===============
+===================================== ======== ======== =========== ======== ========== ===============
+figure                                tt       ss_hot   ss_cold     ff_cold  ff, 1.32 V limit
+                                                                             125 C
+===================================== ======== ======== =========== ======== ========== ===============
+supply current, en high (mA)          5.869    5.724    5.575       6.062    6.159
+supply current, en low (uA)           0.012    0.194    0.0002      0.008    2.843      1 at tt, 3 at
+                                                                                        ff, 1.32 V,
+                                                                                        125 C
+en low as a share of en high (%)      0.0002   0.0034   0.000004    0.0001   0.046      at most 1
+wake-up, en to gain within 0.5 dB     131.1    165.3    164.2, over 156.3               at most 200
+(ns)                                                    200 with an
+                                                        ideal 10 uA
+                                                        generator
+rf_out isolation, en low (dB)         50.1     50.6     50.7        48.1
+===================================== ======== ======== =========== ======== ========== ===============
+
+The ss_cold and ff_cold wake-up figures were taken with the bench's cascoded-mirror generator
+and depend on the generator by tens of ns, because the gain is still about 0.5 dB from its
+settled value when the start switch opens.
 
 The worst asleep current over the crossings is at ff, 1.32 V and 125 C, where the wide RF
 devices leak near threshold. Over the other crossings that were run (``signoff sim`` with
@@ -160,18 +167,19 @@ devices leak near threshold. Over the other crossings that were run (``signoff s
 and test_en high changes it by under 0.01 uA.
 
 At wake a one-shot in the IP pulls the reference mirror's gate line and the bias nodes to their
-levels and closes a start switch across M1's gate resistor for about 120 ns, so the wake-up no
-longer waits on the generator's 10 uA (design notes, section "Wake-up"). A tester that drops and
-raises en in test mode should wait about 1 us before reading test_pin. After a sleep long enough
-for the pin to drain on the tester, test_pin was within 1 mV of its level 650 ns after en rose
-(tt, design notes, section "Mode changes").
+levels and closes a start switch across M1's gate resistor for about 120 ns, so that most of the
+gate line's swing no longer waits on the generator's 10 uA (design notes, section "Wake-up"). A
+tester that drops and raises en in test mode should wait about 1 us before reading test_pin.
+After a sleep long enough for the pin to drain on the tester, test_pin was within 1 mV of its
+level 650 ns after en rose (tt, design notes, section "Mode changes").
 
 .. image:: plots/wakeup_corners.png
 
 The curves are from the ``wakeup`` bench at the four locked corners in the CI run of commit
 1cee6e1 on eight cores (2026-12-26), drawn by ``python3 scripts/plots.py --corners --wakeup ...`` from its
 wakeup.txt files. The gain sits about 1 dB low while the start switch holds g1 on vb1, and
-steps to its settled value when the switch opens.
+steps to its settled value when the switch opens at tt and ss_hot. At ss_cold and ff_cold it
+steps to about 0.5 dB from it and creeps the rest as ref settles.
 
 Reference generator
 ~~~~~~~~~~~~~~~~~~~
@@ -447,6 +455,8 @@ What is not met
 Every row of the specification is met at every corner with every block extracted in the CI run
 of 1cee6e1, both stretch rows are met, every planted fault is caught, and all seven
 configurations end in SIGNOFF PASS. CI itself is over its budget's CPU line (signoff/pending).
+The wake-up, which goes beyond the specification, fails 200 ns at ss_cold with an ideal 10 uA
+generator (section "Power-down").
 
 Not covered by any run: wiring resistance in the core (the
 extraction is capacitance only; the gate loop's resistance is a hand estimate), antenna and

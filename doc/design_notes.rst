@@ -672,12 +672,12 @@ ss_cold   180.0      58.0            168.4
 ff_cold   160.5      19.4            43.2
 ========= ========== =============== =============== =============
 
-The wake-up now ends shortly after start falls at tt, ss_hot and ff_cold, and with g1's own
-settling at ss_cold. The deck stops 0.5 us after en rises, which gave the same wake_ns at tt and
-ss_hot as a 1 us run (234 against 157 s of CPU a corner). It runs on KLU with a gmin of 1 pS,
-without which KLU stopped at its first step at ss_cold. At tt that deck gave the default
-solver's figures (wake_ns equal, the asleep current within 0.0005 uA); the other corners were not
-compared.
+In those runs the wake-up ended shortly after start fell at tt, ss_hot and ff_cold, and with
+g1's own settling at ss_cold. The deck stops 0.5 us after en rises, which gave the same wake_ns
+at tt and ss_hot as a 1 us run (234 against 157 s of CPU a corner). It runs on KLU with a gmin
+of 1 pS, without which KLU stopped at its first step at ss_cold. At tt that deck gave the
+default solver's figures (wake_ns equal, the asleep current within 0.0005 uA); the other corners
+were not compared.
 
 Off, MSTART's gate sits about 0.5 V below both its ends, so it adds no noise that the runs
 resolve (2.186 against 2.192 dB at tt with the 10 um switch, schematic core; 2.174 dB at tt with
@@ -703,9 +703,24 @@ floats between two off devices asleep, and the first step after the operating po
 steps. Against the default solver at reltol 1e-4 at tt on the same netlists it gave the same
 wake_ns (131.05 ns) and bias constants within 0.002 ns, the settled gain 0.048 dB lower, the
 isolation 0.13 dB lower and the asleep current 0.0123 against 0.0115 uA, at 227 against 372 CPU
-s. The asleep rows come from the ``powerdown`` bench, which keeps reltol 1e-4. At ss_cold ref
-now settles in 152.8 ns against 58 ns before the enable cell was drawn; it does not set wake_ns
-there, and the cause was not looked into.
+s. The asleep rows come from the ``powerdown`` bench, which keeps reltol 1e-4.
+
+At ss_cold ref now settles in 152.8 ns against 58 ns before the enable cell was drawn, and its
+settling sets the wake-up there. When the start switch opens, about 169 ns after en, the assist
+has left ref about 5 mV above its level, and ref then settles on the generator's 10 uA with a
+constant of about 130 ns. M1's and the follower's currents are 10 to 14 % short, so the gain
+sits 0.45 to 0.55 dB under its settled value from about 170 to 230 ns and comes within 0.1 dB
+only after about 400 ns. A few hundredths of a dB then move the 0.5 dB crossing by tens of ns,
+and the generator decides them. The bench's iref_source is a cascoded mirror near the edge of
+its compliance at the pin's 0.40 V, and its output conductance speeds ref's settling. Copies of
+the wakeup deck on the present circuit (unchanged since commit 1cee6e1), with every block
+extracted and only iref_source replaced by an ideal 10 uA sink that holds its current down to
+0.2 V, with 2 pF on the pin and no recovery delay, meet every line of the datasheet's generator
+table. At ss_cold such a copy gives wake_ns 198.4 ns against 164.2 ns, and a run of it at a 5 ps
+step and reltol 1e-4, read in 2 ns windows against the ac gain (19.50 dB), gives 228 ns, so
+ss_cold fails 200 ns with an ideal generator. At ff_cold the gain is about 0.6 dB above its
+settled value when the switch opens and falls back as slowly, and the same kind of run gives 187
+ns against 156.3 ns. Why the assist leaves ref 5 mV off at ss_cold was not looked into.
 
 A start pulse fires on en's rising edge alone, not on a code step. The detector bench starts
 each code from its own operating point and its windows are set by the detector's own constant,

@@ -385,3 +385,9 @@ Cases run on the landed model and wake-up
      - serious
      - A clock of the model's own draws a fresh sample every step while en is high.
      - noise check in tests/test_naikor_model.py
+   * - R17
+     - At ss_cold an ideal 10 uA generator meeting the datasheet gave a 228 ns wake-up, against
+       the 200 ns that the documents promised.
+     - moderate
+     - None in the circuit. The documents now state it.
+     - design notes, section "Wake-up"

@@ -53,11 +53,12 @@ the mirror gates at vdd and pulls vb1, vb2 and vbf to vss, and test_en reaches n
 nor the detector. The follower's gate is pulled to vss and a switch under its tail opens, so
 rf_out rests near vss. When en rises, a one-shot in the enable cell pulls the mirror's gate line
 and the bias nodes to their levels and closes a start switch across RB1 in the core for about
-120 ns, so the gain is back within 200 ns whatever the reference generator did while the pin was
-open, as long as the generator meets the datasheet's requirements (section "Reference
-generator"). The sequencer needs no change, since the tester holds en high through a screen.
-The wake-up and the asleep current are in the results below and in the design notes (section
-"Power-down").
+120 ns, so the gain is back within 200 ns at tt, ss_hot and ff_cold. At ss_cold the gain is
+still about 0.5 dB low when the switch opens and creeps up as the mirror's gate line settles on
+the generator's current, so the wake-up there depends on the generator and fails 200 ns with an
+ideal 10 uA generator (design notes, section "Wake-up"). The sequencer needs no change, since
+the tester holds en high through a screen. The wake-up and the asleep current are in the
+results below and in the design notes (section "Power-down").
 
 ## Results
 
@@ -89,7 +90,7 @@ was caught, and all seven configurations ended in SIGNOFF PASS.
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
 | supply current with en low (beyond the specification) | 0.012 uA | 2.84 uA (ff, 1.32 V, 125 C) | at most 1 uA at tt, 3 uA at ff, 1.32 V, 125 C | met |
 | asleep current as a share of the normal-mode current (beyond the specification) | 0.0002 % | 0.0034 % (ss_hot) | at most 1 % | met |
-| wake-up, en to the gain within 0.5 dB (beyond the specification) | 131.1 ns | 165.3 ns (ss_hot) | at most 200 ns | met |
+| wake-up, en to the gain within 0.5 dB (beyond the specification) | 131.1 ns | 164.2 ns (ss_cold) with the bench's mirror generator, 165.3 ns at ss_hot | at most 200 ns | met with the bench's mirror generator, fails 200 ns at ss_cold with an ideal 10 uA generator |
 
 The `sequence` bench (the whole circuit with the sequencer in d_cosim, tt) read every held code
 in order with the restore in the same CI run: level_errors 0, code 0 at 397.3 mV and code 7 at
