@@ -93,20 +93,22 @@ Electrical characteristics
 --------------------------
 
 The table gives each row of the specification at the four locked corners, from the sign-off
-(``signoff run signoff/naikor.toml``) in the CI run of commit 1cee6e1 on a clean clone on
-eight cores on 2026-12-26. RF rows are at code 4 with every block drawn and extracted, the
-core's and the follower's RF fingers folded into the kit's ng-finger devices; the kit inverters
-that stand for the chip's register outputs in the benches are simulated from their SPICE
-netlist. "least" and "greatest" span the corners (for the mismatch row, 30 fixed-seed
-samples at tt), and "worst" is the side that the limit bounds. The model's rows come from its
-block runs at each corner, the sequence row from the whole circuit with the sequencer in
-d_cosim at tt, and the logic and flow rows from the sequencer's RTL and layout. Every spec row
-of that run was met. With every block as its schematic (``--schematic``) the gain at tt is
-18.27 dB and the noise figure 2.19 dB, against 18.06 and 2.16 dB with the core and the
-follower extracted and the other blocks still schematics (``signoff sim`` at tt on 2026-12-26);
-the ``--schematic`` runs were not repeated with every block extracted. Earlier, the schematic core's S11 read 5 to 7 dB
-worse than the drawn core's, because the layout's wiring capacitance is not in the schematic
-(design notes, section "The schematic core as drawn").
+(``signoff run signoff/naikor.toml``) in the CI run of commit d01bd02 on a clean clone on two
+cores on 2026-12-26. Its transistor figures equal those of the eight-core run of 1cee6e1 to the
+digits printed, and only the model's rows moved, with its noise now drawn every step. RF rows
+are at code 4 with every block drawn and extracted, the core's and the follower's RF fingers
+folded into the kit's ng-finger devices; the kit inverters that stand for the chip's register
+outputs in the benches are simulated from their SPICE netlist. "least" and "greatest" span the
+corners (for the mismatch row, 30 fixed-seed samples at tt), and "worst" is the side that the
+limit bounds. The model's rows come from its block runs at each corner, the sequence row from
+the whole circuit with the sequencer in d_cosim at tt, and the logic and flow rows from the
+sequencer's RTL and layout. Every spec row of that run was met. With every block as its
+schematic (``--schematic``) the gain at tt is 18.27 dB and the noise figure 2.19 dB, against
+18.06 and 2.16 dB with the core and the follower extracted and the other blocks still schematics
+(``signoff sim`` at tt on 2026-12-26); the ``--schematic`` runs were not repeated with every
+block extracted. Earlier, the schematic core's S11 read 5 to 7 dB worse than the drawn core's,
+because the layout's wiring capacitance is not in the schematic (design notes, section "The
+schematic core as drawn").
 
 .. include:: datasheet_characteristics.rst
 
@@ -126,9 +128,9 @@ Stretch rows
 ~~~~~~~~~~~~
 
 The specification adds two stretch rows at tt, which are printed by the sign-off and gate
-nothing. Both are met in the CI run of commit 1cee6e1 (2026-12-26): the noise figure is 2.15 dB
-against a stretch of 3 dB, and the model's intercept is -3.33 dBm against a stretch of -5 dBm.
-The whole circuit's own two-tone run at -40 dBm a tone lies 0.52 dB under the model there.
+nothing. Both are met in the CI run of commit d01bd02 (2026-12-26): the noise figure is 2.15 dB
+against a stretch of 3 dB, and the model's intercept is -3.16 dBm against a stretch of -5 dBm.
+The whole circuit's own two-tone run at -40 dBm a tone lies 0.69 dB under the model there.
 
 Power-down
 ~~~~~~~~~~
@@ -378,9 +380,9 @@ Compile with ``iverilog -g2012 model/naikor_model.sv`` and the chip's bench. rf_
 fresh noise sample every 10 ps while en is high, whatever rf_in does, and the noise is sized for
 that step, so read rf_out at it. Apply the test tone to rf_in during a screen, because the
 detector's level follows the tone amplitude. The model's gain agrees with the
-whole circuit within 0.05 dB at codes 0, 4 and 7, and its intercept lies 0.38 to 0.64 dB above
+whole circuit within 0.06 dB at codes 0, 4 and 7, and its intercept lies 0.59 to 0.70 dB above
 the whole circuit's two-tone run at -40 dBm a tone (the four locked corners in the CI run of
-1cee6e1, every block extracted), so it is on the optimistic side by that much; with only the
+d01bd02, every block extracted), so it is on the optimistic side by that much. With only the
 core drawn (c2db849) it lay 0.12 to 0.30 dB under. Its third order at codes other than 4
 keeps the Eq. 15 shape and was not checked against the circuit. Its noise figure leaves out the
 follower's transistors and the mixer load and reads about 0.3 dB under the circuit's. More on
@@ -452,8 +454,8 @@ The sequencer is placed and routed by the kit's stock OpenROAD flow, 231 cells o
 What is not met
 ---------------
 
-Every row of the specification is met at every corner with every block extracted in the CI run
-of 1cee6e1, both stretch rows are met, every planted fault is caught, and all seven
+Every row of the specification is met at every corner with every block extracted in the CI runs
+of 1cee6e1 and d01bd02, both stretch rows are met, every planted fault is caught, and all seven
 configurations end in SIGNOFF PASS. CI itself is over its budget's CPU line (signoff/pending).
 The wake-up, which goes beyond the specification, fails 200 ns at ss_cold with an ideal 10 uA
 generator (section "Power-down").

@@ -1,4 +1,4 @@
-.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit 1cee6e1 on eight cores, 2026-12-26; do not edit.
+.. Typed out by scripts/datasheet_table.py from spec/values.csv of the CI run of commit d01bd02 on two cores, 2026-12-26; do not edit.
 
 .. list-table::
    :header-rows: 1
@@ -70,26 +70,26 @@
    * - iip3
      - at least -12
      - dBm
-     - -7.067
-     - -3.327
-     - -1.73
-     - -7.067, ss_cold
+     - -7.006
+     - -3.157
+     - -1.512
+     - -7.006, ss_cold
      - model, from block runs on the folded extracted core
    * - iip3_stretch (stretch)
      - at least -5
      - dBm
-     - -3.327
-     - -3.327
-     - -3.327
-     - -3.327, tt
+     - -3.157
+     - -3.157
+     - -3.157
+     - -3.157, tt
      - model, from block runs on the folded extracted core
    * - model_gain_error
      - at least -0.5 and at most 0.5
      - dB
-     - -0.0396
-     - -0.0388
-     - -0.0262
-     - -0.0396, ff_cold
+     - -0.0549
+     - -0.0549
+     - -0.0463
+     - -0.0549, tt
      - model, from block runs on the folded extracted core
    * - detector_step
      - at least 15

@@ -1562,23 +1562,24 @@ would be at least 95 min, against 100.
 
 The CPU minutes of each bench, summed over its corners:
 
-========================= =========== ================ ================
-bench                     c2db849,    d1221e8,         1cee6e1,
-                          two cores   six cores        eight cores
-========================= =========== ================ ================
-model                     36.7        61.6             65.2
-detector                  24.4        41.7             43.0
-sequence                  14.0        22.7             25.4
-function                  9.3         15.2             18.0
-wakeup                    11.7        13.8             14.6
-logic                     2.4         2.7              2.8
-powerdown                 0.5         5.8, time-out    0.9
-bias                      0.5         1.0              1.0
-block configurations      (core 0.3)  about 5          about 5
-faults                    12.1        3.2              3.8
-whole CI, CPU             118.5       183.9            190.4
-whole CI, wall            63.9 min    51.4 min         49.4 min
-========================= =========== ================ ================
+========================= =========== ================ ================ ================
+bench                     c2db849,    d1221e8,         1cee6e1,         d01bd02,
+                          two cores   six cores        eight cores      two cores
+========================= =========== ================ ================ ================
+model                     36.7        61.6             65.2             62.4
+detector                  24.4        41.7             43.0             44.2
+sequence                  14.0        22.7             25.4             23.3
+function                  9.3         15.2             18.0             17.0
+wakeup                    11.7        13.8             14.6             13.8
+logic                     2.4         2.7              2.8              2.7
+powerdown                 0.5         5.8, time-out    0.9              0.8
+bias                      0.5         1.0              1.0              0.9
+block configurations      (core 0.3)  about 5          about 5          3.7 and short
+                                                                        runs
+faults                    12.1        3.2              3.8              3.3
+whole CI, CPU             118.5       183.9            190.4            185.2
+whole CI, wall            63.9 min    51.4 min         49.4 min         98.2 min
+========================= =========== ================ ================ ================
 
 The transient benches grew by half or more, and the cause is the follower's extraction. Magic
 gives the tail MT and its switch MTAILON as 110 single fingers, which the fold leaves as they
@@ -1588,7 +1589,16 @@ about 3.3 min (a run of 2026-12-26 at commit d1221e8). Folding the tail's and th
 devices, as the RF cells are, is the next cut. It is not built, and the CPU line stays open in
 signoff/pending. After that run the transient benches' time-outs in naikor.toml were raised to at least three
 times their CPU a corner in it: sequence 80 min against 25.4, model 50 against 16.5, detector 36
-against 11.7, function 15 against 4.6 (wakeup 15 against 3.7 stays). CI was not rerun on them.
+against 11.7, function 15 against 4.6 (wakeup 15 against 3.7 stays).
+
+The clean-clone run of commit d01bd02 on two cores (``taskset -c 0,1``, nothing else of ours
+running, 2026-12-26) ran with those time-outs and ended in SIGNOFF PASS for all seven
+configurations. It took 98.2 min of wall time, inside the budget's 100 minutes on two cores,
+and 185.2 CPU minutes, still over the 150. Its column above comes from ``scripts/cpu_watch.py``
+as before, and the block configurations' runs shorter than its 3 s sampling are not in it. The
+model's noise clock (failures/model-noise-silent-input.rst) made the sequencer testbench about
+17 s of CPU longer in the ``logic`` bench and in its planted fault. The eight-core length of
+this revision was not measured.
 
 The core layout
 ---------------
@@ -1971,6 +1981,9 @@ S11 of -16.1 dB (-15.7), a detector step of 51.6 mV (58.1), a transient gain of 
 before), 0.38 to 0.64 dB over the corners, inside the 1 dB row. Most of the gain and step
 changes come with the follower's extraction (0.22 dB more loss) and the detector's (4.2 mV, the
 wiring on detector_gate in CCD's divider). Every locked row is still met at every corner.
+With the model's noise drawn every step (failures/model-noise-silent-input.rst), the CI run of
+d01bd02 gives the model's intercept at tt as -3.16 dBm, 0.69 dB above the circuit's, and 0.59
+to 0.70 dB over the corners. Its transistor figures are those of 1cee6e1.
 
 The folded core
 ---------------

@@ -65,10 +65,12 @@ results below and in the design notes (section "Power-down").
 Every leaf block is drawn, and every locked row is judged with all six extracted: the core and
 the follower with each RF cell's fingers folded back into one kit device (`make fold`), the bias
 DAC, the replica, the detector and the enable cell as the sign-off extracts them. The figures
-come from the sign-off in a CI run on a clean clone of commit 1cee6e1 on eight cores on
-2026-12-26 (`env -u HOME CI=true bash .ci/run`, with the lock beside it), at tt (1.2 V, 25 C,
-code 4) and at the worst of the four locked corners. Every spec row was met, every planted fault
-was caught, and all seven configurations ended in SIGNOFF PASS.
+come from the sign-off in a CI run on a clean clone of commit d01bd02 on two cores on
+2026-12-26 (`env -u HOME CI=true bash .ci/run` under `taskset -c 0,1`, with the lock beside
+it), at tt (1.2 V, 25 C, code 4) and at the worst of the four locked corners. Every spec row was
+met, every planted fault was caught, and all seven configurations ended in SIGNOFF PASS. The
+transistor figures are those of the eight-core run of 1cee6e1 to the digits printed, and the
+model's rows moved with its noise, which is now drawn every step.
 
 | figure | tt | worst corner | limit | status |
 |---|---|---|---|---|
@@ -83,9 +85,9 @@ was caught, and all seven configurations ended in SIGNOFF PASS.
 | M1 current at code 0 | 0.724 mA | 0.694 mA (ss_cold) | at least 0.1 mA | met |
 | supply power, normal mode, code 4 | 7.04 mW | (tt only) | at most 15 mW | met |
 | transient gain of the whole circuit | 17.84 dB | 17.38 dB (ff_cold) | at least 10 dB | met |
-| IIP3 of the real-number model | -3.33 dBm | -7.07 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
-| model gain less the circuit's, worst of codes 0, 4, 7 | -0.039 dB | -0.040 dB (ff_cold) | within 0.5 dB | met |
-| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | 0.52 dB | 0.64 dB (ss_cold) | within 1 dB | met |
+| IIP3 of the real-number model | -3.16 dBm | -7.01 dBm (ss_cold) | at least -12 dBm (stretch -5 dBm at tt) | met, stretch met |
+| model gain less the circuit's, worst of codes 0, 4, 7 | -0.055 dB | -0.055 dB (tt) | within 0.5 dB | met |
+| model intercept less the circuit's two-tone at -40 dBm (beyond the specification) | 0.69 dB | 0.70 dB (ss_cold) | within 1 dB | met |
 | sequencer testbench failures / unknown outputs after reset | 0 / 0 | (RTL) | 0 / 0 | met |
 | flow: worst slack slow / fast | 0.275 / 0.112 ns | (slow and fast libraries) | at least 0 ns | met |
 | supply current with en low (beyond the specification) | 0.012 uA | 2.84 uA (ff, 1.32 V, 125 C) | at most 1 uA at tt, 3 uA at ff, 1.32 V, 125 C | met |
@@ -122,7 +124,8 @@ two-tone spectrum and the sequencer's layout as well.
 Every leaf block is drawn by its own Magic Tcl script from the kit's generators (`make layout`),
 and each has its own sign-off configuration, `signoff run signoff/CELL.toml`, which checks DRC,
 LVS, the capacitance extraction, one row that the block alone sets and a planted layout fault.
-In the CI run of commit 1cee6e1 on eight cores (2026-12-26) all six ended in SIGNOFF PASS:
+In the CI runs of commit 1cee6e1 on eight cores and d01bd02 on two (2026-12-26) all six ended in
+SIGNOFF PASS with these figures:
 
 | block | area | extracted wiring | own row, worst corner |
 |---|---|---|---|
@@ -184,9 +187,10 @@ SG13G2 kit under PDK_ROOT. Its last line is the verdict, and only SIGNOFF PASS i
 CI runs seven configurations, one for each drawn block and naikor for the whole amplifier, and
 prints signoff/pending after the run.
 CI's budget is 150 CPU minutes, 100 minutes on two cores and 40 on eight, and with every block
-extracted CI is over its CPU line: the clean-clone run of commit 1cee6e1 on eight cores
-(`env -u HOME CI=true bash .ci/run` under `taskset -c 0-7`, 2026-12-26) took 49.4 min and
-190.4 CPU minutes, and the two-core length was not measured for this revision. The cause is
+extracted CI is over its CPU line. The clean-clone run of commit d01bd02 on two cores
+(`env -u HOME CI=true bash .ci/run` under `taskset -c 0,1`, 2026-12-26) took 98.2 min and
+185.2 CPU minutes, and that of commit 1cee6e1 on eight cores (`taskset -c 0-7`) took 49.4 min
+and 190.4 CPU minutes. The eight-core length of d01bd02 was not measured. The cause is
 the follower's tail, whose 110 extracted fingers are not yet folded (design notes, section
 "Cost budget"), and the open lines are in signoff/pending. The longest runs are the `model`
 bench (about 15 min a corner), the `sequence` bench (about 25 min at tt), the `detector` bench
