@@ -1596,9 +1596,10 @@ running, 2026-12-26) ran with those time-outs and ended in SIGNOFF PASS for all 
 configurations. It took 98.2 min of wall time, inside the budget's 100 minutes on two cores,
 and 185.2 CPU minutes, still over the 150. Its column above comes from ``scripts/cpu_watch.py``
 as before, and the block configurations' runs shorter than its 3 s sampling are not in it. The
-model's noise clock (failures/model-noise-silent-input.rst) made the sequencer testbench about
-17 s of CPU longer in the ``logic`` bench and in its planted fault. The eight-core length of
-this revision was not measured.
+model's noise clock adds about 17 s of CPU to each run of the sequencer testbench, which the
+``logic`` bench and its planted fault make once each (failures/model-noise-silent-input.rst),
+and that is inside the spread between the CI runs. The eight-core length of this revision was
+not measured.
 
 The core layout
 ---------------
