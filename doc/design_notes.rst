@@ -1599,7 +1599,8 @@ as before, and the block configurations' runs shorter than its 3 s sampling are 
 model's noise clock adds about 17 s of CPU to each run of the sequencer testbench, which the
 ``logic`` bench and its planted fault make once each (failures/model-noise-silent-input.rst),
 and that is inside the spread between the CI runs. The eight-core length of this revision was
-not measured.
+not measured. The ``detector`` bench took 12.7 min at ss_cold in this run, so its time-out was
+raised from 36 to 40 minutes afterwards, and CI was not rerun on that.
 
 The core layout
 ---------------
